@@ -1,0 +1,38 @@
+# Oranis-Ring: build, benches and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
+CORNER ?= tt
+
+.PHONY: all setup test unit signoff loop loop-full vco pd clean
+
+all: model
+
+include model/model.mk
+
+setup:
+	bash .ci/setup
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	$(SIGNOFF) run signoff/pll.toml -j $(JOBS)
+	$(PYTHON) benches/cpu_report.py build/signoff/pll
+
+test: all unit signoff
+
+loop: all
+	$(SIGNOFF) sim signoff/pll.toml loop --corner $(CORNER)
+
+vco pd: all
+	$(SIGNOFF) sim signoff/pll.toml $@ --corner $(CORNER)
+
+loop-full: all
+	$(PYTHON) benches/loop_full.py --corner $(CORNER)
+
+clean:
+	rm -rf build

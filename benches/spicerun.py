@@ -1,0 +1,126 @@
+"""Corner headers, ngspice runs and "name = value" results for the project's benches."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "pll.limits.toml"
+MODEL_FILE = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def corner_header(name, **overrides):
+    """Header text for a corner of the limits file; overrides replace temp, vdd or a parameter."""
+    corner = dict(corners()[name])
+    params = dict(corner.get("params", {}))
+    temp = overrides.pop("temp", corner["temp"])
+    vdd = overrides.pop("vdd", corner["vdd"])
+    params.update(overrides)
+    models = pdk_root() / "asap7" / "models" / "ngspice" / MODEL_FILE[corner["process"]]
+    lines = [f"* corner {name}", f".include {models}", f".temp {temp}", f".param vdd={vdd}"]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def signoff_header():
+    """The header that signoff gives a command bench, or None outside signoff."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    return Path(path).read_text() if path else None
+
+
+def corner_from_env(default="tt"):
+    return os.environ.get("SIGNOFF_CORNER", default)
+
+
+def header_for(corner, **overrides):
+    """Signoff's header when it runs us (with overrides appended), else our own."""
+    text = signoff_header()
+    if text is None:
+        return corner_header(corner, **overrides)
+    extra = []
+    for key, value in overrides.items():
+        extra.append(f".temp {value}" if key == "temp" else f".param {key}={value}")
+    return text + "\n".join(extra) + "\n"
+
+
+def cell_netlist(cells):
+    """Subcircuits of the listed cells: signoff's netlist when it runs us, else analog/*.sp."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return Path(path).read_text()
+    return "".join((ROOT / "analog" / f"{cell}.sp").read_text() + "\n" for cell in cells)
+
+
+def spiceinit(osdi=()):
+    lines = ["set num_threads=1", "set ng_nomodcheck",
+             f"osdi {pdk_root() / 'asap7' / 'models' / 'osdi' / 'bsimcmg.osdi'}"]
+    lines += [f"osdi {Path(path).resolve()}" for path in osdi]
+    return "\n".join(lines) + "\n"
+
+
+FATAL = re.compile(r"(?im)^.*(timestep too small|simulation\(s\) aborted|"
+                   r"error on line|unknown subckt|could not find|no such vector|"
+                   r"singular matrix|measure .* failed|doAnalyses: |fatal).*$")
+
+
+def run(deck, workdir, name="run", osdi=(), timeout=3600, allowed=()):
+    """Runs one ngspice deck in batch; returns its log. Any sign of failure raises."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(spiceinit(osdi))
+    deck_path = workdir / f"{name}.sp"
+    deck_path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir, timeout=timeout,
+                              capture_output=True, text=True)
+    except subprocess.TimeoutExpired as err:
+        raise SimulationError(f"{name}: ngspice ran over {timeout} s") from err
+    log = done.stdout + done.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {done.returncode}, see {workdir / name}.log")
+    for match in FATAL.finditer(log):
+        line = match.group(0)
+        if not any(word in line for word in allowed):
+            raise SimulationError(f"{name}: {line.strip()} (see {workdir / name}.log)")
+    return log
+
+
+RESULT = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def results(log, wanted=()):
+    """The "name = number" lines of a log; every wanted name must be there."""
+    found = {name.lower(): float(value) for name, value in RESULT.findall(log)}
+    missing = [name for name in wanted if name.lower() not in found]
+    if missing:
+        raise SimulationError("missing results: " + ", ".join(missing))
+    return found
+
+
+def read_table(path, columns):
+    """A wrdata file as a list of columns (time, value pairs repeated); checks its shape."""
+    import numpy
+    data = numpy.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
+        raise SimulationError(f"{path}: expected {2 * columns} columns, got {data.shape}")
+    return [data[:, 0]] + [data[:, 2 * k + 1] for k in range(columns)]
