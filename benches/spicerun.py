@@ -11,6 +11,12 @@ LIMITS = ROOT / "signoff" / "pll.limits.toml"
 MODEL_FILE = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 
+# A node of this kit holds about 0.1 fC, far below ngspice's 10 fC charge tolerance, so the step
+# control must be told to look closer or it steps across latch edges and stops. The 100 Gohm
+# shunts give nodes between off devices a DC path, which the OSDI devices do not.
+OPTIONS = ".options method=trap chgtol=1e-17 rshunt=1e11"
+
+
 class SimulationError(RuntimeError):
     pass
 

@@ -1,0 +1,182 @@
+"""Edge, phase-error, settling and spur measurements on simulated clock records."""
+
+import math
+
+import numpy
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _series(values, name, minimum=2):
+    try:
+        array = numpy.asarray(values, dtype=float)
+    except (TypeError, ValueError) as err:
+        raise MeasurementError(f"{name}: not a numeric record") from err
+    if array.ndim != 1:
+        raise MeasurementError(f"{name}: expected one dimension, got shape {array.shape}")
+    if array.size < minimum:
+        raise MeasurementError(f"{name}: {array.size} points, at least {minimum} needed")
+    if not numpy.all(numpy.isfinite(array)):
+        raise MeasurementError(f"{name}: NaN or infinite values")
+    return array
+
+
+def _increasing(array, name, strict=True):
+    step = numpy.diff(array)
+    if numpy.any(step <= 0) if strict else numpy.any(step < 0):
+        raise MeasurementError(f"{name}: not monotonic")
+    return array
+
+
+def edge_times(t, v, level, rising=True):
+    """Crossing times of v through level, linearly interpolated between samples."""
+    t = _increasing(_series(t, "time", 3), "time", strict=False)
+    v = _series(v, "signal", 3)
+    if t.size != v.size:
+        raise MeasurementError(f"time has {t.size} points, signal {v.size}")
+    if not math.isfinite(level):
+        raise MeasurementError("level is not finite")
+
+    # Samples sitting exactly on the level count as past it, so that a
+    # crossing is found once even when a sample lands on it.
+    above = v >= level if rising else v <= level
+    index = numpy.flatnonzero(~above[:-1] & above[1:])
+    if index.size == 0:
+        kind = "rising" if rising else "falling"
+        raise MeasurementError(f"no {kind} crossing of {level}")
+
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    span = v1 - v0
+    fraction = numpy.divide(level - v0, span, out=numpy.zeros_like(span), where=span != 0)
+    return t0 + fraction * (t1 - t0)
+
+
+def phase_error(ref_edges, div_edges, times=False):
+    """Time error of each DIV rising edge against the nearest REF rising edge, DIV late positive.
+
+    DIV edges more than half a reference period outside the REF record are dropped, since they
+    have no REF edge to be compared with. With times set, the REF edge of each error is
+    returned ahead of the errors.
+    """
+    ref = _increasing(_series(ref_edges, "REF edges", 2), "REF edges")
+    div = _increasing(_series(div_edges, "DIV edges", 1), "DIV edges")
+    half = 0.5 * numpy.median(numpy.diff(ref))
+    div = div[(div >= ref[0] - half) & (div <= ref[-1] + half)]
+    if div.size == 0:
+        raise MeasurementError("no DIV edge within the REF record")
+
+    after = numpy.clip(numpy.searchsorted(ref, div), 1, ref.size - 1)
+    before = after - 1
+    late = div - ref[before]
+    early = div - ref[after]
+    errors = numpy.where(numpy.abs(late) <= numpy.abs(early), late, early)
+    return (div - errors, errors) if times else errors
+
+
+def settle_index(errors, drift_ps=0.1, window=8):
+    """First cycle from which the error drifts by less than drift_ps per cycle to the end.
+
+    The drift is the slope of a straight line fitted over window cycles, so that a few tenths
+    of a ps of cycle-to-cycle scatter (the simulator's own) does not read as drift.
+    """
+    errors = _series(errors, "errors", 3)
+    if not drift_ps > 0:
+        raise MeasurementError("drift_ps must be positive")
+    if window < 2:
+        raise MeasurementError("window must span at least two cycles")
+    if errors.size < window + 1:
+        raise MeasurementError(f"{errors.size} cycles, at least {window + 1} needed")
+    x = numpy.arange(window) - (window - 1) / 2
+    windows = numpy.lib.stride_tricks.sliding_window_view(errors, window)
+    slopes = windows @ x / (x @ x)
+    moving = numpy.flatnonzero(numpy.abs(slopes) * 1e12 >= drift_ps)
+    if moving.size == 0:
+        return 0
+
+    # A window's slope belongs to its middle, as a one-cycle difference belongs to its half cycle.
+    if moving[-1] == slopes.size - 1:
+        raise MeasurementError(f"error still drifts {drift_ps} ps a cycle at the end of the record")
+    return int(moving[-1]) + 1 + (window - 2) // 2
+
+
+def entry_index(errors, window_ps):
+    """First cycle from which |error| stays within window_ps to the end of the record."""
+    errors = _series(errors, "errors", 1)
+    if not window_ps > 0:
+        raise MeasurementError("window_ps must be positive")
+    outside = numpy.flatnonzero(numpy.abs(errors) * 1e12 > window_ps)
+    if outside.size == 0:
+        return 0
+    start = int(outside[-1]) + 1
+    if start >= errors.size:
+        raise MeasurementError(f"error is outside {window_ps} ps at the end of the record")
+    return start
+
+
+def static_error_ps(errors, start):
+    """|mean| error in ps over the hold, from cycle start to the end of the record."""
+    errors = _series(errors, "errors", 2)
+    if not 0 <= start <= errors.size - 2:
+        raise MeasurementError(f"hold start {start} leaves under two cycles of {errors.size}")
+    return abs(float(numpy.mean(errors[start:]))) * 1e12
+
+
+def ref_spur_dbc(edge_times, f_ref, degree=3, harmonics=3):
+    """Reference spur of an output clock, in dBc, from its rising-edge times.
+
+    The edge times are fitted jointly with a polynomial in time (period and slow trend) and
+    sine and cosine terms at f_ref and its harmonics. An edge-time modulation of amplitude A
+    at f_ref is a phase modulation of index beta = 2 pi f_out A, whose first sidebands sit at
+    J1(beta) / J0(beta) of the carrier, about pi f_out A for small beta.
+    """
+    edges = _increasing(_series(edge_times, "output edges", degree + 2 * harmonics + 4),
+                        "output edges")
+    if not (math.isfinite(f_ref) and f_ref > 0):
+        raise MeasurementError("f_ref must be positive")
+    span = edges[-1] - edges[0]
+    if span * f_ref < 2:
+        raise MeasurementError(f"record spans {span * f_ref:.2f} reference cycles, 2 needed")
+
+    count = numpy.arange(edges.size, dtype=float)
+    f_out = (edges.size - 1) / span
+    if f_out < 4 * f_ref:
+        raise MeasurementError("output clock is not above the reference")
+
+    # Fit time against edge count, so that the trend terms stay well conditioned.
+    x = 2 * count / count[-1] - 1
+    columns = [x ** power for power in range(degree + 1)]
+    for harmonic in range(1, harmonics + 1):
+        angle = 2 * math.pi * harmonic * f_ref * edges
+        columns += [numpy.cos(angle), numpy.sin(angle)]
+    basis = numpy.column_stack(columns)
+    scale = numpy.abs(basis).max(axis=0)
+    coefficients = numpy.linalg.lstsq(basis / scale, edges - edges[0], rcond=None)[0] / scale
+
+    cosine, sine = coefficients[degree + 1], coefficients[degree + 2]
+    beta = 2 * math.pi * f_out * math.hypot(cosine, sine)
+    if beta >= 2.4:
+        raise MeasurementError(f"modulation index {beta:.2f} is beyond a small-signal spur")
+    ratio = _bessel(1, beta) / _bessel(0, beta)
+    return 20 * math.log10(max(ratio, 1e-15))
+
+
+def _bessel(order, x):
+    term = (x / 2) ** order / math.factorial(order)
+    total = term
+    for k in range(1, 40):
+        term *= -(x / 2) ** 2 / (k * (k + order))
+        total += term
+    return total
+
+
+def locked(errors, window_ps, hold_cycles):
+    """1 when |error| stays within window_ps over the last hold_cycles cycles, else 0."""
+    errors = _series(errors, "errors", 1)
+    if not window_ps > 0:
+        raise MeasurementError("window_ps must be positive")
+    if hold_cycles < 1 or errors.size < hold_cycles:
+        raise MeasurementError(f"{errors.size} cycles recorded, hold needs {hold_cycles}")
+    return int(numpy.max(numpy.abs(errors[-hold_cycles:])) * 1e12 <= window_ps)

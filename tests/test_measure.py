@@ -1,0 +1,261 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import measure  # noqa: E402
+from benches.measure import MeasurementError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+T_REF = 4e-9
+PS = 1e-12
+
+
+def clock(rising, period, high=0.7, edge=25e-12, step=2e-12, seed=1):
+    """Trapezoid clock with its rising edges centred on the given times, unevenly sampled."""
+    generator = numpy.random.default_rng(seed)
+    t = numpy.arange(rising[0] - period / 2, rising[-1] + 0.75 * period, step)
+    t += 0.5 * step * generator.random(t.size)
+    v = numpy.zeros_like(t)
+    for centre in rising:
+        up = numpy.clip((t - centre) / edge + 0.5, 0, 1)
+        down = numpy.clip((t - centre - period / 2) / edge + 0.5, 0, 1)
+        v += high * (up - down)
+    return t, v
+
+
+def settling(offset, tail, cycles, tau=58e-9):
+    k = numpy.arange(cycles)
+    return offset + tail * numpy.exp(-k * T_REF / tau)
+
+
+# edge_times
+
+def test_edges_on_a_sampled_clock():
+    rising = 1e-9 + T_REF * numpy.arange(6) + numpy.array([0, 3, -7, 11, 0, 5]) * PS
+    t, v = clock(rising, T_REF)
+    found = measure.edge_times(t, v, 0.35)
+    assert numpy.allclose(found, rising, atol=0.01 * PS)
+
+
+def test_falling_edges_are_half_a_period_later():
+    rising = 1e-9 + T_REF * numpy.arange(4)
+    t, v = clock(rising, T_REF)
+    falling = measure.edge_times(t, v, 0.35, rising=False)
+    assert numpy.allclose(falling, rising + T_REF / 2, atol=0.01 * PS)
+
+
+def test_edge_level_moves_the_crossing():
+    rising = 1e-9 + T_REF * numpy.arange(3)
+    t, v = clock(rising, T_REF, edge=20e-12)
+    low = measure.edge_times(t, v, 0.175)
+    assert numpy.allclose(low - rising, -5 * PS, atol=0.01 * PS)
+
+
+@pytest.mark.parametrize("name", ["clock_garbled.txt", "clock_time_reversed.txt"])
+def test_edges_refuse_a_damaged_record(name):
+    data = numpy.loadtxt(CASES / name)
+    with pytest.raises(MeasurementError):
+        measure.edge_times(data[:, 0], data[:, 1], 0.35)
+
+
+@pytest.mark.parametrize("t, v", [
+    ([0.0, 1e-11], [0.0, 0.7]),
+    ([], []),
+    ([0.0, 1e-11, 2e-11], [0.0, 0.7]),
+    ([0.0, 1e-11, 2e-11], [0.0, 0.1, 0.2]),
+    ([[0.0, 1e-11, 2e-11]], [[0.0, 0.7, 0.7]]),
+    (["a", "b", "c"], [0.0, 0.7, 0.7]),
+    (None, [0.0, 0.7, 0.7]),
+])
+def test_edges_refuse_short_or_flat_records(t, v):
+    with pytest.raises(MeasurementError):
+        measure.edge_times(t, v, 0.35)
+
+
+# phase_error
+
+def test_phase_error_sign_follows_div():
+    ref = T_REF * numpy.arange(5)
+    assert numpy.allclose(measure.phase_error(ref, ref + 10 * PS), 10 * PS)
+    assert numpy.allclose(measure.phase_error(ref, ref - 10 * PS), -10 * PS)
+
+
+def test_phase_error_takes_the_nearest_ref_edge():
+    ref = T_REF * numpy.arange(5)
+    late = measure.phase_error(ref, ref[1:2] + 1.5e-9)
+    early = measure.phase_error(ref, ref[1:2] + 2.5e-9)
+    assert late == pytest.approx([1.5e-9])
+    assert early == pytest.approx([-1.5e-9])
+    nearest, errors = measure.phase_error(ref, ref[1:3] + [1.5e-9, 2.5e-9], times=True)
+    assert nearest == pytest.approx([ref[1], ref[3]])
+    assert errors == pytest.approx([1.5e-9, -1.5e-9])
+
+
+def test_phase_error_drops_div_edges_beyond_the_record():
+    ref = T_REF * numpy.arange(1, 4)
+    div = numpy.array([-T_REF, T_REF + 3 * PS, 5 * T_REF])
+    assert measure.phase_error(ref, div) == pytest.approx([3 * PS])
+
+
+def test_phase_error_from_waveforms():
+    rising = 1e-9 + T_REF * numpy.arange(8)
+    errors = settling(4 * PS, -30 * PS, 8)
+    t_ref, v_ref = clock(rising, T_REF, seed=2)
+    t_div, v_div = clock(rising + errors, T_REF, edge=22e-12, seed=3)
+    found = measure.phase_error(measure.edge_times(t_ref, v_ref, 0.35),
+                                measure.edge_times(t_div, v_div, 0.35))
+    assert numpy.allclose(found, errors, atol=0.01 * PS)
+
+
+@pytest.mark.parametrize("ref, div", [
+    ([0.0], [0.0]),
+    ([0.0, T_REF], []),
+    ([0.0, T_REF, 2 * T_REF], [T_REF, 0.0]),
+    ([0.0, 2 * T_REF, T_REF], [0.0]),
+    ([0.0, T_REF, math.nan], [0.0]),
+    ([0.0, T_REF], [10 * T_REF]),
+])
+def test_phase_error_refuses_bad_edges(ref, div):
+    with pytest.raises(MeasurementError):
+        measure.phase_error(ref, div)
+
+
+# settling, static error and lock
+
+def test_settling_tail_is_left_out_of_the_static_error():
+    # 3 ps offset under a -10 ps tail of the loop's 58 ns pole: the tail drifts under
+    # 0.1 ps a cycle once 10 ps (1 - exp(-4/58)) exp(-4 k / 58) < 0.1 ps.
+    errors = settling(3 * PS, -10 * PS, 150)
+    per_cycle = 10 * (1 - math.exp(-T_REF / 58e-9))
+    expected = math.ceil(math.log(per_cycle / 0.1) * 58e-9 / T_REF)
+    start = measure.settle_index(errors)
+    assert start == expected
+    assert measure.static_error_ps(errors, start) == pytest.approx(3.0, abs=0.3)
+    assert measure.static_error_ps(errors, 0) < 2.2
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_static_error_is_an_absolute_mean(sign):
+    errors = settling(sign * 6 * PS, sign * 20 * PS, 300)
+    start = measure.settle_index(errors)
+    assert measure.static_error_ps(errors, start) == pytest.approx(6.0, abs=0.3)
+
+
+def test_settle_index_waits_for_the_last_jump():
+    errors = numpy.concatenate([numpy.linspace(50, 0, 10), numpy.zeros(40),
+                                numpy.full(30, 2.0), numpy.zeros(20)]) * PS
+    # A jump is seen by every window that holds it, so the hold starts three cycles after it.
+    assert measure.settle_index(errors) == 83
+    assert measure.settle_index(errors[:80]) == 53
+
+
+def test_settle_index_looks_through_scatter():
+    # Scatter of +-0.2 ps a cycle never lets one-cycle differences fall under 0.1 ps.
+    clean = settling(-0.7 * PS, 20 * PS, 100, tau=20e-9)
+    noisy = clean + numpy.random.default_rng(7).uniform(-0.2, 0.2, 100) * PS
+    assert numpy.max(numpy.abs(numpy.diff(noisy[60:]))) > 0.1 * PS
+    start = measure.settle_index(noisy)
+    assert 10 < start < 40
+    assert measure.static_error_ps(noisy, start) == pytest.approx(
+        measure.static_error_ps(clean, start), abs=0.1)
+
+
+def test_settle_index_of_a_flat_record_is_zero():
+    assert measure.settle_index(numpy.full(10, 5 * PS)) == 0
+
+
+@pytest.mark.parametrize("errors", [
+    numpy.linspace(0, 10, 20) * PS,
+    [0.0, 0.0],
+    [0.0, math.nan, 0.0, 0.0],
+])
+def test_settle_index_refuses_an_unsettled_or_bad_record(errors):
+    with pytest.raises(MeasurementError):
+        measure.settle_index(errors)
+
+
+@pytest.mark.parametrize("start", [-1, 9, 10])
+def test_static_error_refuses_a_hold_out_of_range(start):
+    with pytest.raises(MeasurementError):
+        measure.static_error_ps(numpy.zeros(10), start)
+
+
+def test_entry_index_into_a_window():
+    errors = settling(0.0, -50 * PS, 60)
+    expected = math.ceil(math.log(50 / 20) * 58e-9 / T_REF)
+    assert measure.entry_index(errors, 20) == expected
+    with pytest.raises(MeasurementError):
+        measure.entry_index(errors[::-1], 20)
+
+
+@pytest.mark.parametrize("spike", [12 * PS, -12 * PS])
+@pytest.mark.parametrize("where", [0, -1])
+def test_locked_sees_any_excursion_in_the_hold(spike, where):
+    errors = numpy.full(100, 2 * PS)
+    assert measure.locked(errors, 10, 50) == 1
+    hold = errors[-50:]
+    hold[where] = spike
+    assert measure.locked(errors, 10, 50) == 0
+    assert measure.locked(errors, 15, 50) == 1
+
+
+def test_locked_ignores_the_acquisition():
+    errors = settling(1 * PS, 400 * PS, 200)
+    assert measure.locked(errors, 10, 50) == 1
+    assert measure.locked(errors, 10, 190) == 0
+
+
+@pytest.mark.parametrize("errors, hold", [(numpy.zeros(10), 11), (numpy.zeros(10), 0),
+                                          ([0.0, math.nan], 1), ([], 1)])
+def test_locked_refuses_a_short_or_bad_record(errors, hold):
+    with pytest.raises(MeasurementError):
+        measure.locked(errors, 10, hold)
+
+
+# reference spur
+
+def modulated_edges(f_out, amplitude, f_mod=250e6, cycles=10, phase=0.4, trend=0.0):
+    nominal = numpy.arange(int(cycles * f_out / 250e6)) / f_out
+    drift = trend * numpy.exp(-nominal / 58e-9)
+    return 1e-9 + nominal + drift + amplitude * numpy.sin(2 * math.pi * f_mod * nominal + phase)
+
+
+@pytest.mark.parametrize("f_out", [4.0e9, 5.75e9])
+def test_spur_of_a_known_modulation(f_out):
+    # 1.4 ps of edge modulation at 5.75 GHz sits at 20 log10(pi f_out A), about -32 dBc.
+    amplitude = 1.4 * PS
+    edges = modulated_edges(f_out, amplitude, trend=-30 * PS)
+    expected = 20 * math.log10(math.pi * f_out * amplitude)
+    assert measure.ref_spur_dbc(edges, 250e6) == pytest.approx(expected, abs=0.05)
+
+
+def test_spur_follows_the_amplitude():
+    small = measure.ref_spur_dbc(modulated_edges(5.75e9, 0.5 * PS), 250e6)
+    large = measure.ref_spur_dbc(modulated_edges(5.75e9, 1.0 * PS), 250e6)
+    assert large - small == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+def test_spur_ignores_the_trend_and_other_tones():
+    trend_only = modulated_edges(5.75e9, 0.0, trend=50 * PS)
+    assert measure.ref_spur_dbc(trend_only, 250e6) < -90
+    second = modulated_edges(5.75e9, 2 * PS, f_mod=500e6)
+    assert measure.ref_spur_dbc(second, 250e6) < -90
+
+
+@pytest.mark.parametrize("edges, f_ref", [
+    (modulated_edges(5.75e9, PS, cycles=1), 250e6),
+    (modulated_edges(5.75e9, PS)[::-1], 250e6),
+    (numpy.where(numpy.arange(230) == 7, math.nan, modulated_edges(5.75e9, PS)), 250e6),
+    (modulated_edges(5.75e9, PS), 0.0),
+    (modulated_edges(5.75e9, 100 * PS), 250e6),
+    ([], 250e6),
+])
+def test_spur_refuses_bad_records(edges, f_ref):
+    with pytest.raises(MeasurementError):
+        measure.ref_spur_dbc(edges, f_ref)
