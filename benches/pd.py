@@ -1,0 +1,511 @@
+"""Detector bench: pd and pd_vi on transistors, with VCTRL held by a bench source."""
+
+import argparse
+import math
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import spicerun  # noqa: E402
+from benches.measure import MeasurementError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RECORD = ["i(vctrl)", "v(vdp)", "v(vdn)", "i(vddpd)", "i(vddvi)"]
+
+# stimulus
+PERIOD_PS = 4000.0
+EDGE_PS = 25.0
+SOURCE_OHM = 100
+FIRST_EDGE_PS = 1000.0
+IREF = 10e-6
+VCTRL_MID = 0.35
+WINDOW = (0.20, 0.35, 0.50)
+
+# longest step and node shunt, then the retries after a failed run
+RETRIES = ((100.0, 1e11), (20.0, 1e11), (20.0, 1e10), (5.0, 1e10))
+
+# sweep
+SETTLE = 2
+CHUNK = 4
+SMALL_PS = 1.0
+LARGE_PS = 20.0
+MEMORY_PS = 40.0
+SWEEP_PS = (40, 60, 80, 100, 120, 160, 240)
+
+# mismatch
+SEEDS = range(1, 33)
+SEED_SETTLE = 2
+A_VT_MV_UM = 1.2
+FIN_WIDTH_UM = 0.0705
+MISMATCH_CELLS = ("pd", "pd_vi")
+
+
+def cells(buffered=False):
+    """The cells a run holds; with buffered set, refbuf drives REF and FB."""
+    return ["pd", "pd_vi", "refbuf"] if buffered else ["pd", "pd_vi"]
+
+
+# ---------------------------------------------------------------- stimulus
+
+def clock_pwl(rises_ps, highs_ps, stop_ps):
+    """PWL text for a clock whose edges cross half supply at the given times."""
+    half = EDGE_PS / 2
+    points = [(0.0, "0")]
+    for rise, high in zip(rises_ps, highs_ps):
+        fall = rise + high
+        points += [(rise - half, "0"), (rise + half, "{vdd}"),
+                   (fall - half, "{vdd}"), (fall + half, "0")]
+    if points[-1][0] >= stop_ps or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise ValueError("edges overlap or run past the end of the run")
+    return "pwl(" + " ".join(f"{t:.3f}p {v}" for t, v in points) + ")"
+
+
+def deck(header, netlist, errors_ps, duties, vctrl, names, record="pd.dat", retry=RETRIES[0],
+         start_cm=None):
+    """Testbench text; cycle k has FB late by errors_ps[k] (REF ahead) at duty duties[k]."""
+    count = len(errors_ps)
+    rises = [FIRST_EDGE_PS + k * PERIOD_PS for k in range(count + 1)]
+    stop = rises[-1] + 0.75 * PERIOD_PS
+    fb_rises = [r + e for r, e in zip(rises, list(errors_ps) + [0.0])]
+    fb_highs = [d * PERIOD_PS for d in list(duties) + [duties[-1]]]
+    tmax, shunt = retry
+    ref = clock_pwl(rises, [PERIOD_PS / 2] * (count + 1), stop)
+    fb = clock_pwl(fb_rises, fb_highs, stop)
+    buffered = "refbuf" in names
+    lines = [f"* detector and converter, {count} cycles, VCTRL {vctrl:.3f} V", header, netlist,
+             "* supplies, one a block",
+             "vddpd vddpd 0 {vdd}",
+             "vddvi vddvi 0 {vdd}",
+             "vdd vdd 0 {vdd}",
+             "ven en 0 {vdd}",
+             "",
+             "* reference currents, sourced from the bench supply as the bias block does",
+             f"ipd vdd irefpd {IREF:g}",
+             f"ivi vdd irefvi {IREF:g}",
+             "",
+             "* REF and FB through the source impedance",
+             f"vref refsrc 0 {ref}",
+             f"rref refsrc {'refin' if buffered else 'ref'} {SOURCE_OHM}",
+             f"vfb fbsrc 0 {fb}",
+             f"rfb fbsrc {'fbin' if buffered else 'fb'} {SOURCE_OHM}"]
+    if buffered:
+        lines += ["xrefbuf vdd 0 refin ref refbuf", "xfbbuf vdd 0 fbin fb refbuf"]
+    lines += ["",
+              "* blocks under test",
+              "xpd vddpd 0 ref fb en irefpd vdp vdn pd",
+              "xvi vddvi 0 vdp vdn en irefvi vctrl pd_vi",
+              "",
+              "* VCTRL is held by this bench source, and its current is the converter's output",
+              f"vctrl vctrl 0 {vctrl:.4f}",
+              "",
+              "* wires",
+              "cw1 ref 0 {cw}", "cw2 fb 0 {cw}", "cw3 vdp 0 {cw}", "cw4 vdn 0 {cw}",
+              "cw5 vctrl 0 {cw}", "cw6 irefpd 0 {cw}", "cw7 irefvi 0 {cw}",
+              ""]
+    if start_cm is not None:
+        lines += ["* held nodes start at their locked common mode, so no warm-up is needed",
+                  f".ic v(vdp)={start_cm:.4f} v(vdn)={start_cm:.4f}"]
+    # The charge tolerance sits far below ngspice's 10 fC default, because a node of this kit holds
+    # about 0.1 fC. With the default, steps run across the latches' edges and stop on "timestep
+    # too small". The shunts give the nodes between off devices a DC path, without which the
+    # operating point fails at -40 C (the OSDI devices add no gmin of their own).
+    lines += [f".options method=trap chgtol=1e-17 rshunt={shunt:g}",
+              f".tran 1p {stop:.1f}p 0 {tmax:g}p",
+              ".control",
+              "run",
+              f"wrdata {record} " + " ".join(RECORD),
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(header, netlist, workdir, name, errors_ps, duties=None, vctrl=VCTRL_MID,
+             buffered=False, start_cm=None):
+    """Runs one sequence of cycles; returns per-cycle figures (see cycle_figures)."""
+    duties = [0.5] * len(errors_ps) if duties is None else list(duties)
+    if len(duties) != len(errors_ps):
+        raise ValueError("one duty a cycle is needed")
+    names = cells(buffered)
+    for attempt, retry in enumerate(RETRIES):
+        text = deck(header, netlist, errors_ps, duties, vctrl, names, f"{name}.dat", retry,
+                    start_cm)
+        try:
+            run_checked(text, workdir, name)
+            break
+        except spicerun.SimulationError:
+            log = (Path(workdir) / f"{name}.log").read_text(errors="replace").lower()
+            if "timestep too small" not in log or attempt + 1 == len(RETRIES):
+                raise
+            tmax, shunt = RETRIES[attempt + 1]
+            print(f"pd: {name} rerun with {tmax:g} ps steps and {shunt:g} ohm shunts",
+                  file=sys.stderr)
+    columns = spicerun.read_table(Path(workdir) / f"{name}.dat", len(RECORD))
+    t_ps = columns[0] * 1e12
+    vdd = vdd_of(header)
+    powers = {"pd": -columns[4] * vdd, "pd_vi": -columns[5] * vdd}
+    return cycle_figures(t_ps, columns[1], columns[2], columns[3], powers, len(errors_ps))
+
+
+def run_checked(text, workdir, name):
+    """spicerun.run, accepting a singular Newton step that a later operating-point method cured.
+
+    A diode fed by an ideal current source, or a node between two off devices, can leave a step of
+    the operating point singular before gmin stepping, source stepping or the transient start
+    finds it.
+    """
+    log = spicerun.run(text, workdir, name=name, allowed=("singular matrix",))
+    cured = ("stepping completed", "transient op finished successfully")
+    if "singular matrix" in log.lower() and not any(word in log.lower() for word in cured):
+        raise spicerun.SimulationError(f"{name}: singular matrix (see {name}.log)")
+    return log
+
+
+def vdd_of(header):
+    for line in header.splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) == 3 and words[0].lower() == ".param" and words[1].lower() == "vdd":
+            return float(words[2])
+    raise spicerun.SimulationError("header sets no vdd")
+
+
+# ---------------------------------------------------------------- measurements
+
+def window_mean(t, y, start, stop):
+    """Time average of y over [start, stop], sampled points joined linearly."""
+    t = numpy.asarray(t, dtype=float)
+    y = numpy.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape or t.size < 2:
+        raise MeasurementError("record: time and value must be equal one-dimensional arrays")
+    if not (numpy.all(numpy.isfinite(t)) and numpy.all(numpy.isfinite(y))):
+        raise MeasurementError("record: NaN or infinite values")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} lies outside the record")
+    inside = (t > start) & (t < stop)
+    ts = numpy.concatenate(([start], t[inside], [stop]))
+    ys = numpy.concatenate(([numpy.interp(start, t, y)], y[inside], [numpy.interp(stop, t, y)]))
+    return float(numpy.sum(0.5 * (ys[1:] + ys[:-1]) * numpy.diff(ts)) / (stop - start))
+
+
+def cycle_figures(t_ps, current, vdp, vdn, powers, cycles):
+    """Per cycle k: full-period mean current and power, and the means while the sample is held.
+
+    Cycle k runs from REF's rising edge k to edge k+1. Its held part starts once REF
+    has fallen (the transfer is over) and stops 100 ps ahead of the next rising edge.
+    """
+    vdp, vdn = numpy.asarray(vdp, dtype=float), numpy.asarray(vdn, dtype=float)
+    full, held, volts, common = [], [], [], []
+    watts = {name: [] for name in powers}
+    for k in range(cycles):
+        start = FIRST_EDGE_PS + k * PERIOD_PS
+        stop = start + PERIOD_PS
+        full.append(window_mean(t_ps, current, start, stop))
+        for name, power in powers.items():
+            watts[name].append(window_mean(t_ps, power, start, stop))
+        hold = (start + 0.55 * PERIOD_PS, stop - 100.0)
+        held.append(window_mean(t_ps, current, *hold))
+        volts.append(window_mean(t_ps, vdp - vdn, *hold))
+        common.append(window_mean(t_ps, 0.5 * (vdp + vdn), *hold))
+    figures = {"current": numpy.array(full), "held_current": numpy.array(held),
+               "held_volts": numpy.array(volts), "held_common": numpy.array(common)}
+    figures.update({f"power_{name}": numpy.array(values) for name, values in watts.items()})
+    return figures
+
+
+def slope(errors_ps, values, low, high):
+    """Slope between the points at -high and +high, and at -low and +low, per ps."""
+    table = dict(zip(errors_ps, values))
+    missing = [e for e in (-low, low, -high, high) if e not in table]
+    if missing:
+        raise MeasurementError(f"transfer curve lacks errors {missing}")
+    return ((table[low] - table[-low]) / (2 * low), (table[high] - table[-high]) / (2 * high))
+
+
+def small_gain_pct(errors_ps, currents):
+    small, large = slope(errors_ps, currents, SMALL_PS, LARGE_PS)
+    if large == 0:
+        raise MeasurementError("no gain at 20 ps")
+    return 100 * small / large
+
+
+def linear_range_ps(errors_ps, currents, tolerance=0.1):
+    """Least phase error, of either sign, where the curve leaves the 20 ps line by tolerance."""
+    table = dict(zip(errors_ps, currents))
+    _, gain = slope(errors_ps, currents, SMALL_PS, LARGE_PS)
+    centre = 0.5 * (table[LARGE_PS] + table[-LARGE_PS])
+    if gain == 0:
+        raise MeasurementError("no gain at 20 ps")
+    ends = []
+    for sign in (1, -1):
+        points = sorted(e for e in table if e * sign > LARGE_PS)
+        points = points if sign > 0 else points[::-1]
+        if not points:
+            raise MeasurementError(f"no point beyond {sign * LARGE_PS:g} ps")
+        previous = (LARGE_PS, 0.0)
+        for e in points:
+            deviation = abs((table[e] - centre) / (gain * e) - 1)
+            if deviation >= tolerance:
+                x0, d0 = previous
+                ends.append(x0 + (abs(e) - x0) * (tolerance - d0) / (deviation - d0))
+                break
+            previous = (abs(e), deviation)
+        else:
+            raise MeasurementError(f"curve stays linear to {sign * abs(points[-1]):g} ps: "
+                                   "sweep further")
+    return min(ends)
+
+
+def memory_pct(held, base, kicked):
+    """Residue of a one-cycle error: held output of cycle kicked+1 over that of cycle kicked."""
+    step = held[kicked] - held[base]
+    if step == 0:
+        raise MeasurementError("the one-cycle error moved nothing")
+    return 100 * (held[kicked + 1] - held[base]) / step
+
+
+def offset_stat_ps(offsets):
+    """|mean| + 3 sigma of a set of offsets."""
+    values = numpy.asarray(offsets, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not numpy.all(numpy.isfinite(values)):
+        raise MeasurementError("offsets: need two or more finite values")
+    return float(abs(values.mean()) + 3 * values.std(ddof=1))
+
+
+def worst_offset_ps(by_duty):
+    """Worst |mean| + 3 sigma over the duty cases."""
+    if not by_duty:
+        raise MeasurementError("no duty case")
+    return max(offset_stat_ps(values) for values in by_duty.values())
+
+
+# ---------------------------------------------------------------- mismatch
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(f|p|n|u|m|)$", re.I)
+
+
+def parse_length(text):
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise MeasurementError(f"length {text!r} is not a plain number")
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
+
+
+def device_sigma_v(line):
+    """Threshold sigma of one device line from its nfin and l."""
+    line = line.split("$")[0]
+    words = dict(w.split("=", 1) for w in line.lower().split() if "=" in w)
+    if "nfin" not in words or "l" not in words:
+        raise MeasurementError(f"device without nfin and l: {line.strip()}")
+    area = float(words["nfin"]) * FIN_WIDTH_UM * parse_length(words["l"]) * 1e6
+    if area <= 0:
+        raise MeasurementError(f"device of no area: {line.strip()}")
+    return A_VT_MV_UM * 1e-3 / math.sqrt(area)
+
+
+def with_mismatch(netlist, seed, cells=MISMATCH_CELLS):
+    """The netlist with a drawn delvtrand on every device of the named subcircuits."""
+    rng = numpy.random.default_rng(seed)
+    lines = netlist.replace("\n+", " ").splitlines()
+    inside, drawn, seen = None, 0, set()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1].lower() if words[1].lower() in cells else None
+            if inside:
+                seen.add(inside)
+        elif words and words[0].lower() == ".ends":
+            inside = None
+        elif inside and words and words[0][0] in "Nn":
+            device, _, comment = line.partition("$")
+            sigma = device_sigma_v(device)
+            drawn_line = f"{device.rstrip()} delvtrand={sigma * rng.standard_normal():.6e}"
+            lines[index] = f"{drawn_line} ${comment}" if comment else drawn_line
+            drawn += 1
+    missing = set(cells) - seen
+    if missing:
+        raise MeasurementError("netlist lacks " + ", ".join(sorted(missing)))
+    if drawn == 0:
+        raise MeasurementError("no device to draw")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- runs
+
+def sequence(points, settle=SETTLE):
+    """Cycle errors holding each point for settle+1 cycles; index of each point's last cycle."""
+    errors, last = [], []
+    for point in points:
+        errors += [point] * (settle + 1)
+        last.append(len(errors) - 1)
+    return errors, last
+
+
+def sweep(header, netlist, workdir, name, chunks, vctrl=VCTRL_MID, buffered=False,
+          start_cm=None):
+    """Mean output current and held differential at each phase error, one run a chunk."""
+    currents, volts = {}, {}
+    for index, chunk in enumerate(chunks):
+        errors, last = sequence(chunk)
+        run = simulate(header, netlist, workdir, f"{name}{index}", errors, vctrl=vctrl,
+                       buffered=buffered, start_cm=start_cm)
+        for e, k in zip(chunk, last):
+            currents[e] = run["current"][k]
+            volts[e] = run["held_volts"][k]
+    return currents, volts
+
+
+def chunked(errors_ps):
+    """Runs of CHUNK points: the small errors first, then each sign climbing away from zero.
+
+    Each point inherits 0.15**(SETTLE+1) of the last one's output, so neighbours are kept close.
+    """
+    def key(e):
+        large = abs(e) > LARGE_PS
+        return (large, large and e < 0, abs(e), e)
+
+    order = sorted(set(float(e) for e in errors_ps), key=key)
+    groups = [[e for e in order if abs(e) <= LARGE_PS], [e for e in order if e > LARGE_PS],
+              [e for e in order if e < -LARGE_PS]]
+    return [group[k:k + CHUNK] for group in groups for k in range(0, len(group), CHUNK)]
+
+
+def lock_common(header, netlist, workdir, buffered=False):
+    """Common mode of the held nodes at zero phase error, to start later runs from."""
+    run = simulate(header, netlist, workdir, "common", [0.0] * (SETTLE + 2), buffered=buffered)
+    return float(run["held_common"][-1])
+
+
+def transfer_curve(header, netlist, workdir, errors_ps, vctrl=VCTRL_MID, buffered=False):
+    """Mean converter output current (A, into VCTRL) for each phase error (ps, REF ahead)."""
+    if len(errors_ps) == 0:
+        raise ValueError("no phase error given")
+    start_cm = lock_common(header, netlist, workdir, buffered)
+    currents, _ = sweep(header, netlist, workdir, "transfer", chunked(errors_ps), vctrl,
+                        buffered, start_cm)
+    return numpy.array([currents[float(e)] for e in errors_ps])
+
+
+def main_figures(header, netlist, workdir, buffered=False):
+    """Gain, dead zone, linear range and memory at VCTRL = 0.35 V, and power in lock."""
+    errors = [0.0] * (SETTLE + 2) + [MEMORY_PS, 0.0]
+    base, kicked = SETTLE + 1, SETTLE + 2
+    kick = simulate(header, netlist, workdir, "memory", errors, buffered=buffered)
+    start_cm = float(kick["held_common"][base])
+
+    points = [-SMALL_PS, SMALL_PS, -LARGE_PS, LARGE_PS] + [s * e for s in (1, -1)
+                                                           for e in SWEEP_PS]
+    currents, volts = sweep(header, netlist, workdir, "sweep", chunked(points),
+                            buffered=buffered, start_cm=start_cm)
+    points = sorted(currents)
+    values = [currents[e] for e in points]
+    _, gain_a = slope(points, values, SMALL_PS, LARGE_PS)
+    _, gain_v = slope(points, [volts[e] for e in points], SMALL_PS, LARGE_PS)
+    figures = {
+        "gain_mv_per_ps": gain_v * 1e3,
+        "i_eq_ma": gain_a * PERIOD_PS * 1e3,
+        "small_gain_pct": small_gain_pct(points, values),
+        "t_lin_ps": linear_range_ps(points, values),
+        "memory_pct": memory_pct(kick["held_current"], base, kicked),
+        "i_max_ua": max(values) * 1e6,
+        "i_min_ua": min(values) * 1e6,
+        "held_common_mv": start_cm * 1e3,
+        "power_pd_mw": kick["power_pd"][base] * 1e3,
+        "power_pd_vi_mw": kick["power_pd_vi"][base] * 1e3,
+    }
+    return figures, gain_a, start_cm
+
+
+def leakage(header, netlist, workdir, vctrl):
+    """Idle current of fd_cp and of lpf's released preset into the filter at vctrl, if present."""
+    parts, lines = [], []
+    if (ROOT / "analog" / "fd_cp.sp").exists():
+        parts.append("fd_cp")
+        lines += [f"icp vdd irefcp {IREF:g}", "xcp vdd 0 0 0 irefcp vc1 fd_cp"]
+    if (ROOT / "analog" / "lpf.sp").exists():
+        parts.append("lpf")
+        lines += [f"vpre vpre 0 {VCTRL_MID:g}", "xlpf vdd 0 vctrl vc1 0 vpre lpf"]
+    if not parts:
+        return 0.0, parts
+    text = "\n".join([f"* idle leakage into the filter at {vctrl:.3f} V", header,
+                      spicerun.cell_netlist(parts), "vdd vdd 0 {vdd}",
+                      f"vctrl vctrl 0 {vctrl:.4f}", f"vc1 vc1 0 {vctrl:.4f}", *lines,
+                      ".options rshunt=1e11", ".control", "op",
+                      "let ileak = i(vctrl) + i(vc1)", "print ileak", ".endc", ".end", ""])
+    log = run_checked(text, workdir, f"leak{vctrl * 1000:.0f}")
+    return spicerun.results(log, ["ileak"])["ileak"], parts
+
+
+def window_figures(header, netlist, workdir, gain_a, start_cm, buffered=False):
+    """Static error that the converter and the idle leakage imply across the window."""
+    figures, worst = {}, 0.0
+    for vctrl in WINDOW:
+        run = simulate(header, netlist, workdir, f"window{vctrl * 1000:.0f}",
+                       [0.0] * (SETTLE + 1), vctrl=vctrl, buffered=buffered, start_cm=start_cm)
+        leak, parts = leakage(header, netlist, workdir, vctrl)
+        error_ps = abs((run["current"][-1] + leak) / gain_a)
+        figures[f"window_error_ps_{vctrl * 1000:.0f}mv"] = error_ps
+        figures[f"leak_ua_{vctrl * 1000:.0f}mv"] = leak * 1e6
+        worst = max(worst, error_ps)
+    figures["window_error_ps"] = worst
+    return figures
+
+
+def offset_figures(header, netlist, workdir, gain_a, start_cm, buffered=False):
+    """Offset over the mismatch seeds, FB duty 40% then 60% in one run a seed.
+
+    The 60% part settles one cycle less, since it starts from the 40% part's steady state.
+    """
+    duties = [0.4] * (SEED_SETTLE + 1) + [0.6] * SEED_SETTLE
+    cases = {0.4: SEED_SETTLE, 0.6: 2 * SEED_SETTLE}
+    by_duty = {duty: [] for duty in cases}
+    for seed in SEEDS:
+        run = simulate(header, with_mismatch(netlist, seed), workdir, f"seed{seed}",
+                       [0.0] * len(duties), duties, buffered=buffered, start_cm=start_cm)
+        for duty, k in cases.items():
+            by_duty[duty].append(-run["current"][k] / gain_a)
+    figures = {f"offset_3sigma_ps_duty{duty * 100:.0f}": offset_stat_ps(values)
+               for duty, values in by_duty.items()}
+    figures["offset_3sigma_ps"] = worst_offset_ps(by_duty)
+    figures["offset_mean_ps"] = float(numpy.mean(by_duty[0.4] + by_duty[0.6]))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=spicerun.corner_from_env())
+    parser.add_argument("--temp", type=float, help="override the corner's temperature")
+    parser.add_argument("--workdir", default="build/pd")
+    parser.add_argument("--no-seeds", action="store_true", help="leave out the mismatch run")
+    parser.add_argument("--refbuf", action="store_true",
+                        help="drive REF and FB through refbuf instead of the source impedance")
+    args = parser.parse_args(argv)
+
+    overrides = {} if args.temp is None else {"temp": args.temp}
+    header = spicerun.header_for(args.corner, **overrides)
+    netlist = spicerun.cell_netlist(cells(args.refbuf))
+    workdir = Path(args.workdir) / (args.corner if args.temp is None else
+                                    f"{args.corner}_{args.temp:g}")
+    try:
+        figures, gain_a, start_cm = main_figures(header, netlist, workdir, args.refbuf)
+        figures.update(window_figures(header, netlist, workdir, gain_a, start_cm, args.refbuf))
+        if not args.no_seeds:
+            figures.update(offset_figures(header, netlist, workdir, gain_a, start_cm,
+                                          args.refbuf))
+    except (spicerun.SimulationError, MeasurementError) as err:
+        print(f"pd: {err}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

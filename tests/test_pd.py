@@ -1,0 +1,204 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import pd  # noqa: E402
+from benches.measure import MeasurementError  # noqa: E402
+
+
+# time averages
+
+def test_window_mean_of_a_ramp():
+    t = numpy.linspace(0, 10, 11)
+    assert pd.window_mean(t, t, 2.5, 6.5) == pytest.approx(4.5)
+    assert pd.window_mean(t, 2 * numpy.ones(11), 0, 10) == pytest.approx(2.0)
+
+
+def test_window_mean_refuses_bad_records():
+    t = numpy.linspace(0, 10, 11)
+    with pytest.raises(MeasurementError):
+        pd.window_mean(t, t, 5, 12)
+    with pytest.raises(MeasurementError):
+        pd.window_mean(t, numpy.where(t > 4, numpy.nan, t), 0, 10)
+    with pytest.raises(MeasurementError):
+        pd.window_mean(t, t[:5], 0, 4)
+
+
+def synthetic_cycles(levels, spike=5e-6):
+    """Current that holds levels[k] in cycle k, with a spike during each transfer."""
+    t = numpy.arange(0, pd.FIRST_EDGE_PS + len(levels) * pd.PERIOD_PS + 1, 5.0)
+    current = numpy.zeros_like(t)
+    for k, level in enumerate(levels):
+        start = pd.FIRST_EDGE_PS + k * pd.PERIOD_PS
+        current[(t >= start) & (t < start + pd.PERIOD_PS)] = level
+        current[(t >= start) & (t < start + 400)] += spike
+    return t, current
+
+
+def test_cycle_figures_split_held_and_full_means():
+    levels = [1e-6, -3e-6, 2e-6]
+    t, current = synthetic_cycles(levels)
+    vdp, vdn = 0.1 + 500 * current, 0.1 - 500 * current
+    figures = pd.cycle_figures(t, current, vdp, vdn, {"pd": numpy.full_like(t, 7e-5)}, 3)
+    assert figures["held_current"] == pytest.approx(levels, abs=1e-9)
+    assert figures["current"] == pytest.approx([v + 5e-6 * 0.1 for v in levels], abs=2e-8)
+    assert figures["held_volts"] == pytest.approx([1e-3, -3e-3, 2e-3], abs=1e-6)
+    assert figures["held_common"] == pytest.approx([0.1] * 3)
+    assert figures["power_pd"] == pytest.approx([7e-5] * 3)
+
+
+def test_cycle_figures_need_every_cycle():
+    t, current = synthetic_cycles([1e-6, 1e-6])
+    with pytest.raises(MeasurementError):
+        pd.cycle_figures(t, current, current, current, {}, 3)
+
+
+# transfer curve
+
+def curve(errors, gain=1e-7, dead=0.0, top=math.inf, bottom=math.inf):
+    values = []
+    for e in errors:
+        live = max(abs(e) - dead, 0.0) * math.copysign(1, e)
+        values.append(gain * max(min(live, top), -bottom))
+    return values
+
+
+def test_small_gain_of_a_line_and_of_a_dead_zone():
+    errors = [-20.0, -1.0, 1.0, 20.0]
+    assert pd.small_gain_pct(errors, curve(errors)) == pytest.approx(100)
+    assert pd.small_gain_pct(errors, curve(errors, dead=0.5)) == pytest.approx(50 / 0.975)
+    assert pd.small_gain_pct(errors, curve(errors, dead=2)) == pytest.approx(0)
+
+
+def test_small_gain_needs_its_points():
+    with pytest.raises(MeasurementError):
+        pd.small_gain_pct([-20.0, 1.0, 20.0], [-2e-6, 1e-7, 2e-6])
+
+
+def test_linear_range_of_a_clipped_line():
+    errors = sorted({-1.0, 1.0} | {float(s * e) for s in (-1, 1) for e in range(20, 301, 10)})
+    # clipped at 100 ps, the curve is 10% short of the line at 111.1 ps
+    assert pd.linear_range_ps(errors, curve(errors, top=100, bottom=100)) == pytest.approx(
+        111.1, abs=0.5)
+    # the least of both signs, whichever side clips first
+    assert pd.linear_range_ps(errors, curve(errors, top=100, bottom=60)) == pytest.approx(
+        66.7, abs=0.5)
+    assert pd.linear_range_ps(errors, curve(errors, top=60, bottom=100)) == pytest.approx(
+        66.7, abs=0.5)
+
+
+def test_linear_range_fails_when_the_sweep_never_leaves_the_line():
+    errors = [-100.0, -20.0, -1.0, 1.0, 20.0, 100.0]
+    with pytest.raises(MeasurementError):
+        pd.linear_range_ps(errors, curve(errors))
+    with pytest.raises(MeasurementError):
+        pd.linear_range_ps(errors[1:], curve(errors[1:], top=50, bottom=50))
+
+
+def test_memory_is_next_cycle_residue():
+    held = [0.1, 0.1, 0.1, 10.1, 2.1, 0.5]
+    assert pd.memory_pct(held, 2, 3) == pytest.approx(20)
+    with pytest.raises(MeasurementError):
+        pd.memory_pct([1.0, 1.0, 1.0], 0, 1)
+
+
+# offset statistics
+
+def test_offset_statistic():
+    assert pd.offset_stat_ps([1, -1, 1, -1]) == pytest.approx(3 * math.sqrt(4 / 3))
+    assert pd.offset_stat_ps([2, 2, 2]) == pytest.approx(2)
+    assert pd.offset_stat_ps([-2, -2, -2]) == pytest.approx(2)
+
+
+def test_worst_offset_in_both_orders():
+    narrow, wide = [0.5, -0.5, 0.5, -0.5], [3.0, -3.0, 3.0, -3.0]
+    expected = pd.offset_stat_ps(wide)
+    assert pd.worst_offset_ps({0.4: narrow, 0.6: wide}) == pytest.approx(expected)
+    assert pd.worst_offset_ps({0.4: wide, 0.6: narrow}) == pytest.approx(expected)
+
+
+def test_offset_statistic_refuses_missing_data():
+    with pytest.raises(MeasurementError):
+        pd.offset_stat_ps([1.0])
+    with pytest.raises(MeasurementError):
+        pd.offset_stat_ps([1.0, math.nan, 2.0])
+    with pytest.raises(MeasurementError):
+        pd.worst_offset_ps({})
+
+
+# mismatch
+
+NETLIST = """* two cells and a bystander
+.subckt pd VDD VSS A Y
+N1 Y A VSS VSS nmos_lvt nfin=4 l=20n $ size=reason
+N2 Y A VDD VDD pmos_lvt nfin=8
++ l=1u
+C1 Y VSS 1f
+.ends pd
+.subckt pd_vi VDD VSS A Y
+N1 Y A VSS VSS nmos_slvt nfin=2 l=200n
+.ends pd_vi
+.subckt other VDD VSS A Y
+N1 Y A VSS VSS nmos_lvt nfin=1 l=20n
+.ends other
+"""
+
+
+def test_device_sigma_follows_area():
+    sigma = pd.device_sigma_v("N1 Y A VSS VSS nmos_lvt nfin=4 l=20n")
+    assert sigma == pytest.approx(1.2e-3 / math.sqrt(4 * 0.0705 * 0.02))
+    assert pd.device_sigma_v("N1 Y A VSS VSS nmos_lvt nfin=16 l=80n") == pytest.approx(sigma / 4)
+
+
+def test_device_sigma_needs_nfin_and_l():
+    with pytest.raises(MeasurementError):
+        pd.device_sigma_v("N1 Y A VSS VSS nmos_lvt l=20n")
+    with pytest.raises(MeasurementError):
+        pd.device_sigma_v("N1 Y A VSS VSS nmos_lvt nfin=2 l={lmin}")
+
+
+def drawn(text):
+    return [float(v) for v in re.findall(r"delvtrand=(\S+)", text)]
+
+
+def test_mismatch_draws_every_device_of_the_named_cells_only():
+    text = pd.with_mismatch(NETLIST, 3)
+    assert len(drawn(text)) == 3
+    # the draw must land ahead of a trailing comment, where ngspice still reads it
+    assert all("$" not in line.split("delvtrand")[0] for line in text.splitlines()
+               if "delvtrand" in line and "$" in line)
+    other = text[text.index(".subckt other"):]
+    assert "delvtrand" not in other
+    assert drawn(text) == drawn(pd.with_mismatch(NETLIST, 3))
+    assert drawn(text) != drawn(pd.with_mismatch(NETLIST, 4))
+
+
+def test_mismatch_spread_matches_sigma():
+    values = numpy.array([drawn(pd.with_mismatch(NETLIST, seed))[0] for seed in range(400)])
+    sigma = pd.device_sigma_v("N1 Y A VSS VSS nmos_lvt nfin=4 l=20n")
+    assert values.std() == pytest.approx(sigma, rel=0.15)
+
+
+def test_mismatch_needs_both_cells():
+    with pytest.raises(MeasurementError):
+        pd.with_mismatch(NETLIST.replace("pd_vi", "pd_other"), 1)
+
+
+# stimulus
+
+def test_clock_edges_cross_half_supply_at_their_times():
+    text = pd.clock_pwl([1000.0, 5000.0], [2000.0, 1600.0], 9000.0)
+    points = re.findall(r"([0-9.]+)p (\S+)", text)
+    times = [float(t) for t, _ in points]
+    assert times == [0.0, 987.5, 1012.5, 2987.5, 3012.5, 4987.5, 5012.5, 6587.5, 6612.5]
+    assert [v for _, v in points][1:3] == ["0", "{vdd}"]
+
+
+def test_clock_refuses_overlapping_edges():
+    with pytest.raises(ValueError):
+        pd.clock_pwl([1000.0, 1010.0], [2000.0, 2000.0], 9000.0)
