@@ -24,3 +24,101 @@ Sample lagging the ramp
 Converter compressing early
    A tanh characteristic already cut the converter's current by 11% at 50 ps. It was replaced by a
    knee of order 4 (3.5% at 50 ps).
+
+Phase detector and converter
+----------------------------
+
+Weak charging
+   Turning on the charging sources kicked their shared 10 uA bias gate up by 0.2 V, cutting the gain
+   to 0.3 mV/ps. A 2 pF decoupling capacitor on that gate fixed it.
+
+Timestep too small at latch edges
+   ngspice's default charge tolerance (10 fC) is far above the 0.1 fC on a node of this kit, so
+   steps ran across latch edges and then failed. Every bench now sets ``chgtol=1e-17``, which also
+   allows 100 ps steps between edges.
+
+Operating point failing at -40 C
+   Nodes between two off devices had no DC path, because the OSDI model adds no gmin. Every bench
+   now sets ``rshunt=1e11``.
+
+First-cycle glitch under mismatch
+   At power-up the latch nodes were held high only by leakage, and some seeds started one current
+   at DC. The keeper was made 4 fins, and the hold nodes start at their locked common mode.
+
+Mismatch draw skipping devices
+   ``delvtrand`` was appended after a trailing ``$`` comment, so ngspice ignored it. The draw is now
+   placed before the comment, and a test covers it.
+
+Latch timing mismatch
+   A 2-fin pull-up drove the 32-fin switch gate slowly, turning current mismatch into timing offset.
+   Larger latch devices cut the detector's offset sigma from 1.65 to 0.68 ps.
+
+Dead zone after a faster reset
+   A shorter overlap cut the small-signal gain to 69% of the large-signal gain. Two more reset
+   inverters brought it back to 93%.
+
+Offset moving with the feedback duty
+   The transfer switches were stacked in a different order on the two sides. The stacks are now
+   symmetric.
+
+Slow mirrors in the converter
+   2 um mirrors raised the memory to 25% and cut t_lin to 44 ps. They were taken back to 1 um.
+
+Trim too weak at the window's bottom
+   With 2 um trim devices the replica loop could not hold its node at 0.20 V at ss. Shorter, wider
+   trim devices fixed it.
+
+Bias and regulator
+------------------
+
+Reference headroom
+   A 0.55 V reference followed 60% of VDD, because its PMOS source was in triode at 0.665 V. The
+   reference now sits at 0.37 V and the regulator scales it by 1.49.
+
+Supply rejection of the reference
+   The bias core passes about a quarter of the supply ripple. VREF is filtered at 80 kHz, with a
+   switch that bypasses the filter for about 140 ns after EN.
+
+Slow reference start
+   The VREF branch charged its filter capacitors from about 5 uA and took over 200 ns. The branch
+   current was doubled and the capacitors reduced.
+
+Floating nodes while disabled
+   The operating point failed at ss and -40 C with EN low, because the start-up node, the gate
+   node of the bias and the regulator's tail floated. They are pulled low while disabled.
+
+Regulator rising at no load
+   At 125 C VREG rose 7% with no load, from pass-device leakage and the amplifier's limited swing.
+   The pass device is now high-threshold and the feedback divider draws 90 uA.
+
+Regulator phase margin
+   The margin was 17 to 35 degrees at 1 to 6 mA. A 4 nF output capacitor with 1 ohm in series, plus
+   50 pF directly on VREG, brought it to 50 degrees or more.
+
+Broken loop-gain bench
+   Breaking the regulator loop with a 1 MH inductor gave a -7e16 V operating point with no error
+   message. The break is now 1 Gohm and 1 F, and the bench checks the operating point.
+
+Frequency detector, filter and pump
+-----------------------------------
+
+Dynamic flip-flops without a DC path
+   The first frequency detector used dynamic flip-flops, whose operating point came out as NaN. The
+   flip-flops are now static NOR latches, with one small device per stack node tying it low at -40 C.
+
+Threshold too long at ss
+   The frequency detector's threshold was 0.95 ns at ss. Its delay capacitor went from 40 to 34 fF,
+   giving 0.32 to 0.81 ns over the corners.
+
+Weak UP current
+   The pump's UP side gave 1.9 mA mid-window, because its PMOS source had little drain headroom. The
+   PMOS mirror ratio was raised to 300.
+
+Precharge buffer offset
+   The buffer's offset was 4.4 mV at ss against the 5 mV requirement. The mirror was lengthened to
+   80 nm, bringing it to 3.1 mV.
+
+Time steps in the detector runs
+   Runs stopped on "timestep too small" at maximum steps of 10 to 100 ps, and an ``.ic`` on a
+   resistor-fed gate node did the same. The benches use 5 ps with 2 and 1 ps retries and put no
+   ``.ic`` on such nodes.

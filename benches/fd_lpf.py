@@ -1,0 +1,358 @@
+"""Frequency detector, its pump and the filter's preset: threshold, pump current, leakage, precharge."""
+
+import argparse
+import resource
+import sys
+from pathlib import Path
+
+import numpy
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import spicerun  # noqa: E402
+from benches.measure import MeasurementError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 4e-9
+EDGE = 25e-12
+SOURCE_OHM = 100
+FIRST_EDGE = 2e-9
+VC1_HOLD = 0.35
+WINDOW = (0.20, 0.35, 0.50)
+LOCK_ERRORS = (0.0, 50e-12, -50e-12, 100e-12, -100e-12)
+SWEEP_ERRORS = (0.2e-9, 0.3e-9, 0.5e-9, 0.7e-9, 0.9e-9, 1.1e-9, 1.3e-9)
+MIN_WIDTH = 30e-12
+PRESET_BAND = 5e-3
+PRESET_AT = 5e-9
+PRESET_STOP = 250e-9
+STEPS = ("5p", "2p", "1p")
+
+# ngspice warns of a singular matrix on its way to some operating points and then finds them by
+# gmin stepping. The warning is let through, and the figures are checked instead.
+GMIN_WARNING = ("singular matrix",)
+
+
+# ---------------------------------------------------------------- measurements
+
+def _record(values, name, minimum=3):
+    try:
+        array = numpy.asarray(values, dtype=float)
+    except (TypeError, ValueError) as err:
+        raise MeasurementError(f"{name}: not a numeric record") from err
+    if array.ndim != 1 or array.size < minimum:
+        raise MeasurementError(f"{name}: expected at least {minimum} samples")
+    if not numpy.all(numpy.isfinite(array)):
+        raise MeasurementError(f"{name}: NaN or infinite values")
+    return array
+
+
+def high_time(t, v, level, start, stop):
+    """Time that v spends above level between start and stop, from linear interpolation."""
+    t = _record(t, "time")
+    v = _record(v, "signal")
+    if t.size != v.size:
+        raise MeasurementError(f"time has {t.size} points, signal {v.size}")
+    if numpy.any(numpy.diff(t) < 0):
+        raise MeasurementError("time is not monotonic")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasurementError("window lies outside the record")
+    grid = numpy.linspace(start, stop, max(int((stop - start) / 1e-12), 2) + 1)
+    above = numpy.interp(grid, t, v) > level
+    return float(above[:-1].sum() * (grid[1] - grid[0]))
+
+
+def threshold(errors, widths, min_width=MIN_WIDTH, slack=20e-12):
+    """Phase error below which the detector stays silent, from one side's pulse widths.
+
+    A pulse passes the part of the error beyond the threshold, so each pulse of width w at error
+    e gives e - w. The smallest error that gives a pulse of min_width or more is used, and every
+    error below the threshold, less the slack, must give no pulse at all.
+    """
+    errors = _record(errors, "errors", 2)
+    widths = _record(widths, "widths", 2)
+    if errors.size != widths.size:
+        raise MeasurementError("errors and widths differ in length")
+    if numpy.any(errors <= 0) or numpy.any(widths < 0):
+        raise MeasurementError("errors must be positive and widths not negative")
+    passed = numpy.flatnonzero(widths >= min_width)
+    if passed.size == 0:
+        raise MeasurementError("no error in the sweep passed the detector")
+    first = passed[numpy.argmin(errors[passed])]
+    found = errors[first] - widths[first]
+    quiet = errors < found - slack
+    if numpy.any(widths[quiet] > 0):
+        raise MeasurementError("a pulse below the threshold: the detector is not a clean filter")
+    if not numpy.any(quiet):
+        raise MeasurementError("no error in the sweep lies below the threshold")
+    return float(found)
+
+
+def settle_within(t, v, target, band, start):
+    """Time from start until v stays within band of target to the end of the record."""
+    t = _record(t, "time")
+    v = _record(v, "signal")
+    if t.size != v.size:
+        raise MeasurementError(f"time has {t.size} points, signal {v.size}")
+    if not t[0] <= start < t[-1]:
+        raise MeasurementError("start lies outside the record")
+    outside = numpy.flatnonzero(numpy.abs(v - target) > band)
+    if outside.size == 0:
+        raise MeasurementError("signal was within the band from the start")
+    last = outside[-1]
+    if last + 1 >= t.size:
+        raise MeasurementError("signal is not within the band at the end of the record")
+    return max(float(t[last + 1]) - start, 0.0)
+
+
+# ---------------------------------------------------------------- detector and pump
+
+def cycle_plan():
+    """(error, side) for each reference cycle: positive error is FB late, so UP should act.
+
+    The detector is disabled for the cycles marked off.
+    """
+    plan = [(error, "lock") for error in LOCK_ERRORS]
+    plan += [(error, "up") for error in SWEEP_ERRORS]
+    plan += [(-error, "dn") for error in SWEEP_ERRORS]
+    plan += [(SWEEP_ERRORS[-1], "off"), (-SWEEP_ERRORS[-1], "off")]
+    return plan
+
+
+def pwl(rises, high=PERIOD / 2):
+    points = ["0 0"]
+    for rise in rises:
+        points += [f"{rise:.5e} 0", f"{rise + EDGE:.5e} {{vdd}}",
+                   f"{rise + high:.5e} {{vdd}}", f"{rise + high + EDGE:.5e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def detector_deck(header, netlist, step, plan):
+    ref = [FIRST_EDGE + k * PERIOD for k in range(len(plan))]
+    fb = [r + error for r, (error, _) in zip(ref, plan)]
+    stop = ref[-1] + PERIOD
+    first_off = next(k for k, (_, side) in enumerate(plan) if side == "off")
+    disable = ref[first_off] - PERIOD / 2
+    return f"""* Oranis-Ring frequency detector threshold, with its pump into a held VC1
+{header}
+{netlist}
+vdd vdd 0 {{vdd}}
+vref refsrc 0 {pwl(ref)}
+vfb fbsrc 0 {pwl(fb)}
+rref refsrc ref {SOURCE_OHM}
+rfb fbsrc fb {SOURCE_OHM}
+ven ensrc 0 pwl(0 {{vdd}} {disable:.5e} {{vdd}} {disable + EDGE:.5e} 0)
+ren ensrc en {SOURCE_OHM}
+iref vdd iref 10u
+xfd vdd 0 ref fb en up dn fd
+xcp vdd 0 up dn iref vc1 fd_cp
+vc1 vc1 0 {VC1_HOLD}
+cw1 ref 0 {{cw}}
+cw2 fb 0 {{cw}}
+cw3 up 0 {{cw}}
+cw4 dn 0 {{cw}}
+cw5 iref 0 {{cw}}
+.options method=trap
+.tran {step} {stop:.5e} 0 {step}
+.control
+run
+wrdata detector.dat v(up) v(dn) i(vc1) v(vdd)
+.endc
+.end
+"""
+
+
+def too_small(workdir, name):
+    """Whether a failed run stopped on ngspice's time step, which a shorter step can cure."""
+    log = Path(workdir) / f"{name}.log"
+    return log.exists() and "timestep too small" in log.read_text(errors="replace").lower()
+
+
+def run_with_steps(make_deck, workdir, name):
+    for step in STEPS:
+        try:
+            return spicerun.run(make_deck(step), workdir, name=name, allowed=GMIN_WARNING)
+        except spicerun.SimulationError:
+            if not too_small(workdir, name) or step == STEPS[-1]:
+                raise
+            print(f"fd_lpf: {name} rerun with {step} steps", file=sys.stderr)
+    raise AssertionError("unreachable")
+
+
+def run_detector(header, netlist, workdir):
+    plan = cycle_plan()
+    run_with_steps(lambda step: detector_deck(header, netlist, step, plan), workdir, "detector")
+    t, up, dn, _, vdd = spicerun.read_table(Path(workdir) / "detector.dat", 4)
+    level = vdd.mean() / 2
+    found = {"fd_lock_pulses": 0, "fd_disabled_pulses": 0}
+    widths = {"up": [], "dn": []}
+    for k, (error, side) in enumerate(plan):
+        # The window starts at the earlier edge and ends before the next cycle's.
+        start = FIRST_EDGE + k * PERIOD + min(error, 0.0) - 0.1e-9
+        stop = start + PERIOD - 0.2e-9
+        up_time = high_time(t, up, level, start, stop)
+        dn_time = high_time(t, dn, level, start, stop)
+        if side in ("lock", "off"):
+            found[f"fd_{'lock' if side == 'lock' else 'disabled'}_pulses"] += (
+                int(up_time > 0) + int(dn_time > 0))
+            continue
+        wrong, right = (dn_time, up_time) if side == "up" else (up_time, dn_time)
+        if wrong > 0:
+            raise MeasurementError(f"{side} error of {abs(error) * 1e9:.2f} ns drove the other side")
+        widths[side].append(right)
+    up_errors = [e for e, side in plan if side == "up"]
+    dn_errors = [-e for e, side in plan if side == "dn"]
+    found["fd_threshold_up_ns"] = threshold(up_errors, widths["up"]) * 1e9
+    found["fd_threshold_dn_ns"] = threshold(dn_errors, widths["dn"]) * 1e9
+    found["fd_threshold_ns"] = max(found["fd_threshold_up_ns"], found["fd_threshold_dn_ns"])
+    return found
+
+
+def pump_deck(header, netlist, up, dn):
+    return f"""* Oranis-Ring frequency-detector pump, output held across the control window
+{header}
+{netlist}
+vdd vdd 0 {{vdd}}
+iref vdd iref 10u
+vup up 0 {{{up}*vdd}}
+vdn dn 0 {{{dn}*vdd}}
+vout out 0 {VC1_HOLD}
+xcp vdd 0 up dn iref out fd_cp
+.control
+foreach level {" ".join(f"{v:g}" for v in WINDOW)}
+alter vout dc = $level
+op
+let iout = i(vout)
+print iout
+end
+.endc
+.end
+"""
+
+
+def run_pump(header, netlist, workdir):
+    currents = {}
+    for mode, up, dn in (("up", 1, 0), ("dn", 0, 1), ("idle", 0, 0)):
+        log = spicerun.run(pump_deck(header, netlist, up, dn), workdir, name=f"pump_{mode}",
+                           allowed=GMIN_WARNING)
+        values = [float(line.split("=")[1]) for line in log.splitlines()
+                  if line.strip().startswith("iout =")]
+        if len(values) != len(WINDOW):
+            raise MeasurementError(f"pump {mode}: {len(values)} of {len(WINDOW)} points")
+        currents[mode] = numpy.array(values)
+    # i(vout) is positive for current pushed into the held node
+    up, dn, idle = currents["up"], -currents["dn"], numpy.abs(currents["idle"])
+    if numpy.any(up <= 0) or numpy.any(dn <= 0):
+        raise MeasurementError("pump current has the wrong sign")
+    if max(up.max(), dn.max(), idle.max()) > 0.1:
+        raise MeasurementError("pump current beyond 100 mA: the operating point failed")
+    middle = WINDOW.index(VC1_HOLD)
+    pulse_min = min(up.min(), dn.min())
+    return {"cp_up_ua": up[middle] * 1e6, "cp_dn_ua": dn[middle] * 1e6,
+            "cp_min_ua": pulse_min * 1e6, "cp_leak_na": idle.max() * 1e9,
+            "cp_leak_ratio": pulse_min / max(idle.max(), 1e-15)}
+
+
+# ---------------------------------------------------------------- filter preset
+
+def preset_deck(header, netlist, step):
+    return f"""* Oranis-Ring filter precharge from zero, VPRE from the bias
+{header}
+{netlist}
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vpre presrc 0 pwl(0 0 {PRESET_AT:g} 0 {PRESET_AT + EDGE:g} {{vdd}})
+rpre presrc pre {SOURCE_OHM}
+xbias vdd 0 en iref0 iref1 iref2 iref3 vref vpre bias
+nrx0 iref0 iref0 0 0 nmos_lvt nfin=2 l=20n
+nrx1 iref1 iref1 0 0 nmos_lvt nfin=2 l=20n
+nrx2 iref2 iref2 0 0 nmos_lvt nfin=2 l=20n
+nrx3 iref3 iref3 0 0 nmos_lvt nfin=2 l=20n
+xlpf vdd 0 vctrl vc1 pre vpre lpf
+cw1 vctrl 0 {{cw}}
+cw2 vc1 0 {{cw}}
+cw3 vpre 0 {{cw}}
+cw4 pre 0 {{cw}}
+.ic v(vctrl)=0 v(vc1)=0
+.options method=trap
+.tran {step} {PRESET_STOP:g} 0 {step}
+.control
+run
+wrdata preset.dat v(vctrl) v(vc1) v(vpre)
+.endc
+.end
+"""
+
+
+def leak_deck(header, netlist):
+    return f"""* Oranis-Ring preset switch leakage with PRE low
+{header}
+{netlist}
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vpr pre 0 0
+xbias vdd 0 en iref0 iref1 iref2 iref3 vref vpre bias
+nrx0 iref0 iref0 0 0 nmos_lvt nfin=2 l=20n
+nrx1 iref1 iref1 0 0 nmos_lvt nfin=2 l=20n
+nrx2 iref2 iref2 0 0 nmos_lvt nfin=2 l=20n
+nrx3 iref3 iref3 0 0 nmos_lvt nfin=2 l=20n
+vctrl vctrl 0 {VC1_HOLD}
+vc1 vc1 0 {VC1_HOLD}
+xlpf vdd 0 vctrl vc1 pre vpre lpf
+.control
+foreach level {" ".join(f"{v:g}" for v in WINDOW)}
+alter vctrl dc = $level
+alter vc1 dc = $level
+op
+let ileak = i(vctrl) + i(vc1)
+print ileak
+end
+.endc
+.end
+"""
+
+
+def run_preset(header, netlist, workdir):
+    run_with_steps(lambda step: preset_deck(header, netlist, step), workdir, "preset")
+    t, vctrl, vc1, vpre = spicerun.read_table(Path(workdir) / "preset.dat", 3)
+    target = float(vpre[-1])
+    found = {"lpf_vpre_v": target}
+    found["lpf_settle_ns"] = max(settle_within(t, vctrl, target, PRESET_BAND, PRESET_AT),
+                                 settle_within(t, vc1, target, PRESET_BAND, PRESET_AT)) * 1e9
+    found["lpf_final_error_mv"] = max(abs(vctrl[-1] - target), abs(vc1[-1] - target)) * 1e3
+    log = spicerun.run(leak_deck(header, netlist), workdir, name="leak", allowed=GMIN_WARNING)
+    values = [float(line.split("=")[1]) for line in log.splitlines()
+              if line.strip().startswith("ileak =")]
+    if len(values) != len(WINDOW):
+        raise MeasurementError(f"switch leakage: {len(values)} of {len(WINDOW)} points")
+    if max(abs(v) for v in values) > 1e-3:
+        raise MeasurementError("switch leakage beyond 1 mA: the operating point failed")
+    found["lpf_leak_na"] = max(abs(v) for v in values) * 1e9
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=spicerun.corner_from_env())
+    parser.add_argument("--temp", type=float, help="temperature in C, over the corner's")
+    parser.add_argument("--vdd", type=float, help="supply in V, over the corner's")
+    parser.add_argument("--workdir", default=str(ROOT / "build" / "fd_lpf"))
+    args = parser.parse_args(argv)
+    overrides = {key: value for key, value in (("temp", args.temp), ("vdd", args.vdd))
+                 if value is not None}
+    header = spicerun.header_for(args.corner, **overrides)
+    try:
+        found = run_detector(header, spicerun.cell_netlist(["fd", "fd_cp"]), args.workdir)
+        found.update(run_pump(header, spicerun.cell_netlist(["fd_cp"]), args.workdir))
+        found.update(run_preset(header, spicerun.cell_netlist(["bias", "lpf"]), args.workdir))
+    except (spicerun.SimulationError, MeasurementError) as err:
+        print(f"fd_lpf bench failed: {err}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
