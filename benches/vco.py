@@ -1,0 +1,562 @@
+"""Oscillator bench: vco_gm, ring, both output buffers and the prescaler on transistors."""
+
+import argparse
+import math
+import resource
+import sys
+from pathlib import Path
+
+import numpy
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import measure, spicerun  # noqa: E402
+from benches.measure import MeasurementError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BANDS = 32
+F_REF = 250e6
+F_LOW = 4.0e9
+F_HIGH = 6.0e9
+VCTRL_LOW = 0.20
+VCTRL_HIGH = 0.50
+PRESET = 0.35
+KVCO_STEP = 0.05
+VREG = 0.55
+LDO_VREF = 0.37  # the ldo's divider makes VREG = 1.49 VREF
+VREG_TOLERANCE = 0.03
+IREF = 10e-6
+SOURCE_OHM = 100
+VREG_OHM = 2
+VREG_CAP = 10e-12
+CLKOUT_LOAD = 20e-15
+EDGE = 20e-12
+
+# Each VCTRL segment settles, then gives CYCLES whole cycles; the first also holds the start.
+SETTLE = 0.25e-9
+START = 0.2e-9
+CYCLES = 4
+STEPS_PER_CYCLE = 50
+TMAX = 3e-12
+RETRY_TMAX = 1e-12
+F_GUESS = 1.8e9
+F_BAND0_GUESS = 4e9
+TMAX_FREQUENCY = 8e9
+
+
+def ring_cells():
+    cells = ["vco_gm", "ring", "cml2cmos"]
+    if (ROOT / "analog" / "ldo.sp").exists():
+        cells.append("ldo")
+    if (ROOT / "analog" / "prescaler.sp").exists():
+        cells.append("prescaler")
+    return cells
+
+
+def vdd_of(header):
+    for line in header.splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) == 3 and words[0].lower() == ".param" and words[1].lower() == "vdd":
+            return float(words[2])
+    raise spicerun.SimulationError("header sets no vdd")
+
+
+def supply_lines(netlist):
+    """VREG from the ldo when its subcircuit is there, else a source behind a resistor."""
+    if ".subckt ldo " in netlist.lower():
+        return ["* ring supply",
+                f"vvref vrefsrc 0 {LDO_VREF}",
+                "rvref vrefsrc vref 10k",
+                "ven ensrc 0 {vdd}",
+                f"ren ensrc en {SOURCE_OHM}",
+                "xldo vdd 0 en vref vreg ldo",
+                "cw_vref vref 0 {cw}",
+                "cw_en en 0 {cw}"]
+    return ["* ring supply, a source in place of the ldo",
+            f"vvreg vregsrc 0 {VREG}",
+            f"rvreg vregsrc vreg {VREG_OHM}",
+            f"cvreg vreg 0 {VREG_CAP:.6g}"]
+
+
+def divider_load_lines(netlist):
+    """The prescaler on the second buffer, or an inverter with its input capacitance."""
+    if ".subckt prescaler " in netlist.lower():
+        return ["* The prescaler's supply rises after the operating point, as in the divider",
+                "* bench, because its dynamic nodes have no defined DC state.",
+                "vpre vddpre 0 pwl(0 0 100p {vdd})",
+                "xpre vddpre 0 ckdiv mc cnten psout cntclk prescaler",
+                "vmc mcsrc 0 0",
+                f"rmc mcsrc mc {SOURCE_OHM}",
+                "vcnten cntensrc 0 pwl(0 0 100p {vdd})",
+                f"rcnten cntensrc cnten {SOURCE_OHM}",
+                "cpsout psout 0 1f",
+                "ccntclk cntclk 0 1f",
+                "cw_mc mc 0 {cw}",
+                "cw_cnten cnten 0 {cw}"]
+    return ["* stand-in for the prescaler's clock input",
+            "nlp ckload ckdiv vdd vdd pmos_lvt nfin=6 l=20n",
+            "nln ckload ckdiv 0 0 nmos_lvt nfin=6 l=20n",
+            "cckload ckload 0 1f"]
+
+
+def pwl(points, lengths):
+    """PWL text holding each value for its segment, with 20 ps steps between them."""
+    words = []
+    start = 0.0
+    for index, (value, length) in enumerate(zip(points, lengths)):
+        words.append(f"{start + (EDGE if index else 0):.6g} {value:.6g}")
+        start += length
+        words.append(f"{start:.6g} {value:.6g}")
+    return "pwl(" + " ".join(words) + ")"
+
+
+def bits_of(band):
+    if not (isinstance(band, int) and 0 <= band < BANDS):
+        raise ValueError(f"band {band} is outside 0 to {BANDS - 1}")
+    return [(band >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+
+
+def deck(header, netlist, band, vctrl_points, lengths, tmax, record, divider=False):
+    """VCTRL steps through its points, one segment each, at one band."""
+    stop = sum(lengths)
+    lines = ["* oscillator bench", header, netlist,
+             "vvdd vdd 0 {vdd}",
+             *supply_lines(netlist),
+             "",
+             "* reference current, control voltage and band",
+             f"iiref vdd iref {IREF:.6g}",
+             "riref vdd iref 10meg",
+             f"vvctrl vctrlsrc 0 {pwl(vctrl_points, lengths)}",
+             f"rvctrl vctrlsrc vctrl {SOURCE_OHM}"]
+    for name, bit in zip(["band4", "band3", "band2", "band1", "band0"], bits_of(band)):
+        lines += [f"v{name} {name}src 0 {'{vdd}' if bit else 0}",
+                  f"r{name} {name}src {name} {SOURCE_OHM}"]
+    lines += ["",
+              "* blocks under test",
+              "vmgm vreg vreggm 0",
+              "vmring vreg vregring 0",
+              "vmbufout vdd vddout 0",
+              "vmbufdiv vdd vdddiv 0",
+              "xgm vreggm 0 vctrl iref itail vco_gm",
+              "xring vregring 0 itail band4 band3 band2 band1 band0 outp outn ring",
+              "xbufout vddout 0 outp outn clkout cml2cmos",
+              "xbufdiv vdddiv 0 outp outn ckdiv cml2cmos",
+              f"cclkout clkout 0 {CLKOUT_LOAD:.6g}",
+              *divider_load_lines(netlist if divider else ""),
+              "",
+              "* wires between blocks",
+              "cw_vctrl vctrl 0 {cw}",
+              "cw_iref iref 0 {cw}",
+              "cw_vreg vreg 0 {cw}",
+              "cw_itail itail 0 {cw*wring}",
+              "cw_outp outp 0 {cw*wring}",
+              "cw_outn outn 0 {cw*wring}",
+              "cw_ckdiv ckdiv 0 {cw}",
+              "cw_clkout clkout 0 {cw}",
+              "",
+              "* A short pull on OUTP starts the ring, since nothing in a simulation would move it",
+              "* from its equilibrium. An .ic there instead can stop the operating point.",
+              "ikick outp 0 pulse(0 100u 10p 10p 10p 50p 1)",
+              ".options method=trap",
+              f".tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}",
+              ".control",
+              "run",
+              f"wrdata band{band}.dat {' '.join(record)}",
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- measurements
+
+def segment_frequencies(t, v, lengths, settle=SETTLE, start_up=START, cycles=CYCLES):
+    """Frequency in each VCTRL segment from the rising zero crossings of v after settling."""
+    edges = measure.edge_times(t, v, 0.0)
+    found = []
+    bounds = numpy.cumsum([0.0, *lengths])
+    for index in range(len(lengths)):
+        start = bounds[index] + settle + (0 if index else start_up)
+        inside = edges[(edges >= start) & (edges <= bounds[index + 1])]
+        if inside.size < cycles + 1:
+            raise MeasurementError(f"segment {index}: {inside.size} edges, {cycles + 1} needed")
+        found.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return found
+
+
+def interval_overlap(a, b):
+    """Overlap of two frequency ranges, negative for a gap."""
+    return min(max(a), max(b)) - max(min(a), min(b))
+
+
+def overlap_min_pct(low, high, f_low=F_LOW, f_high=F_HIGH):
+    """Least overlap of adjacent bands that both reach into f_low to f_high, in percent.
+
+    low and high hold each band's frequency at the two ends of the window, band 0 first. The
+    overlap is a share of the narrower band's width, and a gap gives a negative figure.
+    """
+    low = numpy.asarray(low, dtype=float)
+    high = numpy.asarray(high, dtype=float)
+    if low.shape != high.shape or low.ndim != 1 or low.size < 2:
+        raise MeasurementError("band ends missing")
+    if not numpy.all(numpy.isfinite(low)) or not numpy.all(numpy.isfinite(high)):
+        raise MeasurementError("band ends not finite")
+    if numpy.any(high <= low):
+        raise MeasurementError("a band does not rise with VCTRL")
+    serving = (high >= f_low) & (low <= f_high)
+    worst = math.inf
+    for band in range(low.size - 1):
+        if not (serving[band] and serving[band + 1]):
+            continue
+        faster = (low[band], high[band])
+        slower = (low[band + 1], high[band + 1])
+        width = min(faster[1] - faster[0], slower[1] - slower[0])
+        worst = min(worst, 100 * interval_overlap(faster, slower) / width)
+    if not math.isfinite(worst):
+        raise MeasurementError(f"no two adjacent bands reach into {f_low / 1e9} to "
+                               f"{f_high / 1e9} GHz")
+    return worst
+
+
+def setting_for(curves, vctrl_points, f_target, preset=PRESET):
+    """Band and VCTRL that give f_target with VCTRL nearest the preset.
+
+    curves maps band to frequencies at vctrl_points, rising with VCTRL.
+    """
+    best = None
+    points = numpy.asarray(vctrl_points, dtype=float)
+    for band, freqs in curves.items():
+        freqs = numpy.asarray(freqs, dtype=float)
+        if freqs.shape != points.shape or numpy.any(numpy.diff(freqs) <= 0):
+            raise MeasurementError(f"band {band}: frequencies missing or not rising with VCTRL")
+        if not freqs[0] <= f_target <= freqs[-1]:
+            continue
+        vctrl = float(numpy.interp(f_target, freqs, points))
+        if best is None or abs(vctrl - preset) < abs(best[1] - preset):
+            best = (band, vctrl)
+    if best is None:
+        raise MeasurementError(f"no band reaches {f_target / 1e9:.3f} GHz")
+    return best
+
+
+def band_nearest(curves, f_target, index):
+    """Band whose frequency at the given point lies nearest f_target, as the search keeps."""
+    if not curves:
+        raise MeasurementError("no band curves")
+    return min(curves, key=lambda band: abs(curves[band][index] - f_target))
+
+
+def duty_error_pct(t, v, level):
+    """|high time / period - 50%| from whole cycles of a clock record."""
+    rise = measure.edge_times(t, v, level, rising=True)
+    fall = measure.edge_times(t, v, level, rising=False)
+    fall = fall[fall > rise[0]]
+    cycles = min(rise.size - 1, fall.size)
+    if cycles < 2:
+        raise MeasurementError(f"{cycles} whole cycles, at least 2 needed")
+    high = fall[:cycles] - rise[:cycles]
+    period = rise[1:cycles + 1] - rise[:cycles]
+    if numpy.any(high <= 0) or numpy.any(high >= period):
+        raise MeasurementError("edges out of order")
+    return abs(100 * numpy.mean(high) / numpy.mean(period) - 50)
+
+
+def relative_gain(f_minus, f_centre, f_plus, step):
+    """Kvco/f in 1/V from frequencies at VCTRL - step, VCTRL and VCTRL + step."""
+    values = [f_minus, f_centre, f_plus]
+    if not all(math.isfinite(value) and value > 0 for value in values) or step <= 0:
+        raise MeasurementError(f"bad inputs {values}, step {step}")
+    return (f_plus - f_minus) / (2 * step) / f_centre
+
+
+# ---------------------------------------------------------------- runs
+
+def timing(f_slowest, f_fastest, count, f_top=None):
+    """Segment lengths and time step for a band expected between the two frequencies.
+
+    The points rise, so the frequencies are taken to rise evenly from f_slowest to f_fastest.
+    The step is sized for f_top, which defaults to f_fastest.
+    """
+    expected = numpy.linspace(f_slowest, f_fastest, count) if count > 1 else [f_slowest]
+    lengths = [SETTLE + 1.1 * (CYCLES + 1) / f for f in expected]
+    lengths[0] += START
+    return lengths, min(1 / (STEPS_PER_CYCLE * (f_top or f_fastest)), TMAX)
+
+
+def simulate(text, run, name, tmax):
+    """Runs a deck; a run that stops on a too-small step is repeated once at RETRY_TMAX."""
+    try:
+        return spicerun.run(text, run, name=name, allowed=("singular matrix",))
+    except spicerun.SimulationError:
+        log = Path(run) / f"{name}.log"
+        stopped = log.exists() and "timestep too small" in log.read_text().lower()
+        if not stopped or tmax <= RETRY_TMAX:
+            raise
+    slower = text.replace(f"{tmax:.4g}", f"{RETRY_TMAX:.4g}")
+    return spicerun.run(slower, run, name=name, allowed=("singular matrix",))
+
+
+def band_curves(corner_header, netlist, workdir, bands, vctrl_points, guess=None, name="band"):
+    """Measured frequency in Hz of each band at each VCTRL point, as {band: [f, ...]}.
+
+    guess maps a band to its expected (slowest, fastest) frequency; a band without one gets
+    segments long enough for F_GUESS.
+    """
+    bands = list(bands)
+    points = list(vctrl_points)
+    if not bands or not points:
+        raise ValueError("bands and vctrl_points must not be empty")
+    curves = {}
+    for band in bands:
+        if guess and band in guess:
+            lengths, tmax = timing(*guess[band], len(points))
+        else:
+            lengths, tmax = timing(F_GUESS, F_GUESS, len(points), TMAX_FREQUENCY)
+        run = Path(workdir) / f"{name}{band}"
+        simulate(deck(corner_header, netlist, band, points, lengths, tmax, ["v(outp)-v(outn)"]),
+                 run, f"{name}{band}", tmax)
+        columns = spicerun.read_table(run / f"band{band}.dat", 1)
+        curves[band] = segment_frequencies(columns[0], columns[1], lengths)
+    return curves
+
+
+def guess_between(ends, bands):
+    """Expected frequencies of every band from the end bands, capacitance linear in the code."""
+    (slow0, fast0), (slow31, fast31) = ends
+    guess = {}
+    for band in bands:
+        share = band / (BANDS - 1)
+        guess[band] = (1 / ((1 - share) / slow0 + share / slow31),
+                       1 / ((1 - share) / fast0 + share / fast31))
+    return guess
+
+
+POWER_SOURCES = {"ring": "vmring", "vco_gm": "vmgm", "cml2cmos_out": "vmbufout",
+                 "cml2cmos_div": "vmbufdiv"}
+
+
+def duty_run(corner_header, netlist, workdir, band, vctrl, f_expected, name):
+    """CLKOUT duty error, frequency, each block's power in mW and VREG at one band and VCTRL.
+
+    The prescaler loads the second buffer.
+    """
+    lengths, tmax = timing(0.9 * f_expected, 1.1 * f_expected, 1)
+    lengths[0] += 6 / f_expected
+    run = Path(workdir) / name
+    record = ["v(clkout)", "v(outp)-v(outn)", "v(vreg)", "v(vdd)"]
+    record += [f"i({source})" for source in POWER_SOURCES.values()]
+    simulate(deck(corner_header, netlist, band, [vctrl], lengths, tmax, record, divider=True),
+             run, name, tmax)
+    columns = spicerun.read_table(run / f"band{band}.dat", len(record))
+    t, clkout = columns[0], columns[1]
+    keep = t >= START + SETTLE
+    frequency = segment_frequencies(t, columns[2], lengths)[0]
+    vreg = average(t[keep], columns[3][keep])
+    if abs(vreg / VREG - 1) > VREG_TOLERANCE:
+        raise MeasurementError(f"VREG is {vreg:.3f} V, not {VREG} V")
+    supply = {"ring": columns[3], "vco_gm": columns[3], "cml2cmos_out": columns[4],
+              "cml2cmos_div": columns[4]}
+    power = {}
+    for index, (block, source) in enumerate(POWER_SOURCES.items()):
+        current = columns[5 + index]
+        power[block] = 1e3 * average(t[keep], supply[block][keep] * current[keep])
+    error = duty_error_pct(t[keep], clkout[keep], vdd_of(corner_header) / 2)
+    return error, frequency, power, vreg
+
+
+def average(t, values):
+    """Time average of a sampled record, trapezoid rule."""
+    t = numpy.asarray(t, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if t.size < 2 or t.shape != values.shape or t[-1] <= t[0]:
+        raise MeasurementError("record too short to average")
+    if not numpy.all(numpy.isfinite(values)):
+        raise MeasurementError("record not finite")
+    return float(numpy.sum(0.5 * (values[1:] + values[:-1]) * numpy.diff(t)) / (t[-1] - t[0]))
+
+
+def divider_limit_ghz(header, workdir):
+    """The divider bench's highest working input, or None while that bench is missing."""
+    try:
+        from benches import divider
+    except ImportError:
+        return None
+    return divider.max_input_ghz(header, spicerun.cell_netlist(divider.CELLS), workdir)
+
+
+def figures(header, netlist, workdir):
+    workdir = Path(workdir)
+    vdd = vdd_of(header)
+    window = [VCTRL_LOW, VCTRL_HIGH]
+
+    # end bands first, to size every other band's run
+    ends = band_curves(header, netlist, workdir, [0, BANDS - 1], [VCTRL_LOW, PRESET, VCTRL_HIGH],
+                       {0: (F_BAND0_GUESS, F_BAND0_GUESS), BANDS - 1: (F_GUESS, F_GUESS)})
+    guess = guess_between([(ends[0][0], ends[0][-1]), (ends[BANDS - 1][0], ends[BANDS - 1][-1])],
+                          range(BANDS))
+    curves = band_curves(header, netlist, workdir, range(1, BANDS - 1), window, guess)
+    curves[0] = [ends[0][0], ends[0][-1]]
+    curves[BANDS - 1] = [ends[BANDS - 1][0], ends[BANDS - 1][-1]]
+    low = [curves[band][0] for band in range(BANDS)]
+    high = [curves[band][1] for band in range(BANDS)]
+    found = {
+        "f_low_ghz": min(low[-1], high[-1]) / 1e9,
+        "f_high_ghz": max(low[0], high[0]) / 1e9,
+        "overlap_min_pct": overlap_min_pct(low, high),
+        "f_band0_preset_ghz": ends[0][1] / 1e9,
+        "f_band31_preset_ghz": ends[BANDS - 1][1] / 1e9,
+    }
+    steps = [(curves[band][1] - curves[band + 1][1]) / (curves[band][1] - curves[band][0])
+             for band in range(BANDS - 1)]
+    found["step_max_pct"] = 100 * max(steps)
+
+    # band 0 from rail to rail
+    rails = band_curves(header, netlist, workdir, [0], [0.0, vdd], {0: (0.8 * low[0], high[0])},
+                        name="rails")[0]
+    found["f_vctrl_0_ghz"] = rails[0] / 1e9
+    found["f_vctrl_vdd_ghz"] = rails[1] / 1e9
+
+    # relative gain in the band the search keeps for N = 23, at the preset and across the window
+    midpoints = {band: [math.sqrt(f_low * f_high)] for band, (f_low, f_high) in curves.items()}
+    band_23 = band_nearest(midpoints, 23 * F_REF, 0)
+    points = [VCTRL_LOW, PRESET - KVCO_STEP, PRESET, PRESET + KVCO_STEP, VCTRL_HIGH]
+    f = band_curves(header, netlist, workdir, [band_23], points, guess, name="kvco")[band_23]
+    found["band_n23"] = band_23
+    found["kvco_rel_per_v"] = relative_gain(f[1], f[2], f[3], KVCO_STEP)
+    slopes = [(f[k + 1] - f[k]) / (points[k + 1] - points[k]) / math.sqrt(f[k] * f[k + 1])
+              for k in range(len(points) - 1)]
+    found["kvco_rel_min_per_v"] = min(slopes)
+    found["kvco_rel_max_per_v"] = max(slopes)
+    mean = sum(slopes) / len(slopes)
+    found["kvco_flat_pct"] = 100 * max(abs(value - mean) for value in slopes) / mean
+
+    # output duty cycle at both ends of the range
+    worst = 0.0
+    for label, target in (("4g0", F_LOW), ("6g0", F_HIGH)):
+        band, vctrl = setting_for(curves, window, target)
+        error, frequency, power, vreg = duty_run(header, netlist, workdir, band, vctrl, target,
+                                                 f"duty_{label}")
+        found[f"duty_err_{label}_pct"] = error
+        found[f"duty_f_{label}_ghz"] = frequency / 1e9
+        found[f"vreg_{label}_v"] = vreg
+        for block, value in power.items():
+            found[f"power_{block}_{label}_mw"] = value
+        worst = max(worst, error)
+    found["duty_err_pct"] = worst
+
+    limit = divider_limit_ghz(header, workdir / "divider")
+    if limit is not None:
+        found["div_max_input_ghz"] = limit
+        found["div_headroom_pct"] = (limit / found["f_vctrl_vdd_ghz"] - 1) * 100
+    return found
+
+
+# ---------------------------------------------------------------- start-up
+
+A_VT = 1.2e-9
+FIN_WIDTH = 70.5e-9
+
+
+def with_mismatch(netlist, seed):
+    """The netlist with a threshold offset drawn for every device line, from one seed."""
+    generator = numpy.random.default_rng(seed)
+    lines = []
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Nn" and not line.lstrip().startswith("*"):
+            sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            length = float(sizes["l"].rstrip("n")) * 1e-9
+            sigma = A_VT / math.sqrt(int(sizes["nfin"]) * FIN_WIDTH * length)
+            line = f"{line} delvtrand={generator.normal(0, sigma):.5g}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def startup_deck(header, netlist, stop, band=16):
+    """Cold start: the reference current turns on at 0, the ring supply 20 ns later, no kick."""
+    lines = ["* oscillator cold start", header, netlist,
+             "vvdd vdd 0 {vdd}",
+             "ivref 0 iref pwl(0 0 5n 10u)",
+             "riref vdd iref 10meg",
+             f"vvreg vregsrc 0 pwl(0 0 20n 0 30n {VREG})",
+             f"rvreg vregsrc vreg {VREG_OHM}",
+             f"cvreg vreg 0 {VREG_CAP:.6g}",
+             f"vvctrl vctrlsrc 0 {PRESET}",
+             f"rvctrl vctrlsrc vctrl {SOURCE_OHM}"]
+    for name, bit in zip(["band4", "band3", "band2", "band1", "band0"], bits_of(band)):
+        lines += [f"v{name} {name}src 0 {'{vdd}' if bit else 0}",
+                  f"r{name} {name}src {name} {SOURCE_OHM}"]
+    lines += ["xgm vreg 0 vctrl iref itailgm vco_gm",
+              "vmtail itailgm itail 0",
+              "xring vreg 0 itail band4 band3 band2 band1 band0 outp outn ring",
+              "xbufout vdd 0 outp outn clkout cml2cmos",
+              "xbufdiv vdd 0 outp outn ckdiv cml2cmos",
+              f"cclkout clkout 0 {CLKOUT_LOAD:.6g}",
+              *divider_load_lines(""),
+              "cw_itail itail 0 {cw*wring}",
+              ".options method=trap",
+              f".tran {TMAX:.4g} {stop:.6g} 0 {TMAX:.4g} uic",
+              ".control",
+              "run",
+              "wrdata startup.dat v(outp)-v(outn) i(vmtail)",
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def startup_figures(header, netlist, workdir, seed=1, stop=300e-9):
+    """Time from the ring supply's rise to full swing, and from the reference current's
+    turn-on until the tail current stays within 2% of its final value."""
+    run = Path(workdir) / "startup"
+    simulate(startup_deck(header, with_mismatch(netlist, seed), stop), run, "startup", TMAX)
+    t, swing, tail = spicerun.read_table(run / "startup.dat", 2)
+    final = numpy.max(numpy.abs(swing[t > stop - 2e-9]))
+    if final < 0.05:
+        raise MeasurementError(f"the ring has not started by {stop * 1e9:.0f} ns")
+    started = t[numpy.argmax(numpy.abs(swing) > 0.5 * final)]
+
+    # tail current averaged over 1 ns, so the ring's ripple does not count as unsettled
+    grid = numpy.arange(0, stop, 10e-12)
+    smooth = numpy.convolve(numpy.interp(grid, t, tail), numpy.ones(100) / 100, mode="valid")
+    grid = grid[99:]
+    settled = numpy.mean(smooth[grid > stop - 5e-9])
+    outside = numpy.flatnonzero(numpy.abs(smooth - settled) > 0.02 * abs(settled))
+    return {"ring_start_ns": (started - 30e-9) * 1e9,
+            "tail_settle_ns": grid[outside[-1]] * 1e9 if outside.size else 0.0,
+            "tail_ua": settled * 1e6}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=spicerun.corner_from_env())
+    parser.add_argument("--temp", type=float, help="temperature in C, over the corner's")
+    parser.add_argument("--wring", type=float, help="ring wire-load multiplier")
+    parser.add_argument("--workdir", default=str(ROOT / "build" / "vco"))
+    parser.add_argument("--startup", action="store_true",
+                        help="run the cold-start check alone, with mismatch seed 1")
+    args = parser.parse_args(argv)
+    overrides = {}
+    if args.temp is not None:
+        overrides["temp"] = args.temp
+    if args.wring is not None:
+        overrides["wring"] = args.wring
+    header = spicerun.header_for(args.corner, **overrides)
+    netlist = spicerun.cell_netlist(ring_cells())
+    try:
+        if args.startup:
+            found = startup_figures(header, netlist, args.workdir)
+        else:
+            found = figures(header, netlist, args.workdir)
+    except (spicerun.SimulationError, MeasurementError) as err:
+        print(f"vco bench failed: {err}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    if not args.startup and "div_headroom_pct" not in found:
+        print("div_headroom_pct not printed: benches/divider.py is missing", file=sys.stderr)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

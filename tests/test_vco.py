@@ -1,0 +1,241 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import vco  # noqa: E402
+from benches.measure import MeasurementError  # noqa: E402
+
+GHZ = 1e9
+
+
+def sine_steps(frequencies, lengths, step=1e-12, phase=0.3):
+    """Sine whose frequency changes at each segment boundary, phase continuous."""
+    t = numpy.arange(0, sum(lengths), step)
+    bounds = numpy.cumsum([0.0, *lengths])
+    rate = numpy.select([(t >= bounds[k]) & (t < bounds[k + 1]) for k in range(len(lengths))],
+                        frequencies, frequencies[-1])
+    angle = phase + 2 * math.pi * numpy.cumsum(rate) * step
+    return t, 0.2 * numpy.sin(angle)
+
+
+def clock(period, high_time, cycles, vdd=0.7, step=0.5e-12, edge=15e-12):
+    t = numpy.arange(0, cycles * period, step)
+    phase = numpy.mod(t - 0.1 * period, period)
+    up = numpy.clip(phase / edge, 0, 1)
+    down = numpy.clip((phase - high_time) / edge, 0, 1)
+    return t, vdd * (up - down)
+
+
+# segment_frequencies
+
+def test_each_segment_gives_its_own_frequency():
+    lengths = [3e-9, 2e-9, 2e-9]
+    t, v = sine_steps([4 * GHZ, 5 * GHZ, 8 * GHZ], lengths)
+    found = vco.segment_frequencies(t, v, lengths)
+    assert found == pytest.approx([4 * GHZ, 5 * GHZ, 8 * GHZ], rel=1e-3)
+
+
+def test_cycles_before_settling_are_left_out():
+    lengths = [3e-9, 2e-9]
+    t, v = sine_steps([4 * GHZ, 6 * GHZ], lengths)
+    # a wrong frequency within the settling time of the second segment
+    early = (t > 3e-9) & (t < 3e-9 + 0.8 * vco.SETTLE)
+    v[early] = 0.2 * numpy.sin(2 * math.pi * 20 * GHZ * t[early])
+    assert vco.segment_frequencies(t, v, lengths)[1] == pytest.approx(6 * GHZ, rel=1e-3)
+
+
+def test_a_segment_with_too_few_cycles_fails():
+    lengths = [3e-9, 0.6e-9]
+    t, v = sine_steps([4 * GHZ, 4 * GHZ], lengths)
+    with pytest.raises(MeasurementError):
+        vco.segment_frequencies(t, v, lengths)
+
+
+def test_a_ring_that_stopped_fails():
+    t = numpy.arange(0, 3e-9, 1e-12)
+    with pytest.raises(MeasurementError):
+        vco.segment_frequencies(t, numpy.full_like(t, 0.01), [3e-9])
+
+
+def test_garbled_records_fail():
+    t, v = sine_steps([4 * GHZ], [3e-9])
+    v[100] = numpy.nan
+    with pytest.raises(MeasurementError):
+        vco.segment_frequencies(t, v, [3e-9])
+    with pytest.raises(MeasurementError):
+        vco.segment_frequencies(t[:-5], v, [3e-9])
+
+
+# overlap_min_pct
+
+def test_overlap_of_two_bands():
+    # widths 1.0 and 0.8 GHz, overlapping by 0.2 GHz: 25% of the narrower
+    low = [5.0 * GHZ, 4.4 * GHZ]
+    high = [6.0 * GHZ, 5.2 * GHZ]
+    assert vco.overlap_min_pct(low, high) == pytest.approx(25.0)
+
+
+def test_least_overlap_is_kept_in_either_order():
+    low = [5.6 * GHZ, 4.9 * GHZ, 4.2 * GHZ]
+    high = [6.4 * GHZ, 5.8 * GHZ, 5.0 * GHZ]
+    # pairs: 0.2 of 0.8 (25%), 0.1 of 0.8 (12.5%)
+    assert vco.overlap_min_pct(low, high) == pytest.approx(12.5)
+    low2 = [5.7 * GHZ, 5.0 * GHZ, 4.2 * GHZ]
+    high2 = [6.5 * GHZ, 5.8 * GHZ, 5.2 * GHZ]
+    # pairs: 0.1 of 0.8 (12.5%), 0.2 of 0.8 (25%)
+    assert vco.overlap_min_pct(low2, high2) == pytest.approx(12.5)
+
+
+def test_a_gap_is_negative():
+    low = [5.5 * GHZ, 4.5 * GHZ]
+    high = [6.5 * GHZ, 5.3 * GHZ]
+    assert vco.overlap_min_pct(low, high) == pytest.approx(-0.2 / 0.8 * 100)
+
+
+def test_bands_outside_the_range_do_not_count():
+    # the pair above 6 GHz has a gap, the pair inside overlaps by half
+    low = [7.0 * GHZ, 5.5 * GHZ, 5.0 * GHZ]
+    high = [8.0 * GHZ, 6.5 * GHZ, 6.0 * GHZ]
+    assert vco.overlap_min_pct(low, high) == pytest.approx(50.0)
+
+
+def test_bad_band_ends_fail():
+    with pytest.raises(MeasurementError):
+        vco.overlap_min_pct([5 * GHZ], [6 * GHZ])
+    with pytest.raises(MeasurementError):
+        vco.overlap_min_pct([5 * GHZ, 4 * GHZ], [6 * GHZ])
+    with pytest.raises(MeasurementError):
+        vco.overlap_min_pct([5 * GHZ, math.nan], [6 * GHZ, 5 * GHZ])
+    with pytest.raises(MeasurementError):
+        vco.overlap_min_pct([6 * GHZ, 4 * GHZ], [5 * GHZ, 5 * GHZ])
+    with pytest.raises(MeasurementError):
+        vco.overlap_min_pct([9 * GHZ, 8 * GHZ], [10 * GHZ, 9 * GHZ])
+
+
+# setting_for and band_nearest
+
+def test_setting_nearest_the_preset():
+    points = [0.2, 0.5]
+    curves = {3: [5.0 * GHZ, 6.2 * GHZ], 4: [4.7 * GHZ, 5.8 * GHZ]}
+    band, vctrl = vco.setting_for(curves, points, 5.6 * GHZ)
+    # band 3 needs 0.35 V, band 4 0.445 V
+    assert band == 3
+    assert vctrl == pytest.approx(0.35)
+    curves = {3: [5.3 * GHZ, 6.5 * GHZ], 4: [5.0 * GHZ, 6.2 * GHZ]}
+    band, vctrl = vco.setting_for(curves, points, 5.6 * GHZ)
+    assert band == 4
+    assert vctrl == pytest.approx(0.35)
+
+
+def test_no_band_reaching_the_target_fails():
+    with pytest.raises(MeasurementError):
+        vco.setting_for({0: [5 * GHZ, 6 * GHZ]}, [0.2, 0.5], 7 * GHZ)
+    with pytest.raises(MeasurementError):
+        vco.setting_for({0: [6 * GHZ, 5 * GHZ]}, [0.2, 0.5], 5.5 * GHZ)
+    with pytest.raises(MeasurementError):
+        vco.setting_for({0: [5 * GHZ]}, [0.2, 0.5], 5 * GHZ)
+
+
+def test_band_nearest_in_either_order():
+    assert vco.band_nearest({0: [6.0 * GHZ], 1: [5.7 * GHZ]}, 5.75 * GHZ, 0) == 1
+    assert vco.band_nearest({0: [5.8 * GHZ], 1: [5.5 * GHZ]}, 5.75 * GHZ, 0) == 0
+    with pytest.raises(MeasurementError):
+        vco.band_nearest({}, 5.75 * GHZ, 0)
+
+
+# duty_error_pct
+
+def test_duty_error_of_a_known_clock():
+    period = 1 / (5 * GHZ)
+    t, v = clock(period, 0.45 * period, 10)
+    assert vco.duty_error_pct(t, v, 0.35) == pytest.approx(5.0, abs=0.05)
+    t, v = clock(period, 0.53 * period, 10)
+    assert vco.duty_error_pct(t, v, 0.35) == pytest.approx(3.0, abs=0.05)
+
+
+def test_duty_error_needs_whole_cycles():
+    period = 1 / (5 * GHZ)
+    t, v = clock(period, 0.5 * period, 1.5)
+    with pytest.raises(MeasurementError):
+        vco.duty_error_pct(t, v, 0.35)
+    t = numpy.arange(0, 2e-9, 1e-12)
+    with pytest.raises(MeasurementError):
+        vco.duty_error_pct(t, numpy.zeros_like(t), 0.35)
+
+
+# relative_gain
+
+def test_relative_gain_and_its_sign():
+    assert vco.relative_gain(5.4 * GHZ, 5.6 * GHZ, 5.7 * GHZ, 0.05) == pytest.approx(
+        0.3 / 0.1 / 5.6)
+    assert vco.relative_gain(5.7 * GHZ, 5.6 * GHZ, 5.4 * GHZ, 0.05) < 0
+
+
+def test_relative_gain_refuses_bad_inputs():
+    with pytest.raises(MeasurementError):
+        vco.relative_gain(5 * GHZ, math.nan, 5.2 * GHZ, 0.05)
+    with pytest.raises(MeasurementError):
+        vco.relative_gain(5 * GHZ, 0.0, 5.2 * GHZ, 0.05)
+    with pytest.raises(MeasurementError):
+        vco.relative_gain(5 * GHZ, 5.1 * GHZ, 5.2 * GHZ, 0)
+
+
+# deck pieces
+
+def test_band_bits_most_significant_first():
+    assert vco.bits_of(0) == [0, 0, 0, 0, 0]
+    assert vco.bits_of(19) == [1, 0, 0, 1, 1]
+    with pytest.raises(ValueError):
+        vco.bits_of(32)
+
+
+def test_pwl_holds_each_point_for_its_segment():
+    text = vco.pwl([0.2, 0.5], [1e-9, 2e-9])
+    numbers = [float(word) for word in text[4:-1].split()]
+    assert numbers == pytest.approx([0, 0.2, 1e-9, 0.2, 1e-9 + vco.EDGE, 0.5, 3e-9, 0.5])
+
+
+def test_guesses_fall_between_the_end_bands():
+    guess = vco.guess_between([(8 * GHZ, 9 * GHZ), (3 * GHZ, 3.5 * GHZ)], range(vco.BANDS))
+    assert guess[0] == pytest.approx((8 * GHZ, 9 * GHZ))
+    assert guess[vco.BANDS - 1] == pytest.approx((3 * GHZ, 3.5 * GHZ))
+    slow = [guess[band][0] for band in range(vco.BANDS)]
+    assert all(a > b for a, b in zip(slow, slow[1:]))
+
+
+# average
+
+def test_average_of_an_unevenly_sampled_record():
+    t = numpy.array([0.0, 1.0, 1.5, 4.0])
+    assert vco.average(t, 2 * t) == pytest.approx(4.0)
+    assert vco.average(t, numpy.full(4, -3.0)) == pytest.approx(-3.0)
+
+
+def test_average_refuses_bad_records():
+    with pytest.raises(MeasurementError):
+        vco.average([0.0], [1.0])
+    with pytest.raises(MeasurementError):
+        vco.average([0.0, 1.0], [1.0, math.nan])
+    with pytest.raises(MeasurementError):
+        vco.average([0.0, 1.0, 2.0], [1.0, 2.0])
+
+
+# mismatch lines
+
+def test_mismatch_goes_on_device_lines_only():
+    netlist = ("* comment N1 a b c d nmos_lvt nfin=1 l=20n\n"
+               "N1 d g s b nmos_lvt nfin=4 l=40n\n"
+               "C1 a b {cw}\n")
+    lines = vco.with_mismatch(netlist, 1).splitlines()
+    assert "delvtrand" not in lines[0] and "delvtrand" not in lines[2]
+    offset = float(lines[1].split("delvtrand=")[1])
+    sigma = vco.A_VT / math.sqrt(4 * vco.FIN_WIDTH * 40e-9)
+    assert 0 < abs(offset) < 4 * sigma
+    assert vco.with_mismatch(netlist, 1) == vco.with_mismatch(netlist, 1)
+    assert vco.with_mismatch(netlist, 1) != vco.with_mismatch(netlist, 2)
