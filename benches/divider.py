@@ -356,9 +356,10 @@ def main(argv=None):
     parser.add_argument("--corner", default=spicerun.corner_from_env())
     parser.add_argument("--temp", type=float, help="override the corner's temperature")
     parser.add_argument("--vdd", type=float, help="override the corner's supply")
-    parser.add_argument("--workdir", default="build/divider")
+    parser.add_argument("--workdir")
     parser.add_argument("--skip-max", action="store_true", help="leave out the frequency search")
     args = parser.parse_args(argv)
+    args.workdir = args.workdir or spicerun.default_workdir("divider", args.corner)
 
     overrides = {key: value for key, value in (("temp", args.temp), ("vdd", args.vdd))
                  if value is not None}

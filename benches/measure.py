@@ -180,3 +180,30 @@ def locked(errors, window_ps, hold_cycles):
     if hold_cycles < 1 or errors.size < hold_cycles:
         raise MeasurementError(f"{errors.size} cycles recorded, hold needs {hold_cycles}")
     return int(numpy.max(numpy.abs(errors[-hold_cycles:])) * 1e12 <= window_ps)
+
+
+def tone_amplitude(t, v, frequency, least_cycles=4):
+    """Amplitude of v's component at frequency, over whole cycles, with a straight trend removed."""
+    t = _increasing(_series(t, "time", 3), "time")
+    v = _series(v, "signal", 3)
+    if t.size != v.size:
+        raise MeasurementError(f"time has {t.size} points, signal {v.size}")
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise MeasurementError("frequency must be positive")
+    cycles = int((t[-1] - t[0]) * frequency)
+    if cycles < least_cycles:
+        raise MeasurementError(f"record spans {cycles} cycles, {least_cycles} needed")
+    uniform = numpy.linspace(t[0], t[0] + cycles / frequency, 200 * cycles, endpoint=False)
+    values = numpy.interp(uniform, t, v)
+    values = values - numpy.polyval(numpy.polyfit(uniform, values, 1), uniform)
+    angle = 2 * math.pi * frequency * uniform
+    return 2 * abs(numpy.mean(values * numpy.exp(-1j * angle)))
+
+
+def cycles_between(fast_edges, slow_edges):
+    """Number of fast edges in each interval between consecutive slow edges."""
+    fast = _increasing(_series(fast_edges, "fast edges", 2), "fast edges")
+    slow = _increasing(_series(slow_edges, "slow edges", 2), "slow edges")
+    if slow[0] < fast[0] or slow[-1] > fast[-1]:
+        raise MeasurementError("the fast record does not cover the slow one")
+    return numpy.diff(numpy.searchsorted(fast, slow))

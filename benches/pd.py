@@ -1,4 +1,5 @@
-"""Detector bench: pd and pd_vi on transistors, with VCTRL held by a bench source."""
+"""Detector bench: pd and pd_vi on transistors, fed by bias and refbuf, with VCTRL held by a bench
+source."""
 
 import argparse
 import math
@@ -15,19 +16,26 @@ from benches import spicerun  # noqa: E402
 from benches.measure import MeasurementError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RECORD = ["i(vctrl)", "v(vdp)", "v(vdn)", "i(vddpd)", "i(vddvi)"]
+RECORD = ["i(vctrl)", "v(vdp)", "v(vdn)", "i(vddpd)", "i(vddvi)", "v(irefpd)", "v(irefvi)"]
 
 # stimulus
 PERIOD_PS = 4000.0
 EDGE_PS = 25.0
 SOURCE_OHM = 100
 FIRST_EDGE_PS = 1000.0
-IREF = 10e-6
+TAIL_PS = 20.0
 VCTRL_MID = 0.35
 WINDOW = (0.20, 0.35, 0.50)
 
-# longest step and node shunt, then the retries after a failed run
-RETRIES = ((100.0, 1e11), (20.0, 1e11), (20.0, 1e10), (5.0, 1e10))
+# bias pins, each ended in a diode like its own block's input
+IREF_PINS = ("iref0", "irefpd", "irefvi", "irefcp")
+IREF_DIODES = {"iref0": "nfin=4 l=40n", "irefpd": "nfin=8 l=200n", "irefvi": "nfin=8 l=200n",
+               "irefcp": "nfin=2 l=20n"}
+IREF_PIN_V = (0.15, 0.6)
+
+# longest step and node shunt, each taken a notch down when a run fails
+STEPS_PS = (100.0, 20.0, 5.0)
+SHUNTS_OHM = (1e10, 1e9)
 
 # sweep
 SETTLE = 2
@@ -39,15 +47,20 @@ SWEEP_PS = (40, 60, 80, 100, 120, 160, 240)
 
 # mismatch
 SEEDS = range(1, 33)
-SEED_SETTLE = 2
+# One cycle of settling a duty is enough: at tt the offset after it lies within 0.7% of that after
+# two, and the seeds take most of the bench's CPU.
+SEED_SETTLE = 1
 A_VT_MV_UM = 1.2
 FIN_WIDTH_UM = 0.0705
+# The bias block is shared and left undrawn. Its mismatch moves the reference currents, which
+# scales the detector's gain more than it offsets it, and with it drawn some seeds (8 at tt) find
+# no operating point by source stepping.
 MISMATCH_CELLS = ("pd", "pd_vi")
 
 
-def cells(buffered=False):
+def cells(buffered=True):
     """The cells a run holds; with buffered set, refbuf drives REF and FB."""
-    return ["pd", "pd_vi", "refbuf"] if buffered else ["pd", "pd_vi"]
+    return ["pd", "pd_vi", "bias", "refbuf"] if buffered else ["pd", "pd_vi", "bias"]
 
 
 # ---------------------------------------------------------------- stimulus
@@ -65,16 +78,27 @@ def clock_pwl(rises_ps, highs_ps, stop_ps):
     return "pwl(" + " ".join(f"{t:.3f}p {v}" for t, v in points) + ")"
 
 
-def deck(header, netlist, errors_ps, duties, vctrl, names, record="pd.dat", retry=RETRIES[0],
-         start_cm=None):
+def bias_lines(enable, used):
+    """The bias block, with an input diode on every IREF pin that no block in the deck takes."""
+    unknown = set(used) - set(IREF_PINS)
+    if unknown:
+        raise ValueError("no such reference pin: " + ", ".join(sorted(unknown)))
+    lines = [f"xbias vdd 0 {enable} {' '.join(IREF_PINS)} vref vpre bias"]
+    lines += [f"niref{pin[4:]} {pin} {pin} 0 0 nmos_lvt {IREF_DIODES[pin]}"
+              for pin in IREF_PINS if pin not in used]
+    return lines
+
+
+def deck(header, netlist, errors_ps, duties, vctrl, names, record="pd.dat",
+         retry=(STEPS_PS[0], SHUNTS_OHM[0]), start_cm=None):
     """Testbench text; cycle k has FB late by errors_ps[k] (REF ahead) at duty duties[k]."""
     count = len(errors_ps)
-    rises = [FIRST_EDGE_PS + k * PERIOD_PS for k in range(count + 1)]
-    stop = rises[-1] + 0.75 * PERIOD_PS
-    fb_rises = [r + e for r, e in zip(rises, list(errors_ps) + [0.0])]
-    fb_highs = [d * PERIOD_PS for d in list(duties) + [duties[-1]]]
+    rises = [FIRST_EDGE_PS + k * PERIOD_PS for k in range(count)]
+    stop = FIRST_EDGE_PS + count * PERIOD_PS + TAIL_PS
+    fb_rises = [r + e for r, e in zip(rises, errors_ps)]
+    fb_highs = [d * PERIOD_PS for d in duties]
     tmax, shunt = retry
-    ref = clock_pwl(rises, [PERIOD_PS / 2] * (count + 1), stop)
+    ref = clock_pwl(rises, [PERIOD_PS / 2] * count, stop)
     fb = clock_pwl(fb_rises, fb_highs, stop)
     buffered = "refbuf" in names
     lines = [f"* detector and converter, {count} cycles, VCTRL {vctrl:.3f} V", header, netlist,
@@ -84,9 +108,8 @@ def deck(header, netlist, errors_ps, duties, vctrl, names, record="pd.dat", retr
              "vdd vdd 0 {vdd}",
              "ven en 0 {vdd}",
              "",
-             "* reference currents, sourced from the bench supply as the bias block does",
-             f"ipd vdd irefpd {IREF:g}",
-             f"ivi vdd irefvi {IREF:g}",
+             "* reference currents",
+             *bias_lines("en", ("irefpd", "irefvi")),
              "",
              "* REF and FB through the source impedance",
              f"vref refsrc 0 {ref}",
@@ -96,6 +119,12 @@ def deck(header, netlist, errors_ps, duties, vctrl, names, record="pd.dat", retr
     if buffered:
         lines += ["xrefbuf vdd 0 refin ref refbuf", "xfbbuf vdd 0 fbin fb refbuf"]
     lines += ["",
+              "* fd's input gates on REF and FB",
+              "nfdrefn 0 ref 0 0 nmos_lvt nfin=5 l=20n",
+              "nfdrefp vdd ref vdd vdd pmos_lvt nfin=6 l=20n",
+              "nfdfbn 0 fb 0 0 nmos_lvt nfin=5 l=20n",
+              "nfdfbp vdd fb vdd vdd pmos_lvt nfin=6 l=20n",
+              "",
               "* blocks under test",
               "xpd vddpd 0 ref fb en irefpd vdp vdn pd",
               "xvi vddvi 0 vdp vdn en irefvi vctrl pd_vi",
@@ -106,7 +135,13 @@ def deck(header, netlist, errors_ps, duties, vctrl, names, record="pd.dat", retr
               "* wires",
               "cw1 ref 0 {cw}", "cw2 fb 0 {cw}", "cw3 vdp 0 {cw}", "cw4 vdn 0 {cw}",
               "cw5 vctrl 0 {cw}", "cw6 irefpd 0 {cw}", "cw7 irefvi 0 {cw}",
-              ""]
+              "cw8 iref0 0 {cw}", "cw9 irefcp 0 {cw}", "cw10 vref 0 {cw}", "cw11 vpre 0 {cw}"]
+    if buffered:
+        lines += ["cw12 refin 0 {cw}", "cw13 fbin 0 {cw}"]
+    lines += ["",
+              "* The latches start idle. At -40 C the operating point leaves SR and SF half way",
+              "* up, and the first transfer then carries about twice the charge.",
+              ".ic v(xpd.sr)={vdd} v(xpd.sf)={vdd}"]
     if start_cm is not None:
         lines += ["* held nodes start at their locked common mode, so no warm-up is needed",
                   f".ic v(vdp)={start_cm:.4f} v(vdn)={start_cm:.4f}"]
@@ -114,7 +149,9 @@ def deck(header, netlist, errors_ps, duties, vctrl, names, record="pd.dat", retr
     # about 0.1 fC. With the default, steps run across the latches' edges and stop on "timestep
     # too small". The shunts give the nodes between off devices a DC path, without which the
     # operating point fails at -40 C (the OSDI devices add no gmin of their own).
-    lines += [f".options method=trap chgtol=1e-17 rshunt={shunt:g}",
+    # The operating point goes straight to source stepping. The plain Newton solve and gmin
+    # stepping fail on the detector's latches at every corner and used to take most of a run's CPU.
+    lines += [f".options method=trap chgtol=1e-17 rshunt={shunt:g} noopiter gminsteps=0",
               f".tran 1p {stop:.1f}p 0 {tmax:g}p",
               ".control",
               "run",
@@ -125,43 +162,65 @@ def deck(header, netlist, errors_ps, duties, vctrl, names, record="pd.dat", retr
 
 
 def simulate(header, netlist, workdir, name, errors_ps, duties=None, vctrl=VCTRL_MID,
-             buffered=False, start_cm=None):
+             buffered=True, start_cm=None):
     """Runs one sequence of cycles; returns per-cycle figures (see cycle_figures)."""
     duties = [0.5] * len(errors_ps) if duties is None else list(duties)
     if len(duties) != len(errors_ps):
         raise ValueError("one duty a cycle is needed")
     names = cells(buffered)
-    for attempt, retry in enumerate(RETRIES):
+    retry = (STEPS_PS[0], SHUNTS_OHM[0])
+    while True:
         text = deck(header, netlist, errors_ps, duties, vctrl, names, f"{name}.dat", retry,
                     start_cm)
         try:
             run_checked(text, workdir, name)
             break
         except spicerun.SimulationError:
-            log = (Path(workdir) / f"{name}.log").read_text(errors="replace").lower()
-            if "timestep too small" not in log or attempt + 1 == len(RETRIES):
+            retry = next_retry(retry, (Path(workdir) / f"{name}.log").read_text(errors="replace"))
+            if retry is None:
                 raise
-            tmax, shunt = RETRIES[attempt + 1]
-            print(f"pd: {name} rerun with {tmax:g} ps steps and {shunt:g} ohm shunts",
+            print(f"pd: {name} rerun with {retry[0]:g} ps steps and {retry[1]:g} ohm shunts",
                   file=sys.stderr)
     columns = spicerun.read_table(Path(workdir) / f"{name}.dat", len(RECORD))
     t_ps = columns[0] * 1e12
+    check_reference_pins(name, {"irefpd": columns[6], "irefvi": columns[7]})
     vdd = vdd_of(header)
     powers = {"pd": -columns[4] * vdd, "pd_vi": -columns[5] * vdd}
     return cycle_figures(t_ps, columns[1], columns[2], columns[3], powers, len(errors_ps))
 
 
+def next_retry(retry, log):
+    """Step and shunt for the rerun of a failed run, or None when there is none.
+
+    A failed operating point takes a stronger shunt at the same step, and a transient that stops
+    later takes a shorter step. At -40 C the detector's operating point can need 1 Gohm, while
+    the steps can stay long.
+    """
+    text = log.lower()
+    if "timestep too small" not in text:
+        return None
+    tmax, shunt = retry
+    if "initial timepoint" in text or "transient op failed" in text:
+        stronger = [value for value in SHUNTS_OHM if value < shunt]
+        return (tmax, stronger[0]) if stronger else None
+    shorter = [value for value in STEPS_PS if value < tmax]
+    return (shorter[0], shunt) if shorter else None
+
+
 def run_checked(text, workdir, name):
     """spicerun.run, accepting a singular Newton step that a later operating-point method cured.
 
-    A diode fed by an ideal current source, or a node between two off devices, can leave a step of
-    the operating point singular before gmin stepping, source stepping or the transient start
-    finds it.
+    A node between two off devices can leave a step of the operating point singular before
+    source stepping or the transient start finds it. An initial condition on a missing node is
+    only a warning to ngspice, so it is made an error here.
     """
     log = spicerun.run(text, workdir, name=name, allowed=("singular matrix",))
     cured = ("stepping completed", "transient op finished successfully")
     if "singular matrix" in log.lower() and not any(word in log.lower() for word in cured):
         raise spicerun.SimulationError(f"{name}: singular matrix (see {name}.log)")
+    if "ic on non-existent node" in log.lower():
+        raise spicerun.SimulationError(f"{name}: initial condition on a missing node "
+                                       f"(see {name}.log)")
     return log
 
 
@@ -174,6 +233,20 @@ def vdd_of(header):
 
 
 # ---------------------------------------------------------------- measurements
+
+def check_reference_pins(name, pins):
+    """Every IREF pin must stay at a diode's gate-source voltage, or the bias has not started."""
+    low, high = IREF_PIN_V
+    if not pins:
+        raise MeasurementError(f"{name}: no reference pin recorded")
+    for pin, volts in pins.items():
+        volts = numpy.asarray(volts, dtype=float)
+        if volts.ndim != 1 or volts.size == 0 or not numpy.all(numpy.isfinite(volts)):
+            raise MeasurementError(f"{name}: {pin} record is empty or not finite")
+        if volts.min() < low or volts.max() > high:
+            raise MeasurementError(f"{name}: {pin} spans {volts.min():.3f} to {volts.max():.3f} V, "
+                                   f"outside {low:g} to {high:g} V")
+
 
 def window_mean(t, y, start, stop):
     """Time average of y over [start, stop], sampled points joined linearly."""
@@ -308,29 +381,37 @@ def device_sigma_v(line):
 
 
 def with_mismatch(netlist, seed, cells=MISMATCH_CELLS):
-    """The netlist with a drawn delvtrand on every device of the named subcircuits."""
-    rng = numpy.random.default_rng(seed)
+    """The netlist with a drawn delvtrand on every device of the named subcircuits.
+
+    One stream a seed is drawn cell by cell in the order of cells, so the draws do not depend on
+    where signoff's netlist places each subcircuit.
+    """
     lines = netlist.replace("\n+", " ").splitlines()
-    inside, drawn, seen = None, 0, set()
+    devices = {}
+    inside = None
     for index, line in enumerate(lines):
         words = line.split()
         if words and words[0].lower() == ".subckt":
             inside = words[1].lower() if words[1].lower() in cells else None
             if inside:
-                seen.add(inside)
+                devices.setdefault(inside, [])
         elif words and words[0].lower() == ".ends":
             inside = None
         elif inside and words and words[0][0] in "Nn":
-            device, _, comment = line.partition("$")
+            devices[inside].append(index)
+    missing = set(cells) - set(devices)
+    if missing:
+        raise MeasurementError("netlist lacks " + ", ".join(sorted(missing)))
+    if not any(devices.values()):
+        raise MeasurementError("no device to draw")
+
+    rng = numpy.random.default_rng(seed)
+    for cell in cells:
+        for index in devices[cell]:
+            device, _, comment = lines[index].partition("$")
             sigma = device_sigma_v(device)
             drawn_line = f"{device.rstrip()} delvtrand={sigma * rng.standard_normal():.6e}"
             lines[index] = f"{drawn_line} ${comment}" if comment else drawn_line
-            drawn += 1
-    missing = set(cells) - seen
-    if missing:
-        raise MeasurementError("netlist lacks " + ", ".join(sorted(missing)))
-    if drawn == 0:
-        raise MeasurementError("no device to draw")
     return "\n".join(lines) + "\n"
 
 
@@ -345,7 +426,7 @@ def sequence(points, settle=SETTLE):
     return errors, last
 
 
-def sweep(header, netlist, workdir, name, chunks, vctrl=VCTRL_MID, buffered=False,
+def sweep(header, netlist, workdir, name, chunks, vctrl=VCTRL_MID, buffered=True,
           start_cm=None):
     """Mean output current and held differential at each phase error, one run a chunk."""
     currents, volts = {}, {}
@@ -374,13 +455,13 @@ def chunked(errors_ps):
     return [group[k:k + CHUNK] for group in groups for k in range(0, len(group), CHUNK)]
 
 
-def lock_common(header, netlist, workdir, buffered=False):
+def lock_common(header, netlist, workdir, buffered=True):
     """Common mode of the held nodes at zero phase error, to start later runs from."""
     run = simulate(header, netlist, workdir, "common", [0.0] * (SETTLE + 2), buffered=buffered)
     return float(run["held_common"][-1])
 
 
-def transfer_curve(header, netlist, workdir, errors_ps, vctrl=VCTRL_MID, buffered=False):
+def transfer_curve(header, netlist, workdir, errors_ps, vctrl=VCTRL_MID, buffered=True):
     """Mean converter output current (A, into VCTRL) for each phase error (ps, REF ahead)."""
     if len(errors_ps) == 0:
         raise ValueError("no phase error given")
@@ -390,7 +471,7 @@ def transfer_curve(header, netlist, workdir, errors_ps, vctrl=VCTRL_MID, buffere
     return numpy.array([currents[float(e)] for e in errors_ps])
 
 
-def main_figures(header, netlist, workdir, buffered=False):
+def main_figures(header, netlist, workdir, buffered=True):
     """Gain, dead zone, linear range and memory at VCTRL = 0.35 V, and power in lock."""
     errors = [0.0] * (SETTLE + 2) + [MEMORY_PS, 0.0]
     base, kicked = SETTLE + 1, SETTLE + 2
@@ -421,26 +502,31 @@ def main_figures(header, netlist, workdir, buffered=False):
 
 
 def leakage(header, netlist, workdir, vctrl):
-    """Idle current of fd_cp and of lpf's released preset into the filter at vctrl, if present."""
-    parts, lines = [], []
+    """Idle current of fd_cp and of lpf's released preset into the filter at vctrl, if present.
+
+    The bias block feeds fd_cp's reference and lpf's VPRE.
+    """
+    parts, lines, used = [], [], []
     if (ROOT / "analog" / "fd_cp.sp").exists():
         parts.append("fd_cp")
-        lines += [f"icp vdd irefcp {IREF:g}", "xcp vdd 0 0 0 irefcp vc1 fd_cp"]
+        used.append("irefcp")
+        lines += ["xcp vdd 0 0 0 irefcp vc1 fd_cp"]
     if (ROOT / "analog" / "lpf.sp").exists():
         parts.append("lpf")
-        lines += [f"vpre vpre 0 {VCTRL_MID:g}", "xlpf vdd 0 vctrl vc1 0 vpre lpf"]
+        lines += ["xlpf vdd 0 vctrl vc1 0 vpre lpf"]
     if not parts:
         return 0.0, parts
     text = "\n".join([f"* idle leakage into the filter at {vctrl:.3f} V", header,
-                      spicerun.cell_netlist(parts), "vdd vdd 0 {vdd}",
-                      f"vctrl vctrl 0 {vctrl:.4f}", f"vc1 vc1 0 {vctrl:.4f}", *lines,
+                      spicerun.cell_netlist(parts + ["bias"]), "vdd vdd 0 {vdd}",
+                      f"vctrl vctrl 0 {vctrl:.4f}", f"vc1 vc1 0 {vctrl:.4f}",
+                      *bias_lines("vdd", used), *lines,
                       ".options rshunt=1e11", ".control", "op",
                       "let ileak = i(vctrl) + i(vc1)", "print ileak", ".endc", ".end", ""])
     log = run_checked(text, workdir, f"leak{vctrl * 1000:.0f}")
     return spicerun.results(log, ["ileak"])["ileak"], parts
 
 
-def window_figures(header, netlist, workdir, gain_a, start_cm, buffered=False):
+def window_figures(header, netlist, workdir, gain_a, start_cm, buffered=True):
     """Static error that the converter and the idle leakage imply across the window."""
     figures, worst = {}, 0.0
     for vctrl in WINDOW:
@@ -455,7 +541,7 @@ def window_figures(header, netlist, workdir, gain_a, start_cm, buffered=False):
     return figures
 
 
-def offset_figures(header, netlist, workdir, gain_a, start_cm, buffered=False):
+def offset_figures(header, netlist, workdir, gain_a, start_cm, buffered=True):
     """Offset over the mismatch seeds, FB duty 40% then 60% in one run a seed.
 
     The 60% part settles one cycle less, since it starts from the 40% part's steady state.
@@ -479,23 +565,25 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=spicerun.corner_from_env())
     parser.add_argument("--temp", type=float, help="override the corner's temperature")
-    parser.add_argument("--workdir", default="build/pd")
+    parser.add_argument("--workdir")
     parser.add_argument("--no-seeds", action="store_true", help="leave out the mismatch run")
-    parser.add_argument("--refbuf", action="store_true",
-                        help="drive REF and FB through refbuf instead of the source impedance")
+    parser.add_argument("--direct", action="store_true",
+                        help="drive REF and FB through the source impedance alone, without refbuf")
     args = parser.parse_args(argv)
+    args.workdir = args.workdir or spicerun.default_workdir("pd", args.corner)
 
     overrides = {} if args.temp is None else {"temp": args.temp}
     header = spicerun.header_for(args.corner, **overrides)
-    netlist = spicerun.cell_netlist(cells(args.refbuf))
+    buffered = not args.direct
+    netlist = spicerun.cell_netlist(cells(buffered))
     workdir = Path(args.workdir) / (args.corner if args.temp is None else
                                     f"{args.corner}_{args.temp:g}")
     try:
-        figures, gain_a, start_cm = main_figures(header, netlist, workdir, args.refbuf)
-        figures.update(window_figures(header, netlist, workdir, gain_a, start_cm, args.refbuf))
+        figures, gain_a, start_cm = main_figures(header, netlist, workdir, buffered)
+        figures.update(window_figures(header, netlist, workdir, gain_a, start_cm, buffered))
         if not args.no_seeds:
             figures.update(offset_figures(header, netlist, workdir, gain_a, start_cm,
-                                          args.refbuf))
+                                          buffered))
     except (spicerun.SimulationError, MeasurementError) as err:
         print(f"pd: {err}", file=sys.stderr)
         return 1

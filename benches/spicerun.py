@@ -53,6 +53,11 @@ def signoff_header():
     return Path(path).read_text() if path else None
 
 
+def default_workdir(bench, corner):
+    """signoff's own run folder when it runs us, else build/BENCH/CORNER."""
+    return os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / bench / corner)
+
+
 def corner_from_env(default="tt"):
     return os.environ.get("SIGNOFF_CORNER", default)
 

@@ -315,8 +315,9 @@ def main(argv=None):
     parser.add_argument("--corner", default=spicerun.corner_from_env())
     parser.add_argument("--temp", type=float, help="temperature in C, over the corner's")
     parser.add_argument("--vdd", type=float, help="supply in V, over the corner's")
-    parser.add_argument("--workdir", default=str(ROOT / "build" / "supply"))
+    parser.add_argument("--workdir")
     args = parser.parse_args(argv)
+    args.workdir = args.workdir or spicerun.default_workdir("supply", args.corner)
     overrides = {key: value for key, value in (("temp", args.temp), ("vdd", args.vdd))
                  if value is not None}
     header = spicerun.header_for(args.corner, **overrides)

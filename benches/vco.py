@@ -35,7 +35,7 @@ EDGE = 20e-12
 # Each VCTRL segment settles, then gives CYCLES whole cycles; the first also holds the start.
 SETTLE = 0.25e-9
 START = 0.2e-9
-CYCLES = 4
+CYCLES = 3
 STEPS_PER_CYCLE = 50
 TMAX = 3e-12
 RETRY_TMAX = 1e-12
@@ -330,6 +330,18 @@ def guess_between(ends, bands):
     return guess
 
 
+def serving_span(guess, f_low=F_LOW, f_high=F_HIGH):
+    """First and last band expected to reach into f_low to f_high, widened by one each side.
+
+    guess maps band to its expected (slowest, fastest) frequency.
+    """
+    serving = [band for band, (slow, fast) in guess.items() if fast >= f_low and slow <= f_high]
+    if not serving:
+        raise MeasurementError(f"no band is expected to reach into {f_low / 1e9} to "
+                               f"{f_high / 1e9} GHz")
+    return max(min(serving) - 1, 0), min(max(serving) + 1, BANDS - 1)
+
+
 POWER_SOURCES = {"ring": "vmring", "vco_gm": "vmgm", "cml2cmos_out": "vmbufout",
                  "cml2cmos_div": "vmbufdiv"}
 
@@ -393,30 +405,45 @@ def figures(header, netlist, workdir):
                        {0: (F_BAND0_GUESS, F_BAND0_GUESS), BANDS - 1: (F_GUESS, F_GUESS)})
     guess = guess_between([(ends[0][0], ends[0][-1]), (ends[BANDS - 1][0], ends[BANDS - 1][-1])],
                           range(BANDS))
-    curves = band_curves(header, netlist, workdir, range(1, BANDS - 1), window, guess)
-    curves[0] = [ends[0][0], ends[0][-1]]
-    curves[BANDS - 1] = [ends[BANDS - 1][0], ends[BANDS - 1][-1]]
-    low = [curves[band][0] for band in range(BANDS)]
-    high = [curves[band][1] for band in range(BANDS)]
+    curves = {band: [ends[band][0], ends[band][-1]] for band in ends}
+
+    # Only the bands that serve 4.0 to 6.0 GHz are swept, with one more on each side. The span
+    # widens while its outer band still serves, in case the guess was short.
+    first, last = serving_span(guess)
+    while True:
+        missing = [band for band in range(first, last + 1) if band not in curves]
+        if missing:
+            curves.update(band_curves(header, netlist, workdir, missing, window, guess))
+        if first > 0 and curves[first][0] <= F_HIGH:
+            first -= 1
+        elif last < BANDS - 1 and curves[last][1] >= F_LOW:
+            last += 1
+        else:
+            break
+    swept = range(first, last + 1)
+    low = [curves[band][0] for band in swept]
+    high = [curves[band][1] for band in swept]
     found = {
-        "f_low_ghz": min(low[-1], high[-1]) / 1e9,
-        "f_high_ghz": max(low[0], high[0]) / 1e9,
+        "f_low_ghz": min(ends[BANDS - 1][0], ends[BANDS - 1][-1]) / 1e9,
+        "f_high_ghz": max(ends[0][0], ends[0][-1]) / 1e9,
         "overlap_min_pct": overlap_min_pct(low, high),
-        "f_band0_preset_ghz": ends[0][1] / 1e9,
-        "f_band31_preset_ghz": ends[BANDS - 1][1] / 1e9,
+        "f_preset_band0_ghz": ends[0][1] / 1e9,
+        "f_preset_band31_ghz": ends[BANDS - 1][1] / 1e9,
+        "bands_swept": len(swept),
     }
     steps = [(curves[band][1] - curves[band + 1][1]) / (curves[band][1] - curves[band][0])
-             for band in range(BANDS - 1)]
+             for band in swept[:-1]]
     found["step_max_pct"] = 100 * max(steps)
 
     # band 0 from rail to rail
-    rails = band_curves(header, netlist, workdir, [0], [0.0, vdd], {0: (0.8 * low[0], high[0])},
+    rails = band_curves(header, netlist, workdir, [0], [0.0, vdd],
+                        {0: (0.8 * curves[0][0], curves[0][1])},
                         name="rails")[0]
     found["f_vctrl_0_ghz"] = rails[0] / 1e9
     found["f_vctrl_vdd_ghz"] = rails[1] / 1e9
 
     # relative gain in the band the search keeps for N = 23, at the preset and across the window
-    midpoints = {band: [math.sqrt(f_low * f_high)] for band, (f_low, f_high) in curves.items()}
+    midpoints = {band: [math.sqrt(curves[band][0] * curves[band][1])] for band in swept}
     band_23 = band_nearest(midpoints, 23 * F_REF, 0)
     points = [VCTRL_LOW, PRESET - KVCO_STEP, PRESET, PRESET + KVCO_STEP, VCTRL_HIGH]
     f = band_curves(header, netlist, workdir, [band_23], points, guess, name="kvco")[band_23]
@@ -432,7 +459,7 @@ def figures(header, netlist, workdir):
     # output duty cycle at both ends of the range
     worst = 0.0
     for label, target in (("4g0", F_LOW), ("6g0", F_HIGH)):
-        band, vctrl = setting_for(curves, window, target)
+        band, vctrl = setting_for({band: curves[band] for band in swept}, window, target)
         error, frequency, power, vreg = duty_run(header, netlist, workdir, band, vctrl, target,
                                                  f"duty_{label}")
         found[f"duty_err_{label}_pct"] = error
@@ -530,10 +557,11 @@ def main(argv=None):
     parser.add_argument("--corner", default=spicerun.corner_from_env())
     parser.add_argument("--temp", type=float, help="temperature in C, over the corner's")
     parser.add_argument("--wring", type=float, help="ring wire-load multiplier")
-    parser.add_argument("--workdir", default=str(ROOT / "build" / "vco"))
+    parser.add_argument("--workdir")
     parser.add_argument("--startup", action="store_true",
                         help="run the cold-start check alone, with mismatch seed 1")
     args = parser.parse_args(argv)
+    args.workdir = args.workdir or spicerun.default_workdir("vco", args.corner)
     overrides = {}
     if args.temp is not None:
         overrides["temp"] = args.temp

@@ -20,7 +20,7 @@ and its key stands in ``signoff/pending``.
        counts 64 instead of 92 in 16 reference cycles and LOCK never asserts.
      - breaks the product
      - CNTCLK is taken from the prescaler's input by its own two toggle stages.
-     - ``benches/divider.py`` prints ``cntclk_count_n23`` (92 +- 1 with MC switching every cycle)
+     - row ``cntclk_n23`` of the divider bench (92 +- 1 with MC switching every cycle)
    * - R2
      - The search ends one band too fast, so the count is off and CAL_FAIL is set.
      - breaks the product
@@ -82,7 +82,7 @@ and its key stands in ``signoff/pending``.
      - A weak VPRE takes microseconds to charge C1.
      - breaks lock_time
      - VCTRL is precharged through a buffer in the filter block.
-     - filter bench: VCTRL within 5 mV of VPRE 200 ns after PRE
+     - row ``precharge`` of the fd_lpf bench: VCTRL and VC1 within 5 mV of VPRE 200 ns after PRE
    * - R13
      - Charge sharing into the converter's input leaves a memory that costs phase margin.
      - breaks pm on transistors
@@ -92,9 +92,10 @@ and its key stands in ``signoff/pending``.
      - The floor current's 100 kHz filter needs microseconds to settle from cold, so the band
        search runs on a slow ring.
      - breaks lock_time
-     - A fast-start path across the filter resistor that conducts only while the two sides differ
-       by more than a threshold.
-     - vco_gm start-up run (see ``doc/failures.rst`` and the block's figures)
+     - vco_gm has a fast-start switch across its filter resistor, held on by an RC from VREG for
+       the first part of start-up.
+     - a vco_gm and ring run with bench sources for IREF and VREG (tail within 2% at 67 ns); the
+       start-up run with the real bias and regulator is not built yet
    * - S2
      - In lock, DIV and REF edges coincide, so jitter alone makes a count window read one off and
        restarts the loop.
@@ -104,16 +105,17 @@ and its key stands in ``signoff/pending``.
    * - S3
      - Temperature drift and band steps together need more than the control window.
      - breaks the product
-     - Band step at most 25% of a band's width and drift at most 2%.
-     - vco bench step and drift figures; the combined check is not built yet
+     - Band step at most 25% of a band's width, drift at most 2%.
+     - row ``band_step`` of the vco bench (unmet, listed); drift not built yet (``make drift``)
    * - S4
      - The search counts only at the preset, so it can reject 4.0 or 6.0 GHz although the range
        rows pass.
      - breaks the product
-     - Band 0 must reach 6.0 GHz and band 31 4.0 GHz at the preset voltage.
-     - vco bench ``f_preset_band0_ghz`` and ``f_preset_band31_ghz``
+     - Band 0 must reach 6.0 GHz and band 31 4.0 GHz at the preset voltage; the search skips the
+       c+1 test at band 31.
+     - rows ``preset_band0`` and ``preset_band31`` of the vco bench; the loop bench's search
    * - S5
      - LOCK can assert with almost half a period of error while neither detector acts.
      - breaks the product
      - Frequency-detector threshold below 1 ns at every corner, and a phase window before LOCK.
-     - fd threshold from the filter and detector bench; LOCK check not built yet (logic)
+     - row ``fd_threshold`` of the fd_lpf bench; the LOCK window is not built yet (logic)

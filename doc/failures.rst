@@ -122,3 +122,92 @@ Time steps in the detector runs
    Runs stopped on "timestep too small" at maximum steps of 10 to 100 ps, and an ``.ic`` on a
    resistor-fed gate node did the same. The benches use 5 ps with 2 and 1 ps retries and put no
    ``.ic`` on such nodes.
+
+Divider
+-------
+
+Prescaler ignoring MC
+   At N = 23 the divider gave 16 CK cycles per DIV period. In the first flip-flop's AOI stage the
+   clocked PMOS sat at the VDD end, and while CK was high the stack's middle node shared charge into
+   the output and set the flop. The clocked PMOS was moved next to the output.
+
+Drooping TSPC output
+   A high TSPC output fell from 0.69 to 0.56 V while CK was low, sharing charge with the last
+   stage's discharged middle node. The clocked NMOS now sits next to the output in every TSPC
+   flip-flop, the copy in refbuf included.
+
+Toggle loop operating point
+   The operating point of the bare toggle loop failed at ss and -40 C. The divider benches ramp
+   every supply from zero over 100 ps and start from all-zero nodes.
+
+Oscillator
+----------
+
+Ring latched
+   Three non-inverting differential stages latched. The outputs are now crossed once where the ring
+   closes.
+
+No oscillation at ss and 125 C
+   With plain symmetric loads the stage gain was 1.6, because the diode dominates the load at
+   0.55 V. A cross-coupled PMOS pair was added to each load. It is off on the low side, so the
+   replica level is unchanged.
+
+Swing following the PMOS threshold
+   With a diode-only replica the swing halved from -40 to 125 C and moved band 31 by 21% at ff. A
+   replica amplifier now holds the low level at 0.45 VREG.
+
+Slow replica bias
+   A 100 fF compensation capacitor left VBP settling for 0.6 ns after each VCTRL step. It was removed
+   and the amplifier's current raised, so VBP settles in about 0.5 ns.
+
+Swing collapse at high tail current
+   Above about 200 uA of tail current the swing collapsed, and at -40 C the ring stopped. The ring
+   now runs at 100 to 135 uA with its capacitance scaled to match.
+
+Transconductor in triode
+   The first vco_gm used a differential pair whose drain sat at 0.26 V and entered triode inside the
+   window, so Kvco/f varied by 32%. A single degenerated device into a high PMOS diode holds it to
+   4 to 6%, and the same diode clamps the current above about 0.55 V.
+
+Tail leakage at 125 C
+   A wide slvt output mirror leaked about 3 uA into ITAIL at 125 C. The floor mirror is now lvt.
+
+Slow floor filter
+   The first filter (400 kohm, 4 pF) needed 130 ns just to charge from the 10 uA reference. It is now
+   1.6 Mohm with 1 pF and a fast-start switch across the resistor.
+
+Operating point of a kicked ring
+   An ``.ic`` on the ring's outputs made the bench's operating point fail. The vco bench starts the
+   ring with a 50 ps current kick instead.
+
+Thin band margins at the preset
+   With a 26 fF fixed bank capacitor, band 0 at the 0.35 V preset cleared 6.0 GHz by only 1.4% at
+   ss, -40 C with doubled wire loads, while band 31 had 8% to spare below 4.0 GHz. The fixed
+   capacitor was cut to 24.5 fF, which leaves about 6% at both ends.
+
+Closed loop
+-----------
+
+Settling never read as settled
+   The first settling criterion took one-cycle differences of the phase error, and the simulator's
+   own scatter of 0.1 to 0.2 ps a cycle kept it from ever falling under 0.1 ps a cycle. The drift is
+   now the slope of a line fitted over eight cycles.
+
+Whole-loop operating point
+   The operating point of the loop on every transistor failed under every stepping method with
+   100 Gohm node shunts, and so did the detectors alone at ff and -40 C. The loop bench uses
+   1 Gohm shunts, whose 0.35 nA at VCTRL is far below the 2 uA that 10 ps of static error takes.
+
+Closed run stopping on a small step
+   The all-transistor run stopped on "timestep too small" with a 5 ps maximum step, a few ns in.
+   It runs at 2 ps; 3 and 4 ps saved under 15% of its time.
+
+Ring slower in the loop than on its bench
+   Started at the VCTRL that the vco bench's curve predicts for 5.75 GHz, the ring in the whole loop
+   ran 1.2% slow, about 48 ps of phase a reference cycle. The loop bench first measures the ring in
+   a free run and trims VCTRL onto 5.75 GHz before it starts REF.
+
+Slow settling at ss
+   At ss the loop had not settled within 340 ns. The converter's transconductance falls by half at
+   ss and 125 C, and Kvco/f falls to 0.31 /V, so the crossover moves down near the filter's zero and
+   the response rings slowly. The bench then reports the loop as not locked.

@@ -259,3 +259,57 @@ def test_spur_ignores_the_trend_and_other_tones():
 def test_spur_refuses_bad_records(edges, f_ref):
     with pytest.raises(MeasurementError):
         measure.ref_spur_dbc(edges, f_ref)
+
+
+# tone amplitude and counts
+
+def test_tone_amplitude_under_a_ramp():
+    t = numpy.linspace(0, 40e-9, 8001)
+    v = 0.35 + 2e6 * t + 3e-3 * numpy.sin(2 * math.pi * 250e6 * t + 0.4)
+    assert measure.tone_amplitude(t, v, 250e6) == pytest.approx(3e-3, rel=0.02)
+
+
+@pytest.mark.parametrize("amplitude", [1e-3, 2e-3])
+def test_tone_amplitude_scales(amplitude):
+    t = numpy.linspace(0, 20e-9, 4001)
+    v = amplitude * numpy.cos(2 * math.pi * 250e6 * t)
+    assert measure.tone_amplitude(t, v, 250e6) == pytest.approx(amplitude, rel=0.02)
+
+
+def test_tone_amplitude_ignores_other_tones():
+    t = numpy.linspace(0, 40e-9, 8001)
+    v = 5e-3 * numpy.sin(2 * math.pi * 500e6 * t)
+    assert measure.tone_amplitude(t, v, 250e6) < 5e-5
+
+
+@pytest.mark.parametrize("t, v", [
+    (numpy.linspace(0, 10e-9, 101), numpy.zeros(101)),
+    (numpy.linspace(0, 40e-9, 101), numpy.full(101, math.nan)),
+    (numpy.linspace(40e-9, 0, 101), numpy.zeros(101)),
+    (numpy.linspace(0, 40e-9, 101), numpy.zeros(100)),
+])
+def test_tone_amplitude_refuses_a_short_or_bad_record(t, v):
+    with pytest.raises(MeasurementError):
+        measure.tone_amplitude(t, v, 250e6)
+
+
+def test_cycles_between_counts_each_interval():
+    fast = numpy.arange(0, 100) * 0.17e-9
+    slow = fast[[2, 25, 48, 70]] + 0.01e-9
+    assert list(measure.cycles_between(fast, slow)) == [23, 23, 22]
+
+
+def test_cycles_between_sees_a_missing_edge():
+    fast = numpy.delete(numpy.arange(0, 100) * 0.17e-9, 30)
+    slow = numpy.arange(0, 100)[[2, 25, 48]] * 0.17e-9 + 0.01e-9
+    assert list(measure.cycles_between(fast, slow)) == [23, 22]
+
+
+@pytest.mark.parametrize("fast, slow", [
+    (numpy.arange(10) * 1e-10, [5e-10]),
+    (numpy.arange(10) * 1e-10, [-1e-10, 5e-10]),
+    ([1e-10, math.nan, 3e-10], [1.5e-10, 2.5e-10]),
+])
+def test_cycles_between_refuses_bad_records(fast, slow):
+    with pytest.raises(MeasurementError):
+        measure.cycles_between(fast, slow)

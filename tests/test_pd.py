@@ -143,6 +143,9 @@ C1 Y VSS 1f
 .subckt pd_vi VDD VSS A Y
 N1 Y A VSS VSS nmos_slvt nfin=2 l=200n
 .ends pd_vi
+.subckt bias VDD VSS A Y
+N1 Y A VDD VDD pmos_lvt nfin=2 l=60n
+.ends bias
 .subckt other VDD VSS A Y
 N1 Y A VSS VSS nmos_lvt nfin=1 l=20n
 .ends other
@@ -169,6 +172,7 @@ def drawn(text):
 def test_mismatch_draws_every_device_of_the_named_cells_only():
     text = pd.with_mismatch(NETLIST, 3)
     assert len(drawn(text)) == 3
+    assert "delvtrand" not in text[text.index(".subckt bias"):]
     # the draw must land ahead of a trailing comment, where ngspice still reads it
     assert all("$" not in line.split("delvtrand")[0] for line in text.splitlines()
                if "delvtrand" in line and "$" in line)
@@ -178,15 +182,69 @@ def test_mismatch_draws_every_device_of_the_named_cells_only():
     assert drawn(text) != drawn(pd.with_mismatch(NETLIST, 4))
 
 
+def test_mismatch_draws_do_not_depend_on_cell_order():
+    blocks = re.split(r"(?m)^(?=\.subckt)", NETLIST)
+    reordered = blocks[0] + "".join(blocks[:0:-1])
+    assert reordered.index(".subckt bias") < reordered.index(".subckt pd ")
+
+    def draws_by_cell(text):
+        cells = {}
+        for block in re.split(r"(?m)^(?=\.subckt)", text)[1:]:
+            cells[block.split()[1]] = drawn(block)
+        return cells
+
+    cells = ("pd", "pd_vi", "bias")
+    forward = draws_by_cell(pd.with_mismatch(NETLIST, 5, cells))
+    backward = draws_by_cell(pd.with_mismatch(reordered, 5, cells))
+    assert forward == backward
+    assert forward["pd"] and forward["pd_vi"] and forward["bias"]
+    assert draws_by_cell(pd.with_mismatch(NETLIST, 5, ("pd",)))["pd"] == forward["pd"]
+
+
 def test_mismatch_spread_matches_sigma():
     values = numpy.array([drawn(pd.with_mismatch(NETLIST, seed))[0] for seed in range(400)])
     sigma = pd.device_sigma_v("N1 Y A VSS VSS nmos_lvt nfin=4 l=20n")
     assert values.std() == pytest.approx(sigma, rel=0.15)
 
 
-def test_mismatch_needs_both_cells():
+def test_mismatch_needs_every_named_cell():
     with pytest.raises(MeasurementError):
         pd.with_mismatch(NETLIST.replace("pd_vi", "pd_other"), 1)
+    with pytest.raises(MeasurementError):
+        pd.with_mismatch(NETLIST.replace("bias", "bias_other"), 1, ("pd", "pd_vi", "bias"))
+
+
+# bias
+
+def test_bias_pins_without_a_block_get_a_diode():
+    lines = pd.bias_lines("en", ("irefpd", "irefvi"))
+    assert lines[0].split() == ["xbias", "vdd", "0", "en", "iref0", "irefpd", "irefvi", "irefcp",
+                                "vref", "vpre", "bias"]
+    diodes = {line.split()[1]: line.split() for line in lines[1:]}
+    assert sorted(diodes) == ["iref0", "irefcp"]
+    for pin, words in diodes.items():
+        assert words[1:5] == [pin, pin, "0", "0"] and words[5] == "nmos_lvt"
+    assert len(pd.bias_lines("vdd", ())) == 5
+    with pytest.raises(ValueError):
+        pd.bias_lines("en", ("iref1",))
+
+
+def test_reference_pins_must_sit_at_a_diode_voltage():
+    running = numpy.full(50, 0.32)
+    pd.check_reference_pins("run", {"irefpd": running, "irefvi": running + 0.05})
+    dead = running.copy()
+    dead[10:] = 0.02
+    for pins in ({"irefpd": running, "irefvi": dead}, {"irefpd": dead, "irefvi": running}):
+        with pytest.raises(MeasurementError):
+            pd.check_reference_pins("run", pins)
+    with pytest.raises(MeasurementError):
+        pd.check_reference_pins("run", {"irefpd": numpy.full(50, 0.7)})
+    with pytest.raises(MeasurementError):
+        pd.check_reference_pins("run", {"irefpd": numpy.array([])})
+    with pytest.raises(MeasurementError):
+        pd.check_reference_pins("run", {"irefpd": numpy.where(running > 0, numpy.nan, 0)})
+    with pytest.raises(MeasurementError):
+        pd.check_reference_pins("run", {})
 
 
 # stimulus
@@ -202,3 +260,65 @@ def test_clock_edges_cross_half_supply_at_their_times():
 def test_clock_refuses_overlapping_edges():
     with pytest.raises(ValueError):
         pd.clock_pwl([1000.0, 1010.0], [2000.0, 2000.0], 9000.0)
+
+
+def test_deck_feeds_the_blocks_from_bias_and_refbuf():
+    text = pd.deck("* header", "* netlist", [0.0, 10.0], [0.5, 0.5], 0.35, pd.cells())
+    elements = [line.split() for line in text.splitlines() if line and line[0] not in "*.+"]
+    assert not [words for words in elements if words[0][0] in "iIgGeEfFhHbB"]
+    by_name = {words[0]: words for words in elements}
+    assert by_name["xrefbuf"][1:] == ["vdd", "0", "refin", "ref", "refbuf"]
+    assert by_name["xfbbuf"][1:] == ["vdd", "0", "fbin", "fb", "refbuf"]
+    assert by_name["rref"][1:] == ["refsrc", "refin", "100"]
+    assert by_name["xpd"][6] == "irefpd" and by_name["xvi"][6] == "irefvi"
+    tran = next(line.split() for line in text.splitlines() if line.startswith(".tran"))
+    # two cycles from the first edge at 1 ns, then a short tail
+    assert tran[2] == "9020.0p"
+    direct = pd.deck("* header", "* netlist", [0.0], [0.5], 0.35, pd.cells(buffered=False))
+    assert "refbuf" not in direct and "rref refsrc ref 100" in direct
+    assert "xbias" in direct
+
+
+# reruns
+
+OP_FAILURE = """Warning: source stepping failed
+Error: Transient op failed, timestep too small
+doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "xpd.sr"
+"""
+EDGE_FAILURE = """doAnalyses: TRAN:  Timestep too small; time = 2.31e-09,
+timestep = 1.25e-19: trouble with node "xpd.sr"
+"""
+
+
+def test_failed_operating_point_takes_a_stronger_shunt():
+    first = (pd.STEPS_PS[0], pd.SHUNTS_OHM[0])
+    step, shunt = pd.next_retry(first, OP_FAILURE)
+    assert step == pd.STEPS_PS[0] and shunt < pd.SHUNTS_OHM[0]
+    assert pd.next_retry((step, pd.SHUNTS_OHM[-1]), OP_FAILURE) is None
+
+
+def test_failed_transient_takes_a_shorter_step():
+    first = (pd.STEPS_PS[0], pd.SHUNTS_OHM[0])
+    step, shunt = pd.next_retry(first, EDGE_FAILURE)
+    assert step < pd.STEPS_PS[0] and shunt == pd.SHUNTS_OHM[0]
+    assert pd.next_retry((pd.STEPS_PS[-1], shunt), EDGE_FAILURE) is None
+
+
+def test_other_failures_are_not_rerun():
+    first = (pd.STEPS_PS[0], pd.SHUNTS_OHM[0])
+    assert pd.next_retry(first, "Error on line 12: unknown subckt refbuf") is None
+    assert pd.next_retry(first, "") is None
+
+
+def test_run_checks_what_ngspice_only_warns_of(monkeypatch):
+    def answer(log):
+        monkeypatch.setattr(pd.spicerun, "run", lambda *args, **kwargs: log)
+
+    answer("Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert "completed" in pd.run_checked("* deck", "build", "run")
+    answer("Warning : IC on non-existent node - xpd.sr, ignored\n")
+    with pytest.raises(pd.spicerun.SimulationError):
+        pd.run_checked("* deck", "build", "run")
+    answer("Warning: singular matrix:  check node xpd.rm\n")
+    with pytest.raises(pd.spicerun.SimulationError):
+        pd.run_checked("* deck", "build", "run")

@@ -209,6 +209,25 @@ def test_guesses_fall_between_the_end_bands():
     assert all(a > b for a, b in zip(slow, slow[1:]))
 
 
+def test_serving_span_takes_one_more_band_each_side():
+    guess = {0: (6.5 * GHZ, 7.5 * GHZ), 1: (5.8 * GHZ, 6.7 * GHZ), 2: (5.0 * GHZ, 5.9 * GHZ),
+             3: (4.3 * GHZ, 5.0 * GHZ), 4: (3.7 * GHZ, 4.1 * GHZ), 5: (3.2 * GHZ, 3.8 * GHZ),
+             6: (2.8 * GHZ, 3.3 * GHZ)}
+    # bands 1 to 4 serve
+    assert vco.serving_span(guess) == (0, 5)
+    slow = {band: guess[band] for band in (4, 5, 6)}
+    assert vco.serving_span(slow) == (3, 5)
+    fast = {band + 27: guess[band] for band in range(5)}
+    assert vco.serving_span(fast) == (27, 31)
+
+
+def test_serving_span_without_a_serving_band_fails():
+    with pytest.raises(MeasurementError):
+        vco.serving_span({0: (6.5 * GHZ, 7.5 * GHZ), 1: (6.1 * GHZ, 6.9 * GHZ)})
+    with pytest.raises(MeasurementError):
+        vco.serving_span({})
+
+
 # average
 
 def test_average_of_an_unevenly_sampled_record():
