@@ -49,4 +49,5 @@ Cw20 UP VSS {cw}
 Cw21 DN VSS {cw}
 Cw22 CLKOUT VSS {cw}
 Cw23 CNTCLK VSS {cw}
+Cw24 REFIN VSS {cw}
 .ends pll_core

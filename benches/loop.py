@@ -25,7 +25,7 @@ LOCK_WINDOW_PS = 20.0
 HOLD_MIN = 30
 SETTLE_STOP = 340e-9
 FULL_CYCLES = 10
-PHASE_STOP = 6e-9
+PHASE_STOP = 8e-9
 DETECTOR_ON = 1e-9
 PRESET = 0.35
 VCTRL_LOW = 0.20
@@ -58,6 +58,21 @@ def reference(delay):
     """250 MHz reference, 25 ps edges through 100 ohm."""
     return (f"Vrefsrc REFSRC 0 PULSE(0 {{vdd}} {delay:.6e} 25p 25p {T_REF / 2 - 25e-12:.6e} "
             f"{T_REF:.6e})\nRrefsrc REFSRC REFIN 100")
+
+
+def simulate(deck, work, name, tmax, **options):
+    """Runs a deck whose .tran ends in its maximum step; a run that stops on a too-small step
+    is repeated with the maximum step halved, down to 1 ps."""
+    while True:
+        try:
+            return spicerun.run(deck, work, name=name, **options)
+        except spicerun.SimulationError as err:
+            if "timestep too small" not in str(err).lower() or tmax <= 1e-12:
+                raise
+            smaller = max(tmax / 2, 1e-12)
+            print(f"loop: {name} rerun at {smaller * 1e12:g} ps steps", file=sys.stderr)
+            deck = deck.replace(f" 0 {tmax * 1e12:g}p\n", f" 0 {smaller * 1e12:g}p\n")
+            tmax = smaller
 
 
 # ---------------------------------------------------------------- oscillator fit
@@ -111,6 +126,7 @@ def refbuf_delay(header, netlist, work):
 {netlist}
 VDD VDD 0 {{vdd}}
 {reference(1e-9)}
+Cwrefin REFIN 0 {{cw}}
 {controls([("EN", 1), ("PRE", 0)])}
 Xbias VDD 0 EN IREF0 IREF1 IREF2 IREF3 VREF VPRE bias
 Niref0 IREF0 IREF0 0 0 nmos_lvt nfin=2 l=20n
@@ -146,6 +162,7 @@ def settling_run(header, netlist, work, coefficients, f_max, vctrl0):
 
 VDD VDD 0 {{vdd}}
 {reference(1e-9)}
+Cwrefin REFIN 0 {{cw}}
 {controls([("EN", 1), ("PRE", 0)])}
 
 * bias, with vco_gm's input diode on IREF0
@@ -173,7 +190,7 @@ wrdata settle.txt v(REF) v(DIV) v(VCTRL) v(VC1)
 .endc
 .end
 """
-    spicerun.run(deck, work, name="settle", osdi=osdi)
+    simulate(deck, work, "settle", 20e-12, osdi=osdi)
     time, ref, div, vctrl, vc1 = spicerun.read_table(work / "settle.txt", 4)
     vdd = vdd_of(header)
     ref_edges = measure.edge_times(time, ref, vdd / 2)
@@ -258,39 +275,35 @@ wrdata core.txt v(REF) v(DIV) v(VCTRL) v(CLKOUT) i(VDD)
 def free_run(header, netlist, work, name, band, vctrl, vc1):
     """Loop open, REF idle: the ring's frequency and the divider's edges from the start."""
     vdd = vdd_of(header)
-    spicerun.run(core_deck(header, netlist, band, vctrl, vc1, None, PHASE_STOP),
-                 work, name=name)
+    simulate(core_deck(header, netlist, band, vctrl, vc1, None, PHASE_STOP), work, name, 2e-12)
     time, _, div, _, clkout, _ = spicerun.read_table(work / "core.txt", 5)
     div_edges = measure.edge_times(time, div, vdd / 2)
     out_edges = measure.edge_times(time, clkout, vdd / 2)
     late = out_edges[out_edges > PHASE_STOP / 2]
-    if late.size < 10 or div_edges.size < 2:
+    if late.size < 10 or div_edges.size < 1:
         raise measure.MeasurementError(f"{name}: the ring or the divider did not run")
     return (late.size - 1) / (late[-1] - late[0]), div_edges
 
 
 def transistor_run(header, netlist, work, band, vctrl, vc1, coefficients, path_delay,
                    target_error=20e-12, cycles=FULL_CYCLES):
-    """A free run finds the ring's frequency and the divider's phase and trims VCTRL onto
-    N x 250 MHz; the closed run starts REF 20 ps ahead of DIV and runs ten cycles."""
+    """A free run trims VCTRL onto N x 250 MHz, a second finds the divider's phase, and the
+    closed run starts REF 20 ps ahead of DIV and runs ten cycles."""
     vdd = vdd_of(header)
     target = N * F_REF
     slope = numpy.polynomial.polynomial.polyval(
         vctrl, numpy.polynomial.polynomial.polyder(coefficients))
-    frequency, div_edges = free_run(header, netlist, work, "free", band, vctrl, vc1)
+    frequency, _ = free_run(header, netlist, work, "free1", band, vctrl, vc1)
     shift = (target - frequency) / slope
     vctrl, vc1 = vctrl + shift, vc1 + shift
-
-    # The ring starts at time zero in both runs, so after the trim its edges come earlier or
-    # later in proportion to the period.
-    first = div_edges[-1] * frequency / target
-    while first - T_REF > DETECTOR_ON + 1e-9:
-        first -= T_REF
+    frequency, div_edges = free_run(header, netlist, work, "free2", band, vctrl, vc1)
+    first = div_edges[-1]
+    while first - N / frequency > DETECTOR_ON + 1e-9:
+        first -= N / frequency
     ref_delay = first - target_error - path_delay - 12.5e-12
     stop = ref_delay + (cycles + 0.5) * T_REF
 
-    spicerun.run(core_deck(header, netlist, band, vctrl, vc1, ref_delay, stop),
-                 work, name="closed")
+    simulate(core_deck(header, netlist, band, vctrl, vc1, ref_delay, stop), work, "closed", 2e-12)
     time, ref, div, vctrl_wave, clkout, idd = spicerun.read_table(work / "core.txt", 5)
     ref_edges = measure.edge_times(time, ref, vdd / 2)
     div_edges = measure.edge_times(time, div, vdd / 2)

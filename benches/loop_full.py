@@ -96,7 +96,7 @@ def main():
 
 ``make loop-full`` runs the loop with every block on transistors (schematic, wire loads included)
 at the {args.corner} corner, N = {loop.N}. The band and VCTRL come from the oscillator's fitted curve,
-a free run finds the divider's phase and trims VCTRL onto 5.75 GHz, and REF is then started
+a free run trims VCTRL onto 5.75 GHz, a second finds the divider's phase, and REF is then started
 {loop.START_ERROR * 1e12:.0f} ps ahead of DIV and run for {CYCLES} reference cycles. This run is
 outside CI because it takes about an hour of one core.
 

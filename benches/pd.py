@@ -150,7 +150,7 @@ def deck(header, netlist, errors_ps, duties, vctrl, names, record="pd.dat",
     # too small". The shunts give the nodes between off devices a DC path, without which the
     # operating point fails at -40 C (the OSDI devices add no gmin of their own).
     # The operating point goes straight to source stepping. The plain Newton solve and gmin
-    # stepping fail on the detector's latches at every corner and used to take most of a run's CPU.
+    # stepping fail on the detector's latches at every corner and would take most of a run's CPU.
     lines += [f".options method=trap chgtol=1e-17 rshunt={shunt:g} noopiter gminsteps=0",
               f".tran 1p {stop:.1f}p 0 {tmax:g}p",
               ".control",

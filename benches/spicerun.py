@@ -107,12 +107,14 @@ def run(deck, workdir, name="run", osdi=(), timeout=3600, allowed=()):
         raise SimulationError(f"{name}: ngspice ran over {timeout} s") from err
     log = done.stdout + done.stderr
     (workdir / f"{name}.log").write_text(log)
+    fatal = [match.group(0).strip() for match in FATAL.finditer(log)
+             if not any(word in match.group(0) for word in allowed)]
     if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit {done.returncode}, see {workdir / name}.log")
-    for match in FATAL.finditer(log):
-        line = match.group(0)
-        if not any(word in line for word in allowed):
-            raise SimulationError(f"{name}: {line.strip()} (see {workdir / name}.log)")
+        cause = f" ({fatal[0]})" if fatal else ""
+        raise SimulationError(f"{name}: ngspice exit {done.returncode}{cause}, "
+                              f"see {workdir / name}.log")
+    if fatal:
+        raise SimulationError(f"{name}: {fatal[0]} (see {workdir / name}.log)")
     return log
 
 

@@ -211,3 +211,14 @@ Slow settling at ss
    At ss the loop had not settled within 340 ns. The converter's transconductance falls by half at
    ss and 125 C, and Kvco/f falls to 0.31 /V, so the crossover moves down near the filter's zero and
    the response rings slowly. The bench then reports the loop as not locked.
+
+Detector bench on the real bias
+   With the bias block in the pd bench and 100 Gohm shunts, no operating point was found at ff or
+   at -40 C, because the detector's latches have nodes with no DC path. The bench starts with
+   10 Gohm shunts and reruns a failed operating point at 1 Gohm, which moves the offset by about
+   0.005 ps.
+
+Half-set latches at ff
+   At -40 C the operating point left the detector's latch nodes at 0.39 V, so the first transfer
+   carried twice the charge and some seeds read up to 60 ps off for two cycles. The bench starts
+   the latches idle with an ``.ic``.
