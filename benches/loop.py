@@ -62,10 +62,12 @@ def reference(delay):
 
 def simulate(deck, work, name, tmax, **options):
     """Runs a deck whose .tran ends in its maximum step; a run that stops on a too-small step
-    is repeated with the maximum step halved, down to 1 ps."""
+    is repeated with the maximum step halved, down to 1 ps. A singular-matrix warning is let
+    through, since gmin stepping then finds the operating point; a run that really fails
+    stops on another error."""
     while True:
         try:
-            return spicerun.run(deck, work, name=name, **options)
+            return spicerun.run(deck, work, name=name, allowed=("singular matrix",), **options)
         except spicerun.SimulationError as err:
             if "timestep too small" not in str(err).lower() or tmax <= 1e-12:
                 raise
@@ -310,7 +312,10 @@ def transistor_run(header, netlist, work, band, vctrl, vc1, coefficients, path_d
     out_edges = measure.edge_times(time, clkout, vdd / 2)
     cycle_times, errors = measure.phase_error(ref_edges, div_edges, times=True)
 
-    counts = measure.cycles_between(out_edges, div_edges[div_edges > ref_edges[0] - T_REF / 2])
+    # DIV edges within the output record: the run can stop between a DIV edge and the next
+    # output edge
+    inside = (div_edges > ref_edges[0] - T_REF / 2) & (div_edges < out_edges[-1])
+    counts = measure.cycles_between(out_edges, div_edges[inside])
     count_ok = int(counts.size >= cycles - 1 and numpy.all(counts == N))
 
     # correction: VCTRL moves toward the side that cancels the error
