@@ -40,7 +40,7 @@ Ports
 =========  ==========================================================  ===============================================
 Block      Ports                                                       Levels
 =========  ==========================================================  ===============================================
-bias       VDD VSS EN IREF0 IREF1 IREF2 IREF3 VREF VPRE                VREF 0.37 V for the regulator, VPRE 0.35 V (weak)
+bias       VDD VSS EN IREF0 IREF1 IREF2 IREF3 VREF VPRE                VREF 0.37 V for the regulator, VPRE 0.37 V (weak)
 ldo        VDD VSS EN VREF VREG                                        VREG = 1.49 VREF (0.55 V), up to 6 mA of load
 vco_gm     VREG VSS VCTRL IREF ITAIL                                   ITAIL sourced from VREG into the ring
 ring       VREG VSS ITAIL BAND4 BAND3 BAND2 BAND1 BAND0 OUTP OUTN      BAND = 0 is the fastest band
@@ -57,7 +57,8 @@ lpf        VDD VSS VCTRL VC1 PRE VPRE                                  PRE high 
 
 The filter has a supply pin that the first plan left out, because its precharge buffer needs one.
 VREF sits at 0.37 V instead of the plan's 0.55 V, because a 0.55 V reference leaves its PMOS source
-in triode at 0.665 V. The regulator scales it up by a resistor ratio.
+in triode at 0.665 V. The regulator scales it up by a resistor ratio. VPRE is taken from the same
+node, so the filter presets VCTRL to about 0.37 V rather than 0.35 V (supply bench).
 
 Loop numbers
 ------------

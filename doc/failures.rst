@@ -222,3 +222,10 @@ Half-set latches at ff
    At -40 C the operating point left the detector's latch nodes at 0.39 V, so the first transfer
    carried twice the charge and some seeds read up to 60 ps off for two cycles. The bench starts
    the latches idle with an ``.ic``.
+
+Band curves measured on a bench reference current
+   The vco bench feeds vco_gm from a 10 uA bench source, but the bias block gives 8.0 uA at ss. In
+   the whole loop at ss the ring therefore ran far slower than the fitted curve, the free run asked
+   for a 0.4 V trim of VCTRL, and the all-transistor run at ss shows no correction of the right
+   sign. Not fixed yet: the band curves for the loop must come from the ring on the real bias, and
+   the tail reference must follow the resistor spread less (listed in the pending file).
