@@ -1,4 +1,4 @@
-"""Divider bench: prescaler, swallow counter and reference buffer on transistors."""
+"""Divider bench: the divider's cml2cmos, prescaler, swallow counter and reference buffer on transistors."""
 
 import argparse
 import math
@@ -14,7 +14,7 @@ if __package__ in (None, ""):
 from benches import measure, spicerun  # noqa: E402
 from benches.measure import MeasurementError  # noqa: E402
 
-CELLS = ["prescaler", "swallow", "refbuf"]
+CELLS = ["cml2cmos", "prescaler", "swallow", "refbuf"]
 F_REF = 250e6
 EDGE = 20e-12
 REF_EDGE = 25e-12
@@ -23,8 +23,15 @@ STEPS_PER_CYCLE = 50
 SEARCH_LOW = 6e9
 SEARCH_HIGH = 20e9
 RESOLUTION = 0.25e9
+
+# The ring's outputs as cml2cmos sees them: band 0 at VCTRL = VDD swings 0.28 to 0.53 V on each
+# side at tt (the vco bench's deck, run once). The sine pair keeps that swing at every frequency of the
+# search, which is kinder than the ring above its own top, so the limit still bounds the divider.
+RING_MID = 0.40
+RING_AMPLITUDE = 0.12
+RING_OHM = 300
 VDD_PARAM = re.compile(r"(?i)\bvdd\s*=\s*([-+0-9.eE]+)")
-RECORD = ["v(ck)", "v(psout)", "v(div)", "v(cntclk)", "v(refin)", "v(ref)",
+RECORD = ["v(ckp,ckn)", "v(ck)", "v(psout)", "v(div)", "v(cntclk)", "v(refin)", "v(ref)",
           "i(vpre)", "i(vswallow)", "i(vrefbuf)"]
 
 # Stand-ins for the blocks that DIV, REF and CNTCLK drive. A detector input sees the gates that
@@ -66,10 +73,9 @@ def deck(header, netlist, f_ck, n, stop, reference=False, gate=None):
     With gate = (start, stop), CNTEN is low between those times.
     """
     period = 1 / f_ck
-    edge = min(EDGE, 0.2 * period)
     # At ff and -40 C a 5 ps step across a 20 ps edge stopped on "timestep too small", so the
-    # step is also held to an eighth of an edge.
-    tmax = min(period / STEPS_PER_CYCLE, edge / 8)
+    # step is also held to an eighth of the buffer's edge.
+    tmax = min(period / STEPS_PER_CYCLE, min(EDGE, 0.2 * period) / 8)
     lines = [f"* divider at {f_ck / 1e9:.3f} GHz, N = {n}", header, netlist, LOADS,
              "* supplies, one a block",
              "vpre vddpre 0 pwl(0 0 100p {vdd})",
@@ -77,10 +83,15 @@ def deck(header, netlist, f_ck, n, stop, reference=False, gate=None):
              "vrefbuf vddref 0 pwl(0 0 100p {vdd})",
              "vdrive vdd 0 pwl(0 0 100p {vdd})",
              "",
-             "* input clock and static codes",
-             f"vck cksrc 0 pulse(0 {{vdd}} 200p {edge:.4g} {edge:.4g} {period / 2 - edge:.6g} "
-             f"{period:.6g})",
-             f"rck cksrc ck {SOURCE_OHM}",
+             "* ring outputs into the divider's cml2cmos",
+             f"vckp ckpsrc 0 sin({RING_MID} {RING_AMPLITUDE} {f_ck:.6g} 200p)",
+             f"vckn cknsrc 0 sin({RING_MID} {-RING_AMPLITUDE} {f_ck:.6g} 200p)",
+             f"rckp ckpsrc ckp {RING_OHM}",
+             f"rckn cknsrc ckn {RING_OHM}",
+             "vbuf vddbuf 0 {vdd}",
+             "xbuf vddbuf 0 ckp ckn ck cml2cmos",
+             "",
+             "* static codes",
              f"ven ensrc 0 pwl({enable_steps(gate)})",
              f"ren ensrc cnten {SOURCE_OHM}"]
     for name, bit in zip(["s3", "s2", "s1", "s0"], swallow_bits(n)):
@@ -105,6 +116,8 @@ def deck(header, netlist, f_ck, n, stop, reference=False, gate=None):
               "xrefload vdd 0 ref divider_detector_load",
               "xcntload vdd 0 cntclk divider_clock_load",
               "cw1 ck 0 {cw}",
+              "cwp ckp 0 {cw*wring}",
+              "cwn ckn 0 {cw*wring}",
               "cw2 mc 0 {cw}",
               "cw3 psout 0 {cw}",
               "cw4 div 0 {cw}",
@@ -149,6 +162,10 @@ def simulate(header, netlist, workdir, name, f_ck, n, stop, reference=False, gat
     for key, values in zip(RECORD, columns[1:]):
         record[key[2:-1]] = values
     record["vdd"] = vdd_of(header)
+
+    # Input cycles are counted on the ring's side of the buffer, so that a buffer that drops
+    # cycles fails the ratio instead of hiding it.
+    record["ring"] = record.pop("ckp,ckn") + record["vdd"] / 2
     return record
 
 
@@ -255,7 +272,7 @@ def ratio_run(header, netlist, workdir, f_ck, n, periods=2, name=None):
     stop = settle + (periods + 1.2) * period_div
     record = simulate(header, netlist, workdir, name or f"n{n}_{f_ck / 1e9:.2f}", f_ck, n, stop)
     try:
-        ck = rising(record, "ck")
+        ck = rising(record, "ring")
         div = rising(record, "div", settle)
         count = rising(record, "cntclk")
     except MeasurementError:
@@ -294,7 +311,7 @@ def count_run(header, netlist, workdir):
     window = 16 / F_REF
     record = simulate(header, netlist, workdir, "n23", f_ck, n, settle + window + 0.2e-9,
                       reference=True)
-    ck = rising(record, "ck")
+    ck = rising(record, "ring")
     div = rising(record, "div", settle)
     figures = {
         "cntclk_count_n23": edges_between(rising(record, "cntclk"), settle, settle + window),
@@ -322,7 +339,7 @@ def gate_run(header, netlist, workdir):
     off, on, stop = 2e-9, 4e-9, 6e-9
     record = simulate(header, netlist, workdir, "gate", f_ck, 24, stop, gate=(off, on))
     count = rising(record, "cntclk")
-    ck = rising(record, "ck")
+    ck = rising(record, "ring")
     settled = on + 0.3e-9
     expected = edges_between(ck, settled, stop) / 4
     t = record["t"]
@@ -345,7 +362,7 @@ def ratio_figures(header, netlist, workdir, ratios=(16, 20, 24)):
         record = simulate(header, netlist, workdir, f"lock_n{n}", f_ck, n,
                           settle + 4.2 * period_div)
         div = rising(record, "div", settle)
-        figures[f"ratio_ok_n{n}"] = int(divides_right(rising(record, "ck"), div, n, 3))
+        figures[f"ratio_ok_n{n}"] = int(divides_right(rising(record, "ring"), div, n, 3))
         fall = measure.edge_times(record["t"], record["div"], record["vdd"] / 2, rising=False)
         figures[f"div_duty_pct_n{n}"] = 100 * duty_cycle(div, fall)
     return figures

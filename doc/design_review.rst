@@ -119,3 +119,113 @@ and its key stands in ``signoff/pending``.
      - breaks the product
      - Frequency-detector threshold below 1 ns at every corner, and a phase window before LOCK.
      - row ``fd_threshold`` of the fd_lpf bench; the LOCK window is not built yet (logic)
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop that locked at tt was read block by block, with the pd and loop benches run at tt
+and the bias block run alone at ss and -40 C. Rows D1 to D9 are the faults behind figures that
+passed, and P1 to P5 came from a second reading of the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The vco bench fed vco_gm an ideal 10 uA, but the bias gives 6.8 uA (ss, -40 C) to 15.3 uA
+       (ff, 125 C). On the real bias band 0 misses 6.0 GHz at ss, -40 C with doubled loads and band
+       31 stays above 4.0 GHz at ff, 125 C. The fd_lpf bench fed the pump the same ideal source.
+     - breaks the product
+     - The bias block feeds vco_gm and the ldo in the vco bench, and the pump in the fd_lpf bench.
+       The ring's range is fixed at its cause, chosen by a written spread budget.
+     - vco bench rows ``range_low``, ``range_high``, ``band_overlap``, ``div_headroom``,
+       ``preset_band0``, ``preset_band31`` at both temperatures and both wire loads;
+       ``doc/spread_budget.rst``
+   * - D2
+     - The regulator was stable only with a 4 nF output capacitor and a 1 ohm series resistor,
+       neither of which can be built on chip.
+     - breaks the product
+     - Compensation on chip with at most 200 pF on VREG in all and no series resistor.
+     - supply bench rows ``ldo_pm``, ``ldo_psrr``, ``ldo_error`` at the ring's own largest load,
+       with ``vreg_cap_pf`` printed
+   * - D3
+     - The model kept seed values for the detector, converter and pump. Only the oscillator was
+       fitted, so the 8.6% agreement at tt was luck, and ss and ff missed by 59% and 54%.
+     - breaks model_agreement
+     - Every model parameter is fitted from block runs at the same corner in the same script.
+     - loop bench row ``model_agreement`` with the fitted parameters printed beside it
+   * - D4
+     - The detector's enable transient pushed VCTRL up about 2 mV whatever the phase error, and
+       run 2 read it as a correction of the right sign.
+     - breaks the product
+     - pd and pd_vi are biased from start-up and EN gates only charging and transfer. Run 2 starts
+       with EN high and makes a zero-error case and cases of both signs.
+     - pd bench ``vctrl_kick_mv``; loop bench ``correction_ok`` (opposite moves within a factor of
+       two of the expected size)
+   * - D5
+     - A deck-wide 1 Gohm shunt pulled vco_gm's filter node and slowed the ring 1.5%, and run 2
+       trimmed VCTRL by 42 mV before it started, so no transistor run pulled in a frequency error.
+     - breaks the two-run form
+     - No deck-wide shunt in the loop bench. The band curve is fitted under the loop's own bias and
+       options, run 1 starts from the searched band and predicted VCTRL, and a trim outside the
+       window fails.
+     - loop bench ``start_freq_error_pct`` and ``vctrl_trim_mv``
+   * - D6
+     - The spur was read over the nine cycles right after run 2's 20 ps step.
+     - breaks ref_spur's margin
+     - The spur comes from a settled zero-error case, with run 1's VCTRL-ripple estimate printed
+       beside it.
+     - loop bench rows ``ref_spur`` and ``ref_spur_2x``, ``ref_spur_vctrl_dbc``
+   * - D7
+     - The whole-loop record was written by an older script with a shorter hold.
+     - breaks a record
+     - Rerun ``make loop-full`` at the current revision from the preset, with the bench's hold rule.
+     - ``doc/loop_full.rst`` (not rerun yet, listed)
+   * - D8
+     - pd_vi's current lagged its held input by about 1 ns, so the first cycle delivered 75% of its
+       charge, and the memory figure averaged only the end of the cycle.
+     - degrades pm and the model
+     - Faster converter mirrors, the converter's pole measured and fitted into the model, memory
+       taken over the whole next cycle.
+     - pd bench ``memory_pct`` and the converter's pole
+   * - D9
+     - The spur row at wring 1 and 2 ran the whole loop twice at every corner.
+     - breaks CI's budget
+     - The limits give ``ref_spur`` at the drawn loads and ``ref_spur_2x`` at doubled loads.
+     - the project's copy of the limits (``signoff lock``)
+   * - P1
+     - The ring's current on VREG moves 2.4 mA/V with VCTRL, and a 200 pF regulator has about
+       80 ohm at 10 MHz, so supply pushing adds phase lag that the model does not see.
+     - breaks pm
+     - A dummy tail in vco_gm takes the transconductor's complement, so VREG's load stays constant.
+       Pushing and VREG's impedance are measured.
+     - supply bench ``vreg_z10_ohm`` and pushing; vco bench VREG current over the window
+   * - P2
+     - Starting run 1 at VPRE makes it an acquisition of up to 4.6%, not the 50 ps step the row is
+       defined on.
+     - breaks model_agreement and CI time
+     - Run 1 starts at the predicted VCTRL with a 50 ps phase error.
+     - loop bench ``start_error_ps`` and ``start_freq_error_pct``
+   * - P3
+     - A 300 ns detector lead in run 2 costs about 50 minutes a case, and both cases began with a
+       step.
+     - breaks ref_spur and CI time
+     - EN high at run 2's operating point, a zero-error case for spur and power, then short cases
+       of each sign.
+     - loop bench CPU time (``cpu_s``)
+   * - P4
+     - A capacitance-referenced floor with a resistor-degenerated slope gives Kvco/f as 1/(RC), 0.69
+       times at ss and 1.56 at ff.
+     - keeps loop_locked at ss unmet
+     - The spread budget covers Kvco/f, and the slope's reference follows the floor's.
+     - vco bench ``kvco_rel_per_v`` at every corner; ``doc/spread_budget.rst``
+   * - P5
+     - A lock point up to 0.47 V plus 4% of drift reaches vco_gm's clamp.
+     - loses lock over temperature
+     - Drift at most 2% with 25% band steps, or band tracking.
+     - not built yet (drift and band tracking belong to the doubled-load work)
