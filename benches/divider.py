@@ -156,7 +156,11 @@ def vdd_of(header):
 def simulate(header, netlist, workdir, name, f_ck, n, stop, reference=False, gate=None):
     """Runs one deck; returns the record as a dict of arrays, time under "t"."""
     workdir = Path(workdir) / name
-    spicerun.run(deck(header, netlist, f_ck, n, stop, reference, gate), workdir, name=name)
+
+    # At ss and -40 C the operating point warns of a singular matrix on a counter node and then
+    # converges by gmin stepping, so that warning alone does not fail the run.
+    spicerun.run(deck(header, netlist, f_ck, n, stop, reference, gate), workdir, name=name,
+                 allowed=("singular matrix",))
     columns = spicerun.read_table(workdir / "divider.dat", len(RECORD))
     record = {"t": columns[0]}
     for key, values in zip(RECORD, columns[1:]):
