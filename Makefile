@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNER ?= tt
 
-.PHONY: all setup test unit signoff loop loop-full vco pd clean
+.PHONY: all setup test unit signoff loop loop-full vco pd crossings clean
 
 all: model
 
@@ -33,6 +33,9 @@ vco pd: all
 
 loop-full: all
 	$(PYTHON) benches/loop_full.py --corner $(CORNER)
+
+crossings: all
+	$(PYTHON) benches/crossings.py -j $(JOBS)
 
 clean:
 	rm -rf build
