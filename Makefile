@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNER ?= tt
 
-.PHONY: all setup test unit signoff loop loop-full vco pd crossings clean
+.PHONY: all setup test unit signoff loop loop-full vco pd logic crossings clean
 
 all: model
 
@@ -28,7 +28,7 @@ test: all unit signoff
 loop: all
 	$(SIGNOFF) sim signoff/pll.toml loop --corner $(CORNER)
 
-vco pd: all
+vco pd logic: all
 	$(SIGNOFF) sim signoff/pll.toml $@ --corner $(CORNER)
 
 loop-full: all

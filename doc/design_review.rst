@@ -25,7 +25,8 @@ and its key stands in ``signoff/pending``.
      - The search ends one band too fast, so the count is off and CAL_FAIL is set.
      - breaks the product
      - Count bands c and c+1 and keep the nearer, band step at most 25% of a band's width.
-     - not built yet (logic)
+     - logic bench: band c + 1 kept 0.9 step below c at N = 24, 2% and 8% beyond band 0 lock,
+       12% sets CAL_FAIL, NDIV written at each step
    * - R3
      - A strong frequency-detector pump into R1 throws VCTRL to a rail, the ring outruns the
        divider and the loop latches.
@@ -43,7 +44,8 @@ and its key stands in ``signoff/pending``.
      - Counter flops on CNTCLK get no clock during reset, and the REF side can wait forever.
      - breaks logic rows
      - Asynchronous reset released synchronously, 32-cycle handshake time-out.
-     - not built yet (logic)
+     - logic bench: CNTCLK held low through reset, and stopped between counts, ends in CAL_FAIL;
+       the reset test with CNTCLK and DIV held low
    * - R6
      - A settling tail reads as static error, and a VCTRL ramp swamps the spur.
      - breaks two rows' measurement
@@ -101,7 +103,7 @@ and its key stands in ``signoff/pending``.
        restarts the loop.
      - breaks the product
      - Count windows bounded by REF's falling edge, half a period from DIV's rising edge.
-     - not built yet (logic)
+     - logic bench: 8 ps of jitter around zero phase error for 20 us gives no loss of lock
    * - S3
      - Temperature drift and band steps together need more than the control window.
      - breaks the product
@@ -118,7 +120,8 @@ and its key stands in ``signoff/pending``.
      - LOCK can assert with almost half a period of error while neither detector acts.
      - breaks the product
      - Frequency-detector threshold below 1 ns at every corner, and a phase window before LOCK.
-     - row ``fd_threshold`` of the fd_lpf bench; the LOCK window is not built yet (logic)
+     - row ``fd_threshold`` of the fd_lpf bench; logic bench: 0.5 and 0.45 of a period held with
+       idle detectors keeps LOCK off
 
 Review of the first transistor loop
 -----------------------------------
@@ -229,3 +232,44 @@ passed, and P1 to P5 came from a second reading of the revised plan.
      - loses lock over temperature
      - Drift at most 2% with 25% band steps, or band tracking.
      - not built yet (drift and band tracking belong to the doubled-load work)
+
+Review of the control logic
+---------------------------
+
+Found while the logic and its testbench were written. Each fix was checked by running the testbench
+without it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - On a restart from lock, LOCK stayed high for one cycle with cal_done low, because the flags
+       were registered a cycle apart.
+     - degrades status
+     - Every output is registered together from the state.
+     - logic bench invariant: LOCK only with cal_done, no CAL_FAIL and PRE low
+   * - L2
+     - A counter whose clock stops after a handshake leaves its acknowledge high, so REF could take
+       a stale count.
+     - breaks logic rows
+     - The acknowledge counts only after it was seen low once the window opened.
+     - logic bench case ``cntclk_stops``, which ends in CAL_FAIL with or without the guard and so
+       does not tell the two apart
+   * - L3
+     - With half a period of error, the frequency exact and both detectors idle, DIV still counts
+       64 in a window.
+     - breaks the product
+     - A phase window: REF and DIV are sampled on CNTCLK, and each rising edge must find its
+       partner within one CNTCLK cycle.
+     - six ``half_period`` cases of the logic bench; four fail without the window
+   * - L4
+     - A target beyond the end bands failed only through the 1 us time-out.
+     - degrades lock time
+     - The choice of c or c+1 sets CAL_FAIL when the count is more than 10% off.
+     - logic bench: CAL_FAIL within 1.2 us of reset at 12% beyond band 0 and beyond band 31

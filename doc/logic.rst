@@ -1,0 +1,195 @@
+Control logic
+=============
+
+``pll_ctrl`` (``logic/pll_ctrl.sv``) brings the PLL up, picks the ring's band, watches for lock and
+holds four registers. It runs on REF (250 MHz). CNTCLK (the ring divided by 4, taken ahead of the
+prescaler) and DIV each clock a small counter of their own, and the frequency detector's UP and DN
+pulses each set a catcher flip-flop. Every other flip-flop is on REF. The file holds one top module
+and four small helpers with a ``pll_ctrl_`` prefix, so that Icarus, Yosys (``read_slang``) and the
+d_cosim model all read it as it is.
+
+Ports
+-----
+
+==========================  =====  ========================================================
+Port                        Dir    Meaning
+==========================  =====  ========================================================
+``ref_clk``                 in     REF, 250 MHz
+``rst_n``                   in     asynchronous reset, active low
+``cntclk``                  in     CNTCLK, up to about 2 GHz
+``div``                     in     DIV from the swallow counter
+``fd_up``, ``fd_dn``        in     frequency-detector pulses, any width
+``reg_write``               in     register write strobe, sampled on REF's rising edge
+``reg_addr<1:0>``           in     0 CTRL, 1 NDIV, 2 BAND_SET, 3 STATUS
+``reg_wdata<7:0>``          in     write data
+``reg_rdata<8:0>``          out    read data of ``reg_addr``, combinational
+``en_bias``, ``en_reg``     out    bias and regulator enables
+``pre``                     out    precharge of VCTRL to VPRE
+``en_pd``, ``en_fd``        out    sampling detector and frequency detector enables
+``cnten``                   out    CNTCLK enable of the prescaler
+``band<4:0>``               out    band code, 0 is the fastest
+``swallow<3:0>``            out    S = N - 16
+``lock``, ``los``           out    lock and loss of lock
+``cal_done``, ``cal_fail``  out    band search finished, calibration failed
+==========================  =====  ========================================================
+
+Every output except ``reg_rdata`` comes straight from a flip-flop, so the analog enables never
+glitch. The band width is the parameter ``BAND_BITS`` (5), which leaves room for coarse tail bits
+ahead of the capacitor bits. ``reg_rdata`` is ``BAND_BITS + 4`` bits wide.
+
+Sequence
+--------
+
+After reset the sequence starts by itself with N = 20. The states and their outputs are:
+
+=============  ========  ======  =====  ======  =====  ======  ====================================
+State          en_bias   en_reg  pre    cnten   en_pd  en_fd   Leaves when
+=============  ========  ======  =====  ======  =====  ======  ====================================
+bias           1         0       0      0       0      0       8 cycles (32 ns) have passed
+precharge      1         1       1      1       0      0       50 cycles (200 ns) have passed
+search         1         1       1      1       0      0       the last band bit and the pair count
+acquire        1         1       0      1       1      1       a good lock window, or CAL_FAIL
+locked         1         1       0      0       1      0       a lock window counts wrong
+relock         1         1       0      1       1      1       a good window, or a second wrong one
+fail           1         1       0      0       1      1       a restart
+=============  ========  ======  =====  ======  =====  ======  ====================================
+
+A restart (CTRL start, a legal NDIV write, or two wrong lock windows in a row) returns to the
+precharge state. Bias and regulator stay on, and ``cal_done``, ``cal_fail`` and ``los`` are
+cleared.
+
+Band search
+~~~~~~~~~~~
+
+The target is 4N counts of CNTCLK in 16 reference cycles (64 at N = 16, 96 at N = 24). The search
+tries the bits most significant first. Each step sets the trial bit, waits 2 cycles for the ring to
+settle, counts, and keeps the bit if the count is above 4N, since more capacitance is slower. The
+result c is then the slowest band still counting above the target. We also count band c + 1
+(never past band 31) and keep whichever of the two counts nearer 4N. The count of one of the pair
+is already known from the last search step, so only one more count is needed. A step takes about
+24 cycles (96 ns), and the whole search about 570 ns.
+
+For example, at N = 20 (target 80) with a ring whose band 9 counts 81 and band 10 counts 79, the
+search ends on c = 9 and both are one count off. The tie keeps band 9. If band 10 had counted 80,
+band 10 would be kept.
+
+If the kept band's count is more than ``END_LIMIT_PCT`` (10%) off target, the target lies beyond
+the end bands. CAL_FAIL is then set at once, and the loop is not given the chance to lock.
+
+Lock and loss of lock
+~~~~~~~~~~~~~~~~~~~~~
+
+Once released, the logic counts DIV edges in windows of 64 reference cycles. A window is good when
+it counts exactly 64, no frequency-detector pulse arrived during it, and the phase window held
+throughout. The first good window asserts LOCK, which turns the frequency detector off (unless
+CTRL fd_force is set) and stops CNTCLK.
+
+If a window in acquisition ends off target more than 1 us (250 cycles) after release, CAL_FAIL is
+set and LOCK never asserts. In lock, a window that counts 63 or 65 or anything else sets LOS,
+drops LOCK and enables the frequency detector again. A good window after that clears LOS and
+asserts LOCK again, while a second wrong window in a row restarts the sequence.
+
+Windows open and close on REF's falling edge. In lock DIV rises together with REF, so every DIV
+edge is half a period away from the window's ends, and a few ps of jitter can never move one
+across.
+
+A count alone would accept a loop that holds half a period of phase error while neither detector
+acts, because DIV then counts right. The phase window catches this. REF and DIV are sampled on
+CNTCLK, and each rising edge must find its partner in the same or the next CNTCLK cycle. At N = 16
+CNTCLK has 4 cycles per REF period, so half a period of error is 2 cycles and is rejected at every
+N.
+
+Registers
+---------
+
+=======  ========  ======  =======================================================================
+Address  Name      Access  Bits
+=======  ========  ======  =======================================================================
+0        CTRL      rw      <0> start (write 1 to restart, reads 0), <1> fd_force, <2> band_override
+1        NDIV      rw      <4:0> N, reset value 20
+2        BAND_SET  rw      <4:0> band used while band_override is set
+3        STATUS    r       <8> lock, <7> los, <6> cal_done, <5> cal_fail, <4:0> band
+=======  ========  ======  =======================================================================
+
+NDIV takes only 16 to 24 (the whole byte is compared). Any other value is refused, leaves N as it
+was and does not restart, so a locked loop stays locked. A legal write always restarts, even with
+the same N. While band_override is set, BAND follows BAND_SET at once, and the next sequence start
+skips the search. Set the bit together with start to use it.
+
+Clock domains
+-------------
+
+Each counter is reset asynchronously by ``rst_n`` and released by two flip-flops on its own clock.
+CNTCLK is often not running during reset, so ``rst_n`` must fall as an edge after time zero in any
+simulation, or those flip-flops stay unknown. REF raises a window flag, the counter synchronises it
+and counts while it is high, and raises its acknowledge once the window has closed. REF takes the
+count only after it saw the acknowledge low once the window opened and high after it closed, so a
+counter whose clock stopped cannot hand over a stale count. If no acknowledge comes within 32 cycles, the
+count reads 0, which ends in CAL_FAIL.
+
+The flow must declare REF (4 ns), CNTCLK (0.5 ns), DIV, ``fd_up`` and ``fd_dn`` as clocks that are
+asynchronous to each other. REF and DIV are also sampled as data on CNTCLK. The window flags are
+launched on REF's falling edge, which is a half-cycle path of 2 ns.
+
+Verification
+------------
+
+``python3 benches/logic.py`` compiles both testbenches with Icarus (``iverilog -g2012``), runs
+them, and maps the design with ``yosys -p "read_slang logic/pll_ctrl.sv; synth -top pll_ctrl"``.
+It prints the figures below and exits non-zero if a tool is missing or a run fails.
+
+===================  =======================================================  =======
+Figure               Meaning                                                  Result
+===================  =======================================================  =======
+``failures``         failed checks of ``logic/tb_pll_ctrl.sv``                0
+``reset_unknowns``   output bits seen x or z after the reset fell             0
+``latches``          latch cells in the Yosys mapping                         0
+===================  =======================================================  =======
+
+These figures are RTL simulation, which no corner bears on. The signoff rows are
+``logic_pass`` (``logic.failures`` at most 0) and ``logic_reset`` (``logic.reset_unknowns`` at
+most 0).
+
+The self-checking testbench closes the logic's loops around a behavioural model of the analog side.
+The ring runs at 6.3 GHz / (1 + 0.028 b) at the preset, scaled per case, with a relative gain of
+0.5 /V about 0.35 V and VCTRL clipped to 0.15 to 0.55 V. A band step is then about 20% of a band's
+width over the 0.20 to 0.50 V window. DIV and CNTCLK are divided from the ring's edges with 10 ps of
+delay and uniform jitter of 2 ps (8 ps in the jitter case). The detector is linear over 100 ps and
+the frequency detector pulses beyond 0.8 ns. The precharge settles VCTRL with a time constant of
+35 ns from 0 V at each reset. Seeds are fixed. A chosen band passes if it counts no
+more than 2 counts further from 4N than the best band does, because each of the two counts it
+compared can read up to one count off.
+
+====================  ==========================================================================
+Case                  Checked
+====================  ==========================================================================
+N = 16, 20, 24        nearest band, LOCK, VCTRL in its window, fd off after LOCK, swallow code
+every search count    VCTRL within 5 mV of the preset when the count starts
+band 0 too slow       by 2% and 8% locks on band 0, by 12% sets CAL_FAIL within 1.2 us of reset
+                      and LOCK never asserts
+band 31 too fast      by 12% does the same
+0.9 step below c      band c + 1 is kept and the loop locks (at N = 24 and N = 20)
+CNTCLK held low       through and after reset, and stopped between two counts, ends in CAL_FAIL
+loss of lock          a 5% dip for 60 cycles gives LOS and LOCK again without restart
+lost beyond range     the ring 15% slow restarts the sequence and locks on a faster band
+NDIV at each step     written in precharge, each search step, the pair count, acquisition and
+                      lock, it restarts and locks at the new N
+NDIV refused          15, 25, 0 and 255 leave N, swallow and LOCK alone
+registers             CTRL, BAND_SET and STATUS read back, band_override skips the search
+jitter                8 ps around zero phase error for 20 us gives no LOS and no restart
+half a period         0.5 and 0.45 of a period with the frequency exact and both detectors idle
+                      holds LOCK off for 3 us (N = 20 and 16), and zero error locks
+====================  ==========================================================================
+
+The reset test (``logic/tb_pll_ctrl_reset.sv``) runs twice, first with CNTCLK and DIV held low and
+then with them running. It watches every output bit from 1 ns after the reset falls until 2000
+cycles after release, and reads all four registers every cycle. Note that RTL simulation resolves
+an unknown ``if`` condition as false, so the test shows unknowns that reach an output but cannot
+prove every internal flip-flop known.
+
+Timing budget
+-------------
+
+From reset, the logic spends about 250 ns in bias and precharge, about 570 ns in the search, and at
+least one lock window (about 280 ns with its handshake) after the loop has settled. This leaves
+about 900 ns of the 2 us lock time for acquisition.
