@@ -229,3 +229,25 @@ Band curves measured on a bench reference current
    for a 0.4 V trim of VCTRL, and the all-transistor run at ss shows no correction of the right
    sign. Not fixed yet: the band curves for the loop must come from the ring on the real bias, and
    the tail reference must follow the resistor spread less (listed in the pending file).
+
+Control logic
+-------------
+
+``inside`` in Icarus
+   Icarus 13 does not accept the ``inside`` operator. The range checks are plain comparisons.
+
+Ringing testbench loop
+   The testbench's analog model rang with a strong frequency-detector pump (0.01 V/ns), missed the
+   1 us window and set CAL_FAIL. The model's pump gain is now 0.003 V/ns.
+
+Register writes lost at reset release
+   Writes during the two cycles of the reset release were ignored. The testbench now waits three
+   cycles after reset before it writes.
+
+Phase moved in the middle of a count
+   Moving DIV's phase during a run changed one window's count, which ended in CAL_FAIL. The zero-error
+   control of the half-period cases now runs as a case of its own from reset.
+
+Reset test missing a cycle of unknowns
+   The reset test sampled the outputs at fixed times and could miss one cycle of x. It now checks
+   every change of every output.
