@@ -6,22 +6,30 @@
 Nbin IREF IREF VSS VSS nmos_lvt nfin=8 l=200n
 Nbcp VBP IREF VSS VSS nmos_lvt nfin=8 l=200n
 Nbdp VBP VBP VDD VDD pmos_lvt nfin=4 l=200n
-Nben VBP EN VDD VDD pmos_lvt nfin=1 l=20n
 Cbp VBP VDD {cvar*2p} $ holds the gate while the sources' switches kick it
 
+* enable
+* EN only keeps the latches from arming, so the bias is settled long before the first charge.
+Neip ENB EN VDD VDD pmos_lvt nfin=1 l=20n
+Nein ENB EN VSS VSS nmos_lvt nfin=1 l=20n
+
 * REF latch
-* A is armed while REF is low. REF rising pulls SR low, which starts the charge, and the common
-* reset RST ends it. SR then stays high until REF has been low again.
-Nrpa RA REF VDD VDD pmos_lvt nfin=2 l=20n
+* A is armed while REF is low and EN is high. REF rising pulls SR low, which starts the charge,
+* and the common reset RST ends it. SR then stays high until REF has been low again.
+Nrpe RAE ENB VDD VDD pmos_lvt nfin=2 l=20n
+Nrpa RA REF RAE VDD pmos_lvt nfin=2 l=20n
 Nrna RA RST VSS VSS nmos_lvt nfin=8 l=20n
+Nrnd RA ENB VSS VSS nmos_lvt nfin=1 l=20n
 Nrpb SR RA VDD VDD pmos_lvt nfin=8 l=20n $ a fast edge keeps the switch threshold out of the timing
 Nrn1 SR REF RM VSS nmos_lvt nfin=16 l=40n $ its threshold sets the edge time, so sized for matching
 Nrn2 RM RA VSS VSS nmos_lvt nfin=16 l=40n
 Nrlk SR VDD VDD VDD pmos_slvt nfin=4 l=20n $ off; its leakage sets SR high at power-up
 
 * FB latch
-Nfpa FA FB VDD VDD pmos_lvt nfin=2 l=20n
+Nfpe FAE ENB VDD VDD pmos_lvt nfin=2 l=20n
+Nfpa FA FB FAE VDD pmos_lvt nfin=2 l=20n
 Nfna FA RST VSS VSS nmos_lvt nfin=8 l=20n
+Nfnd FA ENB VSS VSS nmos_lvt nfin=1 l=20n
 Nfpb SF FA VDD VDD pmos_lvt nfin=8 l=20n
 Nfn1 SF FB FM VSS nmos_lvt nfin=16 l=40n
 Nfn2 FM FA VSS VSS nmos_lvt nfin=16 l=40n
@@ -90,4 +98,7 @@ Cw18 REFB VSS {cw}
 Cw19 FBB VSS {cw}
 Cw20 RT VSS {cw}
 Cw21 FT VSS {cw}
+Cw22 ENB VSS {cw}
+Cw23 RAE VSS {cw}
+Cw24 FAE VSS {cw}
 .ends pd

@@ -26,6 +26,7 @@ PRESET_BAND = 5e-3
 PRESET_AT = 5e-9
 PRESET_STOP = 250e-9
 STEPS = ("5p", "2p", "1p")
+IREF_PIN_V = (0.15, 0.6)
 
 # ngspice warns of a singular matrix on its way to some operating points and then finds them by
 # gmin stepping. The warning is let through, and the figures are checked instead.
@@ -126,6 +127,15 @@ def pwl(rises, high=PERIOD / 2):
     return "pwl(" + " ".join(points) + ")"
 
 
+def bias_lines():
+    """The bias block, always enabled, with IREF3 left for fd_cp and a diode on each other pin."""
+    lines = ["vbiasen biasen 0 {vdd}",
+             "xbias vdd 0 biasen iref0 iref1 iref2 iref3 vref vpre bias"]
+    lines += [f"nrx{k} iref{k} iref{k} 0 0 nmos_lvt nfin=2 l=20n" for k in range(3)]
+    lines += [f"cwb{k} iref{k} 0 {{cw}}" for k in range(4)]
+    return "\n".join(lines)
+
+
 def detector_deck(header, netlist, step, plan):
     ref = [FIRST_EDGE + k * PERIOD for k in range(len(plan))]
     fb = [r + error for r, (error, _) in zip(ref, plan)]
@@ -142,15 +152,14 @@ rref refsrc ref {SOURCE_OHM}
 rfb fbsrc fb {SOURCE_OHM}
 ven ensrc 0 pwl(0 {{vdd}} {disable:.5e} {{vdd}} {disable + EDGE:.5e} 0)
 ren ensrc en {SOURCE_OHM}
-iref vdd iref 10u
+{bias_lines()}
 xfd vdd 0 ref fb en up dn fd
-xcp vdd 0 up dn iref vc1 fd_cp
+xcp vdd 0 up dn iref3 vc1 fd_cp
 vc1 vc1 0 {VC1_HOLD}
 cw1 ref 0 {{cw}}
 cw2 fb 0 {{cw}}
 cw3 up 0 {{cw}}
 cw4 dn 0 {{cw}}
-cw5 iref 0 {{cw}}
 .options method=trap
 .tran {step} {stop:.5e} 0 {step}
 .control
@@ -168,13 +177,13 @@ def too_small(workdir, name):
 
 
 def run_with_steps(make_deck, workdir, name):
-    for step in STEPS:
+    for step, shorter in zip(STEPS, STEPS[1:] + (None,)):
         try:
             return spicerun.run(make_deck(step), workdir, name=name, allowed=GMIN_WARNING)
         except spicerun.SimulationError:
-            if not too_small(workdir, name) or step == STEPS[-1]:
+            if not too_small(workdir, name) or shorter is None:
                 raise
-            print(f"fd_lpf: {name} rerun with {step} steps", file=sys.stderr)
+            print(f"fd_lpf: {name} rerun with {shorter} steps", file=sys.stderr)
     raise AssertionError("unreachable")
 
 
@@ -212,17 +221,18 @@ def pump_deck(header, netlist, up, dn):
 {header}
 {netlist}
 vdd vdd 0 {{vdd}}
-iref vdd iref 10u
+{bias_lines()}
 vup up 0 {{{up}*vdd}}
 vdn dn 0 {{{dn}*vdd}}
 vout out 0 {VC1_HOLD}
-xcp vdd 0 up dn iref out fd_cp
+xcp vdd 0 up dn iref3 out fd_cp
 .control
 foreach level {" ".join(f"{v:g}" for v in WINDOW)}
 alter vout dc = $level
 op
 let iout = i(vout)
-print iout
+let vpin = v(iref3)
+print iout vpin
 end
 .endc
 .end
@@ -236,8 +246,13 @@ def run_pump(header, netlist, workdir):
                            allowed=GMIN_WARNING)
         values = [float(line.split("=")[1]) for line in log.splitlines()
                   if line.strip().startswith("iout =")]
-        if len(values) != len(WINDOW):
+        pins = [float(line.split("=")[1]) for line in log.splitlines()
+                if line.strip().startswith("vpin =")]
+        if len(values) != len(WINDOW) or len(pins) != len(WINDOW):
             raise MeasurementError(f"pump {mode}: {len(values)} of {len(WINDOW)} points")
+        if min(pins) < IREF_PIN_V[0] or max(pins) > IREF_PIN_V[1]:
+            raise MeasurementError(f"pump {mode}: IREF3 at {min(pins):.3f} to {max(pins):.3f} V, "
+                                   "so the bias has not started")
         currents[mode] = numpy.array(values)
     # i(vout) is positive for current pushed into the held node
     up, dn, idle = currents["up"], -currents["dn"], numpy.abs(currents["idle"])
@@ -342,8 +357,9 @@ def main(argv=None):
                  if value is not None}
     header = spicerun.header_for(args.corner, **overrides)
     try:
-        found = run_detector(header, spicerun.cell_netlist(["fd", "fd_cp"]), args.workdir)
-        found.update(run_pump(header, spicerun.cell_netlist(["fd_cp"]), args.workdir))
+        found = run_detector(header, spicerun.cell_netlist(["fd", "fd_cp", "bias"]),
+                             args.workdir)
+        found.update(run_pump(header, spicerun.cell_netlist(["fd_cp", "bias"]), args.workdir))
         found.update(run_preset(header, spicerun.cell_netlist(["bias", "lpf"]), args.workdir))
     except (spicerun.SimulationError, MeasurementError) as err:
         print(f"fd_lpf bench failed: {err}", file=sys.stderr)

@@ -1,5 +1,4 @@
-"""Detector bench: pd and pd_vi on transistors, fed by bias and refbuf, with VCTRL held by a bench
-source."""
+"""Detector bench: pd and pd_vi on transistors, fed by bias and refbuf."""
 
 import argparse
 import math
@@ -45,6 +44,10 @@ LARGE_PS = 20.0
 MEMORY_PS = 40.0
 SWEEP_PS = (40, 60, 80, 100, 120, 160, 240)
 
+# enable
+ENABLE_CYCLE = 2
+KICK_CYCLES = 30
+
 # mismatch
 SEEDS = range(1, 33)
 # One cycle of settling a duty is enough: at tt the offset after it lies within 0.7% of that after
@@ -52,10 +55,8 @@ SEEDS = range(1, 33)
 SEED_SETTLE = 1
 A_VT_MV_UM = 1.2
 FIN_WIDTH_UM = 0.0705
-# The bias block is shared and left undrawn. Its mismatch moves the reference currents, which
-# scales the detector's gain more than it offsets it, and with it drawn some seeds (8 at tt) find
-# no operating point by source stepping.
-MISMATCH_CELLS = ("pd", "pd_vi")
+# FB's buffer is drawn as a copy of its own, since both buffers share one subcircuit.
+MISMATCH_CELLS = ("pd", "pd_vi", "bias", "refbuf", "refbuf_fb")
 
 
 def cells(buffered=True):
@@ -90,14 +91,20 @@ def bias_lines(enable, used):
 
 
 def deck(header, netlist, errors_ps, duties, vctrl, names, record="pd.dat",
-         retry=(STEPS_PS[0], SHUNTS_OHM[0]), start_cm=None):
-    """Testbench text; cycle k has FB late by errors_ps[k] (REF ahead) at duty duties[k]."""
+         retry=(STEPS_PS[0], SHUNTS_OHM[0]), start_cm=None, enable_ps=None, filtered=False,
+         fb_buffer="refbuf"):
+    """Testbench text; cycle k has FB late by errors_ps[k] (REF ahead) at duty duties[k].
+
+    With enable_ps the blocks' EN rises then, while the bias runs from the start. With filtered
+    set VCTRL sits on lpf's R1, C1 and C2, starting at vctrl, and its voltage is recorded in
+    place of the converter's current.
+    """
     count = len(errors_ps)
     rises = [FIRST_EDGE_PS + k * PERIOD_PS for k in range(count)]
     stop = FIRST_EDGE_PS + count * PERIOD_PS + TAIL_PS
     fb_rises = [r + e for r, e in zip(rises, errors_ps)]
     fb_highs = [d * PERIOD_PS for d in duties]
-    tmax, shunt = retry
+    tmax, shunt, *gmin = retry
     ref = clock_pwl(rises, [PERIOD_PS / 2] * count, stop)
     fb = clock_pwl(fb_rises, fb_highs, stop)
     buffered = "refbuf" in names
@@ -106,8 +113,15 @@ def deck(header, netlist, errors_ps, duties, vctrl, names, record="pd.dat",
              "vddpd vddpd 0 {vdd}",
              "vddvi vddvi 0 {vdd}",
              "vdd vdd 0 {vdd}",
-             "ven en 0 {vdd}",
-             "",
+             "ven en 0 {vdd}"]
+    if enable_ps is None:
+        block_enable = "en"
+    else:
+        block_enable = "enpd"
+        lines += [f"venpd enpdsrc 0 pwl(0 0 {enable_ps - EDGE_PS / 2:.3f}p 0 "
+                  f"{enable_ps + EDGE_PS / 2:.3f}p {{vdd}})",
+                  f"renpd enpdsrc enpd {SOURCE_OHM}"]
+    lines += ["",
              "* reference currents",
              *bias_lines("en", ("irefpd", "irefvi")),
              "",
@@ -117,7 +131,7 @@ def deck(header, netlist, errors_ps, duties, vctrl, names, record="pd.dat",
              f"vfb fbsrc 0 {fb}",
              f"rfb fbsrc {'fbin' if buffered else 'fb'} {SOURCE_OHM}"]
     if buffered:
-        lines += ["xrefbuf vdd 0 refin ref refbuf", "xfbbuf vdd 0 fbin fb refbuf"]
+        lines += ["xrefbuf vdd 0 refin ref refbuf", f"xfbbuf vdd 0 fbin fb {fb_buffer}"]
     lines += ["",
               "* fd's input gates on REF and FB",
               "nfdrefn 0 ref 0 0 nmos_lvt nfin=5 l=20n",
@@ -126,16 +140,25 @@ def deck(header, netlist, errors_ps, duties, vctrl, names, record="pd.dat",
               "nfdfbp vdd fb vdd vdd pmos_lvt nfin=6 l=20n",
               "",
               "* blocks under test",
-              "xpd vddpd 0 ref fb en irefpd vdp vdn pd",
-              "xvi vddvi 0 vdp vdn en irefvi vctrl pd_vi",
-              "",
-              "* VCTRL is held by this bench source, and its current is the converter's output",
-              f"vctrl vctrl 0 {vctrl:.4f}",
-              "",
+              f"xpd vddpd 0 ref fb {block_enable} irefpd vdp vdn pd",
+              f"xvi vddvi 0 vdp vdn {block_enable} irefvi vctrl pd_vi",
+              ""]
+    if filtered:
+        lines += ["* loop filter with the preset released",
+                  "xlpf vdd 0 vctrl vc1 0 vpre lpf",
+                  f".ic v(vctrl)={vctrl:.4f} v(vc1)={vctrl:.4f}"]
+    else:
+        lines += ["* VCTRL is held by this bench source, and its current is the converter's output",
+                  f"vctrl vctrl 0 {vctrl:.4f}"]
+    lines += ["",
               "* wires",
               "cw1 ref 0 {cw}", "cw2 fb 0 {cw}", "cw3 vdp 0 {cw}", "cw4 vdn 0 {cw}",
               "cw5 vctrl 0 {cw}", "cw6 irefpd 0 {cw}", "cw7 irefvi 0 {cw}",
               "cw8 iref0 0 {cw}", "cw9 irefcp 0 {cw}", "cw10 vref 0 {cw}", "cw11 vpre 0 {cw}"]
+    if enable_ps is not None:
+        lines += ["cw14 enpd 0 {cw}"]
+    if filtered:
+        lines += ["cw15 vc1 0 {cw}"]
     if buffered:
         lines += ["cw12 refin 0 {cw}", "cw13 fbin 0 {cw}"]
     lines += ["",
@@ -150,61 +173,80 @@ def deck(header, netlist, errors_ps, duties, vctrl, names, record="pd.dat",
     # too small". The shunts give the nodes between off devices a DC path, without which the
     # operating point fails at -40 C (the OSDI devices add no gmin of their own).
     # The operating point goes straight to source stepping. The plain Newton solve and gmin
-    # stepping fail on the detector's latches at every corner and would take most of a run's CPU.
-    lines += [f".options method=trap chgtol=1e-17 rshunt={shunt:g} noopiter gminsteps=0",
+    # stepping fail on the detector's latches at every corner and would take most of a run's CPU,
+    # so they are only the last retry.
+    stepping = "" if gmin and gmin[0] else " noopiter gminsteps=0"
+    lines += [f".options method=trap chgtol=1e-17 rshunt={shunt:g}{stepping}",
               f".tran 1p {stop:.1f}p 0 {tmax:g}p",
               ".control",
               "run",
-              f"wrdata {record} " + " ".join(RECORD),
+              f"wrdata {record} " + " ".join(record_vectors(filtered)),
               ".endc",
               ".end", ""]
     return "\n".join(lines)
 
 
+def record_vectors(filtered=False):
+    return ["v(vctrl)"] + RECORD[1:] if filtered else list(RECORD)
+
+
 def simulate(header, netlist, workdir, name, errors_ps, duties=None, vctrl=VCTRL_MID,
-             buffered=True, start_cm=None):
-    """Runs one sequence of cycles; returns per-cycle figures (see cycle_figures)."""
+             buffered=True, start_cm=None, fb_buffer="refbuf"):
+    """Runs one sequence of cycles; returns per-cycle figures (see cycle_figures) and the
+    record (time in ps, converter current, held differential)."""
     duties = [0.5] * len(errors_ps) if duties is None else list(duties)
     if len(duties) != len(errors_ps):
         raise ValueError("one duty a cycle is needed")
     names = cells(buffered)
+    columns = run_with_retries(
+        lambda retry: deck(header, netlist, errors_ps, duties, vctrl, names, f"{name}.dat",
+                           retry, start_cm, fb_buffer=fb_buffer), workdir, name)
+    t_ps = columns[0] * 1e12
+    vdd = vdd_of(header)
+    powers = {"pd": -columns[4] * vdd, "pd_vi": -columns[5] * vdd}
+    figures = cycle_figures(t_ps, columns[1], columns[2], columns[3], powers, len(errors_ps))
+    figures["record"] = (t_ps, columns[1], columns[2] - columns[3])
+    return figures
+
+
+def run_with_retries(make_deck, workdir, name):
+    """Runs the deck that make_deck(retry) writes, rerunning as next_retry allows; returns the
+    recorded columns once the bias is seen running."""
     retry = (STEPS_PS[0], SHUNTS_OHM[0])
     while True:
-        text = deck(header, netlist, errors_ps, duties, vctrl, names, f"{name}.dat", retry,
-                    start_cm)
         try:
-            run_checked(text, workdir, name)
+            run_checked(make_deck(retry), workdir, name)
             break
         except spicerun.SimulationError:
             retry = next_retry(retry, (Path(workdir) / f"{name}.log").read_text(errors="replace"))
             if retry is None:
                 raise
-            print(f"pd: {name} rerun with {retry[0]:g} ps steps and {retry[1]:g} ohm shunts",
-                  file=sys.stderr)
+            method = ", gmin stepping" if len(retry) > 2 else ""
+            print(f"pd: {name} rerun with {retry[0]:g} ps steps and {retry[1]:g} ohm shunts"
+                  f"{method}", file=sys.stderr)
     columns = spicerun.read_table(Path(workdir) / f"{name}.dat", len(RECORD))
-    t_ps = columns[0] * 1e12
     check_reference_pins(name, {"irefpd": columns[6], "irefvi": columns[7]})
-    vdd = vdd_of(header)
-    powers = {"pd": -columns[4] * vdd, "pd_vi": -columns[5] * vdd}
-    return cycle_figures(t_ps, columns[1], columns[2], columns[3], powers, len(errors_ps))
+    return columns
 
 
 def next_retry(retry, log):
     """Step and shunt for the rerun of a failed run, or None when there is none.
 
-    A failed operating point takes a stronger shunt at the same step, and a transient that stops
-    later takes a shorter step. At -40 C the detector's operating point can need 1 Gohm, while
-    the steps can stay long.
+    A failed operating point takes a stronger shunt at the same step, then gmin stepping, and a
+    transient that stops later takes a shorter step. At -40 C the detector's operating point can
+    need 1 Gohm, while the steps can stay long. Some mismatch seeds at ff need gmin stepping.
     """
     text = log.lower()
     if "timestep too small" not in text:
         return None
-    tmax, shunt = retry
+    tmax, shunt, *gmin = retry
     if "initial timepoint" in text or "transient op failed" in text:
         stronger = [value for value in SHUNTS_OHM if value < shunt]
-        return (tmax, stronger[0]) if stronger else None
+        if stronger:
+            return (tmax, stronger[0], *gmin)
+        return None if gmin else (tmax, shunt, True)
     shorter = [value for value in STEPS_PS if value < tmax]
-    return (shorter[0], shunt) if shorter else None
+    return (shorter[0], shunt, *gmin) if shorter else None
 
 
 def run_checked(text, workdir, name):
@@ -333,11 +375,55 @@ def linear_range_ps(errors_ps, currents, tolerance=0.1):
 
 
 def memory_pct(held, base, kicked):
-    """Residue of a one-cycle error: held output of cycle kicked+1 over that of cycle kicked."""
+    """Residue of a one-cycle error: the value of cycle kicked+1 over that of cycle kicked, each
+    less that of cycle base. Given whole-cycle mean currents, it counts both the charge left on
+    the hold node and the converter's lag."""
     step = held[kicked] - held[base]
     if step == 0:
         raise MeasurementError("the one-cycle error moved nothing")
     return 100 * (held[kicked + 1] - held[base]) / step
+
+
+def step_time(t, v, before, after, start, stop):
+    """First time in [start, stop] at which v has gone half way from before to after."""
+    t = numpy.asarray(t, dtype=float)
+    v = numpy.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasurementError("record: time and value must be equal one-dimensional arrays")
+    if after == before:
+        raise MeasurementError("no step to time")
+    progress = (v - before) / (after - before)
+    inside = numpy.flatnonzero((t >= start) & (t <= stop))
+    crossed = inside[progress[inside] >= 0.5]
+    if crossed.size == 0 or crossed[0] == inside[0]:
+        raise MeasurementError(f"no step between {start:g} and {stop:g}")
+    k = crossed[0]
+    return float(numpy.interp(0.5, progress[k - 1:k + 1], t[k - 1:k + 1]))
+
+
+def lag_ps(t, current, before, after, start, stop):
+    """Charge-weighted delay of a current step that begins at start: the charge it still owes
+    the settled value, up to stop, over the size of the step (tau for a single pole)."""
+    if after == before:
+        raise MeasurementError("no current step")
+    t = numpy.asarray(t, dtype=float)
+    owed = window_mean(t, (after - numpy.asarray(current, dtype=float)) / (after - before),
+                       start, stop)
+    return owed * (stop - start)
+
+
+def kick_mv(t, v, start, stop):
+    """Largest move of v (V) from its value at start over [start, stop], in mV."""
+    t = numpy.asarray(t, dtype=float)
+    v = numpy.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasurementError("record: time and value must be equal one-dimensional arrays")
+    if not numpy.all(numpy.isfinite(v)):
+        raise MeasurementError("record: NaN or infinite values")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} lies outside the record")
+    inside = (t >= start) & (t <= stop)
+    return float(numpy.max(numpy.abs(v[inside] - numpy.interp(start, t, v)))) * 1e3
 
 
 def offset_stat_ps(offsets):
@@ -415,6 +501,17 @@ def with_mismatch(netlist, seed, cells=MISMATCH_CELLS):
     return "\n".join(lines) + "\n"
 
 
+def with_fb_buffer(netlist):
+    """The netlist with refbuf copied as refbuf_fb, so that FB's buffer can draw its own
+    mismatch."""
+    match = re.search(r"(?ims)^\.subckt\s+refbuf\s.*?^\.ends\b[^\n]*", netlist)
+    if not match:
+        raise MeasurementError("netlist lacks refbuf")
+    copy = re.sub(r"(?im)^(\.subckt\s+)refbuf\b", r"\1refbuf_fb", match.group(0))
+    copy = re.sub(r"(?im)^(\.ends\s+)refbuf\b", r"\1refbuf_fb", copy)
+    return netlist + "\n" + copy + "\n"
+
+
 # ---------------------------------------------------------------- runs
 
 def sequence(points, settle=SETTLE):
@@ -486,12 +583,16 @@ def main_figures(header, netlist, workdir, buffered=True):
     values = [currents[e] for e in points]
     _, gain_a = slope(points, values, SMALL_PS, LARGE_PS)
     _, gain_v = slope(points, [volts[e] for e in points], SMALL_PS, LARGE_PS)
+    delay = converter_lag_ps(kick, base, kicked)
     figures = {
         "gain_mv_per_ps": gain_v * 1e3,
         "i_eq_ma": gain_a * PERIOD_PS * 1e3,
         "small_gain_pct": small_gain_pct(points, values),
         "t_lin_ps": linear_range_ps(points, values),
-        "memory_pct": memory_pct(kick["held_current"], base, kicked),
+        "memory_pct": memory_pct(kick["current"], base, kicked),
+        "hold_memory_pct": memory_pct(kick["held_volts"], base, kicked),
+        "pd_vi_lag_ps": delay,
+        "pd_vi_pole_mhz": 1e6 / (2 * math.pi * delay),
         "i_max_ua": max(values) * 1e6,
         "i_min_ua": min(values) * 1e6,
         "held_common_mv": start_cm * 1e3,
@@ -499,6 +600,32 @@ def main_figures(header, netlist, workdir, buffered=True):
         "power_pd_vi_mw": kick["power_pd_vi"][base] * 1e3,
     }
     return figures, gain_a, start_cm
+
+
+def converter_lag_ps(run, base, kicked):
+    """Lag of the converter's current behind the transfer of cycle kicked, from a run's record."""
+    t_ps, current, volts = run["record"]
+    start = FIRST_EDGE_PS + kicked * PERIOD_PS
+    hold_end = start + PERIOD_PS - 100.0
+    step = step_time(t_ps, volts, run["held_volts"][base], run["held_volts"][kicked], start,
+                     hold_end)
+    return lag_ps(t_ps, current, run["held_current"][base], run["held_current"][kicked], step,
+                  hold_end)
+
+
+def enable_figures(header, netlist, workdir, buffered=True):
+    """VCTRL on the real filter while EN rises with REF and FB aligned."""
+    names = cells(buffered) + ["lpf"]
+    enable = FIRST_EDGE_PS + (ENABLE_CYCLE + 0.25) * PERIOD_PS
+    count = ENABLE_CYCLE + KICK_CYCLES
+    columns = run_with_retries(
+        lambda retry: deck(header, netlist, [0.0] * count, [0.5] * count, VCTRL_MID, names,
+                           "enable.dat", retry, enable_ps=enable, filtered=True),
+        workdir, "enable")
+    t_ps, vctrl = columns[0] * 1e12, columns[1]
+    stop = FIRST_EDGE_PS + count * PERIOD_PS
+    return {"vctrl_kick_mv": kick_mv(t_ps, vctrl, enable, stop),
+            "vctrl_drift_before_mv": kick_mv(t_ps, vctrl, FIRST_EDGE_PS, enable)}
 
 
 def leakage(header, netlist, workdir, vctrl):
@@ -542,16 +669,17 @@ def window_figures(header, netlist, workdir, gain_a, start_cm, buffered=True):
 
 
 def offset_figures(header, netlist, workdir, gain_a, start_cm, buffered=True):
-    """Offset over the mismatch seeds, FB duty 40% then 60% in one run a seed.
-
-    The 60% part settles one cycle less, since it starts from the 40% part's steady state.
-    """
-    duties = [0.4] * (SEED_SETTLE + 1) + [0.6] * SEED_SETTLE
-    cases = {0.4: SEED_SETTLE, 0.6: 2 * SEED_SETTLE}
+    """Offset over the mismatch seeds, FB duty 40% then 60% in one run a seed, each read after
+    SEED_SETTLE cycles of its own duty."""
+    duties = [0.4] * (SEED_SETTLE + 1) + [0.6] * (SEED_SETTLE + 1)
+    cases = {0.4: SEED_SETTLE, 0.6: 2 * SEED_SETTLE + 1}
     by_duty = {duty: [] for duty in cases}
+    drawn_cells = MISMATCH_CELLS if buffered else ("pd", "pd_vi", "bias")
     for seed in SEEDS:
-        run = simulate(header, with_mismatch(netlist, seed), workdir, f"seed{seed}",
-                       [0.0] * len(duties), duties, buffered=buffered, start_cm=start_cm)
+        drawn = with_mismatch(with_fb_buffer(netlist) if buffered else netlist, seed,
+                              drawn_cells)
+        run = simulate(header, drawn, workdir, f"seed{seed}", [0.0] * len(duties), duties,
+                       buffered=buffered, start_cm=start_cm, fb_buffer="refbuf_fb")
         for duty, k in cases.items():
             by_duty[duty].append(-run["current"][k] / gain_a)
     figures = {f"offset_3sigma_ps_duty{duty * 100:.0f}": offset_stat_ps(values)
@@ -575,12 +703,13 @@ def main(argv=None):
     overrides = {} if args.temp is None else {"temp": args.temp}
     header = spicerun.header_for(args.corner, **overrides)
     buffered = not args.direct
-    netlist = spicerun.cell_netlist(cells(buffered))
+    netlist = spicerun.cell_netlist(cells(buffered) + ["lpf"])
     workdir = Path(args.workdir) / (args.corner if args.temp is None else
                                     f"{args.corner}_{args.temp:g}")
     try:
         figures, gain_a, start_cm = main_figures(header, netlist, workdir, buffered)
         figures.update(window_figures(header, netlist, workdir, gain_a, start_cm, buffered))
+        figures.update(enable_figures(header, netlist, workdir, buffered))
         if not args.no_seeds:
             figures.update(offset_figures(header, netlist, workdir, gain_a, start_cm,
                                           buffered))

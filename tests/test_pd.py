@@ -107,6 +107,58 @@ def test_memory_is_next_cycle_residue():
         pd.memory_pct([1.0, 1.0, 1.0], 0, 1)
 
 
+def test_memory_counts_the_whole_next_cycle():
+    # lag of tau behind a held level of 1 from t = 0 in a cycle of 4000 ps, then 0
+    tau, period = 800.0, 4000.0
+    kicked = 1 - tau / period * (1 - math.exp(-period / tau))
+    after = tau / period * (1 - math.exp(-period / tau)) ** 2
+    means = [0.2, 0.2, 0.2 + kicked, 0.2 + after]
+    assert pd.memory_pct(means, 1, 2) == pytest.approx(100 * after / kicked)
+    assert pd.memory_pct([-m for m in means], 1, 2) == pytest.approx(100 * after / kicked)
+
+
+def single_pole(tau, step_at=1000.0, before=-2e-6, after=6e-6):
+    t = numpy.arange(0.0, 5000.0, 2.0)
+    rise = numpy.where(t >= step_at, 1 - numpy.exp(-(t - step_at) / tau), 0.0)
+    return t, before + (after - before) * rise
+
+
+def test_lag_of_a_single_pole_is_its_time_constant():
+    for tau in (300.0, 900.0):
+        t, current = single_pole(tau)
+        assert pd.lag_ps(t, current, -2e-6, 6e-6, 1000.0, 4900.0) == pytest.approx(tau, rel=0.02)
+        t, current = single_pole(tau, before=6e-6, after=-2e-6)
+        assert pd.lag_ps(t, current, 6e-6, -2e-6, 1000.0, 4900.0) == pytest.approx(tau, rel=0.02)
+    t, current = single_pole(300.0)
+    with pytest.raises(MeasurementError):
+        pd.lag_ps(t, current, 1e-6, 1e-6, 1000.0, 4900.0)
+    with pytest.raises(MeasurementError):
+        pd.lag_ps(t, current, -2e-6, 6e-6, 1000.0, 6000.0)
+
+
+def test_step_time_finds_the_half_way_crossing_either_way():
+    t = numpy.linspace(0.0, 1000.0, 1001)
+    up = numpy.clip((t - 400.0) / 100.0, 0.0, 1.0) * 0.05
+    assert pd.step_time(t, up, 0.0, 0.05, 0.0, 1000.0) == pytest.approx(450.0, abs=1.0)
+    assert pd.step_time(t, -up, 0.0, -0.05, 0.0, 1000.0) == pytest.approx(450.0, abs=1.0)
+    with pytest.raises(MeasurementError):
+        pd.step_time(t, up, 0.0, 0.05, 600.0, 1000.0)
+    with pytest.raises(MeasurementError):
+        pd.step_time(t, up, 0.02, 0.02, 0.0, 1000.0)
+
+
+def test_kick_is_the_largest_move_from_the_start():
+    t = numpy.linspace(0.0, 100.0, 101)
+    v = 0.35 + numpy.where(t > 50, 2e-3 * numpy.sin((t - 50) / 10.0), 0.0)
+    assert pd.kick_mv(t, v, 50.0, 100.0) == pytest.approx(2.0, rel=0.01)
+    assert pd.kick_mv(t, 0.7 - v, 50.0, 100.0) == pytest.approx(2.0, rel=0.01)
+    assert pd.kick_mv(t, v, 0.0, 50.0) == pytest.approx(0.0)
+    with pytest.raises(MeasurementError):
+        pd.kick_mv(t, v, 50.0, 120.0)
+    with pytest.raises(MeasurementError):
+        pd.kick_mv(t, numpy.where(t > 60, numpy.nan, v), 50.0, 100.0)
+
+
 # offset statistics
 
 def test_offset_statistic():
@@ -169,8 +221,11 @@ def drawn(text):
     return [float(v) for v in re.findall(r"delvtrand=(\S+)", text)]
 
 
+DETECTOR = ("pd", "pd_vi")
+
+
 def test_mismatch_draws_every_device_of_the_named_cells_only():
-    text = pd.with_mismatch(NETLIST, 3)
+    text = pd.with_mismatch(NETLIST, 3, DETECTOR)
     assert len(drawn(text)) == 3
     assert "delvtrand" not in text[text.index(".subckt bias"):]
     # the draw must land ahead of a trailing comment, where ngspice still reads it
@@ -178,8 +233,8 @@ def test_mismatch_draws_every_device_of_the_named_cells_only():
                if "delvtrand" in line and "$" in line)
     other = text[text.index(".subckt other"):]
     assert "delvtrand" not in other
-    assert drawn(text) == drawn(pd.with_mismatch(NETLIST, 3))
-    assert drawn(text) != drawn(pd.with_mismatch(NETLIST, 4))
+    assert drawn(text) == drawn(pd.with_mismatch(NETLIST, 3, DETECTOR))
+    assert drawn(text) != drawn(pd.with_mismatch(NETLIST, 4, DETECTOR))
 
 
 def test_mismatch_draws_do_not_depend_on_cell_order():
@@ -202,14 +257,43 @@ def test_mismatch_draws_do_not_depend_on_cell_order():
 
 
 def test_mismatch_spread_matches_sigma():
-    values = numpy.array([drawn(pd.with_mismatch(NETLIST, seed))[0] for seed in range(400)])
+    values = numpy.array([drawn(pd.with_mismatch(NETLIST, seed, DETECTOR))[0]
+                          for seed in range(400)])
     sigma = pd.device_sigma_v("N1 Y A VSS VSS nmos_lvt nfin=4 l=20n")
     assert values.std() == pytest.approx(sigma, rel=0.15)
 
 
+BUFFER = """.subckt refbuf VDD VSS IN OUT
+N1 OUT IN VSS VSS nmos_lvt nfin=2 l=20n
+N2 OUT IN VDD VDD pmos_lvt nfin=4 l=20n
+.ends refbuf
+"""
+
+
+def test_default_draw_covers_bias_and_each_buffer_on_its_own():
+    text = pd.with_mismatch(pd.with_fb_buffer(NETLIST + BUFFER), 7)
+    blocks = {block.split()[1]: drawn(block)
+              for block in re.split(r"(?m)^(?=\.subckt)", text)[1:]}
+    assert len(blocks["bias"]) == 1 and len(blocks["refbuf"]) == 2
+    assert len(blocks["refbuf_fb"]) == 2 and blocks["refbuf_fb"] != blocks["refbuf"]
+    assert "delvtrand" not in text[text.index(".subckt other"):text.index(".ends other")]
+
+
+def test_fb_buffer_is_a_renamed_copy():
+    text = pd.with_fb_buffer(NETLIST + BUFFER)
+    assert text.startswith(NETLIST + BUFFER)
+    copy = text[len(NETLIST + BUFFER):]
+    assert ".subckt refbuf_fb VDD VSS IN OUT" in copy and ".ends refbuf_fb" in copy
+    assert copy.count("\nN") == 2
+    with pytest.raises(MeasurementError):
+        pd.with_fb_buffer(NETLIST)
+
+
 def test_mismatch_needs_every_named_cell():
     with pytest.raises(MeasurementError):
-        pd.with_mismatch(NETLIST.replace("pd_vi", "pd_other"), 1)
+        pd.with_mismatch(NETLIST.replace("pd_vi", "pd_other"), 1, DETECTOR)
+    with pytest.raises(MeasurementError):
+        pd.with_mismatch(NETLIST + BUFFER, 1)
     with pytest.raises(MeasurementError):
         pd.with_mismatch(NETLIST.replace("bias", "bias_other"), 1, ("pd", "pd_vi", "bias"))
 
@@ -279,6 +363,24 @@ def test_deck_feeds_the_blocks_from_bias_and_refbuf():
     assert "xbias" in direct
 
 
+def test_enable_deck_runs_the_bias_first_and_puts_the_filter_on_vctrl():
+    names = pd.cells() + ["lpf"]
+    text = pd.deck("* header", "* netlist", [0.0] * 4, [0.5] * 4, 0.35, names, enable_ps=9100.0,
+                   filtered=True)
+    elements = {line.split()[0]: line.split() for line in text.splitlines()
+                if line and line[0] not in "*.+"}
+    assert elements["xbias"][3] == "en" and elements["ven"][3] == "{vdd}"
+    assert elements["xpd"][5] == "enpd" and elements["xvi"][5] == "enpd"
+    assert elements["renpd"][1:] == ["enpdsrc", "enpd", "100"]
+    assert "9087.500p 0 9112.500p {vdd}" in " ".join(elements["venpd"])
+    assert elements["xlpf"][1:] == ["vdd", "0", "vctrl", "vc1", "0", "vpre", "lpf"]
+    assert "vctrl" not in elements
+    assert ".ic v(vctrl)=0.3500 v(vc1)=0.3500" in text
+    assert "wrdata pd.dat v(vctrl) v(vdp)" in text
+    plain = pd.deck("* header", "* netlist", [0.0], [0.5], 0.35, pd.cells())
+    assert "enpd" not in plain and "xlpf" not in plain and "wrdata pd.dat i(vctrl)" in plain
+
+
 # reruns
 
 OP_FAILURE = """Warning: source stepping failed
@@ -294,7 +396,16 @@ def test_failed_operating_point_takes_a_stronger_shunt():
     first = (pd.STEPS_PS[0], pd.SHUNTS_OHM[0])
     step, shunt = pd.next_retry(first, OP_FAILURE)
     assert step == pd.STEPS_PS[0] and shunt < pd.SHUNTS_OHM[0]
-    assert pd.next_retry((step, pd.SHUNTS_OHM[-1]), OP_FAILURE) is None
+    last = pd.next_retry((step, pd.SHUNTS_OHM[-1]), OP_FAILURE)
+    assert last == (step, pd.SHUNTS_OHM[-1], True)
+    assert pd.next_retry(last, OP_FAILURE) is None
+    assert pd.next_retry(last, EDGE_FAILURE) == (pd.STEPS_PS[1], pd.SHUNTS_OHM[-1], True)
+
+
+def test_gmin_stepping_only_on_the_last_retry():
+    args = ("* header", "* netlist", [0.0], [0.5], 0.35, pd.cells())
+    assert "noopiter gminsteps=0" in pd.deck(*args, retry=(100.0, 1e9))
+    assert "noopiter gminsteps=0" not in pd.deck(*args, retry=(100.0, 1e9, True))
 
 
 def test_failed_transient_takes_a_shorter_step():
