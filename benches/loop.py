@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Closed loop at N = 23: settling run with the fitted oscillator and divider, then ten
-reference cycles on every transistor, started in lock."""
+"""Loop bench at N = 23: the settling run and the all-transistor run started in lock."""
 
+import argparse
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -13,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import measure, spicerun  # noqa: E402
+from benches import pd as pd_bench  # noqa: E402
 from benches import vco as vco_bench  # noqa: E402
 from model import fit, loop_model  # noqa: E402
 
@@ -22,23 +24,57 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 START_ERROR = 50e-12
 LOCK_WINDOW_PS = 20.0
-HOLD_MIN = 30
-SETTLE_STOP = 340e-9
-FULL_CYCLES = 10
-PHASE_STOP = 8e-9
-DETECTOR_ON = 1e-9
-PRESET = 0.35
 VCTRL_LOW = 0.20
 VCTRL_HIGH = 0.50
+CURVE_POINTS = 5
+SOURCE_OHM = 100
 
-# The loop's operating points need 1 Gohm shunts (0.35 nA at VCTRL, far under the 2 uA that
-# 10 ps of static error would take): with 100 Gohm every stepping method fails on the whole
-# loop, and at ff and -40 C on the detectors alone.
-CORE_OPTIONS = spicerun.OPTIONS.replace("rshunt=1e11", "rshunt=1e9")
+# settling run
+SETTLE_STOP = 520e-9
+SETTLE_TMAX = 20e-12
+HOLD_MIN = 30
+# The hold's mean has stopped moving once the means of its two halves agree within a tenth of
+# the static-error limit.
+HOLD_SHIFT_PS = 1.0
 
-DETECTOR_CELLS = ["bias", "refbuf", "pd", "pd_vi", "fd", "fd_cp", "lpf"]
+# all-transistor run: zero error, then REF ahead, then REF behind
+STEP_ERROR = 20e-12
+ZERO_CYCLES = 6
+ZERO_SETTLED = 2
+STEP_CYCLES = 2
+CORE_TMAX = 3e-12
+# The ring's period creeps up by about 0.3% over its first 8 ns after the kick, so the free run
+# reads the frequency only from then on.
+FREE_STOP = 12e-9
+FREE_SETTLED = 8e-9
+RETRIM_ERROR = 0.3e-2
+FIRST_REF_MIN = 0.1e-9
+GM_ERRORS_PS = (-20.0, 20.0)
+
+# The divider's dynamic nodes have no DC path, and without one the operating point fails at
+# 100 Gohm. At ss the loop also needs the bank switches, the buffers and the idle converter
+# shunted, and at ff the detectors' latches. These cells' inside nodes alone get 1 Gohm, since a
+# deck-wide 1 Gohm pulls vco_gm's filter node and moved the ring by 1.5%. The held nodes VDP and
+# VDN lie between cells and stay unshunted.
+NODE_SHUNT = 1e9
+SHUNTED_CELLS = ("prescaler", "swallow", "cml2cmos", "ring", "pd_vi", "pd", "fd")
+
+# KLU saves 8 to 16% on the transient and leaves the records as they were. These decks run no
+# .noise, which it would break.
+CORE_OPTIONS = spicerun.OPTIONS + " klu"
+
+# Plain Newton and gmin stepping fail on the oscillator decks and took half of a short run's CPU,
+# so their operating point goes straight to source stepping. A deck where that fails is run again
+# with every method, and the decks with detectors, where it fails at ss and ff, start with every
+# method.
+OPTIONS = CORE_OPTIONS + " noopiter gminsteps=0"
+
 ALL_CELLS = ["bias", "ldo", "vco_gm", "ring", "cml2cmos", "prescaler", "swallow", "refbuf",
              "pd", "pd_vi", "fd", "fd_cp", "lpf"]
+
+# bias outputs that a deck leaves unused end in a diode like their own block's input
+IREF_DIODES = {"IREF0": "nfin=4 l=40n", "IREF1": "nfin=8 l=200n", "IREF2": "nfin=8 l=200n",
+               "IREF3": "nfin=2 l=20n"}
 
 
 def bits(value, width):
@@ -54,21 +90,125 @@ def controls(names_values):
     return "\n".join(lines)
 
 
-def reference(delay):
-    """250 MHz reference, 25 ps edges through 100 ohm."""
-    return (f"Vrefsrc REFSRC 0 PULSE(0 {{vdd}} {delay:.6e} 25p 25p {T_REF / 2 - 25e-12:.6e} "
-            f"{T_REF:.6e})\nRrefsrc REFSRC REFIN 100")
+def code_controls(band):
+    band_bits = bits(band, 5)
+    s_bits = bits(S_CODE, 4)
+    return ([(f"B{4 - k}", band_bits[k]) for k in range(5)]
+            + [(f"S{3 - k}", s_bits[k]) for k in range(4)])
+
+
+def bias_lines(used):
+    lines = ["Xbias VDD 0 EN IREF0 IREF1 IREF2 IREF3 VREF VPRE bias"]
+    lines += [f"Niref{pin[4:]} {pin} {pin} 0 0 nmos_lvt {size}"
+              for pin, size in IREF_DIODES.items() if pin not in used]
+    lines += [f"Cw{pin} {pin} 0 {{cw}}" for pin in IREF_DIODES]
+    lines += ["CwVREF VREF 0 {cw}", "CwVPRE VPRE 0 {cw}"]
+    return "\n".join(lines)
+
+
+def reference(rises):
+    """REF source with 25 ps edges centred on the given rising times through 100 ohm, high for
+    half a period or half the gap to the next rise where that is shorter."""
+    points = ["0 0"]
+    gaps = list(numpy.diff(rises)) + [T_REF]
+    for rise, gap in zip(rises, gaps):
+        fall = rise + min(T_REF, gap) / 2
+        for centre, low, high in ((rise, "0", "{vdd}"), (fall, "{vdd}", "0")):
+            points.append(f"{centre - 12.5e-12:.6e} {low}")
+            points.append(f"{centre + 12.5e-12:.6e} {high}")
+    return (f"Vrefsrc REFSRC 0 PWL({' '.join(points)})\n"
+            f"Rrefsrc REFSRC REFIN {SOURCE_OHM}\nCwrefin REFIN 0 {{cw}}")
+
+
+def periodic_reference(first):
+    """The same REF source as a pulse train, its first rising edge centred on first."""
+    return (f"Vrefsrc REFSRC 0 PULSE(0 {{vdd}} {first - 12.5e-12:.6e} 25p 25p "
+            f"{T_REF / 2 - 25e-12:.6e} {T_REF:.6e})\n"
+            f"Rrefsrc REFSRC REFIN {SOURCE_OHM}\nCwrefin REFIN 0 {{cw}}")
+
+
+def header_params(header):
+    found = {}
+    for line in header.splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", line):
+                found[name.lower()] = float(value)
+    if "vdd" not in found:
+        raise spicerun.SimulationError("no .param vdd in the header")
+    return found
+
+
+def vdd_of(header):
+    return header_params(header)["vdd"]
+
+
+def filter_resistor(header, netlist):
+    """R1 of the filter at the corner, from lpf's netlist line."""
+    match = re.search(r"(?im)^R1\s+VCTRL\s+VC1\s+\{rvar\*([0-9.eE+-]+)(k?)\}", netlist)
+    if not match:
+        raise spicerun.SimulationError("lpf's line R1 VCTRL VC1 {rvar*...} is not in the netlist")
+    ohms = float(match.group(1)) * (1e3 if match.group(2).lower() == "k" else 1)
+    return ohms * header_params(header).get("rvar", 1.0)
+
+
+def instance(netlist, cell, name, nets):
+    """An instance line of cell with each port on the net that nets gives for its name."""
+    table = spicerun.subcircuits(netlist)
+    if cell not in table:
+        raise spicerun.SimulationError(f"no subcircuit {cell} in the netlist")
+    missing = [port for port in table[cell][0] if port not in nets]
+    if missing:
+        raise spicerun.SimulationError(f"{cell} has ports this bench cannot connect: {missing}")
+    return f"{name} {' '.join(nets[port] for port in table[cell][0])} {cell}"
+
+
+OSCILLATOR_INSTANCES = "\n".join(["Xring ring", "Xbufout cml2cmos", "Xbufdiv cml2cmos",
+                                  "Xpre prescaler", "Xswallow swallow"])
+
+
+def floor_ic(header, netlist, work, instance):
+    """.ic of a switched-capacitor floor's servo and filter from the vco bench's warm-up, since
+    no operating point can give them; nothing for a vco_gm without REF."""
+    if "ref" not in spicerun.subcircuits(netlist).get("vco_gm", ([], []))[0]:
+        return ""
+    return vco_bench.floor_start(header, netlist, Path(work), instance=instance)
+
+
+def node_shunts(netlist, deck_text, prefix="", cells=SHUNTED_CELLS):
+    """1 Gohm on every inside node of each instance of cells among the X lines of deck_text."""
+    nodes = []
+    for line in deck_text.splitlines():
+        words = line.split()
+        if words and words[0][0].lower() == "x" and words[-1].lower() in cells:
+            nodes += spicerun.internal_nodes(netlist, words[-1], prefix + words[0])
+    if not nodes:
+        raise spicerun.SimulationError("no instance to shunt in the deck")
+    return spicerun.node_shunts(nodes, NODE_SHUNT)
 
 
 def simulate(deck, work, name, tmax, **options):
-    """Runs a deck whose .tran ends in its maximum step; a run that stops on a too-small step
-    is repeated with the maximum step halved, down to 1 ps. A singular-matrix warning is let
-    through, since gmin stepping then finds the operating point; a run that really fails
-    stops on another error."""
+    """Runs a deck whose .tran ends in its maximum step. A failed operating point is tried once
+    more with the other set of methods, and a run that stops on a too-small step is repeated
+    with the maximum step halved, down to 1 ps. A singular-matrix warning is let through, since
+    the stepping methods then find the operating point."""
+    switched = False
     while True:
         try:
             return spicerun.run(deck, work, name=name, allowed=("singular matrix",), **options)
         except spicerun.SimulationError as err:
+            log = (Path(work) / f"{name}.log").read_text(errors="replace").lower()
+            if "transient op failed" in log:
+                if switched:
+                    raise
+                switched = True
+                if OPTIONS in deck:
+                    print(f"loop: {name} rerun with every operating-point method",
+                          file=sys.stderr)
+                    deck = deck.replace(OPTIONS, CORE_OPTIONS)
+                else:
+                    print(f"loop: {name} rerun with source stepping alone", file=sys.stderr)
+                    deck = deck.replace(CORE_OPTIONS, OPTIONS)
+                continue
             if "timestep too small" not in str(err).lower() or tmax <= 1e-12:
                 raise
             smaller = max(tmax / 2, 1e-12)
@@ -77,38 +217,118 @@ def simulate(deck, work, name, tmax, **options):
             tmax = smaller
 
 
-# ---------------------------------------------------------------- oscillator fit
+# ---------------------------------------------------------------- oscillator under the loop's bias
 
-def preset_frequency(header, netlist, work, band, cache):
-    if band not in cache:
-        cache[band] = vco_bench.band_curves(header, netlist, work, [band], [PRESET],
-                                            name=f"band{band}")[band][0]
-    return cache[band]
+def oscillator_deck(header, netlist, band, points, lengths, tmax, floor=""):
+    """Bias, regulator, transconductor, ring, both buffers and the divider, as on chip. With no
+    points VCTRL is precharged by lpf from the bias's VPRE, as during the band search."""
+    stop = sum(lengths)
+    if points is None:
+        control = ("Xlpf VDD 0 VCTRL VC1 PRE VPRE lpf\nCwvc1 VC1 0 {cw}")
+    else:
+        control = (f"Vvctrl VCTRLSRC 0 {vco_bench.pwl(points, lengths)}\n"
+                   f"Rvctrl VCTRLSRC VCTRL {SOURCE_OHM}")
+    names = [("EN", 1), ("PRE", int(points is None)), ("CNTEN", 0)] + code_controls(band)
+    transconductor = instance(netlist, "vco_gm", "Xgm", {
+        "vdd": "VDD", "vreg": "VREG", "vss": "0", "vctrl": "VCTRL", "iref": "IREF0",
+        "ref": "REF", "vref": "VREF", "itail": "ITAIL"})
+    clock = ""
+    if " REF " in transconductor:
+        clock = f"{periodic_reference(1e-9)}\nXref VDD 0 REFIN REF refbuf\nCwREF REF 0 {{cw}}"
+    return f"""* Oranis-Ring oscillator under the loop's bias, band {band}
+{header}
+{netlist}
+VDD VDD 0 {{vdd}}
+{controls(names)}
+
+* bias and ring supply
+{bias_lines(["IREF0"])}
+Xldo VDD 0 EN VREF VREG ldo
+CwVREG VREG 0 {{cw}}
+
+* control voltage
+{control}
+CwVCTRL VCTRL 0 {{cw}}
+
+* oscillator, buffers and divider
+{clock}
+{transconductor}
+Xring VREG 0 ITAIL B4 B3 B2 B1 B0 OUTP OUTN ring
+Xbufout VDD 0 OUTP OUTN CLKOUT cml2cmos
+Xbufdiv VDD 0 OUTP OUTN CKDIV cml2cmos
+Cload CLKOUT 0 20f
+Xpre VDD 0 CKDIV MC CNTEN PSOUT CNTCLK prescaler
+Xswallow VDD 0 PSOUT S3 S2 S1 S0 MC DIV swallow
+CwITAIL ITAIL 0 {{cw*wring}}
+CwOUTP OUTP 0 {{cw*wring}}
+CwOUTN OUTN 0 {{cw*wring}}
+CwCLKOUT CLKOUT 0 {{cw}}
+CwCKDIV CKDIV 0 {{cw}}
+CwMC MC 0 {{cw}}
+CwPSOUT PSOUT 0 {{cw}}
+CwCNTCLK CNTCLK 0 {{cw}}
+CwDIV DIV 0 {{cw}}
+{node_shunts(netlist, OSCILLATOR_INSTANCES)}
+
+* A short pull on OUTP starts the ring from its equilibrium.
+Ikick OUTP 0 PULSE(0 100u 10p 10p 10p 50p 1)
+{floor}
+{OPTIONS}
+.tran {tmax * 1e12:.4g}p {stop:.6e} 0 {tmax * 1e12:.4g}p
+.control
+save v(OUTP) v(OUTN) v(VCTRL) v(VPRE)
+run
+wrdata ring.txt v(OUTP)-v(OUTN) v(VCTRL) v(VPRE)
+.endc
+.end
+"""
+
+
+def oscillator_run(header, netlist, work, name, band, points, guess):
+    """Frequency at each VCTRL point (one segment precharged to VPRE when points is None), with
+    VCTRL and VPRE averaged over the last segment."""
+    count = 1 if points is None else len(points)
+    lengths, tmax = vco_bench.timing(guess[0], guess[1], count, 1.3 * guess[1])
+    floor = floor_ic(header, netlist, work, "xgm")
+    simulate(oscillator_deck(header, netlist, band, points, lengths, tmax, floor), work / name,
+             name, tmax)
+    time, ring, vctrl, vpre = spicerun.read_table(work / name / "ring.txt", 3)
+    frequencies = vco_bench.segment_frequencies(time, ring, lengths)
+    last = time >= time[-1] - lengths[-1] / 2
+    return frequencies, float(numpy.mean(vctrl[last])), float(numpy.mean(vpre[last]))
 
 
 def search_band(header, netlist, work, target):
-    """Binary search at the preset, most significant bit first, as the logic runs it: a bit is
-    kept while the ring is still too fast. Then the nearer of bands c and c+1."""
-    cache = {}
+    """Binary search at the precharged VCTRL, most significant bit first, as the logic runs it:
+    a bit is kept while the ring is still too fast. Then the nearer of bands c and c+1."""
+    found = {}
+
+    def at_preset(band):
+        if band not in found:
+            frequencies, vctrl, vpre = oscillator_run(header, netlist, work, f"band{band}", band,
+                                                      None, (0.5 * target, 1.3 * target))
+            found[band] = (frequencies[0], vctrl, vpre)
+        return found[band][0]
+
     band = 0
     for bit in reversed(range(5)):
         trial = band | (1 << bit)
-        if preset_frequency(header, netlist, work, trial, cache) > target:
+        if at_preset(trial) > target:
             band = trial
-    if band < 31:
-        here = preset_frequency(header, netlist, work, band, cache)
-        slower = preset_frequency(header, netlist, work, band + 1, cache)
-        if abs(slower - target) < abs(here - target):
-            band += 1
-    return band
+    if band < 31 and abs(at_preset(band + 1) - target) < abs(at_preset(band) - target):
+        band += 1
+    at_preset(band)
+    return band, found[band]
 
 
-def fit_oscillator(header, netlist, work):
-    """Band for N x 250 MHz, its curve over the window, the fitted cubic and the VCTRL for lock."""
+def oscillator_fit(header, netlist, work):
+    """Searched band, its curve over the window under the loop's bias, the fitted cubic and the
+    VCTRL that it predicts for N x 250 MHz."""
     target = N * F_REF
-    band = search_band(header, netlist, work / "search", target)
-    points = numpy.linspace(VCTRL_LOW, VCTRL_HIGH, 5)
-    curve = vco_bench.band_curves(header, netlist, work / "curve", [band], points)[band]
+    band, (f_search, vctrl_search, vpre) = search_band(header, netlist, work / "search", target)
+    points = numpy.linspace(VCTRL_LOW, VCTRL_HIGH, CURVE_POINTS)
+    curve, _, _ = oscillator_run(header, netlist, work, "curve", band, points,
+                                 (0.6 * f_search, 0.8 * f_search))
     coefficients = fit.band_curve(points, curve)
     fine = numpy.linspace(VCTRL_LOW, VCTRL_HIGH, 301)
     values = fit.curve_value(coefficients, fine)
@@ -116,26 +336,36 @@ def fit_oscillator(header, netlist, work):
         raise measure.MeasurementError(
             f"band {band} does not reach {target / 1e9:.3f} GHz monotonically inside the window "
             f"(GHz at {list(points)} V: {[round(f / 1e9, 4) for f in curve]})")
-    return band, float(numpy.interp(target, values, fine)), coefficients, curve
+    return {"band": band, "vctrl": float(numpy.interp(target, values, fine)),
+            "coefficients": coefficients, "curve": curve, "vpre": vpre,
+            "vctrl_search": vctrl_search, "f_search": f_search}
+
+
+def fit_oscillator(header, netlist, work):
+    found = oscillator_fit(header, netlist, work)
+    return found["band"], found["vctrl"], found["coefficients"], found["curve"]
 
 
 # ---------------------------------------------------------------- run 1: settling
 
 def refbuf_delay(header, netlist, work):
-    """REF's delay from the source's midpoint to the detector's input."""
+    """REF's delay from the source's midpoint to the detector's input.
+
+    This deck alone takes 1 Gohm shunts on every node: it holds no filter or transconductor node
+    that they could pull, and at ff its operating point fails without them.
+    """
     deck = f"""* Oranis-Ring reference path delay
 {header}
 {netlist}
 VDD VDD 0 {{vdd}}
-{reference(1e-9)}
-Cwrefin REFIN 0 {{cw}}
-{controls([("EN", 1), ("PRE", 0)])}
-Xbias VDD 0 EN IREF0 IREF1 IREF2 IREF3 VREF VPRE bias
-Niref0 IREF0 IREF0 0 0 nmos_lvt nfin=2 l=20n
+{reference([1e-9])}
+{controls([("EN", 1)])}
+{bias_lines(["IREF1"])}
 Xref VDD 0 REFIN REF refbuf
 Xpd VDD 0 REF 0 EN IREF1 VDP VDN pd
 Xfd VDD 0 REF 0 EN UP DN fd
-{CORE_OPTIONS}
+CwREF REF 0 {{cw}}
+{CORE_OPTIONS.replace("rshunt=1e11", "rshunt=1e9")}
 .tran 1p 3n 0 2p
 .control
 run
@@ -146,30 +376,27 @@ print delay
 .endc
 .end
 """
-    log = spicerun.run(deck, work, name="refbuf_delay")
+    log = simulate(deck, work, "refbuf_delay", 2e-12)
     return spicerun.results(log, ["delay"])["delay"]
 
 
-def settling_run(header, netlist, work, coefficients, f_max, vctrl0):
+def settling_run(header, netlist, work, coefficients, f_max, vctrl0, path_delay):
     """Detector, converter, pumps, filter and bias on transistors; oscillator and divider fitted."""
     osdi = loop_model.compile_models()
-    delay = refbuf_delay(header, netlist, work)
-    t_ref0 = 1e-9 + 12.5e-12 + delay
+    t_ref0 = 1e-9 + path_delay
     c0, c1, c2, c3 = coefficients
-    deck = f"""* Oranis-Ring loop, settling run: fitted oscillator and divider, the rest on transistors
+    deck = f"""* Oranis-Ring loop, settling run: fitted oscillator and divider, rest on transistors
 {header}
 {netlist}
 .model osc_fit vco_div n={N} f_ref={F_REF} t_start={START_ERROR} t_ref0={t_ref0:.6e}
 + c0={c0:.8e} c1={c1:.8e} c2={c2:.8e} c3={c3:.8e} f_max={f_max:.6e} f_min=1e9
 
 VDD VDD 0 {{vdd}}
-{reference(1e-9)}
-Cwrefin REFIN 0 {{cw}}
+{periodic_reference(1e-9)}
 {controls([("EN", 1), ("PRE", 0)])}
 
 * bias, with vco_gm's input diode on IREF0
-Xbias VDD 0 EN IREF0 IREF1 IREF2 IREF3 VREF VPRE bias
-Niref0 IREF0 IREF0 0 0 nmos_lvt nfin=2 l=20n
+{bias_lines(["IREF1", "IREF2", "IREF3"])}
 
 * detectors and filter
 Xref VDD 0 REFIN REF refbuf
@@ -178,22 +405,32 @@ Xvi VDD 0 VDP VDN EN IREF2 VCTRL pd_vi
 Xfd VDD 0 REF DIV EN UP DN fd
 Xcp VDD 0 UP DN IREF3 VC1 fd_cp
 Xlpf VDD 0 VCTRL VC1 PRE VPRE lpf
+CwREF REF 0 {{cw}}
+CwVDP VDP 0 {{cw}}
+CwVDN VDN 0 {{cw}}
+CwUP UP 0 {{cw}}
+CwDN DN 0 {{cw}}
+CwVCTRL VCTRL 0 {{cw}}
+CwVC1 VC1 0 {{cw}}
 
 * fitted oscillator and divider
 Nosc VCTRL DIV PHI VDD 0 osc_fit
-Cdiv DIV 0 {{cw}}
+CwDIV DIV 0 {{cw}}
 
 .ic v(VCTRL)={vctrl0:.6f} v(VC1)={vctrl0:.6f}
+{latch_ic(netlist, "xpd")}
+{node_shunts(netlist, "Xpd pd" + chr(10) + "Xvi pd_vi" + chr(10) + "Xfd fd")}
 {CORE_OPTIONS}
-.tran 1p {SETTLE_STOP:.6e} 0 20p
+.tran 1p {SETTLE_STOP:.6e} 0 {SETTLE_TMAX * 1e12:g}p
 .control
+save v(REF) v(DIV) v(VCTRL) v(VC1) v(VDP) v(VDN)
 run
-wrdata settle.txt v(REF) v(DIV) v(VCTRL) v(VC1)
+wrdata settle.txt v(REF) v(DIV) v(VCTRL) v(VC1) v(VDP) v(VDN)
 .endc
 .end
 """
-    simulate(deck, work, "settle", 20e-12, osdi=osdi)
-    time, ref, div, vctrl, vc1 = spicerun.read_table(work / "settle.txt", 4)
+    simulate(deck, work, "settle", SETTLE_TMAX, osdi=osdi)
+    time, ref, div, vctrl, vc1, vdp, vdn = spicerun.read_table(work / "settle.txt", 6)
     vdd = vdd_of(header)
     ref_edges = measure.edge_times(time, ref, vdd / 2)
     div_edges = measure.edge_times(time, div, vdd / 2)
@@ -202,55 +439,69 @@ wrdata settle.txt v(REF) v(DIV) v(VCTRL) v(VC1)
              "start_error_ps": errors[0] * 1e12, "locked": 0}
     try:
         start = measure.settle_index(errors)
+        if errors.size - start < HOLD_MIN:
+            raise measure.MeasurementError(f"hold of {errors.size - start} cycles, "
+                                           f"{HOLD_MIN} needed")
+        shift = measure.hold_shift_ps(errors, start)
+        if abs(shift) > HOLD_SHIFT_PS:
+            raise measure.MeasurementError(f"the hold's mean still moves by {shift:.2f} ps")
     except measure.MeasurementError as err:
-        # Not settled within the run: no static error can be given, and the all-transistor run
-        # starts from the last cycles' VCTRL.
+        # Not settled within the run: no static error is given, and the all-transistor run
+        # starts from the last cycles' state.
         print(f"loop: settling run: {err}", file=sys.stderr)
-        start = None
-    if start is not None and errors.size - start < HOLD_MIN:
-        print(f"loop: settling run: hold of {errors.size - start} cycles, {HOLD_MIN} needed",
-              file=sys.stderr)
         start = None
     hold_from = cycle_times[start] if start is not None else cycle_times[-HOLD_MIN // 3]
     in_hold = time >= hold_from
+
+    # detector state just ahead of a REF edge, where the all-transistor run starts
+    before = ref_edges[-1] - 0.3e-9
     found.update({
         "vctrl": float(numpy.mean(vctrl[in_hold])),
         "vc1": float(numpy.mean(vc1[in_hold])),
+        "vdp": float(numpy.interp(before, time, vdp)),
+        "vdn": float(numpy.interp(before, time, vdn)),
         "vctrl_ripple_v": measure.tone_amplitude(time[in_hold], vctrl[in_hold], F_REF),
     })
     if start is not None:
         found.update({
             "locked": measure.locked(errors, LOCK_WINDOW_PS, errors.size - start),
             "static_error_ps": measure.static_error_ps(errors, start),
-            "settle_ns": hold_from * 1e9,
+            "hold_shift_ps": abs(measure.hold_shift_ps(errors, start)),
+            "hold_cycles": errors.size - start,
+            "settle_ns": (hold_from - cycle_times[0]) * 1e9,
         })
     return found
 
 
-def vdd_of(header):
-    for line in header.splitlines():
-        if line.lower().startswith(".param vdd="):
-            return float(line.split("=", 1)[1])
-    raise spicerun.SimulationError("no .param vdd in the header")
-
-
 # ---------------------------------------------------------------- run 2: every transistor
 
-def core_deck(header, netlist, band, vctrl, vc1, ref_delay, stop):
-    band_bits = bits(band, 5)
-    s_bits = bits(S_CODE, 4)
-    names = ([("EN", 1), ("PRE", 0), ("CNTEN", 0)]
-             + [(f"B{4 - k}", band_bits[k]) for k in range(5)]
-             + [(f"S{3 - k}", s_bits[k]) for k in range(4)])
-    if ref_delay is None:
-        ref_lines = "Vrefsrc REFIN 0 0"
-        enable = f"{controls([('ENPD', 0)])}"
-    else:
-        ref_lines = reference(ref_delay)
-        on = ref_delay - DETECTOR_ON
-        enable = (f"Vendet ENPD_SRC 0 PWL(0 0 {on:.6e} 0 {on + 50e-12:.6e} {{vdd}})\n"
-                  "Rendet ENPD_SRC ENPD 1k")
+def detector_ic(netlist, state):
+    """Run 1's held detector voltages, and the latches idle, where the netlist has those nodes."""
+    lines = [f".ic v(VCTRL)={state['vctrl']:.6f} v(VC1)={state['vc1']:.6f}",
+             ".ic v(xcore.outp)=0.5 v(xcore.outn)=0.2"]
+    if "vdp" in state:
+        lines.append(f".ic v(xcore.vdp)={state['vdp']:.6f} v(xcore.vdn)={state['vdn']:.6f}")
+    lines.append(latch_ic(netlist, "xcore.xpd"))
+    return "\n".join(lines)
+
+
+def latch_ic(netlist, instance):
+    """The detector's latches idle (SR and SF high), where pd has those nodes: at -40 C the
+    operating point can leave them half way up."""
+    nodes = spicerun.internal_nodes(netlist, "pd", instance)
+    latches = [node for node in (f"{instance}.sr", f"{instance}.sf") if node in nodes]
+    return ".ic " + " ".join(f"v({node})={{vdd}}" for node in latches) if latches else ""
+
+
+def core_deck(header, netlist, band, state, rises, stop, closed, floor=""):
+    """pll_core with the bias, regulator and detectors at their operating point. Open, the
+    detectors are off and REF runs at 250 MHz for vco_gm's switched-capacitor floor, if it has
+    one; closed, REF follows rises and the detector is on from the start."""
+    names = ([("EN", 1), ("PRE", 0), ("ENPD", int(closed)), ("ENFD", 0), ("CNTEN", 0)]
+             + code_controls(band))
+    ref_lines = reference(rises) if closed else periodic_reference(1e-9)
     core = (ROOT / "analog" / "pll_core.sp").read_text()
+    tmax = f"{CORE_TMAX * 1e12:g}p"
     return f"""* Oranis-Ring loop on every transistor, started in lock
 {header}
 {netlist}
@@ -258,15 +509,17 @@ def core_deck(header, netlist, band, vctrl, vc1, ref_delay, stop):
 VDD VDD 0 {{vdd}}
 {ref_lines}
 {controls(names)}
-{enable}
-Xcore VDD 0 REFIN EN EN PRE ENPD ENPD CNTEN B4 B3 B2 B1 B0 S3 S2 S1 S0
+Xcore VDD 0 REFIN EN EN PRE ENPD ENFD CNTEN B4 B3 B2 B1 B0 S3 S2 S1 S0
 + CLKOUT CNTCLK VCTRL VC1 REF DIV VREG pll_core
 Cload CLKOUT 0 20f
+{node_shunts(netlist, core, "xcore.")}
 
-.ic v(VCTRL)={vctrl:.6f} v(VC1)={vc1:.6f} v(xcore.outp)=0.5 v(xcore.outn)=0.2
+{detector_ic(netlist, state)}
+{floor}
 {CORE_OPTIONS}
-.tran 1p {stop:.6e} 0 2p
+.tran 1p {stop:.6e} 0 {tmax}
 .control
+save v(REF) v(DIV) v(VCTRL) v(CLKOUT) i(VDD)
 run
 wrdata core.txt v(REF) v(DIV) v(VCTRL) v(CLKOUT) i(VDD)
 .endc
@@ -274,84 +527,134 @@ wrdata core.txt v(REF) v(DIV) v(VCTRL) v(CLKOUT) i(VDD)
 """
 
 
-def free_run(header, netlist, work, name, band, vctrl, vc1):
-    """Loop open, REF idle: the ring's frequency and the divider's edges from the start."""
+def free_run(header, netlist, work, band, state):
+    """Loop open: the ring's frequency and the divider's edges from the start."""
     vdd = vdd_of(header)
-    simulate(core_deck(header, netlist, band, vctrl, vc1, None, PHASE_STOP), work, name, 2e-12)
+    floor = floor_ic(header, netlist, work, "xcore.xgm")
+    simulate(core_deck(header, netlist, band, state, [], FREE_STOP, False, floor), work, "free",
+             CORE_TMAX)
     time, _, div, _, clkout, _ = spicerun.read_table(work / "core.txt", 5)
     div_edges = measure.edge_times(time, div, vdd / 2)
     out_edges = measure.edge_times(time, clkout, vdd / 2)
-    late = out_edges[out_edges > PHASE_STOP / 2]
-    if late.size < 10 or div_edges.size < 1:
-        raise measure.MeasurementError(f"{name}: the ring or the divider did not run")
+    late = out_edges[out_edges > FREE_SETTLED]
+    if late.size < 10:
+        raise measure.MeasurementError("free run: the ring did not run")
     return (late.size - 1) / (late[-1] - late[0]), div_edges
 
 
+def closed_plan(steps=True):
+    """REF's lead on DIV in each cycle: zero, then STEP_ERROR ahead, then behind."""
+    plan = [0.0] * ZERO_CYCLES
+    if steps:
+        plan += [STEP_ERROR] * STEP_CYCLES + [-STEP_ERROR] * STEP_CYCLES
+    return plan
+
+
 def transistor_run(header, netlist, work, band, vctrl, vc1, coefficients, path_delay,
-                   target_error=20e-12, cycles=FULL_CYCLES):
-    """A free run trims VCTRL onto N x 250 MHz, a second finds the divider's phase, and the
-    closed run starts REF 20 ps ahead of DIV and runs ten cycles."""
+                   target_error=None, cycles=None, state=None, plan=None):
+    """A free run measures the ring at run 1's VCTRL and finds the divider's phase; VCTRL is
+    trimmed onto N x 250 MHz, and the closed run follows plan, REF's lead on DIV in each cycle.
+    target_error and cycles give a plan of one constant lead, whose spur and power are taken
+    over its second half."""
     vdd = vdd_of(header)
     target = N * F_REF
+    state = dict(state or {}, vctrl=vctrl, vc1=vc1)
+    settled = (ZERO_SETTLED, ZERO_CYCLES)
+    if plan is None and target_error is not None:
+        plan, settled = [target_error] * cycles, (cycles // 2, cycles)
+    plan = closed_plan() if plan is None else plan
     slope = numpy.polynomial.polynomial.polyval(
         vctrl, numpy.polynomial.polynomial.polyder(coefficients))
-    frequency, _ = free_run(header, netlist, work, "free1", band, vctrl, vc1)
-    shift = (target - frequency) / slope
-    vctrl, vc1 = vctrl + shift, vc1 + shift
-    frequency, div_edges = free_run(header, netlist, work, "free2", band, vctrl, vc1)
-    first = div_edges[-1]
-    while first - N / frequency > DETECTOR_ON + 1e-9:
-        first -= N / frequency
-    ref_delay = first - target_error - path_delay - 12.5e-12
-    stop = ref_delay + (cycles + 0.5) * T_REF
 
-    simulate(core_deck(header, netlist, band, vctrl, vc1, ref_delay, stop), work, "closed", 2e-12)
-    time, ref, div, vctrl_wave, clkout, idd = spicerun.read_table(work / "core.txt", 5)
+    frequency, div_edges = free_run(header, netlist, work / "free", band, state)
+    start_error = (frequency - target) / target
+    shift = (target - frequency) / slope
+
+    # A large trim is checked by a second free run, and the secant of the two gives the final
+    # one, since the ring can follow VCTRL more steeply in pll_core than on its fitted curve.
+    if abs(start_error) > RETRIM_ERROR:
+        trial = dict(state, vctrl=vctrl + shift, vc1=vc1 + shift)
+        second, second_edges = free_run(header, netlist, work / "free2", band, trial)
+        secant = (second - frequency) / shift
+        if secant <= 0:
+            raise measure.MeasurementError("the ring did not speed up with VCTRL in its free runs")
+        shift += (target - second) / secant
+        frequency, div_edges = second, second_edges
+
+    state["vctrl"], state["vc1"] = vctrl + shift, vc1 + shift
+    if not VCTRL_LOW <= state["vctrl"] <= VCTRL_HIGH:
+        raise measure.MeasurementError(
+            f"the trimmed VCTRL of {state['vctrl']:.4f} V lies outside the control window")
+
+    # DIV's edges at the trimmed frequency: the ring's phase grows from its kick at time zero,
+    # so each edge time scales with the period. REF follows DIV from DIV's first edge, which
+    # comes early because the counter starts from its operating point. A DIV edge with no REF
+    # edge near it would charge one sampling capacitor for a whole cycle.
+    edges = list(div_edges * frequency / target)
+    while len(edges) < len(plan) + 1:
+        edges.append(edges[-1] + T_REF)
+    leads = list(plan) + [plan[-1]]
+    rises = [edge - lead - path_delay for edge, lead in zip(edges, leads)]
+    if rises[0] < FIRST_REF_MIN:
+        raise measure.MeasurementError(
+            f"DIV's first edge at {edges[0] * 1e9:.3f} ns leaves no room for REF ahead of it")
+    stop = rises[-1] + path_delay + 0.3e-9
+
+    floor = floor_ic(header, netlist, work, "xcore.xgm")
+    simulate(core_deck(header, netlist, band, state, rises, stop, True, floor), work / "closed",
+             "closed", CORE_TMAX)
+    time, ref, div, vctrl_wave, clkout, idd = spicerun.read_table(work / "closed" / "core.txt", 5)
     ref_edges = measure.edge_times(time, ref, vdd / 2)
     div_edges = measure.edge_times(time, div, vdd / 2)
     out_edges = measure.edge_times(time, clkout, vdd / 2)
     cycle_times, errors = measure.phase_error(ref_edges, div_edges, times=True)
+    if ref_edges.size != len(rises) or errors.size < len(rises):
+        raise measure.MeasurementError(f"closed run: {ref_edges.size} REF and {errors.size} DIV "
+                                       f"edges against {len(rises)} planned")
 
-    # DIV edges within the output record: the run can stop between a DIV edge and the next
-    # output edge
+    # DIV edges within the output record, since the run can stop between a DIV edge and the
+    # next output edge. The first interval is left out: the counter starts from its operating
+    # point.
     inside = (div_edges > ref_edges[0] - T_REF / 2) & (div_edges < out_edges[-1])
-    counts = measure.cycles_between(out_edges, div_edges[inside])
-    count_ok = int(counts.size >= cycles - 1 and numpy.all(counts == N))
+    counts = measure.cycles_between(out_edges, div_edges[inside])[1:]
+    count_ok = int(counts.size >= len(plan) - 2 and numpy.all(counts == N))
 
-    # correction: VCTRL moves toward the side that cancels the error
-    early = numpy.interp(ref_edges[0], time, vctrl_wave)
-    late = numpy.mean(vctrl_wave[time >= ref_edges[0] + 2 * T_REF])
-    mean_error = float(numpy.mean(errors[:3]))
-    sign_ok = int(abs(mean_error) > 2e-12 and numpy.sign(late - early) == numpy.sign(mean_error))
-
-    span = time >= ref_edges[0] + T_REF
-    power = -float(numpy.trapezoid(idd[span], time[span]) / (time[span][-1] - time[span][0])) * vdd
-    in_span = out_edges[out_edges >= ref_edges[0] + T_REF]
-    return {
+    # spur, power and residual error over the settled zero-error cycles
+    first, zero = settled[0], min(settled[1], len(plan))
+    span = (ref_edges[first], ref_edges[zero])
+    settled = out_edges[(out_edges >= span[0]) & (out_edges < span[1])]
+    power = -measure.window_mean(time, idd, *span) * vdd
+    found = {
         "count_ok": count_ok,
-        "sign_ok": sign_ok,
         "errors": errors,
+        "start_freq_error_pct": 100 * start_error,
         "vctrl_trim_mv": shift * 1e3,
-        "free_frequency_ghz": frequency / 1e9,
-        "vctrl_move_mv": (late - early) * 1e3,
+        "vctrl_start_v": state["vctrl"],
+        "zero_error_ps": float(numpy.mean(errors[first:zero])) * 1e12,
         "power_mw": power * 1e3,
-        "ref_spur_dbc": measure.ref_spur_dbc(in_span, F_REF),
+        "ref_spur_dbc": measure.ref_spur_dbc(settled, F_REF),
         "record": (time, cycle_times, vctrl_wave),
     }
+
+    # VCTRL's move at the end of each step case against the end of the zero case
+    if len(plan) >= zero + 2 * STEP_CYCLES:
+        def level(cycle):
+            return measure.window_mean(time, vctrl_wave, ref_edges[cycle] - 0.4e-9,
+                                       ref_edges[cycle] - 0.1e-9)
+
+        base = level(zero)
+        cases = [(zero, zero + STEP_CYCLES), (zero + STEP_CYCLES, zero + 2 * STEP_CYCLES)]
+        found["moves"] = [level(end) - base for _, end in cases]
+        found["case_errors"] = [float(numpy.mean(errors[begin:end])) for begin, end in cases]
+    return found
 
 
 # ---------------------------------------------------------------- main
 
-def spur_only(header, netlist, work, band, vctrl, coefficients):
-    """With the ring's wire loads changed only the spur is held, so the transistor run starts from
-    the fitted VCTRL (trimmed by its free runs) and the settling run is left out."""
-    delay = refbuf_delay(header, netlist, work / "settle")
-    full = transistor_run(header, netlist, work / "core", band, vctrl, vctrl, coefficients, delay)
-    figures = {"count_ok": full["count_ok"], "correction_ok": full["sign_ok"],
-               "vctrl_trim_mv": full["vctrl_trim_mv"], "ref_spur_dbc": full["ref_spur_dbc"],
-               "power_mw": full["power_mw"]}
-    print_figures(figures)
-    return 0
+def converter_gain(header, netlist, work, vctrl):
+    """The converter's current per second of phase error at vctrl, from the pd bench's runs."""
+    currents = pd_bench.transfer_curve(header, netlist, work, list(GM_ERRORS_PS), vctrl=vctrl)
+    return float((currents[-1] - currents[0]) / ((GM_ERRORS_PS[-1] - GM_ERRORS_PS[0]) * 1e-12))
 
 
 def print_figures(figures):
@@ -362,55 +665,113 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}")
 
 
-def main():
+def spur_only(header, netlist, work, oscillator):
+    """With the ring's wire loads changed only the spur is held: the all-transistor run starts
+    from the fitted VCTRL and makes the zero-error case alone."""
+    delay = refbuf_delay(header, netlist, work / "path")
+    vctrl = oscillator["vctrl"]
+    full = transistor_run(header, netlist, work / "core", oscillator["band"], vctrl, vctrl,
+                          oscillator["coefficients"], delay, plan=closed_plan(steps=False))
+    print_figures({
+        "count_ok": full["count_ok"],
+        "start_freq_error_pct": full["start_freq_error_pct"],
+        "vctrl_trim_mv": full["vctrl_trim_mv"],
+        "ref_spur_dbc": full["ref_spur_dbc"],
+        "power_mw": full["power_mw"],
+    })
+    return 0
+
+
+def model_bench(corner):
+    """The model bench's figures, every one from the behavioural model fitted at the corner."""
+    from model import bench as model_figures_bench
+
+    work = Path(spicerun.default_workdir("model", corner))
+    header = spicerun.header_for(corner)
+    netlist = spicerun.cell_netlist(ALL_CELLS)
+    print_figures(model_figures_bench.model_figures(header, netlist, work, corner))
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Loop bench, or with --bench model the model's")
+    parser.add_argument("--bench", choices=("loop", "model"), default="loop")
+    args = parser.parse_args(argv)
     corner = spicerun.corner_from_env()
+    if args.bench == "model":
+        return model_bench(corner)
+
     wring = os.environ.get("SIGNOFF_WRING", "1")
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop" / f"{corner}_w{wring}"))
     work.mkdir(parents=True, exist_ok=True)
     header = spicerun.header_for(corner)
     netlist = spicerun.cell_netlist(ALL_CELLS)
 
-    band, vctrl0, coefficients, curve = fit_oscillator(header, netlist, work / "fit")
-    f_max = float(max(curve)) * 1.3
-    print(f"band = {band}")
-    print(f"vctrl_predicted_v = {vctrl0:.4f}")
+    oscillator = oscillator_fit(header, netlist, work / "fit")
+    coefficients = oscillator["coefficients"]
+    f_max = float(max(oscillator["curve"])) * 1.3
+    print(f"band = {oscillator['band']}")
+    print(f"vpre_v = {oscillator['vpre']:.4f}")
+    print(f"vctrl_search_v = {oscillator['vctrl_search']:.4f}")
+    print(f"vctrl_predicted_v = {oscillator['vctrl']:.4f}")
+    print(f"kvco_over_f = {fit.kvco_over_f(coefficients, oscillator['vctrl']):.4f}")
 
     if float(wring) != 1:
-        return spur_only(header, netlist, work, band, vctrl0, coefficients)
+        return spur_only(header, netlist, work, oscillator)
 
-    settle = settling_run(header, netlist, work / "settle", coefficients, f_max, vctrl0)
+    delay = refbuf_delay(header, netlist, work / "path")
+    settle = settling_run(header, netlist, work / "settle", coefficients, f_max,
+                          oscillator["vctrl"], delay)
 
     gain = fit.kvco_over_f(coefficients, settle["vctrl"])
-    f_lock = N * F_REF
-    beta = gain * f_lock * settle["vctrl_ripple_v"] / F_REF
+    beta = gain * N * F_REF * settle["vctrl_ripple_v"] / F_REF
     spur_vctrl = 20 * numpy.log10(max(beta / 2, 1e-15))
 
     mismatch_pct, _ = loop_model.matched_step(
         work / "model", corner, settle["cycle_times"], settle["errors"], t_start=START_ERROR,
-        vco=tuple(coefficients), f_max=f_max, vctrl0=vctrl0)
+        vco=tuple(coefficients), f_max=f_max, vctrl0=oscillator["vctrl"])
 
-    full = transistor_run(header, netlist, work / "core", band, settle["vctrl"], settle["vc1"],
-                          coefficients, settle["t_ref0"] - 1e-9 - 12.5e-12)
+    full = transistor_run(header, netlist, work / "core", oscillator["band"], settle["vctrl"],
+                          settle["vc1"], coefficients, delay,
+                          state={"vdp": settle["vdp"], "vdn": settle["vdn"]})
 
-    locked = int(settle["locked"] and full["count_ok"] and full["sign_ok"])
+    gm = converter_gain(header, netlist, work / "gm", settle["vctrl"])
+    r1 = filter_resistor(header, netlist)
+    expected = [gm * r1 * error for error in full["case_errors"]]
+    try:
+        correction = measure.correction_ok(full["moves"], expected)
+    except measure.MeasurementError as err:
+        print(f"loop: correction: {err} (errors {full['case_errors']} s)", file=sys.stderr)
+        correction = 0
+
+    locked = int(settle["locked"] and full["count_ok"] and correction)
     figures = {
         "locked": locked,
         "settle_locked": settle["locked"],
         "start_error_ps": settle["start_error_ps"],
     }
-    for name, key in (("settle_ns", "settle_ns"), ("static_phase_error_ps", "static_error_ps")):
-        if key in settle:
-            figures[name] = settle[key]
+    for name in ("settle_ns", "hold_cycles", "hold_shift_ps"):
+        if name in settle:
+            figures[name] = settle[name]
+    if "static_error_ps" in settle:
+        figures["static_phase_error_ps"] = settle["static_error_ps"]
     figures.update({
         "vctrl_lock_v": settle["vctrl"],
-        "ref_spur_vctrl_dbc": spur_vctrl,
         "step_mismatch_pct": mismatch_pct,
-        "count_ok": full["count_ok"],
-        "correction_ok": full["sign_ok"],
-        "vctrl_move_mv": full["vctrl_move_mv"],
+        "start_freq_error_pct": full["start_freq_error_pct"],
         "vctrl_trim_mv": full["vctrl_trim_mv"],
-        "core_start_error_ps": full["errors"][0] * 1e12,
+        "count_ok": full["count_ok"],
+        "correction_ok": correction,
+        "gm_ua_per_ps": gm * 1e-6,
+        "crossover_estimate_mhz": gm * r1 * gain / (2 * numpy.pi) / 1e6,
+        "vctrl_move_ahead_mv": full["moves"][0] * 1e3,
+        "vctrl_move_behind_mv": full["moves"][1] * 1e3,
+        "vctrl_expected_ahead_mv": expected[0] * 1e3,
+        "vctrl_expected_behind_mv": expected[1] * 1e3,
+        "core_zero_error_ps": full["zero_error_ps"],
         "ref_spur_dbc": full["ref_spur_dbc"],
+        "ref_spur_vctrl_dbc": spur_vctrl,
+        "ref_spur_gap_db": abs(full["ref_spur_dbc"] - spur_vctrl),
         "power_mw": full["power_mw"],
     })
     print_figures(figures)
@@ -420,6 +781,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spicerun.SimulationError, measure.MeasurementError, fit.FitError, OSError) as err:
+    except (spicerun.SimulationError, measure.MeasurementError, fit.FitError, OSError,
+            ValueError, IndexError, KeyError) as err:
         print(f"loop: {err}", file=sys.stderr)
         sys.exit(1)

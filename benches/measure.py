@@ -207,3 +207,48 @@ def cycles_between(fast_edges, slow_edges):
     if slow[0] < fast[0] or slow[-1] > fast[-1]:
         raise MeasurementError("the fast record does not cover the slow one")
     return numpy.diff(numpy.searchsorted(fast, slow))
+
+
+def hold_shift_ps(errors, start):
+    """Mean error over the second half of the hold minus that over the first half, in ps.
+
+    A hold still riding the loop's slow tail shows a shift, so its mean is not yet the static
+    error.
+    """
+    errors = _series(errors, "errors", 4)
+    if not 0 <= start <= errors.size - 4:
+        raise MeasurementError(f"hold start {start} leaves under four cycles of {errors.size}")
+    hold = errors[start:]
+    half = hold.size // 2
+    return float(numpy.mean(hold[hold.size - half:]) - numpy.mean(hold[:half])) * 1e12
+
+
+def window_mean(t, v, start, stop):
+    """Time average of v from start to stop, interpolated at both ends."""
+    t = _increasing(_series(t, "time", 2), "time", strict=False)
+    v = _series(v, "signal", 2)
+    if t.size != v.size:
+        raise MeasurementError(f"time has {t.size} points, signal {v.size}")
+    if not (math.isfinite(start) and math.isfinite(stop) and start < stop):
+        raise MeasurementError(f"empty window {start:g} to {stop:g}")
+    if start < t[0] or stop > t[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} lies outside the record")
+    inside = (t > start) & (t < stop)
+    times = numpy.concatenate([[start], t[inside], [stop]])
+    values = numpy.concatenate([[numpy.interp(start, t, v)], v[inside], [numpy.interp(stop, t, v)]])
+    return float(numpy.sum(0.5 * (values[1:] + values[:-1]) * numpy.diff(times)) / (stop - start))
+
+
+def correction_ok(moves, expected, factor=2.0):
+    """1 when two control-voltage moves have opposite signs, each the sign of its expected move
+    and within factor of it in size, else 0."""
+    moves = _series(moves, "moves", 2)
+    expected = _series(expected, "expected moves", 2)
+    if moves.size != 2 or expected.size != 2:
+        raise MeasurementError("one move and one expected move for each sign are needed")
+    if not factor > 1:
+        raise MeasurementError("factor must exceed 1")
+    if numpy.any(expected == 0) or numpy.sign(expected[0]) == numpy.sign(expected[1]):
+        raise MeasurementError("the expected moves must be non-zero and of opposite signs")
+    ratio = moves / expected
+    return int(numpy.all(ratio >= 1 / factor) and numpy.all(ratio <= factor))

@@ -137,3 +137,54 @@ def read_table(path, columns):
     if data.shape[0] < 2 or data.shape[1] != 2 * columns:
         raise SimulationError(f"{path}: expected {2 * columns} columns, got {data.shape}")
     return [data[:, 0]] + [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def subcircuits(netlist):
+    """{name: (ports, element lines)} of every .subckt in a netlist, continuations joined."""
+    found = {}
+    pattern = r"(?ims)^\.subckt\s+(\S+)\s+([^\n]*(?:\n\+[^\n]*)*)(.*?)^\.ends"
+    for match in re.finditer(pattern, netlist):
+        ports = match.group(2).replace("\n+", " ").split()
+        lines = []
+        for line in match.group(3).splitlines():
+            line = line.split("$")[0].strip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*") and not line.startswith("."):
+                lines.append(line)
+        found[match.group(1).lower()] = ([port.lower() for port in ports], lines)
+    return found
+
+
+def internal_nodes(netlist, cell, instance):
+    """Flattened names (instance.node, instance.child.node) of every node inside one instance of
+    a cell, its ports left out."""
+    table = subcircuits(netlist)
+    nodes = set()
+
+    def walk(name, path):
+        if name not in table:
+            raise SimulationError(f"no subcircuit {name} in the netlist")
+        ports, lines = table[name]
+        for line in lines:
+            words = line.split()
+            kind = words[0][0].lower()
+            if kind == "x":
+                walk(words[-1].lower(), f"{path}.{words[0].lower()}")
+                terminals = words[1:-1]
+            elif kind in "nm":
+                terminals = words[1:5]
+            elif kind in "rcvi":
+                terminals = words[1:3]
+            else:
+                continue
+            nodes.update(f"{path}.{node.lower()}" for node in terminals
+                         if node.lower() not in ports and node != "0")
+
+    walk(cell.lower(), instance.lower())
+    return sorted(nodes)
+
+
+def node_shunts(nodes, ohms, name="Rshunt"):
+    """One resistor to ground on each named node."""
+    return "\n".join(f"{name}{index} {node} 0 {ohms:g}" for index, node in enumerate(nodes))

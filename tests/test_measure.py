@@ -313,3 +313,93 @@ def test_cycles_between_sees_a_missing_edge():
 def test_cycles_between_refuses_bad_records(fast, slow):
     with pytest.raises(MeasurementError):
         measure.cycles_between(fast, slow)
+
+
+# hold shift
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_hold_shift_of_a_ramp(sign):
+    # 0.1 ps a cycle over 20 cycles: the halves' means sit 10 cycles apart
+    errors = sign * 0.1 * numpy.arange(20) * PS
+    assert measure.hold_shift_ps(errors, 0) == pytest.approx(sign * 1.0, abs=1e-9)
+    assert measure.hold_shift_ps(errors, 10) == pytest.approx(sign * 0.5, abs=1e-9)
+
+
+def test_hold_shift_falls_as_the_tail_dies():
+    errors = settling(3 * PS, -10 * PS, 200)
+    start = measure.settle_index(errors)
+    short = measure.hold_shift_ps(errors[:start + 30], start)
+    long = measure.hold_shift_ps(errors, start)
+    assert short > 0.5
+    assert 0 < long < 0.5
+    assert measure.hold_shift_ps(numpy.full(40, 4 * PS), 0) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("errors, start", [
+    (numpy.zeros(10), 7),
+    (numpy.zeros(10), -1),
+    ([0.0, 0.0, math.nan, 0.0, 0.0], 0),
+    (numpy.zeros(3), 0),
+])
+def test_hold_shift_refuses_a_short_or_bad_hold(errors, start):
+    with pytest.raises(MeasurementError):
+        measure.hold_shift_ps(errors, start)
+
+
+# window mean
+
+def test_window_mean_of_a_ramp_between_samples():
+    t = numpy.linspace(0, 10e-9, 11)
+    assert measure.window_mean(t, t * 1e9, 2.5e-9, 7.25e-9) == pytest.approx(4.875)
+
+
+def test_window_mean_of_a_pulse_train():
+    # 1 mA for a quarter of each 4 ns cycle
+    t = numpy.arange(0, 16e-9, 1e-12)
+    i = numpy.where((t % T_REF) < T_REF / 4, 1e-3, 0.0)
+    assert measure.window_mean(t, i, 0, 12e-9) == pytest.approx(0.25e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("start, stop", [(3e-9, 3e-9), (4e-9, 3e-9), (-1e-9, 3e-9),
+                                         (2e-9, 11e-9), (math.nan, 3e-9)])
+def test_window_mean_refuses_a_bad_window(start, stop):
+    t = numpy.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasurementError):
+        measure.window_mean(t, t, start, stop)
+
+
+def test_window_mean_refuses_a_garbled_record():
+    t = numpy.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasurementError):
+        measure.window_mean(t, t[:-1], 1e-9, 2e-9)
+    with pytest.raises(MeasurementError):
+        measure.window_mean(t, numpy.where(t > 5e-9, math.nan, 0.0), 1e-9, 8e-9)
+
+
+# correction
+
+@pytest.mark.parametrize("moves, expected, ok", [
+    ([0.8, -1.1], [1.0, -1.0], 1),
+    ([-1.1, 0.8], [-1.0, 1.0], 1),
+    ([-0.8, 1.1], [1.0, -1.0], 0),
+    ([0.8, 1.1], [1.0, -1.0], 0),
+    ([1.9, -0.55], [1.0, -1.0], 1),
+    ([2.1, -1.0], [1.0, -1.0], 0),
+    ([1.0, -2.1], [1.0, -1.0], 0),
+    ([0.45, -1.0], [1.0, -1.0], 0),
+    ([1.0, -0.45], [1.0, -1.0], 0),
+])
+def test_correction_needs_opposite_signs_and_sizes_within_two(moves, expected, ok):
+    assert measure.correction_ok(moves, expected) == ok
+
+
+@pytest.mark.parametrize("moves, expected", [
+    ([1.0, -1.0], [1.0, 1.0]),
+    ([1.0, -1.0], [0.0, -1.0]),
+    ([1.0, math.nan], [1.0, -1.0]),
+    ([1.0, -1.0, 1.0], [1.0, -1.0, 1.0]),
+    ([1.0], [1.0]),
+])
+def test_correction_refuses_bad_input(moves, expected):
+    with pytest.raises(MeasurementError):
+        measure.correction_ok(moves, expected)
