@@ -68,6 +68,33 @@ Trim too weak at the window's bottom
    With 2 um trim devices the replica loop could not hold its node at 0.20 V at ss. Shorter, wider
    trim devices fixed it.
 
+Enable kick
+   Raising EN pulled both of pd's VBP nodes to VDD and grounded pd_vi's trim node, so every release
+   of the loop pushed VCTRL up about 3.6 mV whatever the phase error. Bias and trim now run whenever
+   IREF flows, and EN only arms the latches and releases the converter's inputs (0.06 to 0.08 mV).
+
+Trim out of range at ss
+   pd_vi's trim node could swing only about 70 mV, so at ss the replica sat at 0.46 V and left
+   -0.66 uA at VCTRL = 0.50 V (11.3 ps of window error). Amplifier inputs of rvt and lvt devices and a
+   complementary trim pair in place of the fixed excess source brought the residual to 47 nA.
+
+Replica tail running high
+   The replica's tail drove its diode directly and saw 0.35 V where the main tail sees 0.20 V, so it
+   ran 12% high. A stand-in input device in series gives it the main tail's headroom.
+
+Input pair in triode at ss
+   The converter's input pair had its drain above gate plus threshold at ss, which halved its gain
+   and bent its curve (t_lin 72 ps). The pair is now rvt with a wider tail (197 ps at ss).
+
+Faster mirrors rejected
+   PMOS mirrors at 500 nm cut the converter's lag by a third but raised its offset sigma by 24%,
+   which put pd_offset near 9.5 ps at tt. The mirrors stay at 1 um and the pole is measured for the
+   model instead.
+
+Operating point of mismatch seeds at ff
+   With mismatch drawn in the bias too, some seeds found no operating point at ff even with 1 Gohm
+   shunts. A failed operating point now gets a last try with gmin stepping.
+
 Bias and regulator
 ------------------
 
@@ -251,3 +278,25 @@ Phase moved in the middle of a count
 Reset test missing a cycle of unknowns
    The reset test sampled the outputs at fixed times and could miss one cycle of x. It now checks
    every change of every output.
+
+A lone DIV edge in run 2
+   The counter's first interval after its operating point is short, so a lone DIV edge charged one
+   sampling capacitor. REF now follows DIV from its first edge, and that interval is left out of
+   the count.
+
+Free-run frequency read high
+   The ring's period creeps for about 10 ns after the kick, so a short free run read it fast. The
+   free run lasts 12 ns and is read from 8 ns on.
+
+Switched-capacitor floor drifting in the free run
+   With REF idle in the free run, the new capacitance-referenced floor drifted and the trim
+   overshot. REF now runs in the free run with the detectors off.
+
+Hold mean still moving
+   Run 1's static error was the mean of a tail still drifting from -2.7 to -0.8 ps. The run is now
+   520 ns long, and the two halves of the hold must agree within 1 ps.
+
+Operating point without the deck-wide shunt
+   With 100 Gohm shunts the whole loop's operating point failed in the divider, the bank switches,
+   the buffers and the idle converter. 1 Gohm now goes only on the inside nodes of those cells, and
+   never on VCTRL, the held nodes or vco_gm.
