@@ -1,4 +1,4 @@
-"""Supply bench: bias and regulator start-up, regulation, supply rejection and loop phase margin."""
+"""Supply bench: bias and regulator start-up, regulation, rejection and loop margin under the ring."""
 
 import argparse
 import re
@@ -10,21 +10,47 @@ import numpy
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import spicerun  # noqa: E402
+from benches import measure, spicerun  # noqa: E402
 from benches.measure import MeasurementError  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["bias", "ldo"]
+CELLS = ["bias", "ldo", "vco_gm", "ring", "cml2cmos", "refbuf"]
 VREG_DESIGN = 0.55
-LOAD_MAX = 6e-3
-PM_LOADS = (0.0, 1e-3, 3e-3, 6e-3)
 PSRR_BAND = (1e6, 100e6)
+IMPEDANCE_BAND = (1e6, 30e6)
+IMPEDANCE_AT = 10e6
 SETTLE_TOL = 0.02
 EN_AT = 5e-9
+SUPPLY_RAMP = 1e-9
 EDGE = 25e-12
 SOURCE_OHM = 100
-START_STOP = 400e-9
-START_STEPS = ("20p", "5p", "2p")
+F_REF = 250e6
+CLKOUT_LOAD = 20e-15
+
+# ring's largest load: band 0 at the top of the window, then at the vco_gm clamp
+RING_BAND = 0
+VCTRL_TOP = 0.50
+START_STOP = 220e-9
+CLAMP_AT = 220e-9
+CLAMP_STOP = 260e-9
+LOAD_WINDOW = 25e-9
+START_STEPS = ("5p", "2p")
+KICKS = (40e-9, 80e-9)
+
+# With the ring running, trap integration stopped on a collapsed step at the EN node at 4 and
+# 5 ps steps, with xmu damping too. The start-up deck uses gear, which runs through at 5 ps.
+INTEGRATION = ".options method=gear"
+
+# supply pushing
+PUSH_VCTRL = 0.35
+PUSH_TARGET = 5.75e9
+PUSH_VREG = (0.55, 0.56, 0.54)
+PUSH_SEGMENT = 2e-9
+PUSH_SETTLE = 0.5e-9
+PUSH_STEP = "2p"
+BANDS = 32
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
 
 
 # ---------------------------------------------------------------- measurements
@@ -70,18 +96,44 @@ def settle_time(t, v, start, tol=SETTLE_TOL, tail=20e-9):
     return max(t[last + 1] - start, 0.0)
 
 
-def least_rejection_db(freq, gain, band=PSRR_BAND):
-    """Supply rejection in dB (positive is better): the worst over the band of |VREG/VDD|."""
+def _band_values(freq, value, band, name):
     freq = _record(freq, "frequency", 2)
-    gain = _record(gain, "gain", 2)
-    if freq.size != gain.size:
-        raise MeasurementError("frequency and gain differ in length")
+    value = _record(value, name, 2)
+    if freq.size != value.size:
+        raise MeasurementError(f"frequency and {name} differ in length")
     inside = (freq >= band[0] * (1 - 1e-9)) & (freq <= band[1] * (1 + 1e-9))
     if inside.sum() < 2 or freq.min() > band[0] * (1 + 1e-9) or freq.max() < band[1] * (1 - 1e-9):
         raise MeasurementError("the sweep does not cover the band")
+    return freq, value, inside
+
+
+def least_rejection_db(freq, gain, band=PSRR_BAND):
+    """Supply rejection in dB (positive is better): the worst over the band of |VREG/VDD|."""
+    freq, gain, inside = _band_values(freq, gain, band, "gain")
     if numpy.any(gain[inside] <= 0):
         raise MeasurementError("gain magnitude must be positive")
     return float(-20 * numpy.log10(gain[inside].max()))
+
+
+def largest_in_band(freq, value, band=IMPEDANCE_BAND):
+    """The largest of a positive quantity over a frequency band (an impedance, say)."""
+    freq, value, inside = _band_values(freq, value, band, "value")
+    if numpy.any(value[inside] < 0):
+        raise MeasurementError("a magnitude cannot be negative")
+    return float(value[inside].max())
+
+
+def value_at(freq, value, at):
+    """A magnitude at one frequency, interpolated on log frequency."""
+    freq = _record(freq, "frequency", 2)
+    value = _record(value, "value", 2)
+    if freq.size != value.size:
+        raise MeasurementError("frequency and value differ in length")
+    if numpy.any(numpy.diff(freq) <= 0):
+        raise MeasurementError("frequency is not increasing")
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasurementError(f"{at:g} Hz lies outside the sweep")
+    return float(numpy.interp(numpy.log(at), numpy.log(freq), value))
 
 
 def phase_margin(freq, magnitude, phase_deg):
@@ -108,51 +160,259 @@ def phase_margin(freq, magnitude, phase_deg):
     return float(180.0 + crossing_phase)
 
 
+def ring_frequency(t, v, start, stop, cycles=3):
+    """Mean frequency of the rising zero crossings of v between start and stop."""
+    edges = measure.edge_times(t, v, 0.0)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < cycles + 1:
+        raise MeasurementError(f"{inside.size} rising edges from {start:g} to {stop:g} s, "
+                               f"{cycles + 1} needed")
+    return float((inside.size - 1) / (inside[-1] - inside[0]))
+
+
+def pushing_pct_per_volt(f_centre, f_high, f_low, v_high, v_low):
+    """Frequency change per volt of supply, as a percentage of the centre frequency."""
+    values = [f_centre, f_high, f_low, v_high, v_low]
+    if not all(numpy.isfinite(value) for value in values):
+        raise MeasurementError("pushing needs finite frequencies and voltages")
+    if f_centre <= 0 or f_high <= 0 or f_low <= 0:
+        raise MeasurementError("frequencies must be positive")
+    if v_high <= v_low:
+        raise MeasurementError("the high supply must lie above the low one")
+    return float((f_high - f_low) / (v_high - v_low) / f_centre * 100)
+
+
+def nearest_band(frequency_of, target, bands=BANDS):
+    """The band whose frequency is nearest target, for frequency falling with the band code.
+
+    frequency_of(band) runs the ring once. A binary search keeps the runs near log2(bands), and
+    the slowest band is run only when the search ends beside it, since it needs the longest run.
+    """
+    cache = {}
+
+    def frequency(band):
+        if band not in cache:
+            cache[band] = frequency_of(band)
+        return cache[band]
+
+    low, high = 0, bands - 1
+    frequency(low)
+    while high - low > 1:
+        middle = (low + high) // 2
+        if frequency(middle) >= target:
+            low = middle
+        else:
+            high = middle
+    frequency(high)
+    ordered = [cache[band] for band in sorted(cache)]
+    if any(later >= earlier for earlier, later in zip(ordered, ordered[1:])):
+        raise MeasurementError("frequency does not fall with the band code")
+    best = min((low, high), key=lambda band: abs(frequency(band) - target))
+    return best, frequency(best)
+
+
+def spice_value(text, params):
+    """A SPICE value: a number with a scale suffix, or a {...} product of parameters and numbers."""
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        text = text[1:-1]
+
+    def number(match):
+        mantissa, suffix = match.group(1), match.group(2).lower()
+        scale = 1.0
+        for name in sorted(SUFFIX, key=len, reverse=True):
+            if suffix.startswith(name):
+                scale = SUFFIX[name]
+                break
+        return repr(float(mantissa) * scale)
+
+    def parameter(match):
+        name = match.group(0).lower()
+        if name not in params:
+            raise MeasurementError(f"unknown parameter {name} in {text}")
+        return repr(float(params[name]))
+
+    expression = re.sub(r"(?i)(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?|\.\d+(?:e[-+]?\d+)?)([a-z]*)",
+                        number, text)
+    expression = re.sub(r"(?i)\b[a-z_]\w*\b", parameter, expression)
+    if not re.fullmatch(r"[\d.eE+\-*/() ]+", expression):
+        raise MeasurementError(f"cannot read the value {text}")
+    try:
+        return float(eval(expression, {"__builtins__": {}}, {}))  # noqa: S307
+    except (SyntaxError, ZeroDivisionError, TypeError) as err:
+        raise MeasurementError(f"cannot read the value {text}") from err
+
+
+def header_params(header):
+    """The .param values that a corner header sets, by lower-case name."""
+    params = {}
+    for line in header.splitlines():
+        if line.strip().lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+                params[name.lower()] = spice_value(value, params)
+    if "cvar" not in params:
+        raise MeasurementError("the header sets no cvar")
+    return params
+
+
+def subcircuit_table(netlist):
+    """{name: (ports, element lines)} of every subcircuit, continuation lines joined."""
+    table = {}
+    pattern = r"(?ims)^\.subckt\s+(\S+)([^\n]*(?:\n\+[^\n]*)*)\n(.*?)^\.ends"
+    for match in re.finditer(pattern, netlist):
+        ports = match.group(2).replace("\n+", " ").split()
+        lines = []
+        for line in match.group(3).splitlines():
+            line = line.split("$")[0].strip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and line[0] not in "*.":
+                lines.append(line)
+        table[match.group(1).lower()] = ([port.lower() for port in ports], lines)
+    return table
+
+
+def capacitance_on(netlist, cell, port, params):
+    """Total capacitance in farads from one port of a cell, down through its subcircuits."""
+    table = subcircuit_table(netlist)
+
+    def walk(name, node):
+        if name not in table:
+            raise MeasurementError(f"no subcircuit {name} in the netlist")
+        ports, lines = table[name]
+        total = 0.0
+        for line in lines:
+            words = line.split()
+            kind = words[0][0].lower()
+            if kind == "c" and node in (words[1].lower(), words[2].lower()):
+                total += spice_value(words[3], params)
+            elif kind == "x":
+                child = words[-1].lower()
+                nets = [word.lower() for word in words[1:-1]]
+                child_ports = table.get(child, ([], []))[0]
+                if len(child_ports) != len(nets):
+                    raise MeasurementError(f"{words[0]} does not match the ports of {child}")
+                for net, child_port in zip(nets, child_ports):
+                    if net == node:
+                        total += walk(child, child_port)
+        return total
+
+    ports = table.get(cell.lower(), ([], []))[0]
+    if port.lower() not in ports:
+        raise MeasurementError(f"{cell} has no port {port}")
+    return walk(cell.lower(), port.lower())
+
+
 # ---------------------------------------------------------------- decks
 
-def supplies(ac_on_vdd=False, step=False):
-    source = "vdd vdd 0 dc {vdd} ac 1" if ac_on_vdd else "vdd vdd 0 {vdd}"
-    enable = f"pwl(0 0 {EN_AT:g} 0 {EN_AT + EDGE:g} {{vdd}})" if step else "{vdd}"
-    return "\n".join([
-        source,
-        f"ven ensrc 0 {enable}",
-        f"ren ensrc en {SOURCE_OHM}",
-        "",
-        "* bias with its four receiving diodes",
-        "xbias vdd 0 en iref0 iref1 iref2 iref3 vref vpre bias",
-        "vmeas iref0 irefd 0",
-        "nrx0 irefd irefd 0 0 nmos_lvt nfin=2 l=20n",
-        "nrx1 iref1 iref1 0 0 nmos_lvt nfin=2 l=20n",
-        "nrx2 iref2 iref2 0 0 nmos_lvt nfin=2 l=20n",
-        "nrx3 iref3 iref3 0 0 nmos_lvt nfin=2 l=20n",
-        "cw1 vref 0 {cw}", "cw2 vpre 0 {cw}", "cw3 vreg 0 {cw}",
-    ])
+def subckt_ports(netlist, cell):
+    table = subcircuit_table(netlist)
+    if cell not in table:
+        raise spicerun.SimulationError(f"{cell} subcircuit not found in the netlist")
+    return table[cell][0]
+
+
+def instance(netlist, cell, name, nets):
+    """An instance line that connects each port of the cell by name; an unknown port fails."""
+    ports = subckt_ports(netlist, cell)
+    unknown = [port for port in ports if port not in nets]
+    if unknown:
+        raise spicerun.SimulationError(f"{cell}: no bench net for port(s) {', '.join(unknown)}")
+    return f"{name} " + " ".join(nets[port] for port in ports) + f" {cell}"
+
+
+def bias_lines(enable, ac_on_vdd=False, iref0_load=True, supply="{vdd}"):
+    source = f"vdd vdd 0 dc {supply} ac 1" if ac_on_vdd else f"vdd vdd 0 {supply}"
+    lines = [source,
+             f"ven ensrc 0 {enable}",
+             f"ren ensrc en {SOURCE_OHM}",
+             "",
+             "* bias, with diodes on the outputs that other blocks take",
+             "xbias vdd 0 en iref0 iref1 iref2 iref3 vref vpre bias",
+             "nrx1 iref1 iref1 0 0 nmos_lvt nfin=2 l=20n",
+             "nrx2 iref2 iref2 0 0 nmos_lvt nfin=2 l=20n",
+             "nrx3 iref3 iref3 0 0 nmos_lvt nfin=2 l=20n",
+             "vmeas iref0 irefd 0",
+             "cw1 vref 0 {cw}", "cw2 vpre 0 {cw}", "cw3 vreg 0 {cw}", "cw4 en 0 {cw}"]
+    if iref0_load:
+        lines.append("nrx0 irefd irefd 0 0 nmos_lvt nfin=2 l=20n")
+    return "\n".join(lines)
+
+
+def ring_lines(netlist, vctrl, band=RING_BAND, vreg="vregring"):
+    """vco_gm and the ring with both output buffers, IREF0 from the bias and REF through refbuf."""
+    period = 1 / F_REF
+    nets = {"vdd": "vdd", "vreg": vreg, "vss": "0", "vctrl": "vctrl", "iref": "irefd",
+            "vref": "vref", "ref": "ref", "itail": "itail", "outp": "outp", "outn": "outn"}
+    bits = [(band >> bit) & 1 for bit in range(5)]
+    lines = ["* band and control voltage",
+             f"vvctrl vctrlsrc 0 {vctrl}",
+             f"rvctrl vctrlsrc vctrl {SOURCE_OHM}"]
+    for bit, value in enumerate(bits):
+        nets[f"band{bit}"] = f"band{bit}"
+        lines += [f"vband{bit} band{bit}src 0 {'{vdd}' if value else 0}",
+                  f"rband{bit} band{bit}src band{bit} {SOURCE_OHM}"]
+    lines += ["",
+              "* REF through its buffer, for the floor's switched capacitor",
+              f"vrefin refsrc 0 pulse(0 {{vdd}} 0.5n {EDGE:g} {EDGE:g} "
+              f"{period / 2 - EDGE:.6g} {period:.6g})",
+              f"rrefin refsrc refin {SOURCE_OHM}",
+              "xrefbuf vdd 0 refin ref refbuf",
+              "",
+              "* ring load",
+              instance(netlist, "vco_gm", "xgm", nets),
+              instance(netlist, "ring", "xring", nets),
+              "xbufout vdd 0 outp outn clkout cml2cmos",
+              "xbufdiv vdd 0 outp outn ckdiv cml2cmos",
+              f"cclkout clkout 0 {CLKOUT_LOAD:g}",
+              f"cckdiv ckdiv 0 {CLKOUT_LOAD:g}",
+              "cw5 vctrl 0 {cw}", "cw6 refin 0 {cw}", "cw7 ref 0 {cw}", "cw8 irefd 0 {cw}",
+              "cw9 itail 0 {cw*wring}", "cw10 outp 0 {cw*wring}", "cw11 outn 0 {cw*wring}",
+              "cw12 clkout 0 {cw}", "cw13 ckdiv 0 {cw}"]
+    return "\n".join(lines)
+
+
+def kick_source(times):
+    """Short pulls on OUTP, since nothing in a simulation moves the ring off its equilibrium."""
+    points = ["0 0"]
+    for at in times:
+        points += [f"{at:g} 0", f"{at + 10e-12:g} 100u", f"{at + 60e-12:g} 100u",
+                   f"{at + 70e-12:g} 0"]
+    return f"ikick outp 0 pwl({' '.join(points)})"
 
 
 def start_deck(header, netlist, step):
-    return f"""* Oranis-Ring bias and regulator start-up at full load
+    # VDD rises with EN, so that every node starts at zero. With VDD up and EN low the operating
+    # point failed to converge at ff, -40 C.
+    enable = f"pwl(0 0 {EN_AT:g} 0 {EN_AT + SUPPLY_RAMP:g} {{vdd}})"
+    vctrl = (f"pwl(0 {VCTRL_TOP} {CLAMP_AT:g} {VCTRL_TOP} {CLAMP_AT + EDGE:g} {{vdd}})")
+    return f"""* Oranis-Ring bias and regulator start-up under the ring, then the vco_gm clamp
 {header}
 {netlist}
-{supplies(step=True)}
+{bias_lines(enable, iref0_load=False, supply=enable)}
 xldo vdd 0 en vref vreg ldo
-rload vreg 0 {VREG_DESIGN / LOAD_MAX:.4g}
-.options method=trap
-.tran {step} {START_STOP:g} 0 {step}
+vmring vreg vregring 0
+{ring_lines(netlist, vctrl)}
+{kick_source(KICKS)}
+{spicerun.OPTIONS}
+{INTEGRATION}
+.tran {step} {CLAMP_STOP:g} 0 {step}
 .control
 run
-wrdata start.dat v(vref) v(vpre) v(vreg) v(irefd)
+wrdata start.dat v(vref) v(vpre) v(vreg) v(irefd) i(vmring) v(outp)-v(outn)
 .endc
 .end
 """
 
 
-def regulation_deck(header, netlist):
-    return f"""* Oranis-Ring regulator output from no load to full load
+def regulation_deck(header, netlist, load_max):
+    return f"""* Oranis-Ring regulator output from no load to the ring's load
 {header}
 {netlist}
-{supplies()}
+{bias_lines("{vdd}")}
 xldo vdd 0 en vref vreg ldo
 iload vreg 0 0
+{spicerun.OPTIONS}
 .control
 op
 let vref_v = v(vref)
@@ -160,59 +420,68 @@ let vpre_v = v(vpre)
 let iref_a = i(vmeas)
 let pdd_w = -i(vdd)*v(vdd)
 print vref_v vpre_v iref_a pdd_w
-dc iload 0 {LOAD_MAX:g} {LOAD_MAX / 6:g}
+dc iload 0 {load_max:.6g} {load_max / 8:.6g}
 wrdata regulation.dat v(vreg)
 .endc
 .end
 """
 
 
-def psrr_deck(header, netlist):
-    return f"""* Oranis-Ring regulator supply rejection at full load
+# The AC decks replace the running ring by its measured average current: a running ring has no
+# small-signal operating point.
+def psrr_deck(header, netlist, load):
+    return f"""* Oranis-Ring regulator supply rejection and output impedance, {load * 1e3:.3g} mA
 {header}
 {netlist}
-{supplies(ac_on_vdd=True)}
+{bias_lines("{vdd}", ac_on_vdd=True)}
 xldo vdd 0 en vref vreg ldo
-iload vreg 0 {LOAD_MAX:g}
+iload vreg 0 {load:.6g}
+iprobe 0 vreg dc 0 ac 0
+{spicerun.OPTIONS}
 .ac dec 20 {PSRR_BAND[0] / 10:g} {PSRR_BAND[1] * 10:g}
 .control
 op
 let vreg_v = v(vreg)
 print vreg_v
 run
-let gain = mag(v(vreg))
-wrdata psrr.dat gain
+wrdata psrr.dat mag(v(vreg))
+alter vdd ac = 0
+alter iprobe ac = 1
+run
+wrdata impedance.dat mag(v(vreg))
 .endc
 .end
 """
 
 
 def open_loop(netlist):
-    """The regulator with its amplifier's feedback input on a pin of its own (ldo_open)."""
-    match = re.search(r"(?ms)^\.subckt ldo VDD VSS EN VREF VREG\s*$.*?^\.ends ldo\s*$", netlist)
+    """The regulator with every gate on FB moved to a pin of its own (ldo_open)."""
+    match = re.search(r"(?ims)^\.subckt\s+ldo\s+VDD\s+VSS\s+EN\s+VREF\s+VREG\s*$.*?^\.ends",
+                      netlist)
     if not match:
         raise spicerun.SimulationError("ldo subcircuit not found in the netlist")
     body = match.group(0)
-    opened, count = re.subn(r"(?m)^(Ninf\s+\S+\s+)FB(\s)", r"\1FBX\2", body)
-    if count != 1:
-        raise spicerun.SimulationError("ldo: the amplifier's feedback device was not found")
-    opened = opened.replace(".subckt ldo VDD VSS EN VREF VREG", ".subckt ldo_open VDD VSS EN VREF VREG FB FBX")
-    opened = re.sub(r"(?m)^\.ends ldo\s*$", ".ends ldo_open", opened)
+    opened, count = re.subn(r"(?im)^([nm]\w*\s+\S+\s+)FB(\s)", r"\1FBX\2", body)
+    if count == 0:
+        raise spicerun.SimulationError("ldo: no device gate on FB to break the loop at")
+    opened = re.sub(r"(?i)^\.subckt\s+ldo\s+VDD\s+VSS\s+EN\s+VREF\s+VREG",
+                    ".subckt ldo_open VDD VSS EN VREF VREG FB FBX", opened)
     return opened
 
 
 def loop_deck(header, netlist, load):
     # The resistor closes the loop at DC and the capacitor carries the test signal above 1 kHz.
-    return f"""* Oranis-Ring regulator loop gain, {load * 1e3:g} mA
+    return f"""* Oranis-Ring regulator loop gain, {load * 1e3:.3g} mA
 {header}
 {netlist}
 {open_loop(netlist)}
-{supplies()}
+{bias_lines("{vdd}")}
 xldo vdd 0 en vref vreg fb fbx ldo_open
 rclose fb fbx 1e9
 cinj fbx inj 1
 vinj inj 0 dc 0 ac 1
-iload vreg 0 {load:g}
+iload vreg 0 {load:.6g}
+{spicerun.OPTIONS}
 .ac dec 20 1e3 1e10
 .control
 op
@@ -223,6 +492,32 @@ let loop = -v(fb)/v(fbx)
 let loopmag = mag(loop)
 let loopph = 180/pi*cph(loop)
 wrdata loop.dat loopmag loopph
+.endc
+.end
+"""
+
+
+def push_deck(header, netlist, band, floor_ic):
+    # VREG comes from a source here: this run measures the ring's own sensitivity to its supply.
+    points = []
+    for index, level in enumerate(PUSH_VREG):
+        begin = index * PUSH_SEGMENT
+        points += [f"{begin + (EDGE if index else 0):g} {level}",
+                   f"{begin + PUSH_SEGMENT:g} {level}"]
+    stop = PUSH_SEGMENT * len(PUSH_VREG)
+    return f"""* Oranis-Ring ring supply pushing, band {band}
+{header}
+{netlist}
+{bias_lines("{vdd}", iref0_load=False)}
+vvreg vreg 0 pwl({' '.join(points)})
+{ring_lines(netlist, PUSH_VCTRL, band=band, vreg="vreg")}
+{kick_source([10e-12])}
+{floor_ic}
+{spicerun.OPTIONS}
+.tran {PUSH_STEP} {stop:g} 0 {PUSH_STEP}
+.control
+run
+wrdata push.dat v(outp)-v(outn)
 .endc
 .end
 """
@@ -240,28 +535,40 @@ def check_vreg(name, vreg):
         raise spicerun.SimulationError(f"{name}: operating point VREG = {vreg:.4g} V")
 
 
-def run_start(header, netlist, workdir):
-    for step in START_STEPS:
+def run_with_retry(deck_for, steps, workdir, name):
+    """Runs a deck at each maximum step in turn until one gets through a too-small step."""
+    for index, step in enumerate(steps):
         try:
-            spicerun.run(start_deck(header, netlist, step), workdir, name="start",
-                         allowed=GMIN_WARNING)
-            break
+            return spicerun.run(deck_for(step), workdir, name=name, allowed=GMIN_WARNING)
         except spicerun.SimulationError:
-            log = Path(workdir) / "start.log"
+            log = Path(workdir) / f"{name}.log"
             small = log.exists() and "timestep too small" in log.read_text(errors="replace").lower()
-            if not small or step == START_STEPS[-1]:
+            if not small or index + 1 == len(steps):
                 raise
-            print(f"supply: start-up rerun with {step} steps", file=sys.stderr)
-    # IREF0 is followed by its receiving diode's voltage: the current through the meter source
-    # rings from one time step to the next under trap integration.
-    t, vref, vpre, vreg, iref = spicerun.read_table(Path(workdir) / "start.dat", 4)
-    times = {name: settle_time(t, signal, EN_AT)
+            print(f"supply: {name} rerun with {steps[index + 1]} steps", file=sys.stderr)
+
+
+def run_start(header, netlist, workdir):
+    """Start-up times, then VREG and the ring's current at VCTRL_TOP and at the clamp."""
+    run_with_retry(lambda step: start_deck(header, netlist, step), START_STEPS, workdir, "start")
+    t, vref, vpre, vreg, iref, iring, ring = spicerun.read_table(Path(workdir) / "start.dat", 6)
+
+    # IREF0 is followed by the voltage of the diode that takes it (vco_gm's input), since the
+    # current through the meter source rings from one step to the next under trap.
+    early = t <= START_STOP
+    times = {name: settle_time(t[early], signal[early], EN_AT)
              for name, signal in (("vref", vref), ("vpre", vpre), ("vreg", vreg), ("iref", iref))}
-    return max(times.values()) * 1e9, times
+    loads = {}
+    for label, stop in (("top", START_STOP), ("clamp", CLAMP_STOP)):
+        begin = stop - LOAD_WINDOW
+        loads[label] = (measure.window_mean(t, iring, begin, stop),
+                        measure.window_mean(t, vreg, begin, stop),
+                        ring_frequency(t, ring, begin, stop))
+    return max(times.values()) * 1e9, times, loads
 
 
-def run_regulation(header, netlist, workdir):
-    log = spicerun.run(regulation_deck(header, netlist), workdir, name="regulation",
+def run_regulation(header, netlist, workdir, load_max):
+    log = spicerun.run(regulation_deck(header, netlist, load_max), workdir, name="regulation",
                        allowed=GMIN_WARNING)
     values = spicerun.results(log, ["vref_v", "vpre_v", "iref_a", "pdd_w"])
     _, vreg = spicerun.read_table(Path(workdir) / "regulation.dat", 1)
@@ -270,43 +577,106 @@ def run_regulation(header, netlist, workdir):
         check_vreg("regulation", value)
     if not 0.25 < values["vref_v"] < 0.5 or not 0.25 < values["vpre_v"] < 0.5:
         raise spicerun.SimulationError("regulation: bias operating point out of range")
-    error = numpy.abs(vreg - VREG_DESIGN).max() / VREG_DESIGN * 100
-    return error, values, vreg
+    return values, vreg
 
 
-def run_psrr(header, netlist, workdir):
-    log = spicerun.run(psrr_deck(header, netlist), workdir, name="psrr", allowed=GMIN_WARNING)
-    check_vreg("psrr", spicerun.results(log, ["vreg_v"])["vreg_v"])
+def run_psrr(header, netlist, workdir, load):
+    name = f"psrr{load * 1e6:.0f}ua"
+    log = spicerun.run(psrr_deck(header, netlist, load), workdir, name=name, allowed=GMIN_WARNING)
+    check_vreg(name, spicerun.results(log, ["vreg_v"])["vreg_v"])
     freq, gain = spicerun.read_table(Path(workdir) / "psrr.dat", 1)
-    return least_rejection_db(freq, gain)
+    zfreq, impedance = spicerun.read_table(Path(workdir) / "impedance.dat", 1)
+    return (least_rejection_db(freq, gain), value_at(zfreq, impedance, IMPEDANCE_AT),
+            largest_in_band(zfreq, impedance))
 
 
 def run_loop(header, netlist, workdir, load):
-    name = f"loop{load * 1e3:g}ma"
+    name = f"loop{load * 1e6:.0f}ua"
     log = spicerun.run(loop_deck(header, netlist, load), workdir, name=name, allowed=GMIN_WARNING)
     check_vreg(name, spicerun.results(log, ["vreg_v"])["vreg_v"])
     freq, magnitude, phase = spicerun.read_table(Path(workdir) / "loop.dat", 2)
     return phase_margin(freq, magnitude, phase)
 
 
+def run_push(header, netlist, workdir, band, floor_ic):
+    """Ring frequency at the centre supply and its pushing in %/V, at one band."""
+    run = Path(workdir) / f"push{band}"
+    run_with_retry(lambda step: push_deck(header, netlist, band, floor_ic).replace(
+        f".tran {PUSH_STEP} ", f".tran {step} ").replace(f" 0 {PUSH_STEP}\n", f" 0 {step}\n"),
+        (PUSH_STEP, "1p"), run, "push")
+    t, ring = spicerun.read_table(run / "push.dat", 1)
+    frequencies = [ring_frequency(t, ring, index * PUSH_SEGMENT + PUSH_SETTLE,
+                                  (index + 1) * PUSH_SEGMENT, cycles=2)
+                   for index in range(len(PUSH_VREG))]
+    centre, high, low = frequencies
+    return centre, pushing_pct_per_volt(centre, high, low, PUSH_VREG[1], PUSH_VREG[2])
+
+
+def pushing(header, netlist, workdir):
+    from benches import vco
+    floor_ic = vco.floor_start(header, netlist, Path(workdir))
+    found = {}
+
+    def frequency_of(band):
+        found[band] = run_push(header, netlist, workdir, band, floor_ic)
+        return found[band][0]
+
+    frequency_of(0)
+    band, _ = nearest_band(frequency_of, PUSH_TARGET)
+    return found[0], band, found[band]
+
+
 def figures(header, netlist, workdir):
     found = {}
-    found["start_ns"], times = run_start(header, netlist, workdir)
+    found["start_ns"], times, loads = run_start(header, netlist, workdir)
     for name, seconds in times.items():
         found[f"start_{name}_ns"] = seconds * 1e9
-    error, values, vreg = run_regulation(header, netlist, workdir)
-    found["vreg_err_pct"] = error
+    (top_a, top_v, top_hz), (clamp_a, clamp_v, clamp_hz) = loads["top"], loads["clamp"]
+    load_max = max(top_a, clamp_a)
+    if not load_max > 0:
+        raise MeasurementError("the ring draws no current from VREG")
+
+    values, vreg = run_regulation(header, netlist, workdir, load_max)
+    every = numpy.concatenate([vreg, [top_v, clamp_v]])
+    found["vreg_err_pct"] = float(numpy.abs(every - VREG_DESIGN).max() / VREG_DESIGN * 100)
     found["vreg_noload_v"] = vreg[0]
-    found["vreg_fullload_v"] = vreg[-1]
+    found["vreg_ring_v"] = top_v
+    found["vreg_clamp_v"] = clamp_v
+    found["ring_load_ma"] = top_a * 1e3
+    found["ring_clamp_ma"] = clamp_a * 1e3
+    found["ring_top_ghz"] = top_hz / 1e9
+    found["ring_clamp_ghz"] = clamp_hz / 1e9
     found["vref_v"] = values["vref_v"]
     found["vpre_v"] = values["vpre_v"]
     found["iref_ua"] = abs(values["iref_a"]) * 1e6
     found["supply_noload_mw"] = values["pdd_w"] * 1e3
-    found["psrr_db"] = run_psrr(header, netlist, workdir)
-    margins = [run_loop(header, netlist, workdir, load) for load in PM_LOADS]
-    for load, margin in zip(PM_LOADS, margins):
-        found[f"pm_{load * 1e3:g}ma_deg"] = margin
-    found["pm_deg"] = min(margins)
+
+    rejection = {}
+    for label, load in (("noload", 0.0), ("ring", load_max)):
+        rejection[label], z10, zmax = run_psrr(header, netlist, workdir, load)
+        found[f"psrr_{label}_db"] = rejection[label]
+        if label == "ring":
+            found["vreg_z10_ohm"] = z10
+            found["vreg_zmax_ohm"] = zmax
+    found["psrr_db"] = min(rejection.values())
+
+    margins = {}
+    for label, load in (("noload", 0.0), ("half", load_max / 2), ("ring", load_max)):
+        margins[label] = run_loop(header, netlist, workdir, load)
+        found[f"pm_{label}_deg"] = margins[label]
+    found["pm_deg"] = min(margins.values())
+
+    params = header_params(header)
+    bench = spice_value("{cw}", params)
+    cap = sum(capacitance_on(netlist, cell, "VREG", params) for cell in ("ldo", "ring", "vco_gm"))
+    found["vreg_cap_pf"] = (cap + bench) * 1e12
+
+    (f_band0, push_band0), band, (f_band, push_band) = pushing(header, netlist, workdir)
+    found["f_band0_ghz"] = f_band0 / 1e9
+    found["pushing_band0_pct_per_v"] = push_band0
+    found["band_5g75"] = band
+    found["f_band_5g75_ghz"] = f_band / 1e9
+    found["pushing_5g75_pct_per_v"] = push_band
     return found
 
 

@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import fd_lpf, supply  # noqa: E402
+from benches import fd_lpf, spicerun, supply  # noqa: E402
 from benches.measure import MeasurementError  # noqa: E402
 
 NS = 1e-9
@@ -127,6 +127,162 @@ def test_phase_margin_refuses_a_loop_without_gain_or_of_wrong_sign():
         supply.phase_margin(freq, magnitude, phase + 180)
     with pytest.raises(MeasurementError):
         supply.phase_margin(freq, numpy.full(freq.size, 10.0), numpy.zeros(freq.size))
+
+
+# largest_in_band and value_at
+
+def test_largest_in_band_ignores_points_outside():
+    freq = numpy.logspace(5, 9, 81)
+    impedance = numpy.full(freq.size, 2.0)
+    impedance[numpy.argmin(abs(freq - 2e7))] = 4.5
+    impedance[numpy.argmin(abs(freq - 1e8))] = 50.0  # above 30 MHz
+    assert supply.largest_in_band(freq, impedance) == pytest.approx(4.5)
+
+
+def test_largest_in_band_in_both_orders():
+    freq = numpy.logspace(5, 9, 81)
+    rising = numpy.where(freq < 5e6, 1.0, 3.0)
+    falling = numpy.where(freq < 5e6, 3.0, 1.0)
+    assert supply.largest_in_band(freq, rising) == pytest.approx(3.0)
+    assert supply.largest_in_band(freq, falling) == pytest.approx(3.0)
+
+
+def test_largest_in_band_refuses_a_short_or_garbled_sweep():
+    with pytest.raises(MeasurementError):
+        supply.largest_in_band(numpy.logspace(6.5, 9, 30), numpy.ones(30))
+    with pytest.raises(MeasurementError):
+        supply.largest_in_band(numpy.logspace(5, 9, 30), numpy.ones(29))
+    with pytest.raises(MeasurementError):
+        supply.largest_in_band(numpy.logspace(5, 9, 30), -numpy.ones(30))
+
+
+def test_value_at_of_a_capacitor():
+    freq = numpy.logspace(5, 9, 41)
+    impedance = 1 / (2 * numpy.pi * freq * 150e-12)
+    assert supply.value_at(freq, impedance, 1e7) == pytest.approx(106.1, rel=0.01)
+    with pytest.raises(MeasurementError):
+        supply.value_at(freq, impedance, 2e9)
+    with pytest.raises(MeasurementError):
+        supply.value_at(freq[::-1], impedance[::-1], 1e7)
+
+
+# ring_frequency and pushing
+
+def test_ring_frequency_of_a_sine():
+    t = numpy.linspace(0, 3 * NS, 30001)
+    v = 0.2 * numpy.sin(2 * numpy.pi * 5.2e9 * t)
+    assert supply.ring_frequency(t, v, 0.5 * NS, 3 * NS) == pytest.approx(5.2e9, rel=1e-3)
+    half = 0.2 * numpy.sin(2 * numpy.pi * 2.6e9 * t)
+    assert supply.ring_frequency(t, half, 0.5 * NS, 3 * NS) == pytest.approx(2.6e9, rel=1e-3)
+
+
+def test_ring_frequency_needs_cycles():
+    t = numpy.linspace(0, 3 * NS, 3001)
+    with pytest.raises(MeasurementError):
+        supply.ring_frequency(t, 0.2 * numpy.sin(2 * numpy.pi * 1e9 * t), 2 * NS, 3 * NS)
+    with pytest.raises(MeasurementError):
+        supply.ring_frequency(t, numpy.full(t.size, 0.1), 0, 3 * NS)
+
+
+def test_pushing_of_a_known_slope():
+    # 0.1 GHz over 20 mV at 5 GHz is 100 %/V
+    assert supply.pushing_pct_per_volt(5e9, 5.05e9, 4.95e9, 0.56, 0.54) == pytest.approx(100)
+    assert supply.pushing_pct_per_volt(5e9, 4.95e9, 5.05e9, 0.56, 0.54) == pytest.approx(-100)
+
+
+def test_pushing_refuses_bad_input():
+    with pytest.raises(MeasurementError):
+        supply.pushing_pct_per_volt(5e9, 5.05e9, 4.95e9, 0.54, 0.56)
+    with pytest.raises(MeasurementError):
+        supply.pushing_pct_per_volt(0, 5.05e9, 4.95e9, 0.56, 0.54)
+    with pytest.raises(MeasurementError):
+        supply.pushing_pct_per_volt(float("nan"), 5.05e9, 4.95e9, 0.56, 0.54)
+
+
+# nearest_band
+
+def band_table(step=0.1e9):
+    return {band: 6.5e9 - step * band for band in range(32)}
+
+
+def test_nearest_band_picks_the_nearer_side():
+    table = band_table()
+    calls = []
+
+    def frequency_of(band):
+        calls.append(band)
+        return table[band]
+
+    # 5.75 GHz lies between band 7 (5.8) and band 8 (5.7), 0.02 nearer band 8 at 5.72
+    assert supply.nearest_band(frequency_of, 5.72e9) == (8, pytest.approx(5.7e9))
+    assert len(set(calls)) <= 7 and 31 not in calls
+    assert supply.nearest_band(frequency_of, 5.78e9) == (7, pytest.approx(5.8e9))
+
+
+def test_nearest_band_at_the_ends():
+    table = band_table()
+    assert supply.nearest_band(table.get, 7e9)[0] == 0
+    assert supply.nearest_band(table.get, 3e9)[0] == 31
+
+
+def test_nearest_band_refuses_a_rising_table():
+    with pytest.raises(MeasurementError):
+        supply.nearest_band(lambda band: 4e9 + 0.1e9 * band, 5.75e9)
+
+
+# capacitance on VREG
+
+CASE = ROOT / "tests" / "cases" / "supply_vreg_caps.sp"
+PARAMS = {"cvar": 1.0, "cw": 0.5e-15, "wring": 2.0}
+
+
+def test_spice_value_reads_suffixes_and_parameters():
+    assert supply.spice_value("{cvar*150p}", {"cvar": 1.2}) == pytest.approx(180e-12)
+    assert supply.spice_value("1.5k", {}) == pytest.approx(1500)
+    assert supply.spice_value("2meg", {}) == pytest.approx(2e6)
+    assert supply.spice_value("{cw*wring}", PARAMS) == pytest.approx(1e-15)
+    with pytest.raises(MeasurementError):
+        supply.spice_value("{cx*1p}", PARAMS)
+    with pytest.raises(MeasurementError):
+        supply.spice_value("{__import__('os')}", PARAMS)
+
+
+def test_capacitance_on_counts_through_subcircuits():
+    netlist = CASE.read_text()
+    assert supply.capacitance_on(netlist, "block", "VREG", PARAMS) == pytest.approx(100.057e-12)
+    doubled = dict(PARAMS, cvar=2.0)
+    assert supply.capacitance_on(netlist, "block", "VREG", doubled) == pytest.approx(200.102e-12)
+
+
+def test_capacitance_on_refuses_a_missing_port_or_cell():
+    netlist = CASE.read_text()
+    with pytest.raises(MeasurementError):
+        supply.capacitance_on(netlist, "block", "VDD", PARAMS)
+    with pytest.raises(MeasurementError):
+        supply.capacitance_on(netlist, "ldo", "VREG", PARAMS)
+    with pytest.raises(MeasurementError):
+        supply.capacitance_on(netlist.replace("X3 A VSS VREG", "X3 A VREG"), "block", "VREG",
+                              PARAMS)
+
+
+def test_header_params():
+    header = "* corner tt\n.temp 25\n.param vdd=0.7\n.param cvar=1.2\n.param cw=0.15e-15\n"
+    params = supply.header_params(header)
+    assert params["cvar"] == pytest.approx(1.2) and params["cw"] == pytest.approx(0.15e-15)
+    with pytest.raises(MeasurementError):
+        supply.header_params("* corner tt\n.param vdd=0.7\n")
+
+
+# loop break
+
+def test_open_loop_moves_every_gate_on_fb():
+    netlist = (ROOT / "analog" / "ldo.sp").read_text()
+    opened = supply.open_loop(netlist)
+    assert ".subckt ldo_open VDD VSS EN VREF VREG FB FBX" in opened
+    gates = [line.split()[2] for line in opened.splitlines() if line.startswith(("N", "M"))]
+    assert "FB" not in gates and gates.count("FBX") >= 2
+    with pytest.raises(spicerun.SimulationError):
+        supply.open_loop("* no regulator here\n")
 
 
 # high_time and threshold
