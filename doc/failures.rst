@@ -120,7 +120,44 @@ Regulator rising at no load
 
 Regulator phase margin
    The margin was 17 to 35 degrees at 1 to 6 mA. A 4 nF output capacitor with 1 ohm in series, plus
-   50 pF directly on VREG, brought it to 50 degrees or more.
+   50 pF directly on VREG, brought it to 50 degrees or more. Neither part can be built on chip, so
+   the regulator was compensated again (below).
+
+Miller compensation across the pass device
+   Compensating across the pass device tied its gate to VREG, so the pass device carried VDD's
+   ripple straight through. The dominant pole is now the output's, with 150 pF on VREG and the pass
+   gate on 5 kohm to VDD, so that the gate follows the supply.
+
+Tail ripple on the pass gate
+   The first on-chip cut rejected only 3 to 8 dB, because the VDD-fed bias put tail ripple on the
+   gate through one side of the fast pair. Both sides of the pair now reach the gate, one sourcing
+   and one sinking, and the bias is set from VREF.
+
+Gate following VDD only in part
+   The gate followed 0.77 to 0.84 of VDD, because of the sinks' own output resistance. One shared
+   cascode with its gate at VREF and a degenerated fast sink fixed it.
+
+Slow sink out of range when hot
+   At 125 C the slow sink ran out of range, and at ff and 125 C VREG rose 14% with no load. The sink
+   was resized to low-threshold devices and a fixed 60 uA source feeds the gate.
+
+Slow regulator start
+   The slow path slewed at about 1.5 V/us into 2 pF and left VREG 5% low at 200 ns. Three times the
+   tail current and 1 pF bring it up within 121 ns at ss.
+
+Rejection stuck at 1 MHz
+   At ss the rejection at 1 MHz stayed near 21 dB whatever the loop gain, because the slow
+   amplifier's output followed VDD through its PMOS mirror. It now has a PMOS input pair with an
+   NMOS mirror.
+
+No-load rejection at ss
+   With the divider at 250 uA the rejection at no load was 19.5 dB at ss, for lack of pass-device
+   gain. The divider now draws 400 uA, which is the regulator's least load.
+
+Supply bench with the running ring
+   Trap integration stopped on a too-small step at the EN node once the ring ran, so the start-up
+   deck uses gear. That deck also failed its operating point at ff and -40 C with VDD up and EN low,
+   so VDD now rises with EN.
 
 Broken loop-gain bench
    Breaking the regulator loop with a 1 MH inductor gave a -7e16 V operating point with no error
