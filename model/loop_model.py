@@ -21,7 +21,7 @@ from model import fit  # noqa: E402
 
 DECK = ROOT / "model" / "loop_model.sp"
 BUILD = ROOT / "build" / "model"
-SOURCES = ["vco_div", "pd_sample", "vi_conv", "fd_pump"]
+SOURCES = ["vco_div", "pd_sample", "vi_conv", "fd_pump", "vco_bank", "preset_buf"]
 RECORD = "loop_model.txt"
 PD_MODEL = re.compile(r"(?ims)^\.model\s+pd_curve\s+pwl\(.*?\)[ \t]*$")
 
@@ -120,17 +120,48 @@ def simulate(workdir, overrides, pd_curve=None):
 
 # ---------------------------------------------------------------- phase step
 
+# the held value is carried as 1 V per mA, so the fitted curve's currents become volts
+FITTED_GM = 1e-3
+FITTED_I_SAT = 1.0
+MEMORY_RANGE = (0.01, 0.9)
+
+
+def fitted_overrides(fitted):
+    """Deck values and detector curve from a fit_corner dict.
+
+    The converter's own saturation is left out, since the measured curve already holds it. The
+    oscillator is not taken from the dict, because the transistor run that the model is compared
+    with carries its own fitted oscillator.
+    """
+    missing = [name for name in ("pd_curve", "memory", "tau_vi", "i_fd", "t_fd", "r_zero",
+                                 "c_zero", "c_pole") if name not in fitted]
+    if missing:
+        raise KeyError("fitted parameters lack " + ", ".join(missing))
+    errors, currents = (numpy.asarray(values, dtype=float) for values in fitted["pd_curve"])
+    values = {"gm": FITTED_GM, "i_sat": FITTED_I_SAT,
+              "memory": min(max(float(fitted["memory"]), MEMORY_RANGE[0]), MEMORY_RANGE[1]),
+              "tau_vi": float(fitted["tau_vi"]), "i_fd": float(fitted["i_fd"]),
+              "t_fd": float(fitted["t_fd"]), "r_zero": float(fitted["r_zero"]),
+              "c_zero": float(fitted["c_zero"]), "c_pole": float(fitted["c_pole"])}
+    return values, (errors, currents / FITTED_GM)
+
+
 def step_response(workdir, corner, vco=None, f_max=None, gm=None, i_sat=None, memory=None,
                   pd_curve=None, t_start=50e-12, t_ref0=12.5e-12, tstop=400e-9, vctrl0=0.35,
-                  vc1_0=None, n=23, **params):
+                  vc1_0=None, n=23, fitted=None, **params):
     """Phase error of each DIV rising edge against REF after a start error of t_start.
 
     Returns the REF edge time of each cycle, the error (s, DIV late positive) and VCTRL at
     that edge. REF crosses half supply first at t_ref0, and the first DIV edge follows it by
-    t_start. Arguments left at None keep the deck's seed values, and params sets any other
-    .param of the deck (i_fd, t_fd, r_zero, tmax and so on).
+    t_start. fitted is a fit_corner dict, whose detector, converter, pump and filter replace
+    the seeds. Other arguments left at None keep the deck's values, and params sets any other
+    .param of the deck (i_fd, t_fd, r_zero, tmax and so on) over both.
     """
     overrides = corner_overrides(corner)
+    if fitted is not None:
+        values, curve = fitted_overrides(fitted)
+        overrides.update(values)
+        pd_curve = curve if pd_curve is None else pd_curve
     if vco is not None:
         if len(vco) != 4:
             raise ValueError("vco needs the four coefficients c0..c3")
@@ -208,8 +239,9 @@ def matched_step(workdir, corner, circuit_times, circuit_errors, t_start=50e-12,
     """The model's response started like a transistor run, and its largest gap to that run.
 
     The transistor run's first REF edge at the detector becomes the model's t_ref0, and the
-    model runs to half a period past the last REF edge of that run. Returns the gap in percent
-    of t_start and the model's (cycle_times, errors, vctrl).
+    model runs to half a period past the last REF edge of that run. model holds step_response's
+    arguments (fitted among them). Returns the gap in percent of t_start and the model's
+    (cycle_times, errors, vctrl).
     """
     circuit_times, circuit_errors = record(circuit_times, circuit_errors, "circuit")
     response = step_response(workdir, corner, t_start=t_start, t_ref0=float(circuit_times[0]),

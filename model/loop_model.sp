@@ -14,7 +14,7 @@
 .param f_max=6.6e9 f_min=1e9
 
 * detector, converter and frequency detector
-.param memory=0.2 gm=0.2m i_sat=16u
+.param memory=0.2 gm=0.2m i_sat=16u tau_vi=0
 .param i_fd=2.4m t_fd=0.5n
 
 * filter
@@ -46,7 +46,7 @@ Acurve terr curve pd_curve
 + -0.048 -0.032 -0.016 0 0.016 0.032 0.048 0.064 0.08 0.0984847 0.110464 0.118561 0.119802
 + 0.119996 0.119996 0.119996])
 Nvi hold vctrl vdd 0 vi_seed
-.model vi_seed vi_conv gm={gm} i_sat={i_sat}
+.model vi_seed vi_conv gm={gm} i_sat={i_sat} tau={tau_vi}
 
 * three-state frequency detector, silent below t_fd
 Aref [ref] [dref] adc_fd
@@ -63,7 +63,8 @@ Areset [up dn] reset reset_fd
 .model reset_fd d_and(rise_delay=30p fall_delay=1p)
 Aupdly up updly threshold_fd
 Adndly dn dndly threshold_fd
-.model threshold_fd d_buffer(rise_delay={t_fd} fall_delay=1p)
+* Both edges are delayed, or a pulse under the threshold leaves the delayed copy high.
+.model threshold_fd d_buffer(rise_delay={t_fd} fall_delay={t_fd})
 Aupfd [up updly] upfd and_fd
 Adnfd [dn dndly] dnfd and_fd
 .model and_fd d_and(rise_delay=1p fall_delay=1p)

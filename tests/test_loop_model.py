@@ -49,6 +49,32 @@ def test_detector_table_is_replaced():
     assert "-0.119996" not in text
 
 
+def fitted():
+    errors = [-1e-9, -20e-12, 0.0, 20e-12, 1e-9]
+    currents = [-20e-6, -3e-6, 0.0, 3.2e-6, 21e-6]
+    return {"pd_curve": (errors, currents), "memory": 0.001, "tau_vi": 1e-9, "i_fd": 2.4e-3,
+            "t_fd": 0.5e-9, "r_zero": 630.0, "c_zero": 127e-12, "c_pole": 4e-12}
+
+
+def test_fitted_values_reach_the_deck():
+    values, (errors, volts) = loop_model.fitted_overrides(fitted())
+    # the held value is 1 V per mA, so 3.2 uA reads as 3.2 mV
+    assert volts == pytest.approx([-0.02, -0.003, 0.0, 0.0032, 0.021])
+    assert values["memory"] == loop_model.MEMORY_RANGE[0]
+    assert values["tau_vi"] == 1e-9 and values["gm"] == 1e-3
+    text = loop_model.deck_text(values, pd_curve=(errors, volts))
+    params = loop_model.deck_params(text)
+    assert params["tau_vi"] == "1e-09"
+    assert "y_array=[-0.02 -0.02 -0.003 0 0.0032 0.021 0.021]" in text.replace("\n+ ", " ")
+
+
+def test_fitted_values_must_be_complete():
+    values = fitted()
+    del values["tau_vi"]
+    with pytest.raises(KeyError):
+        loop_model.fitted_overrides(values)
+
+
 def test_detector_table_refuses_a_reversed_curve():
     errors = numpy.array([-60, 0, 60]) * PS
     with pytest.raises(FitError):

@@ -1,0 +1,412 @@
+#!/usr/bin/env python3
+"""Model bench: cold start with the control logic, loop gain over N and the step check.
+
+Every figure here comes from the behavioural model fitted at the corner, not from transistors.
+"""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches import measure, spicerun  # noqa: E402
+from model import corner_fit, fit, loop_gain, loop_model  # noqa: E402
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+EDGE = 25e-12
+T_REF0 = 2e-9
+LOCK_WINDOW_PS = 20.0
+COLD_RATIOS = (16, 20, 24)
+COLD_STOP = 3.0e-6
+PROBE_STOP = 1.2e-6
+TMAX = 5e-12
+STEP_N = 20
+STEP = 50e-12
+STEP_CYCLES = 60
+
+# A release exactly half a period off is ambiguous to both detectors, so the release is set just
+# short of it, DIV late.
+RELEASE_ERROR = T_REF / 2 - 10e-12
+
+LOGIC = ROOT / "logic" / "pll_ctrl.sv"
+NDIV_ADDRESS = 1
+ALL_CELLS = ["bias", "ldo", "vco_gm", "ring", "cml2cmos", "prescaler", "swallow", "refbuf",
+             "pd", "pd_vi", "fd", "fd_cp", "lpf"]
+
+LOGIC_INPUTS = (["ref_clk", "rst_n", "cntclk", "div", "fd_up", "fd_dn", "reg_write"]
+                + [f"reg_addr{k}" for k in (1, 0)] + [f"reg_wdata{k}" for k in range(7, -1, -1)])
+LOGIC_OUTPUTS = ([f"reg_rdata{k}" for k in range(8, -1, -1)]
+                 + ["en_bias", "en_reg", "pre", "en_pd", "en_fd", "cnten"]
+                 + [f"band{k}" for k in range(4, -1, -1)] + [f"swallow{k}" for k in range(3, -1, -1)]
+                 + ["lock", "los", "cal_done", "cal_fail"])
+
+
+class ModelBenchError(spicerun.SimulationError):
+    pass
+
+
+# ---------------------------------------------------------------- logic
+
+def compile_logic(workdir, source=None):
+    """Icarus image of the control logic for d_cosim; a timescale is supplied ahead of it."""
+    source = Path(source or os.environ.get("PLL_CTRL_SOURCE", LOGIC))
+    if not source.exists():
+        raise ModelBenchError(f"{source} is missing: the cold start needs the control logic")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    timescale = workdir / "timescale.sv"
+    timescale.write_text("`timescale 1ps/1ps\n")
+    image = workdir / "pll_ctrl.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-s", "pll_ctrl", "-o", str(image),
+                           str(timescale), str(source)], capture_output=True, text=True)
+    if done.returncode != 0 or not image.exists():
+        raise ModelBenchError("iverilog failed on the control logic:\n" + done.stdout
+                              + done.stderr)
+    return image, source
+
+
+# ---------------------------------------------------------------- cold-start deck
+
+def band_params(params):
+    anchors = sorted(params["bands"])
+    count = len(corner_fit.ANCHORS)
+    if len(anchors) != count or (anchors[0], anchors[-1]) != (0, 31):
+        raise ModelBenchError(f"band curves at {anchors}: the model needs {count} bands "
+                              "from 0 to 31")
+    words = [f"a_{index}={band}" for index, band in enumerate(anchors)]
+    for index, band in enumerate(anchors):
+        words += [f"c{k}_{index}={value:.8e}" for k, value in enumerate(params["bands"][band])]
+    return words
+
+
+def constant_bits(names, value):
+    lines = []
+    for position, name in enumerate(names):
+        high = (value >> (len(names) - 1 - position)) & 1
+        lines.append(f"A{name} d{name} {'pullup_logic' if high else 'pulldown_logic'}")
+    return lines
+
+
+def cold_deck(params, n, image, theta0, tstop):
+    """Cold start: reset, an NDIV write of n, then the logic's own sequence to lock."""
+    vdd = params["vdd"]
+    release_reset = T_REF0 + 1.5 * T_REF
+    write_on, write_off = T_REF0 + 3.5 * T_REF, T_REF0 + 4.5 * T_REF
+    curve = fit.pwl_table(*fit.pd_table(numpy.asarray(params["pd_curve"][0]),
+                                        numpy.asarray(params["pd_curve"][1])
+                                        / loop_model.FITTED_GM))
+    logic_in = " ".join("d" + name for name in LOGIC_INPUTS)
+    logic_out = " ".join("d" + name for name in LOGIC_OUTPUTS)
+    analog = ["band4", "band3", "band2", "band1", "band0", "swallow3", "swallow2", "swallow1",
+              "swallow0", "pre", "en_bias", "lock", "en_pd"]
+    words = band_params(params)
+    oscillator = "\n".join("+ " + " ".join(words[k:k + 4]) for k in range(0, len(words), 4))
+    memory = min(max(params["memory"], loop_model.MEMORY_RANGE[0]), loop_model.MEMORY_RANGE[1])
+    lines = [
+        f"* Oranis-Ring behavioural cold start at N = {n}",
+        f".param vdd={vdd} rvar={params['rvar']} cvar={params['cvar']}",
+        "Vdd vdd 0 {vdd}",
+        "",
+        "* reference through 100 ohm, reset and the NDIV write",
+        f"Vref refsrc 0 PULSE(0 {{vdd}} {T_REF0 - EDGE / 2:.6e} {EDGE:g} {EDGE:g} "
+        f"{T_REF / 2 - EDGE:.6e} {T_REF:.6e})",
+        "Rref refsrc ref 100",
+        "Cref ref 0 5f",
+        f"Vrst rst 0 PWL(0 0 {release_reset:.6e} 0 {release_reset + EDGE:.6e} {{vdd}})",
+        f"Vwrite write 0 PWL(0 0 {write_on:.6e} 0 {write_on + EDGE:.6e} {{vdd}} "
+        f"{write_off:.6e} {{vdd}} {write_off + EDGE:.6e} 0)",
+        "Aadc [ref rst write div cntclk] [dref_clk drst_n dreg_write ddiv dcntraw] adc_logic",
+        ".model adc_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
+        *constant_bits(["reg_addr1", "reg_addr0"], NDIV_ADDRESS),
+        *constant_bits([f"reg_wdata{k}" for k in range(7, -1, -1)], n),
+        ".model pullup_logic d_pullup",
+        ".model pulldown_logic d_pulldown",
+        "",
+        "* control logic",
+        f"Alogic [{logic_in}] [{logic_out}] pll_ctrl",
+        f'.model pll_ctrl d_cosim simulation="ivlng" sim_args=["{image.name}"] delay=1p',
+        "Acnt [dcntraw dcnten] dcntclk and_logic",
+        ".model and_logic d_and(rise_delay=1p fall_delay=1p)",
+        "Adac [" + " ".join("d" + name for name in analog) + "] ["
+        + " ".join("a" + name for name in analog) + "] dac_logic",
+        ".model dac_logic dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)",
+        "",
+        "* ring supply and its load",
+        f"Vreg vregsrc 0 {params['vreg0']:.6g}",
+        f"Rreg vregsrc vreg {params['r_vreg']:.6g}",
+        f"Creg vreg 0 {max(params['c_vreg'], 1e-15):.6g}",
+        f"Bring vreg 0 I={params['g_ring']:.6g}*(v(vctrl)-{params['vpre']:.4f})",
+        "",
+        "* oscillator, prescaler and swallow counter",
+        "Nvco vctrl vreg aband4 aband3 aband2 aband1 aband0 aswallow3 aswallow2 aswallow1 "
+        "aswallow0 div cntclk vdd 0 osc_fit",
+        f".model osc_fit vco_bank f_ref={F_REF:g} t_ref0={T_REF0:g} theta0={theta0:.8f} n0={n}",
+        oscillator,
+        f"+ f_max={params['f_max']:.6e} f_min={params['f_min']:.6e} "
+        f"v_low={corner_fit.control_span(params)[0]:g} v_high={corner_fit.control_span(params)[1]:g}",
+        f"+ k_push={params['k_push']:.6g} vreg0={params['vreg0']:.6g}",
+        "Cdiv div 0 5f",
+        "Ccnt cntclk 0 5f",
+        "",
+        "* sampling detector and converter, fed while EN_PD is high",
+        "Apdgate1 [dref_clk den_pd] drefpd and_logic",
+        "Apdgate2 [ddiv den_pd] ddivpd and_logic",
+        "Apddac [drefpd ddivpd] [refpd divpd] dac_pd",
+        ".model dac_pd dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)",
+        "Npd refpd divpd terr curve hold vdd 0 pd_fit",
+        f".model pd_fit pd_sample memory={memory:.6g}",
+        "Acurve terr curve pd_curve",
+        f".model pd_curve pwl({curve})",
+        "Nvi hold vctrl vdd 0 vi_fit",
+        f".model vi_fit vi_conv gm={loop_model.FITTED_GM:g} i_sat={loop_model.FITTED_I_SAT:g} "
+        f"tau={params['tau_vi']:.6g}",
+        "",
+        "* frequency detector, cleared while EN_FD is low",
+        "* The threshold delays both edges. A short fall delay lets a pulse under the threshold",
+        "* leave the delayed copy high, and every later lock cycle then passes a pulse.",
+        "Afdgate1 [dref_clk den_fd] dreffd and_logic",
+        "Afdgate2 [ddiv den_fd] ddivfd and_logic",
+        "Ahigh high pullup_logic",
+        "Alow low pulldown_logic",
+        "Aupff high dreffd low reset up upbar dff_fd",
+        "Adnff high ddivfd low reset dn dnbar dff_fd",
+        ".model dff_fd d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)",
+        "Aboth [up dn] both reset_fd",
+        ".model reset_fd d_and(rise_delay=30p fall_delay=1p)",
+        "Aidle den_fd idle inv_fd",
+        ".model inv_fd d_inverter(rise_delay=1p fall_delay=1p)",
+        "Areset [both idle] reset or_fd",
+        ".model or_fd d_or(rise_delay=1p fall_delay=1p)",
+        "Aupdly up updly threshold_fd",
+        "Adndly dn dndly threshold_fd",
+        f".model threshold_fd d_buffer(rise_delay={params['t_fd']:.6e} "
+        f"fall_delay={params['t_fd']:.6e})",
+        "Aupfd [up updly] dfd_up and_logic",
+        "Adnfd [dn dndly] dfd_dn and_logic",
+        "Afddac [dfd_up dfd_dn] [upa dna] dac_pd",
+        "Npump upa dna vc1 vdd 0 pump_fit",
+        f".model pump_fit fd_pump i_pump={params['i_fd']:.6g}",
+        "",
+        "* filter and its precharge buffer",
+        f"R1 vctrl vc1 {{rvar*{params['r_zero']:.6g}}}",
+        f"C1 vc1 0 {{cvar*{params['c_zero']:.6g}}}",
+        f"C2 vctrl 0 {{cvar*{params['c_pole']:.6g}}}",
+        "Npre apre aen_bias vc1 vdd 0 pre_fit",
+        f".model pre_fit preset_buf vpre={params['vpre']:.6g} i_max={params['i_precharge']:.6g}",
+        ".ic v(vctrl)=0 v(vc1)=0",
+        "",
+        ".options method=trap",
+        f".tran 1p {tstop:.6e} 0 {TMAX:g}",
+        ".control",
+        "run",
+        "wrdata cold.txt v(ref) v(div) v(vctrl) v(alock) v(aen_pd) v(aband4)",
+        *[f"meas tran final_band{k} find v(aband{k}) at={tstop:.6e}" for k in range(5)],
+        ".endc",
+        ".end",
+        ""]
+    return "\n".join(lines)
+
+
+def oscillator_limits(params):
+    """Frequency bounds of the behavioural ring, outside the slowest and fastest measured points."""
+    low, high = corner_fit.control_span(params)
+    slow = corner_fit.band_frequency(params, 31, low)
+    fast = corner_fit.band_frequency(params, 0, high)
+    return max(0.5 * slow, 0.2e9), 1.2 * fast
+
+
+def cold_run(workdir, params, n, image, theta0, tstop):
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    link = workdir / image.name
+    if link.resolve() != image.resolve():
+        link.unlink(missing_ok=True)
+        link.symlink_to(image.resolve())
+    log = spicerun.run(cold_deck(params, n, image, theta0, tstop), workdir, name="cold",
+                       osdi=loop_model.compile_models())
+    time, ref, div, vctrl, lock, enable, search = spicerun.read_table(workdir / "cold.txt", 6)
+    found = spicerun.results(log, [f"final_band{k}" for k in range(5)])
+    band = sum(int(found[f"final_band{k}"] > params["vdd"] / 2) << k for k in range(5))
+    return {"time": time, "ref": ref, "div": div, "vctrl": vctrl, "lock": lock,
+            "enable": enable, "search": search, "band": band}
+
+
+def precharge_error(run, vpre, vdd):
+    """|VCTRL - VPRE| when the band search sets its first bit, just ahead of the first count."""
+    start = first_rise(run["time"], run["search"], vdd / 2)
+    if start is None:
+        raise ModelBenchError("the band search never set its first bit")
+    return abs(float(numpy.interp(start, run["time"], run["vctrl"])) - vpre)
+
+
+def first_rise(time, values, level):
+    """Time of the first rising crossing of level, or None."""
+    try:
+        return float(measure.edge_times(time, values, level)[0])
+    except measure.MeasurementError:
+        return None
+
+
+def release_error(run, vdd):
+    """DIV's time error at the first DIV edge after EN_PD rises (s, DIV late positive)."""
+    release = first_rise(run["time"], run["enable"], vdd / 2)
+    if release is None:
+        return None, None
+    ref_edges = measure.edge_times(run["time"], run["ref"], vdd / 2)
+    div_edges = measure.edge_times(run["time"], run["div"], vdd / 2)
+    after = div_edges[div_edges > release]
+    if after.size == 0:
+        raise ModelBenchError("no DIV edge after the release")
+    times, errors = measure.phase_error(ref_edges, after[:1], times=True)
+    return release, float(errors[0])
+
+
+def lock_time(time, ref, div, lock, release, vdd, window_ps=LOCK_WINDOW_PS):
+    """The later of LOCK's rise and the entry into the phase window for good; the run's length
+    stands for either when it never happens."""
+    stop = float(time[-1])
+    t_lock = first_rise(time, lock, vdd / 2)
+    t_phase = None
+    if release is not None:
+        ref_edges = measure.edge_times(time, ref, vdd / 2)
+        div_edges = measure.edge_times(time, div, vdd / 2)
+        div_edges = div_edges[div_edges > release]
+        if div_edges.size > 2:
+            times, errors = measure.phase_error(ref_edges, div_edges, times=True)
+            try:
+                t_phase = float(times[measure.entry_index(errors, window_ps)])
+            except measure.MeasurementError:
+                t_phase = None
+    return {"lock_s": stop if t_lock is None else t_lock,
+            "phase_s": stop if t_phase is None else t_phase,
+            "time_s": max(stop if t_lock is None else t_lock,
+                          stop if t_phase is None else t_phase),
+            "locked": int(t_lock is not None and t_phase is not None)}
+
+
+def cold_start(workdir, params, n, image):
+    """Two runs: one finds the DIV phase at release, the second releases half a period off."""
+    vdd = params["vdd"]
+    probe = cold_run(Path(workdir) / f"n{n}_probe", params, n, image, 0.0, PROBE_STOP)
+    precharge = precharge_error(probe, params["vpre"], vdd)
+    release, error = release_error(probe, vdd)
+    if release is None:
+        raise ModelBenchError(f"N = {n}: the logic did not release the loop within "
+                              f"{PROBE_STOP * 1e6:g} us")
+    theta0 = float(numpy.mod(-(RELEASE_ERROR - error) * F_REF, 1.0))
+    run = cold_run(Path(workdir) / f"n{n}", params, n, image, theta0, COLD_STOP)
+    release, error = release_error(run, vdd)
+    found = lock_time(run["time"], run["ref"], run["div"], run["lock"], release, vdd)
+    after = run["time"] >= (release if release is not None else run["time"][-1])
+    found.update({"release_s": release, "release_error_s": error, "band": run["band"],
+                  "precharge_error_v": precharge,
+                  "vctrl_min": float(run["vctrl"][after].min()),
+                  "vctrl_max": float(run["vctrl"][after].max())})
+    return found
+
+
+# ---------------------------------------------------------------- step check
+
+def step_check(workdir, params, corner, n=STEP_N):
+    """Gap between the ngspice model and the per-cycle prediction for a 50 ps step (% of it)."""
+    band = loop_gain.search_band(params, n)
+    vctrl, kvco = loop_gain.lock_point(params, n, band)
+    coefficients = numpy.polynomial.polynomial.polyfit(
+        numpy.linspace(vctrl - 0.1, vctrl + 0.1, 21),
+        [corner_fit.band_frequency(params, band, v) for v in numpy.linspace(vctrl - 0.1,
+                                                                           vctrl + 0.1, 21)], 3)
+    times, errors, _ = loop_model.step_response(
+        workdir, corner, vco=tuple(coefficients), f_max=2 * n * F_REF, fitted=params, n=n,
+        t_start=STEP, t_ref0=1e-9, tstop=1e-9 + STEP_CYCLES * T_REF, vctrl0=vctrl,
+        vdd=params["vdd"], rvar=params["rvar"], cvar=params["cvar"])
+    predicted = loop_gain.step_prediction(dict(params, k_push=0.0), n, kvco, STEP, errors.size)
+    return 100 * float(numpy.max(numpy.abs(errors - predicted))) / STEP
+
+
+# ---------------------------------------------------------------- figures
+
+def model_figures(header, netlist, workdir, corner, params=None):
+    """The model bench's figures at one corner; every one comes from the fitted model.
+
+    lock_time_us is the worst cold start over N = 16, 20 and 24, bw_min_mhz, bw_max_mhz and
+    pm_min_deg come from the open-loop gain over N = 16 to 24 at the band each locks in, and
+    vctrl_min_v and vctrl_max_v span VCTRL from the release to the end of every cold start.
+    params is a fit_corner dict; without it the blocks are measured here first.
+    """
+    workdir = Path(workdir)
+    if params is None:
+        params = corner_fit.fit_corner(header, netlist, workdir / "fit", corner)
+        corner_fit.save(params, workdir / "fit" / "params.json")
+    params = dict(params)
+    params["f_min"], params["f_max"] = oscillator_limits(params)
+    figures = {}
+
+    rows = loop_gain.sweep(params)
+    figures["bw_min_mhz"] = min(row["bw"] for row in rows) / 1e6
+    figures["bw_max_mhz"] = max(row["bw"] for row in rows) / 1e6
+    figures["pm_min_deg"] = min(row["pm"] for row in rows)
+    for row in rows:
+        figures[f"bw_n{row['n']}_mhz"] = row["bw"] / 1e6
+        figures[f"pm_n{row['n']}_deg"] = row["pm"]
+        figures[f"band_n{row['n']}"] = row["band"]
+        figures[f"vctrl_lock_n{row['n']}_v"] = row["vctrl"]
+
+    figures["step_check_gap_pct"] = step_check(workdir / "step", params, corner)
+
+    image, source = compile_logic(workdir / "logic")
+    figures["logic_is_stand_in"] = int(source.resolve() != LOGIC.resolve())
+    worst, low, high, locked = 0.0, None, None, 1
+    for n in COLD_RATIOS:
+        found = cold_start(workdir / "cold", params, n, image)
+        figures[f"lock_time_n{n}_us"] = found["time_s"] * 1e6
+        figures[f"lock_assert_n{n}_us"] = found["lock_s"] * 1e6
+        figures[f"phase_settle_n{n}_us"] = found["phase_s"] * 1e6
+        figures[f"release_n{n}_us"] = found["release_s"] * 1e6
+        figures[f"release_error_n{n}_ps"] = found["release_error_s"] * 1e12
+        figures[f"cold_band_n{n}"] = found["band"]
+        figures[f"precharge_error_n{n}_mv"] = found["precharge_error_v"] * 1e3
+        worst = max(worst, found["time_s"])
+        low = found["vctrl_min"] if low is None else min(low, found["vctrl_min"])
+        high = found["vctrl_max"] if high is None else max(high, found["vctrl_max"])
+        locked &= found["locked"]
+    figures["lock_time_us"] = worst * 1e6
+    figures["cold_locked"] = locked
+    figures["vctrl_min_v"] = low
+    figures["vctrl_max_v"] = high
+    figures.update(corner_fit.summary(params))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=spicerun.corner_from_env())
+    parser.add_argument("--workdir")
+    args = parser.parse_args(argv)
+    workdir = Path(args.workdir or spicerun.default_workdir("model", args.corner))
+    header = spicerun.header_for(args.corner)
+    netlist = spicerun.cell_netlist(ALL_CELLS)
+    try:
+        figures = model_figures(header, netlist, workdir, args.corner)
+    except (spicerun.SimulationError, measure.MeasurementError, fit.FitError,
+            loop_gain.LoopError, ModelBenchError, OSError, KeyError, ValueError) as err:
+        print(f"model bench: {err}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

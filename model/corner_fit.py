@@ -1,0 +1,434 @@
+"""Block runs at one corner that give every parameter of the behavioural loop."""
+
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from benches import fd_lpf, pd, spicerun  # noqa: E402
+from benches import vco as vco_bench  # noqa: E402
+from benches.measure import MeasurementError  # noqa: E402
+from model import fit  # noqa: E402
+
+ANCHORS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+BAND_POINTS = (0.05, 0.2, 0.35, 0.5, 0.65)
+BAND_GUESS = (1.2e9, 3.0e9)
+
+PERIOD_PS = 4000.0
+CURVE_PS = (1, 20, 40, 60, 80, 120, 200, 400, 1000, 1900)
+KICK_PS = 40.0
+KICK_SETTLE = 3
+KICK_TAIL = 4
+
+FD_PLAN_PS = (200, 300, 400, 500, 700, 1100)
+FD_LOCK_PS = (0, 100, -100)
+
+PUSH_POINTS = (0.30, 0.40)
+PUSH_STEP = 0.02
+PUSH_TARGET = 5.0e9
+VREG_FREQUENCIES = (1e6, 3e6, 10e6, 30e6)
+
+
+class CornerFitError(MeasurementError):
+    pass
+
+
+# ---------------------------------------------------------------- header and netlist
+
+def header_params(header):
+    """The .param values and .temp of a corner header, as numbers."""
+    found = {}
+    for line in header.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".temp" and len(words) == 2:
+            found["temp"] = float(words[1])
+        elif words[0].lower() == ".param":
+            for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)\b", line[6:]):
+                found[name.lower()] = float(value)
+    missing = [name for name in ("vdd", "rvar", "cvar") if name not in found]
+    if missing:
+        raise CornerFitError("header sets no " + ", ".join(missing))
+    return found
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
+
+
+def filter_values(netlist):
+    """Nominal R1, C1 and C2 of the lpf subcircuit, before rvar and cvar."""
+    body = re.search(r"(?ims)^\.subckt\s+lpf\b(.*?)^\.ends", netlist)
+    if not body:
+        raise CornerFitError("netlist has no lpf subcircuit")
+    found = {}
+    for name, kind in (("r1", "rvar"), ("c1", "cvar"), ("c2", "cvar")):
+        match = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+\{{\s*{kind}\s*\*\s*"
+                          r"([0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk]?)\s*\}", body.group(1))
+        if not match:
+            raise CornerFitError(f"lpf: no {name.upper()} written as {{{kind}*value}}")
+        found[name] = float(match.group(1)) * SCALE[match.group(2).lower()]
+    return found
+
+
+def subset(netlist, cells):
+    """The subcircuits of netlist that the named cells need, with the children they call."""
+    blocks = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", netlist):
+        blocks[match.group(1).lower()] = match.group(0)
+    wanted, queue = [], [cell.lower() for cell in cells]
+    while queue:
+        name = queue.pop(0)
+        if name in wanted:
+            continue
+        if name not in blocks:
+            raise CornerFitError(f"netlist has no subcircuit {name}")
+        wanted.append(name)
+        for line in blocks[name].splitlines():
+            words = line.split()
+            if words and words[0][0] in "xX":
+                queue.append(words[-1].lower())
+    return "\n".join(blocks[name] for name in wanted) + "\n"
+
+
+# ---------------------------------------------------------------- oscillator
+
+def band_curves(header, netlist, workdir):
+    """Cubic of each anchor band over BAND_POINTS, and the measured frequencies.
+
+    An inner anchor whose run fails is replaced by the nearest band on either side that runs,
+    and the replacements are counted. The end bands have no replacement.
+    """
+    cells = subset(netlist, present(netlist, vco_bench.ring_cells()))
+    coefficients, measured, replaced = {}, {}, 0
+    for index, anchor in enumerate(ANCHORS):
+        inner = 0 < index < len(ANCHORS) - 1
+        tries = [anchor]
+        if inner:
+            tries += [anchor + 1, anchor - 1, anchor + 2, anchor - 2]
+        for band in tries:
+            try:
+                curves = vco_bench.band_curves(header, cells, Path(workdir) / "bands", [band],
+                                               BAND_POINTS, {band: BAND_GUESS})
+                break
+            except (spicerun.SimulationError, MeasurementError) as err:
+                failure = err
+                print(f"model fit: band {band} failed ({err})", file=sys.stderr)
+        else:
+            raise CornerFitError(f"no band near {anchor} could be measured: {failure}")
+        replaced += band != anchor
+        freq = numpy.asarray(curves[band], dtype=float)
+        if numpy.any(numpy.diff(freq) <= 0):
+            raise CornerFitError(f"band {band} does not rise with VCTRL: "
+                                 f"{numpy.round(freq / 1e9, 3).tolist()} GHz")
+        coefficients[band] = fit.band_curve(BAND_POINTS, freq)
+        measured[band] = [float(f) for f in freq]
+    return coefficients, measured, replaced
+
+
+def control_span(params):
+    """VCTRL span of the measured curves, beyond which the model holds the end frequency."""
+    points = params.get("band_points", {}).get("vctrl", BAND_POINTS)
+    return min(points), max(points)
+
+
+def band_frequency(params, band, vctrl):
+    """Frequency of any band, the period interpolated linearly between anchor bands."""
+    anchors = sorted(params["bands"])
+    if not anchors[0] <= band <= anchors[-1]:
+        raise CornerFitError(f"band {band} lies outside the anchors")
+    low, high = control_span(params)
+    vctrl = min(max(vctrl, low), high)
+    period = 0.0
+    for index, anchor in enumerate(anchors):
+        lower = anchors[index - 1] if index else anchor - 1
+        upper = anchors[index + 1] if index + 1 < len(anchors) else anchor + 1
+        weight = (max(0.0, (band - lower) / (anchor - lower)) if band <= anchor
+                  else max(0.0, (upper - band) / (upper - anchor)))
+        if weight:
+            period += weight / fit.curve_value(params["bands"][anchor], vctrl)
+    return 1 / period
+
+
+def present(netlist, cells):
+    """The cells among those named that the netlist holds."""
+    return [cell for cell in cells if re.search(rf"(?im)^\.subckt\s+{cell}\b", netlist)]
+
+
+def pushing(header, netlist, workdir, coefficients):
+    """Relative pushing per volt of VREG and the ring's current slope against VCTRL.
+
+    The ring is fed from a source behind a small resistor here instead of the ldo, since only
+    the ring's own response to its supply is wanted.
+    """
+    cells = subset(netlist, present(netlist, ["bias", "vco_gm", "ring", "cml2cmos", "refbuf"]))
+    band = min(coefficients,
+               key=lambda b: abs(fit.curve_value(coefficients[b], 0.35) - PUSH_TARGET))
+    lengths, tmax = vco_bench.timing(3e9, 3e9, len(PUSH_POINTS), 7e9)
+    record = ["v(outp)-v(outn)", "i(vmring)"]
+    options = {}
+    if hasattr(vco_bench, "floor_start"):
+        # The floor's fast start needs VREG to rise after the bias, which a source at 0.55 V
+        # never does, so the floor starts where the ldo-fed warm-up left it.
+        fed = subset(netlist, present(netlist, vco_bench.ring_cells()))
+        options["start"] = [vco_bench.floor_start(header, fed, Path(workdir) / "warm")]
+    found = {}
+    for label, vreg in (("low", vco_bench.VREG), ("high", vco_bench.VREG + PUSH_STEP)):
+        text = vco_bench.deck(header, cells, band, PUSH_POINTS, lengths, tmax, record, **options)
+        source = f"vvreg vregsrc 0 {vco_bench.VREG}"
+        if source not in text:
+            raise CornerFitError("pushing: the ring supply source was not found in the deck")
+        text = text.replace(source, f"vvreg vregsrc 0 {vreg}")
+        run = Path(workdir) / f"push_{label}"
+        vco_bench.simulate(text, run, f"push_{label}", tmax)
+        t, swing, current = spicerun.read_table(run / f"band{band}.dat", 2)
+        freqs = vco_bench.segment_frequencies(t, swing, lengths)
+        bounds = numpy.cumsum([0.0, *lengths])
+        means = []
+        for index in range(len(lengths)):
+            keep = (t >= bounds[index] + vco_bench.SETTLE) & (t <= bounds[index + 1])
+            means.append(vco_bench.average(t[keep], current[keep]))
+        found[label] = (numpy.array(freqs), numpy.array(means))
+    f_low, i_low = found["low"]
+    f_high, _ = found["high"]
+    k_push = float(numpy.mean((f_high - f_low) / f_low)) / PUSH_STEP
+    g_ring = float((i_low[1] - i_low[0]) / (PUSH_POINTS[1] - PUSH_POINTS[0]))
+    return {"k_push": k_push, "g_ring": g_ring, "push_band": band,
+            "i_ring": float(numpy.mean(i_low))}
+
+
+def vreg_impedance(header, netlist, workdir, load):
+    """|Z| and phase of VREG at VREG_FREQUENCIES, the ldo loaded by the ring's current."""
+    cells = subset(netlist, ["bias", "ldo"])
+    sweep = []
+    for index, frequency in enumerate(VREG_FREQUENCIES):
+        sweep += [f"ac lin 1 {frequency:g} {frequency:g}",
+                  f"let zmag{index} = mag(v(vreg))", f"let zph{index} = ph(v(vreg))",
+                  f"print zmag{index} zph{index}"]
+    text = "\n".join([
+        "* ring supply impedance", header, cells,
+        "vdd vdd 0 {vdd}",
+        "ven en 0 {vdd}",
+        *pd.bias_lines("en", ()),
+        "xldo vdd 0 en vref vreg ldo",
+        f"iload vreg 0 dc {load:.6g} ac 1",
+        "cw1 vref 0 {cw}", "cw2 vreg 0 {cw}",
+        ".options rshunt=1e11",
+        ".control",
+        "op",
+        "let vreg_dc = v(vreg)",
+        "print vreg_dc",
+        *sweep,
+        ".endc", ".end", ""])
+    log = spicerun.run(text, Path(workdir) / "vreg", name="vreg", allowed=("singular matrix",))
+    count = len(VREG_FREQUENCIES)
+    wanted = [f"zmag{k}" for k in range(count)] + [f"zph{k}" for k in range(count)]
+    values = spicerun.results(log, wanted + ["vreg_dc"])
+    return {"vreg0": values["vreg_dc"],
+            "z_vreg": [(f, values[f"zmag{k}"], values[f"zph{k}"])
+                       for k, f in enumerate(VREG_FREQUENCIES)]}
+
+
+def vreg_rc(z_points):
+    """R and C in parallel that match |Z| at the lowest and the crossover frequencies."""
+    (f_low, z_low, _), (f_mid, z_mid, _) = z_points[0], z_points[2]
+    if not (z_low > 0 and z_mid > 0):
+        raise CornerFitError("VREG impedance is not positive")
+    r = z_low
+    if z_mid >= r:
+        # A regulator whose impedance rises toward the crossover is taken at its crossover value.
+        return z_mid, 1e-15
+    c = math.sqrt(max((r / z_mid) ** 2 - 1, 0.0)) / (2 * math.pi * f_mid * r)
+    return r, c
+
+
+# ---------------------------------------------------------------- detector and converter
+
+def detector_curve(header, netlist, workdir):
+    """Mean output current (A) at each time error (s, DIV late positive), half a period each way."""
+    errors = sorted(set([-e for e in CURVE_PS] + [0.0] + list(CURVE_PS)))
+    currents = pd.transfer_curve(header, netlist, Path(workdir) / "curve", errors)
+    return numpy.array(errors) * 1e-12, numpy.asarray(currents, dtype=float)
+
+
+def cycle_charges(memory, tau, count, period=PERIOD_PS * 1e-12):
+    """Mean current of each cycle after a one-cycle error, for a held value that keeps memory
+    of itself each transfer and a converter with a pole at tau; the kick cycle's value is 1."""
+    decay = math.exp(-period / tau) if tau > 0 else 0.0
+    held = 1 - memory
+    current, means = 0.0, []
+    for _ in range(count):
+        means.append(held + (current - held) * tau * (1 - decay) / period)
+        current = held + (current - held) * decay
+        held *= memory
+    return numpy.array(means)
+
+
+def fit_memory(charges, period=PERIOD_PS * 1e-12):
+    """Memory and converter pole from the mean currents of the kick cycle and those after it.
+
+    charges[0] is the kick cycle's mean less the lock baseline, each later entry the next
+    cycle's. Both unknowns come from a grid, since the two shapes differ only in how the
+    residue is spread over later cycles.
+    """
+    try:
+        charges = numpy.asarray(charges, dtype=float)
+    except (TypeError, ValueError) as err:
+        raise CornerFitError("memory: not a numeric record") from err
+    if charges.ndim != 1 or charges.size < 3 or not numpy.all(numpy.isfinite(charges)):
+        raise CornerFitError("memory: need three or more finite cycle means")
+    if abs(charges[0]) == 0:
+        raise CornerFitError("memory: the kick moved nothing")
+    shape = charges / charges.sum()
+    if shape[0] <= 0:
+        raise CornerFitError("memory: the kick cycle carries the wrong sign")
+    best = None
+    for memory in numpy.linspace(0.0, 0.8, 161):
+        for tau in numpy.concatenate([[0.0], numpy.geomspace(10e-12, 3e-9, 120)]):
+            model = cycle_charges(memory, tau, charges.size, period)
+            model = model / model.sum()
+            error = float(numpy.sum((model - shape) ** 2))
+            if best is None or error < best[0]:
+                best = (error, float(memory), float(tau))
+    return best[1], best[2]
+
+
+def memory_run(header, netlist, workdir):
+    """One-cycle error of KICK_PS after settling in lock, then KICK_TAIL cycles at zero."""
+    errors = [0.0] * KICK_SETTLE + [KICK_PS] + [0.0] * KICK_TAIL
+    start_cm = pd.lock_common(header, netlist, Path(workdir) / "memory")
+    run = pd.simulate(header, netlist, Path(workdir) / "memory", "kick", errors,
+                      start_cm=start_cm)
+    base = run["current"][KICK_SETTLE - 1]
+    charges = run["current"][KICK_SETTLE:] - base
+    memory, tau = fit_memory(charges)
+    return {"memory": memory, "tau_vi": tau, "kick_first_pct": 100 * charges[0] / charges.sum()}
+
+
+# ---------------------------------------------------------------- frequency detector, pump, preset
+
+def fd_threshold(header, netlist, workdir):
+    plan = [(e * 1e-12, "lock") for e in FD_LOCK_PS]
+    plan += [(e * 1e-12, "up") for e in FD_PLAN_PS] + [(-e * 1e-12, "dn") for e in FD_PLAN_PS]
+    plan += [(FD_PLAN_PS[-1] * 1e-12, "off")]
+    cells = subset(netlist, present(netlist, ["bias", "fd", "fd_cp"]))
+    fd_lpf.run_with_steps(lambda step: fd_lpf.detector_deck(header, cells, step, plan),
+                          workdir, "detector")
+    t, up, dn, _, vdd = spicerun.read_table(Path(workdir) / "detector.dat", 4)
+    level = vdd.mean() / 2
+    widths = {"up": [], "dn": []}
+    for k, (error, side) in enumerate(plan):
+        start = fd_lpf.FIRST_EDGE + k * fd_lpf.PERIOD + min(error, 0.0) - 0.1e-9
+        stop = start + fd_lpf.PERIOD - 0.2e-9
+        up_time = fd_lpf.high_time(t, up, level, start, stop)
+        dn_time = fd_lpf.high_time(t, dn, level, start, stop)
+        if side in ("lock", "off"):
+            if up_time > 0 or dn_time > 0:
+                raise CornerFitError(f"frequency detector pulsed in a {side} cycle")
+            continue
+        wrong, right = (dn_time, up_time) if side == "up" else (up_time, dn_time)
+        if wrong > 0:
+            raise CornerFitError(f"{side} error of {abs(error) * 1e9:.2f} ns drove the other side")
+        widths[side].append(right)
+    errors = [e * 1e-12 for e in FD_PLAN_PS]
+    return max(fd_lpf.threshold(errors, widths["up"]), fd_lpf.threshold(errors, widths["dn"]))
+
+
+# ---------------------------------------------------------------- everything
+
+def fit_corner(header, netlist, workdir, corner):
+    """Every parameter of the behavioural loop, measured at the corner of header and netlist.
+
+    Returns a plain dict. Band curves are cubics (Hz against V, ascending powers) keyed by band,
+    the detector curve is a pair of lists (time error in s with DIV late positive, mean current
+    in A), and the rest are numbers in SI units.
+    """
+    workdir = Path(workdir)
+    corner_values = header_params(header)
+    params = {"corner": corner, "vdd": corner_values["vdd"], "rvar": corner_values["rvar"],
+              "cvar": corner_values["cvar"], "temp": corner_values.get("temp", math.nan)}
+
+    coefficients, measured, replaced = band_curves(header, netlist, workdir)
+    params["bands"] = coefficients
+    params["bands_replaced"] = replaced
+    params["band_points"] = {"vctrl": list(BAND_POINTS), "freq": measured}
+
+    detector_cells = subset(netlist, present(netlist, pd.cells()))
+    errors, currents = detector_curve(header, detector_cells, workdir)
+    params["pd_curve"] = (errors.tolist(), currents.tolist())
+    small = numpy.interp([-20e-12, 20e-12], errors, currents)
+    params["i_eq"] = float((small[1] - small[0]) / 40e-12 * PERIOD_PS * 1e-12)
+    params.update(memory_run(header, detector_cells, workdir))
+
+    params["t_fd"] = fd_threshold(header, netlist, workdir / "fd")
+    pump = fd_lpf.run_pump(header, subset(netlist, present(netlist, ["bias", "fd_cp"])),
+                           workdir / "fd")
+    params["i_fd"] = 0.5 * (pump["cp_up_ua"] + pump["cp_dn_ua"]) * 1e-6
+
+    preset = fd_lpf.run_preset(header, subset(netlist, ["bias", "lpf"]), workdir / "preset")
+    filter_nominal = filter_values(netlist)
+    params.update(r_zero=filter_nominal["r1"], c_zero=filter_nominal["c1"],
+                  c_pole=filter_nominal["c2"])
+    params["vpre"] = float(preset["lpf_vpre_v"])
+    params["t_precharge"] = float(preset["lpf_settle_ns"]) * 1e-9
+    params["i_precharge"] = (params["cvar"] * params["c_zero"] * params["vpre"]
+                             / max(params["t_precharge"], 1e-9))
+
+    params.update(pushing(header, netlist, workdir / "push", coefficients))
+    if re.search(r"(?im)^\.subckt\s+ldo\b", netlist):
+        supply = vreg_impedance(header, netlist, workdir, params["i_ring"])
+        params["vreg0"] = supply["vreg0"]
+        params["z_vreg"] = supply["z_vreg"]
+        params["vreg_source"] = "ldo"
+    else:
+        params["vreg0"] = vco_bench.VREG
+        params["z_vreg"] = [(f, 5.0, 0.0) for f in VREG_FREQUENCIES]
+        params["vreg_source"] = "default"
+    params["r_vreg"], params["c_vreg"] = vreg_rc(params["z_vreg"])
+    return params
+
+
+def save(params, path):
+    """The fitted parameters as JSON, for a later run or a look by hand."""
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(params, indent=1, default=float) + "\n")
+
+
+def load(path):
+    """Parameters written by save, with the band keys back to integers."""
+    try:
+        params = json.loads(Path(path).read_text())
+        params["bands"] = {int(band): curve for band, curve in params["bands"].items()}
+    except (OSError, ValueError, KeyError, TypeError) as err:
+        raise CornerFitError(f"{path}: no fitted parameters ({err})") from err
+    return params
+
+
+def summary(params):
+    """The fitted numbers as "name = value" pairs for a bench's output."""
+    found = {
+        "fit_bands_replaced": params.get("bands_replaced", 0),
+        "fit_i_eq_ma": params["i_eq"] * 1e3,
+        "fit_memory_pct": params["memory"] * 100,
+        "fit_tau_vi_ps": params["tau_vi"] * 1e12,
+        "fit_t_fd_ns": params["t_fd"] * 1e9,
+        "fit_i_fd_ma": params["i_fd"] * 1e3,
+        "fit_vpre_v": params["vpre"],
+        "fit_t_precharge_ns": params["t_precharge"] * 1e9,
+        "fit_k_push_per_v": params["k_push"],
+        "fit_g_ring_ma_per_v": params["g_ring"] * 1e3,
+        "fit_r_vreg_ohm": params["r_vreg"],
+        "fit_r1_ohm": params["r_zero"] * params["rvar"],
+        "fit_c1_pf": params["c_zero"] * params["cvar"] * 1e12,
+    }
+    errors, currents = params["pd_curve"]
+    found["fit_pd_i_max_ua"] = max(currents) * 1e6
+    found["fit_pd_i_min_ua"] = min(currents) * 1e6
+    return found

@@ -1,0 +1,191 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import corner_fit  # noqa: E402
+from model.corner_fit import CornerFitError  # noqa: E402
+
+HEADER = "* corner tt\n.include models\n.temp 25\n.param vdd=0.7\n.param rvar=1.2\n.param cvar=0.8\n"
+LPF = """.subckt lpf VDD VSS VCTRL VC1 PRE VPRE
+R1 VCTRL VC1 {rvar*630}
+C1 VC1 VSS {cvar*127p}
+C2 VCTRL VSS {cvar*4p}
+Rin VPRE VIN {rvar*10k}
+.ends lpf
+"""
+
+
+# header and netlist
+
+def test_header_params():
+    found = corner_fit.header_params(HEADER)
+    assert found == {"temp": 25.0, "vdd": 0.7, "rvar": 1.2, "cvar": 0.8}
+
+
+def test_header_without_cvar_fails():
+    with pytest.raises(CornerFitError):
+        corner_fit.header_params(HEADER.replace(".param cvar=0.8\n", ""))
+
+
+def test_filter_values_before_spread():
+    assert corner_fit.filter_values(LPF) == pytest.approx({"r1": 630, "c1": 127e-12, "c2": 4e-12})
+
+
+@pytest.mark.parametrize("damage", ["R1 VCTRL VC1 630", ".subckt lpf_old", "C2 VCTRL VSS {rvar*4p}"])
+def test_filter_values_refuse(damage):
+    text = LPF
+    if damage.startswith("R1"):
+        text = text.replace("R1 VCTRL VC1 {rvar*630}", damage)
+    elif damage.startswith(".subckt"):
+        text = text.replace(".subckt lpf", damage)
+    else:
+        text = text.replace("C2 VCTRL VSS {cvar*4p}", damage)
+    with pytest.raises(CornerFitError):
+        corner_fit.filter_values(text)
+
+
+def test_subset_follows_children():
+    netlist = (".subckt leaf A B\nR1 A B 1\n.ends leaf\n"
+               ".subckt top A B\nX1 A B leaf\n.ends top\n"
+               ".subckt other A\nR1 A 0 1\n.ends other\n")
+    text = corner_fit.subset(netlist, ["top"])
+    assert ".subckt top" in text and ".subckt leaf" in text and "other" not in text
+
+
+def test_subset_fails_on_a_missing_cell():
+    with pytest.raises(CornerFitError):
+        corner_fit.subset(".subckt top A\nX1 A leaf\n.ends top\n", ["top"])
+
+
+# memory and converter pole
+
+@pytest.mark.parametrize("memory, tau", [(0.2, 0.0), (0.0, 1e-9), (0.15, 300e-12), (0.3, 2e-9)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_memory_and_pole_are_recovered(memory, tau, sign):
+    charges = sign * 3e-6 * corner_fit.cycle_charges(memory, tau, 5)
+    found_memory, found_tau = corner_fit.fit_memory(charges)
+    assert found_memory == pytest.approx(memory, abs=0.01)
+    if tau > 0:
+        assert found_tau == pytest.approx(tau, rel=0.1)
+    else:
+        assert found_tau < 30e-12
+
+
+def test_pure_memory_leaves_that_share_each_cycle():
+    charges = corner_fit.cycle_charges(0.25, 0.0, 4)
+    assert charges == pytest.approx([0.75, 0.1875, 0.046875, 0.01171875])
+
+
+def test_pole_moves_charge_into_the_next_cycle():
+    charges = corner_fit.cycle_charges(0.0, 1e-9, 3)
+    first = 1 - 1e-9 * (1 - math.exp(-4)) / 4e-9
+    assert charges[0] == pytest.approx(first)
+    assert charges.sum() == pytest.approx(1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("charges", [[1e-6, 2e-7], [1e-6, math.nan, 1e-8], [0.0, 0.0, 0.0],
+                                     [-1e-6, 3e-6, 1e-7], "1e-6 2e-7 1e-8"])
+def test_memory_fit_refuses(charges):
+    with pytest.raises(CornerFitError):
+        corner_fit.fit_memory(charges)
+
+
+# band interpolation and supply
+
+def params_with_lines():
+    return {"bands": {0: [6e9, 2e9, 0, 0], 4: [5e9, 2e9, 0, 0], 8: [4e9, 2e9, 0, 0]}}
+
+
+def test_anchor_band_is_its_own_curve():
+    params = params_with_lines()
+    assert corner_fit.band_frequency(params, 4, 0.5) == pytest.approx(6e9)
+
+
+def test_period_is_interpolated_between_anchors():
+    params = params_with_lines()
+    expected = 1 / (0.5 / 5.4e9 + 0.5 / 6.4e9)
+    assert corner_fit.band_frequency(params, 2, 0.2) == pytest.approx(expected)
+    assert corner_fit.band_frequency(params, 6, 0.2) == pytest.approx(1 / (0.5 / 5.4e9 + 0.5 / 4.4e9))
+
+
+def test_frequency_holds_beyond_the_measured_span():
+    params = dict(params_with_lines(), band_points={"vctrl": [0.1, 0.6]})
+    assert corner_fit.band_frequency(params, 4, 0.0) == pytest.approx(5.2e9)
+    assert corner_fit.band_frequency(params, 4, 0.7) == pytest.approx(6.2e9)
+
+
+def test_band_outside_the_anchors_fails():
+    with pytest.raises(CornerFitError):
+        corner_fit.band_frequency(params_with_lines(), 9, 0.3)
+
+
+def test_vreg_rc_matches_both_points():
+    r, c = 20.0, 1e-9
+    points = []
+    for f in corner_fit.VREG_FREQUENCIES:
+        z = r / (1 + 2j * math.pi * f * r * c)
+        points.append((f, abs(z), math.atan2(z.imag, z.real)))
+    found_r, found_c = corner_fit.vreg_rc(points)
+    assert found_r == pytest.approx(abs(points[0][1]), rel=1e-6)
+    assert found_c == pytest.approx(c, rel=0.05)
+
+
+def test_vreg_rc_takes_a_rising_impedance_at_the_crossover():
+    points = [(1e6, 1.0, 0), (3e6, 1.2, 0), (10e6, 1.5, 0), (30e6, 2.0, 0)]
+    assert corner_fit.vreg_rc(points) == (1.5, 1e-15)
+
+
+def test_vreg_rc_refuses_zero():
+    with pytest.raises(CornerFitError):
+        corner_fit.vreg_rc([(1e6, 0.0, 0), (3e6, 1.0, 0), (10e6, 1.0, 0), (30e6, 1.0, 0)])
+
+
+def test_saved_parameters_load_back(tmp_path):
+    params = {"bands": {0: [6e9, 2e9, 0, 0], 31: [2e9, 1e9, 0, 0]}, "memory": 0.1,
+              "pd_curve": ([-1e-9, 0.0, 1e-9], [-2e-5, 0.0, 2e-5])}
+    corner_fit.save(params, tmp_path / "fit" / "params.json")
+    found = corner_fit.load(tmp_path / "fit" / "params.json")
+    assert found["bands"] == params["bands"]
+    assert found["memory"] == 0.1
+    assert found["pd_curve"] == [[-1e-9, 0.0, 1e-9], [-2e-5, 0.0, 2e-5]]
+
+
+@pytest.mark.parametrize("text", ["", "{\"memory\": 0.1}", "{\"bands\": {\"x\": []}}"])
+def test_load_refuses_a_damaged_file(tmp_path, text):
+    path = tmp_path / "params.json"
+    path.write_text(text)
+    with pytest.raises(CornerFitError):
+        corner_fit.load(path)
+
+
+def fake_band_curves(failing):
+    def measure(header, netlist, workdir, bands, points, guess=None, name="band"):
+        band = bands[0]
+        if band in failing:
+            raise corner_fit.spicerun.SimulationError(f"band{band}: timestep too small")
+        return {band: [6e9 - 0.1e9 * band + 1e9 * v for v in points]}
+    return measure
+
+
+NETLIST = "".join(f".subckt {cell} A\nR1 A 0 1\n.ends {cell}\n"
+                  for cell in ("bias", "ldo", "vco_gm", "ring", "cml2cmos", "refbuf"))
+
+
+def test_a_failing_inner_band_is_replaced_by_its_neighbour(monkeypatch, tmp_path):
+    monkeypatch.setattr(corner_fit.vco_bench, "band_curves", fake_band_curves({12}))
+    coefficients, measured, replaced = corner_fit.band_curves(HEADER, NETLIST, tmp_path)
+    assert sorted(coefficients) == [0, 4, 8, 13, 16, 20, 24, 28, 31]
+    assert replaced == 1
+    assert coefficients[13][:2] == pytest.approx([4.7e9, 1e9])
+
+
+def test_a_failing_end_band_fails_the_fit(monkeypatch, tmp_path):
+    monkeypatch.setattr(corner_fit.vco_bench, "band_curves", fake_band_curves({31}))
+    with pytest.raises(CornerFitError):
+        corner_fit.band_curves(HEADER, NETLIST, tmp_path)

@@ -1,0 +1,62 @@
+# Behavioural loop model
+
+The model is an ngspice loop in which every analog block is replaced by a behavioural one whose
+numbers come from transistor runs at the same corner. The ring with its band bank, prescaler and
+swallow counter is a Verilog-A oscillator (`vco_bank.va`). The sampling detector is `pd_sample.va`
+followed by an XSPICE table of its measured transfer curve, the converter is `vi_conv.va`, and the
+frequency detector is XSPICE flip-flops with a delay for its threshold driving `fd_pump.va`. The
+filter is R1, C1 and C2 at the corner's spread, precharged by `preset_buf.va`. The control logic
+(`logic/pll_ctrl.sv`) runs in Icarus through d_cosim.
+
+OpenVAF accepts only continuous-time constructs here, so the oscillator integrates the excess of
+its frequency over a fixed rate and draws DIV and CNTCLK from the phase with a steep tanh. The
+XSPICE gates and bridges all have their delays set in ps.
+
+## Fitting
+
+`corner_fit.fit_corner` measures the blocks through the header and netlist it is given, so under
+sign-off it sees exactly the corner and cells of the bench. One fit takes about three minutes of a
+core.
+
+| Parameter | Run | Used as |
+|---|---|---|
+| band curves | vco bench's `band_curves` at bands 0, 4, ..., 28, 31, VCTRL 0.05 to 0.65 V | cubic per band, period interpolated in the code |
+| detector curve | pd bench's `transfer_curve`, -1.9 to +1.9 ns | mean converter current against DIV lateness |
+| memory, converter pole | one 40 ps cycle after lock, then four at zero | share of the held value kept each transfer, and the time constant that spreads the rest |
+| threshold | frequency detector at 0.2 to 1.1 ns each way | delay on both edges of UP and DN |
+| pump current | fd_lpf bench's `run_pump` | mean of UP and DN at 0.35 V |
+| VPRE, precharge time | fd_lpf bench's `run_preset` | buffer target and its slew limit |
+| pushing, ring current slope | the ring at VREG 0.55 and 0.57 V from a source | frequency and load change on VREG |
+| VREG impedance | ldo with the ring's current, small-signal | R and C in parallel at 1 and 10 MHz |
+
+The band curves are held flat outside 0.05 to 0.65 V, where they were not measured. A regulator
+whose impedance rises toward the crossover is taken at its 10 MHz value.
+
+## Model bench
+
+`bench.model_figures` gives the model bench's figures, every one from the model.
+
+| Figure | How it is found |
+|---|---|
+| lock_time_us | worst cold start at N = 16, 20 and 24, taken as the later of LOCK's rise and the last entry of the phase error into 20 ps (the run's 3 us if either never happens) |
+| bw_min_mhz, bw_max_mhz | unity-gain frequency of the open-loop gain at N = 16 to 24, each at the band the search keeps and the VCTRL that locks it |
+| pm_min_deg | least margin there, with the hold, the memory, the converter pole, C2 and the pushing through VREG |
+| vctrl_min_v, vctrl_max_v | VCTRL from the release to the end of every cold start |
+| step_check_gap_pct | largest gap between the ngspice model and the per-cycle prediction of the same loop for a 50 ps step at N = 20 |
+| precharge_error_n*_mv | VCTRL's distance from VPRE when the search sets its first bit |
+
+Each cold start is run twice. The first run finds DIV's phase when the logic raises EN_PD, and the
+second shifts DIV so that the loop is released with DIV late by half a period less 10 ps, which is
+the worst case for both detectors. For example, at tt the second run at N = 20 released at
+0.826 us with 1980 ps of error.
+
+The open-loop gain is a continuous-time expression with the sampling terms written in
+exp(sT). The step check runs both the ngspice model and a per-cycle Python loop, so a sign or a
+factor of two in the gain expression shows up as a gap of tens of percent.
+
+The logic is compiled from `logic/pll_ctrl.sv` unless `PLL_CTRL_SOURCE` names another file, and
+the bench prints `logic_is_stand_in = 1` when it does.
+
+`loop_model.step_response` and `matched_step` take a `fit_corner` dict as `fitted`, so the model
+compared with the settling run uses the fitted detector, converter, pump and filter. The oscillator
+stays the one that the loop bench fitted for its own run.
