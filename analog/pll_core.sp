@@ -8,7 +8,7 @@ Xbias VDD VSS EN_BIAS IREF0 IREF1 IREF2 IREF3 VREF VPRE bias
 Xldo VDD VSS EN_REG VREF VREG ldo
 
 * oscillator
-Xgm VREG VSS VCTRL IREF0 ITAIL vco_gm
+Xgm VDD VREG VSS VCTRL IREF0 VREF REF ITAIL vco_gm
 Xring VREG VSS ITAIL BAND4 BAND3 BAND2 BAND1 BAND0 OUTP OUTN ring
 Xbufout VDD VSS OUTP OUTN CLKOUT cml2cmos
 Xbufdiv VDD VSS OUTP OUTN CKDIV cml2cmos

@@ -1,4 +1,4 @@
-"""Oscillator bench: vco_gm, ring, both output buffers and the prescaler on transistors."""
+"""Oscillator bench: bias, regulator, vco_gm, ring, output buffers and prescaler on transistors."""
 
 import argparse
 import math
@@ -24,13 +24,15 @@ PRESET = 0.35
 KVCO_STEP = 0.05
 VREG = 0.55
 LDO_VREF = 0.37  # the ldo's divider makes VREG = 1.49 VREF
-VREG_TOLERANCE = 0.03
+VREG_TOLERANCE = 0.05  # the ldo_error row's; at ss, 125 C VREF and so VREG sit 3% low
 IREF = 10e-6
 SOURCE_OHM = 100
 VREG_OHM = 2
 VREG_CAP = 10e-12
 CLKOUT_LOAD = 20e-15
 EDGE = 20e-12
+REF_EDGE = 25e-12
+REF_DELAY = 0.5e-9
 
 # Each VCTRL segment settles, then gives CYCLES whole cycles; the first also holds the start.
 SETTLE = 0.25e-9
@@ -45,7 +47,7 @@ TMAX_FREQUENCY = 8e9
 
 
 def ring_cells():
-    cells = ["vco_gm", "ring", "cml2cmos"]
+    cells = ["bias", "vco_gm", "ring", "cml2cmos", "refbuf"]
     if (ROOT / "analog" / "ldo.sp").exists():
         cells.append("ldo")
     if (ROOT / "analog" / "prescaler.sp").exists():
@@ -61,26 +63,70 @@ def vdd_of(header):
     raise spicerun.SimulationError("header sets no vdd")
 
 
+def has_cell(netlist, cell):
+    return f".subckt {cell} " in netlist.lower()
+
+
+def bias_lines(netlist, enable="{vdd}"):
+    """IREF and VREF from the bias block when its subcircuit is there, else bench sources.
+
+    The other three reference outputs go into diodes like the blocks that take them on chip.
+    """
+    if has_cell(netlist, "bias"):
+        return ["* bias and its enable, shared with the ldo",
+                f"ven ensrc 0 {enable}",
+                f"ren ensrc en {SOURCE_OHM}",
+                "xbias vdd 0 en iref iref1 iref2 iref3 vref vpre bias",
+                "nrx1 iref1 iref1 0 0 nmos_lvt nfin=2 l=20n",
+                "nrx2 iref2 iref2 0 0 nmos_lvt nfin=2 l=20n",
+                "nrx3 iref3 iref3 0 0 nmos_lvt nfin=2 l=20n",
+                "cvpre vpre 0 1f",
+                "cw_vref vref 0 {cw}",
+                "cw_vpre vpre 0 {cw}",
+                "cw_en en 0 {cw}"]
+    return ["* bench reference current and regulator reference",
+            f"iiref vdd iref {IREF:.6g}",
+            "riref vdd iref 10meg",
+            f"vvref vrefsrc 0 {LDO_VREF}",
+            "rvref vrefsrc vref 10k",
+            f"ven ensrc 0 {enable}",
+            f"ren ensrc en {SOURCE_OHM}",
+            "cw_vref vref 0 {cw}",
+            "cw_en en 0 {cw}"]
+
+
 def supply_lines(netlist):
     """VREG from the ldo when its subcircuit is there, else a source behind a resistor."""
-    if ".subckt ldo " in netlist.lower():
+    if has_cell(netlist, "ldo"):
         return ["* ring supply",
-                f"vvref vrefsrc 0 {LDO_VREF}",
-                "rvref vrefsrc vref 10k",
-                "ven ensrc 0 {vdd}",
-                f"ren ensrc en {SOURCE_OHM}",
-                "xldo vdd 0 en vref vreg ldo",
-                "cw_vref vref 0 {cw}",
-                "cw_en en 0 {cw}"]
+                "xldo vdd 0 en vref vreg ldo"]
     return ["* ring supply, a source in place of the ldo",
             f"vvreg vregsrc 0 {VREG}",
             f"rvreg vregsrc vreg {VREG_OHM}",
             f"cvreg vreg 0 {VREG_CAP:.6g}"]
 
 
+def reference_lines(netlist):
+    """REF for the floor's switched capacitor, through refbuf when it is there."""
+    period = 1 / F_REF
+    source = (f"vrefin refsrc 0 pulse(0 {{vdd}} {REF_DELAY:.4g} {REF_EDGE:.4g} {REF_EDGE:.4g} "
+              f"{period / 2 - REF_EDGE:.6g} {period:.6g})")
+    if has_cell(netlist, "refbuf"):
+        return ["* REF through its buffer",
+                source,
+                f"rrefin refsrc refin {SOURCE_OHM}",
+                "xrefbuf vdd 0 refin ref refbuf",
+                "cw_refin refin 0 {cw}",
+                "cw_ref ref 0 {cw}"]
+    return ["* REF from a source",
+            source,
+            f"rrefin refsrc ref {SOURCE_OHM}",
+            "cw_ref ref 0 {cw}"]
+
+
 def divider_load_lines(netlist):
     """The prescaler on the second buffer, or an inverter with its input capacitance."""
-    if ".subckt prescaler " in netlist.lower():
+    if has_cell(netlist, "prescaler"):
         return ["* The prescaler's supply rises after the operating point, as in the divider",
                 "* bench, because its dynamic nodes have no defined DC state.",
                 "vpre vddpre 0 pwl(0 0 100p {vdd})",
@@ -116,16 +162,19 @@ def bits_of(band):
     return [(band >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
-def deck(header, netlist, band, vctrl_points, lengths, tmax, record, divider=False):
-    """VCTRL steps through its points, one segment each, at one band."""
+def deck(header, netlist, band, vctrl_points, lengths, tmax, record, divider=False, start=()):
+    """VCTRL steps through its points, one segment each, at one band.
+
+    start holds .ic lines that put the floor's servo where a warm-up run left it.
+    """
     stop = sum(lengths)
     lines = ["* oscillator bench", header, netlist,
              "vvdd vdd 0 {vdd}",
+             *bias_lines(netlist),
              *supply_lines(netlist),
+             *reference_lines(netlist),
              "",
-             "* reference current, control voltage and band",
-             f"iiref vdd iref {IREF:.6g}",
-             "riref vdd iref 10meg",
+             "* control voltage and band",
              f"vvctrl vctrlsrc 0 {pwl(vctrl_points, lengths)}",
              f"rvctrl vctrlsrc vctrl {SOURCE_OHM}"]
     for name, bit in zip(["band4", "band3", "band2", "band1", "band0"], bits_of(band)):
@@ -134,10 +183,11 @@ def deck(header, netlist, band, vctrl_points, lengths, tmax, record, divider=Fal
     lines += ["",
               "* blocks under test",
               "vmgm vreg vreggm 0",
+              "vmgmvdd vdd vddgm 0",
               "vmring vreg vregring 0",
               "vmbufout vdd vddout 0",
               "vmbufdiv vdd vdddiv 0",
-              "xgm vreggm 0 vctrl iref itail vco_gm",
+              "xgm vddgm vreggm 0 vctrl iref vref ref itail vco_gm",
               "xring vregring 0 itail band4 band3 band2 band1 band0 outp outn ring",
               "xbufout vddout 0 outp outn clkout cml2cmos",
               "xbufdiv vdddiv 0 outp outn ckdiv cml2cmos",
@@ -157,6 +207,7 @@ def deck(header, netlist, band, vctrl_points, lengths, tmax, record, divider=Fal
               "* A short pull on OUTP starts the ring, since nothing in a simulation would move it",
               "* from its equilibrium. An .ic there instead can stop the operating point.",
               "ikick outp 0 pulse(0 100u 10p 10p 10p 50p 1)",
+              *start,
               ".options method=trap",
               f".tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}",
               ".control",
@@ -295,6 +346,98 @@ def simulate(text, run, name, tmax):
     return spicerun.run(slower, run, name=name, allowed=("singular matrix",))
 
 
+FLOOR_NODES = ("x", "g", "nf")
+WARM_STOP = 400e-9
+WARM_STEPS = (40e-12, 10e-12)
+_floor_cache = {}
+
+
+def warm_deck(header, netlist, step=WARM_STEPS[0]):
+    """Power-up with REF running, so the floor's servo and filter reach their state.
+
+    VDD and EN ramp together from zero, where the operating point is trivial. With VDD up and EN
+    low the operating point often fails to converge at -40 C.
+    """
+    enable = "pwl(0 0 1n {vdd})"
+    lines = ["* floor warm-up", header, netlist,
+             f"vvdd vdd 0 {enable}",
+             *bias_lines(netlist, enable),
+             *supply_lines(netlist),
+             *reference_lines(netlist),
+             f"vvctrl vctrlsrc 0 {PRESET}",
+             f"rvctrl vctrlsrc vctrl {SOURCE_OHM}",
+             "xgm vdd vreg 0 vctrl iref vref ref itail vco_gm",
+             "* the ring's input diode alone, since the floor does not depend on the ring",
+             "nitail itail itail 0 0 nmos_slvt nfin=18 l=40n",
+             "cw_vctrl vctrl 0 {cw}",
+             "cw_iref iref 0 {cw}",
+             "cw_vreg vreg 0 {cw}",
+             "cw_itail itail 0 {cw*wring}",
+             spicerun.OPTIONS,
+             f".tran 10p {WARM_STOP:.4g} 0 {step:.4g}",
+             ".control",
+             "run",
+             "wrdata warm.dat " + " ".join(f"v(xgm.{node})" for node in FLOOR_NODES),
+             ".endc",
+             ".end", ""]
+    return "\n".join(lines)
+
+
+def settled_values(t, columns, window):
+    """Time average of each column over the last window of the record."""
+    t = numpy.asarray(t, dtype=float)
+    keep = t >= t[-1] - window
+    return [average(t[keep], numpy.asarray(column)[keep]) for column in columns]
+
+
+def tone_amplitude(t, values, frequency):
+    """Amplitude of one frequency's component over whole periods at the end of a record."""
+    t = numpy.asarray(t, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if t.size < 2 or t.shape != values.shape or not numpy.all(numpy.isfinite(values)):
+        raise MeasurementError("record missing or not finite")
+    periods = math.floor((t[-1] - t[0]) * frequency)
+    if periods < 1:
+        raise MeasurementError("record shorter than one period")
+    grid = numpy.linspace(t[-1] - periods / frequency, t[-1], 200 * periods + 1)
+    sampled = numpy.interp(grid, t, values)
+    angle = 2 * math.pi * frequency * grid
+    cosine = average(grid, sampled * numpy.cos(angle))
+    sine = average(grid, sampled * numpy.sin(angle))
+    return 2 * math.hypot(cosine, sine)
+
+
+def warm_state(header, netlist, workdir):
+    """Settled floor voltages and NF's ripple at the reference frequency, from one warm-up."""
+    key = (header, netlist)
+    if key not in _floor_cache:
+        run = Path(workdir) / "warm"
+        for step in WARM_STEPS:
+            try:
+                spicerun.run(warm_deck(header, netlist, step), run, "warm",
+                             allowed=("singular matrix",))
+                break
+            except spicerun.SimulationError as err:
+                if "timestep too small" not in str(err).lower() or step == WARM_STEPS[-1]:
+                    raise
+        columns = spicerun.read_table(run / "warm.dat", len(FLOOR_NODES))
+        state = dict(zip(FLOOR_NODES, settled_values(columns[0], columns[1:], 2 / F_REF)))
+        keep = columns[0] >= columns[0][-1] - 8 / F_REF
+        state["nf_ripple"] = tone_amplitude(columns[0][keep],
+                                            columns[1 + FLOOR_NODES.index("nf")][keep], F_REF)
+        _floor_cache[key] = state
+    return _floor_cache[key]
+
+
+def floor_start(header, netlist, workdir, instance="xgm"):
+    """.ic line with the servo's and filter's warmed-up voltages for the vco_gm instance.
+
+    A DC operating point cannot give them, because a switched capacitor passes no DC current.
+    """
+    values = warm_state(header, netlist, workdir)
+    return ".ic " + " ".join(f"v({instance}.{node})={values[node]:.6g}" for node in FLOOR_NODES)
+
+
 def band_curves(corner_header, netlist, workdir, bands, vctrl_points, guess=None, name="band"):
     """Measured frequency in Hz of each band at each VCTRL point, as {band: [f, ...]}.
 
@@ -312,11 +455,57 @@ def band_curves(corner_header, netlist, workdir, bands, vctrl_points, guess=None
         else:
             lengths, tmax = timing(F_GUESS, F_GUESS, len(points), TMAX_FREQUENCY)
         run = Path(workdir) / f"{name}{band}"
-        simulate(deck(corner_header, netlist, band, points, lengths, tmax, ["v(outp)-v(outn)"]),
+        start = [floor_start(corner_header, netlist, workdir)]
+        simulate(deck(corner_header, netlist, band, points, lengths, tmax, ["v(outp)-v(outn)"],
+                      start=start),
                  run, f"{name}{band}", tmax)
         columns = spicerun.read_table(run / f"band{band}.dat", 1)
         curves[band] = segment_frequencies(columns[0], columns[1], lengths)
     return curves
+
+
+def segment_averages(t, values, lengths, settle=SETTLE, start_up=START):
+    """Time average of a record over each VCTRL segment after it settles."""
+    t = numpy.asarray(t, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if t.shape != values.shape:
+        raise MeasurementError("record columns differ in length")
+    bounds = numpy.cumsum([0.0, *lengths])
+    if t.size < 2 or t[-1] < bounds[-1] * (1 - 1e-6):
+        raise MeasurementError("record ends before the last segment")
+    found = []
+    for index in range(len(lengths)):
+        start = bounds[index] + settle + (0 if index else start_up)
+        inside = (t >= start) & (t <= bounds[index + 1])
+        if numpy.count_nonzero(inside) < 2:
+            raise MeasurementError(f"segment {index}: no settled samples")
+        found.append(average(t[inside], values[inside]))
+    return found
+
+
+def kvco_run(header, netlist, workdir, band, points, expected):
+    """Frequencies and the current drawn from VREG by vco_gm and the ring at each VCTRL point."""
+    lengths, tmax = timing(*expected, len(points))
+    run = Path(workdir) / "kvco"
+    record = ["v(outp)-v(outn)", "i(vmgm)+i(vmring)"]
+    start = [floor_start(header, netlist, workdir)]
+    simulate(deck(header, netlist, band, points, lengths, tmax, record, start=start),
+             run, "kvco", tmax)
+    columns = spicerun.read_table(run / f"band{band}.dat", len(record))
+    return (segment_frequencies(columns[0], columns[1], lengths),
+            segment_averages(columns[0], columns[2], lengths))
+
+
+WEAK_INVERSION_SLOPE = 0.034
+SPUR_FLOOR = 1e-12
+
+
+def spur_dbc(relative_modulation, f_carrier, f_ref=F_REF):
+    """Sideband of a carrier whose frequency is modulated by relative_modulation at f_ref."""
+    if not (math.isfinite(relative_modulation) and relative_modulation >= 0) or f_carrier <= 0:
+        raise MeasurementError(f"bad modulation {relative_modulation}")
+    index = relative_modulation * f_carrier / f_ref
+    return 20 * math.log10(max(index / 2, SPUR_FLOOR))
 
 
 def guess_between(ends, bands):
@@ -342,8 +531,8 @@ def serving_span(guess, f_low=F_LOW, f_high=F_HIGH):
     return max(min(serving) - 1, 0), min(max(serving) + 1, BANDS - 1)
 
 
-POWER_SOURCES = {"ring": "vmring", "vco_gm": "vmgm", "cml2cmos_out": "vmbufout",
-                 "cml2cmos_div": "vmbufdiv"}
+POWER_SOURCES = {"ring": "vmring", "vco_gm": "vmgm", "vco_gm_vdd": "vmgmvdd",
+                 "cml2cmos_out": "vmbufout", "cml2cmos_div": "vmbufdiv"}
 
 
 def duty_run(corner_header, netlist, workdir, band, vctrl, f_expected, name):
@@ -356,7 +545,9 @@ def duty_run(corner_header, netlist, workdir, band, vctrl, f_expected, name):
     run = Path(workdir) / name
     record = ["v(clkout)", "v(outp)-v(outn)", "v(vreg)", "v(vdd)"]
     record += [f"i({source})" for source in POWER_SOURCES.values()]
-    simulate(deck(corner_header, netlist, band, [vctrl], lengths, tmax, record, divider=True),
+    start = [floor_start(corner_header, netlist, workdir)]
+    simulate(deck(corner_header, netlist, band, [vctrl], lengths, tmax, record, divider=True,
+                  start=start),
              run, name, tmax)
     columns = spicerun.read_table(run / f"band{band}.dat", len(record))
     t, clkout = columns[0], columns[1]
@@ -365,8 +556,8 @@ def duty_run(corner_header, netlist, workdir, band, vctrl, f_expected, name):
     vreg = average(t[keep], columns[3][keep])
     if abs(vreg / VREG - 1) > VREG_TOLERANCE:
         raise MeasurementError(f"VREG is {vreg:.3f} V, not {VREG} V")
-    supply = {"ring": columns[3], "vco_gm": columns[3], "cml2cmos_out": columns[4],
-              "cml2cmos_div": columns[4]}
+    supply = {"ring": columns[3], "vco_gm": columns[3], "vco_gm_vdd": columns[4],
+              "cml2cmos_out": columns[4], "cml2cmos_div": columns[4]}
     power = {}
     for index, (block, source) in enumerate(POWER_SOURCES.items()):
         current = columns[5 + index]
@@ -446,8 +637,12 @@ def figures(header, netlist, workdir):
     midpoints = {band: [math.sqrt(curves[band][0] * curves[band][1])] for band in swept}
     band_23 = band_nearest(midpoints, 23 * F_REF, 0)
     points = [VCTRL_LOW, PRESET - KVCO_STEP, PRESET, PRESET + KVCO_STEP, VCTRL_HIGH]
-    f = band_curves(header, netlist, workdir, [band_23], points, guess, name="kvco")[band_23]
+    f, load = kvco_run(header, netlist, workdir, band_23, points, guess[band_23])
     found["band_n23"] = band_23
+    for label, index in (("0v20", 0), ("0v35", 2), ("0v50", 4)):
+        found[f"vreg_load_{label}_ua"] = load[index] * 1e6
+    found["vreg_load_slope_ma_per_v"] = (load[4] - load[0]) / (points[4] - points[0]) * 1e3
+    found["vreg_load_range_ua"] = (max(load) - min(load)) * 1e6
     found["kvco_rel_per_v"] = relative_gain(f[1], f[2], f[3], KVCO_STEP)
     slopes = [(f[k + 1] - f[k]) / (points[k + 1] - points[k]) / math.sqrt(f[k] * f[k + 1])
               for k in range(len(points) - 1)]
@@ -455,6 +650,12 @@ def figures(header, netlist, workdir):
     found["kvco_rel_max_per_v"] = max(slopes)
     mean = sum(slopes) / len(slopes)
     found["kvco_flat_pct"] = 100 * max(abs(value - mean) for value in slopes) / mean
+
+    # REF on the floor: NF's ripple, and the spur it would give with the floor's whole current
+    # following NF at the steepest weak-inversion slope, 1 / (1.3 kT/q)
+    ripple = warm_state(header, netlist, workdir)["nf_ripple"]
+    found["floor_ripple_uv"] = ripple * 1e6
+    found["floor_spur_dbc"] = spur_dbc(ripple / WEAK_INVERSION_SLOPE, 23 * F_REF)
 
     # output duty cycle at both ends of the range
     worst = 0.0
@@ -499,20 +700,19 @@ def with_mismatch(netlist, seed):
 
 
 def startup_deck(header, netlist, stop, band=16):
-    """Cold start: the reference current turns on at 0, the ring supply 20 ns later, no kick."""
+    """Cold start: VDD and the enables rise together at 0, REF runs, and the ring gets no kick."""
+    enable = "pwl(0 0 1n {vdd})"
     lines = ["* oscillator cold start", header, netlist,
-             "vvdd vdd 0 {vdd}",
-             "ivref 0 iref pwl(0 0 5n 10u)",
-             "riref vdd iref 10meg",
-             f"vvreg vregsrc 0 pwl(0 0 20n 0 30n {VREG})",
-             f"rvreg vregsrc vreg {VREG_OHM}",
-             f"cvreg vreg 0 {VREG_CAP:.6g}",
+             f"vvdd vdd 0 {enable}",
+             *bias_lines(netlist, enable),
+             *supply_lines(netlist),
+             *reference_lines(netlist),
              f"vvctrl vctrlsrc 0 {PRESET}",
              f"rvctrl vctrlsrc vctrl {SOURCE_OHM}"]
     for name, bit in zip(["band4", "band3", "band2", "band1", "band0"], bits_of(band)):
         lines += [f"v{name} {name}src 0 {'{vdd}' if bit else 0}",
                   f"r{name} {name}src {name} {SOURCE_OHM}"]
-    lines += ["xgm vreg 0 vctrl iref itailgm vco_gm",
+    lines += ["xgm vdd vreg 0 vctrl iref vref ref itailgm vco_gm",
               "vmtail itailgm itail 0",
               "xring vreg 0 itail band4 band3 band2 band1 band0 outp outn ring",
               "xbufout vdd 0 outp outn clkout cml2cmos",
@@ -521,7 +721,7 @@ def startup_deck(header, netlist, stop, band=16):
               *divider_load_lines(""),
               "cw_itail itail 0 {cw*wring}",
               ".options method=trap",
-              f".tran {TMAX:.4g} {stop:.6g} 0 {TMAX:.4g} uic",
+              f".tran {TMAX:.4g} {stop:.6g} 0 {TMAX:.4g}",
               ".control",
               "run",
               "wrdata startup.dat v(outp)-v(outn) i(vmtail)",
@@ -530,9 +730,9 @@ def startup_deck(header, netlist, stop, band=16):
     return "\n".join(lines)
 
 
-def startup_figures(header, netlist, workdir, seed=1, stop=300e-9):
-    """Time from the ring supply's rise to full swing, and from the reference current's
-    turn-on until the tail current stays within 2% of its final value."""
+def startup_figures(header, netlist, workdir, seed=1, stop=500e-9):
+    """Time from power-up to the ring's full swing and until the tail current stays within 2%
+    of its final value."""
     run = Path(workdir) / "startup"
     simulate(startup_deck(header, with_mismatch(netlist, seed), stop), run, "startup", TMAX)
     t, swing, tail = spicerun.read_table(run / "startup.dat", 2)
@@ -547,7 +747,7 @@ def startup_figures(header, netlist, workdir, seed=1, stop=300e-9):
     grid = grid[99:]
     settled = numpy.mean(smooth[grid > stop - 5e-9])
     outside = numpy.flatnonzero(numpy.abs(smooth - settled) > 0.02 * abs(settled))
-    return {"ring_start_ns": (started - 30e-9) * 1e9,
+    return {"ring_start_ns": started * 1e9,
             "tail_settle_ns": grid[outside[-1]] * 1e9 if outside.size else 0.0,
             "tail_ua": settled * 1e6}
 

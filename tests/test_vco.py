@@ -258,3 +258,84 @@ def test_mismatch_goes_on_device_lines_only():
     assert 0 < abs(offset) < 4 * sigma
     assert vco.with_mismatch(netlist, 1) == vco.with_mismatch(netlist, 1)
     assert vco.with_mismatch(netlist, 1) != vco.with_mismatch(netlist, 2)
+
+
+# segment_averages and settled_values
+
+def test_each_segment_gives_its_own_average():
+    lengths = [2e-9, 1e-9, 1e-9]
+    t = numpy.arange(0, sum(lengths) + 1e-13, 1e-12)
+    values = numpy.select([t < 2e-9, t < 3e-9], [1.4e-3, 1.5e-3], 1.6e-3)
+    found = vco.segment_averages(t, values, lengths)
+    assert found == pytest.approx([1.4e-3, 1.5e-3, 1.6e-3], rel=1e-3)
+    falling = numpy.select([t < 2e-9, t < 3e-9], [1.6e-3, 1.5e-3], 1.4e-3)
+    found = vco.segment_averages(t, falling, lengths)
+    assert found == pytest.approx([1.6e-3, 1.5e-3, 1.4e-3], rel=1e-3)
+
+
+def test_segment_average_leaves_out_the_settling():
+    lengths = [2e-9, 1e-9]
+    t = numpy.arange(0, sum(lengths) + 1e-13, 1e-12)
+    values = numpy.where(t < 2e-9, 1.0, 2.0)
+    # a spike inside the second segment's settling time must not count
+    values[(t > 2e-9) & (t < 2e-9 + 0.8 * vco.SETTLE)] = 50.0
+    assert vco.segment_averages(t, values, lengths)[1] == pytest.approx(2.0)
+
+
+def test_segment_average_refuses_bad_records():
+    lengths = [2e-9, 1e-9]
+    t = numpy.arange(0, 3e-9 + 1e-13, 1e-12)
+    values = numpy.ones_like(t)
+    with pytest.raises(MeasurementError):
+        vco.segment_averages(t[:-600], values[:-600], lengths)
+    with pytest.raises(MeasurementError):
+        vco.segment_averages(t, values[:-1], lengths)
+    values[2500] = math.nan
+    with pytest.raises(MeasurementError):
+        vco.segment_averages(t, values, lengths)
+
+
+def test_settled_values_average_the_last_window():
+    t = numpy.linspace(0, 10e-9, 10001)
+    ramp = t / 10e-9
+    found = vco.settled_values(t, [ramp, 2 - ramp], 2e-9)
+    assert found == pytest.approx([0.9, 1.1], rel=1e-4)
+
+
+def test_floor_start_names_the_instance_nodes(monkeypatch):
+    monkeypatch.setitem(vco._floor_cache, ("header", "netlist"),
+                        {"x": 0.37, "g": 0.33, "nf": 0.31})
+    line = vco.floor_start("header", "netlist", "unused", instance="xcore.xgm")
+    assert line == ".ic v(xcore.xgm.x)=0.37 v(xcore.xgm.g)=0.33 v(xcore.xgm.nf)=0.31"
+
+
+# tone_amplitude and spur_dbc
+
+def test_tone_amplitude_of_a_known_ripple():
+    t = numpy.linspace(0, 40e-9, 40001)
+    ripple = 0.33 + 2e-6 * numpy.sin(2 * math.pi * vco.F_REF * t + 0.4)
+    assert vco.tone_amplitude(t, ripple, vco.F_REF) == pytest.approx(2e-6, rel=1e-3)
+    other = 0.33 + 2e-6 * numpy.sin(2 * math.pi * 2 * vco.F_REF * t)
+    assert vco.tone_amplitude(t, other, vco.F_REF) < 1e-8
+
+
+def test_tone_amplitude_refuses_bad_records():
+    t = numpy.linspace(0, 40e-9, 401)
+    with pytest.raises(MeasurementError):
+        vco.tone_amplitude(t[:3], numpy.zeros(3), vco.F_REF)
+    values = numpy.zeros_like(t)
+    values[7] = math.nan
+    with pytest.raises(MeasurementError):
+        vco.tone_amplitude(t, values, vco.F_REF)
+    with pytest.raises(MeasurementError):
+        vco.tone_amplitude(t, values[:-1], vco.F_REF)
+
+
+def test_spur_of_a_known_modulation():
+    # 1e-4 of 5.75 GHz at 250 MHz is an index of 2.3e-3, a sideband of 20 log(1.15e-3)
+    assert vco.spur_dbc(1e-4, 5.75e9) == pytest.approx(20 * math.log10(1.15e-3))
+    assert vco.spur_dbc(2e-4, 5.75e9) == pytest.approx(vco.spur_dbc(1e-4, 5.75e9) + 6.0206)
+    with pytest.raises(MeasurementError):
+        vco.spur_dbc(math.nan, 5.75e9)
+    with pytest.raises(MeasurementError):
+        vco.spur_dbc(-1e-4, 5.75e9)
