@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 from benches import measure, spicerun  # noqa: E402
 from benches import pd as pd_bench  # noqa: E402
 from benches import vco as vco_bench  # noqa: E402
-from model import fit, loop_model  # noqa: E402
+from model import corner_fit, fit, loop_model  # noqa: E402
 
 N = 23
 S_CODE = N - 16
@@ -727,9 +727,12 @@ def main(argv=None):
     beta = gain * N * F_REF * settle["vctrl_ripple_v"] / F_REF
     spur_vctrl = 20 * numpy.log10(max(beta / 2, 1e-15))
 
+    # The model compared with run 1 takes its detector, converter, pump and filter from block
+    # runs at this corner, and the oscillator from the same curve that run 1 used.
+    fitted = corner_fit.fit_loop_parts(header, netlist, work / "model_fit", corner)
     mismatch_pct, _ = loop_model.matched_step(
         work / "model", corner, settle["cycle_times"], settle["errors"], t_start=START_ERROR,
-        vco=tuple(coefficients), f_max=f_max, vctrl0=oscillator["vctrl"])
+        vco=tuple(coefficients), f_max=f_max, vctrl0=oscillator["vctrl"], fitted=fitted)
 
     full = transistor_run(header, netlist, work / "core", oscillator["band"], settle["vctrl"],
                           settle["vc1"], coefficients, delay,
@@ -758,6 +761,7 @@ def main(argv=None):
     figures.update({
         "vctrl_lock_v": settle["vctrl"],
         "step_mismatch_pct": mismatch_pct,
+        **corner_fit.summary(fitted),
         "start_freq_error_pct": full["start_freq_error_pct"],
         "vctrl_trim_mv": full["vctrl_trim_mv"],
         "count_ok": full["count_ok"],

@@ -343,22 +343,13 @@ def fd_threshold(header, netlist, workdir):
 
 # ---------------------------------------------------------------- everything
 
-def fit_corner(header, netlist, workdir, corner):
-    """Every parameter of the behavioural loop, measured at the corner of header and netlist.
-
-    Returns a plain dict. Band curves are cubics (Hz against V, ascending powers) keyed by band,
-    the detector curve is a pair of lists (time error in s with DIV late positive, mean current
-    in A), and the rest are numbers in SI units.
-    """
+def fit_loop_parts(header, netlist, workdir, corner):
+    """Detector, converter, pump, threshold and filter at the corner: every parameter of the
+    behavioural loop but the oscillator's, as a plain dict (see fit_corner)."""
     workdir = Path(workdir)
     corner_values = header_params(header)
     params = {"corner": corner, "vdd": corner_values["vdd"], "rvar": corner_values["rvar"],
               "cvar": corner_values["cvar"], "temp": corner_values.get("temp", math.nan)}
-
-    coefficients, measured, replaced = band_curves(header, netlist, workdir)
-    params["bands"] = coefficients
-    params["bands_replaced"] = replaced
-    params["band_points"] = {"vctrl": list(BAND_POINTS), "freq": measured}
 
     detector_cells = subset(netlist, present(netlist, pd.cells()))
     errors, currents = detector_curve(header, detector_cells, workdir)
@@ -380,6 +371,22 @@ def fit_corner(header, netlist, workdir, corner):
     params["t_precharge"] = float(preset["lpf_settle_ns"]) * 1e-9
     params["i_precharge"] = (params["cvar"] * params["c_zero"] * params["vpre"]
                              / max(params["t_precharge"], 1e-9))
+    return params
+
+
+def fit_corner(header, netlist, workdir, corner):
+    """Every parameter of the behavioural loop, measured at the corner of header and netlist.
+
+    Returns a plain dict. Band curves are cubics (Hz against V, ascending powers) keyed by band,
+    the detector curve is a pair of lists (time error in s with DIV late positive, mean current
+    in A), and the rest are numbers in SI units.
+    """
+    workdir = Path(workdir)
+    coefficients, measured, replaced = band_curves(header, netlist, workdir)
+    params = fit_loop_parts(header, netlist, workdir, corner)
+    params["bands"] = coefficients
+    params["bands_replaced"] = replaced
+    params["band_points"] = {"vctrl": list(BAND_POINTS), "freq": measured}
 
     params.update(pushing(header, netlist, workdir / "push", coefficients))
     if re.search(r"(?im)^\.subckt\s+ldo\b", netlist):
@@ -411,23 +418,36 @@ def load(path):
     return params
 
 
+SUMMARY = [
+    ("fit_bands_replaced", "bands_replaced", 1),
+    ("fit_i_eq_ma", "i_eq", 1e3),
+    ("fit_memory_pct", "memory", 100),
+    ("fit_tau_vi_ps", "tau_vi", 1e12),
+    ("fit_t_fd_ns", "t_fd", 1e9),
+    ("fit_i_fd_ma", "i_fd", 1e3),
+    ("fit_vpre_v", "vpre", 1),
+    ("fit_t_precharge_ns", "t_precharge", 1e9),
+    ("fit_k_push_per_v", "k_push", 1),
+    ("fit_g_ring_ma_per_v", "g_ring", 1e3),
+    ("fit_r_vreg_ohm", "r_vreg", 1),
+]
+
+
 def summary(params):
-    """The fitted numbers as "name = value" pairs for a bench's output."""
-    found = {
-        "fit_bands_replaced": params.get("bands_replaced", 0),
-        "fit_i_eq_ma": params["i_eq"] * 1e3,
-        "fit_memory_pct": params["memory"] * 100,
-        "fit_tau_vi_ps": params["tau_vi"] * 1e12,
-        "fit_t_fd_ns": params["t_fd"] * 1e9,
-        "fit_i_fd_ma": params["i_fd"] * 1e3,
-        "fit_vpre_v": params["vpre"],
-        "fit_t_precharge_ns": params["t_precharge"] * 1e9,
-        "fit_k_push_per_v": params["k_push"],
-        "fit_g_ring_ma_per_v": params["g_ring"] * 1e3,
-        "fit_r_vreg_ohm": params["r_vreg"],
-        "fit_r1_ohm": params["r_zero"] * params["rvar"],
-        "fit_c1_pf": params["c_zero"] * params["cvar"] * 1e12,
-    }
+    """The fitted numbers as "name = value" pairs for a bench's output.
+
+    The oscillator's and the supply's entries are left out when the fit did not make them
+    (fit_loop_parts); the detector's, pump's and filter's must be there.
+    """
+    optional = {"bands_replaced", "k_push", "g_ring", "r_vreg"}
+    found = {}
+    for name, key, scale in SUMMARY:
+        if key in params:
+            found[name] = params[key] * scale
+        elif key not in optional:
+            raise KeyError(f"fitted parameters lack {key}")
+    found["fit_r1_ohm"] = params["r_zero"] * params["rvar"]
+    found["fit_c1_pf"] = params["c_zero"] * params["cvar"] * 1e12
     errors, currents = params["pd_curve"]
     found["fit_pd_i_max_ua"] = max(currents) * 1e6
     found["fit_pd_i_min_ua"] = min(currents) * 1e6
