@@ -35,6 +35,15 @@ Nfn1 SF FB FM VSS nmos_lvt nfin=16 l=40n
 Nfn2 FM FA VSS VSS nmos_lvt nfin=16 l=40n
 Nflk SF VDD VDD VDD pmos_slvt nfin=4 l=20n
 
+* idle reset
+* SR and SF are only held by charge while their latch is armed and its input is low, which left
+* the whole loop without an operating point at ff. These stacks set both high while REF and FB
+* are both low, which in lock is only after the reset.
+Nrk1 RK FB VDD VDD pmos_lvt nfin=1 l=40n $ weak, so the input's edge wins within a few ps
+Nrk2 SR REF RK VDD pmos_lvt nfin=1 l=40n $ own input next to SR, so its edge cuts the path
+Nfk1 FK REF VDD VDD pmos_lvt nfin=1 l=40n $ mirror of the REF side, so no offset
+Nfk2 SF FB FK VDD pmos_lvt nfin=1 l=40n
+
 * common reset
 * Both currents run for the same five gate delays after the later edge, so no phase error is too
 * small to charge the capacitors, and both switches are fully on before the reset arrives.
@@ -101,4 +110,6 @@ Cw21 FT VSS {cw}
 Cw22 ENB VSS {cw}
 Cw23 RAE VSS {cw}
 Cw24 FAE VSS {cw}
+Cw25 RK VSS {cw}
+Cw26 FK VSS {cw}
 .ends pd
