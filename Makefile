@@ -25,8 +25,9 @@ signoff: all
 
 test: all unit signoff
 
+# The bench is run directly so that its progress lines show; make test judges it through signoff.
 loop: all
-	$(SIGNOFF) sim signoff/pll.toml loop --corner $(CORNER)
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py
 
 vco pd logic: all
 	$(SIGNOFF) sim signoff/pll.toml $@ --corner $(CORNER)

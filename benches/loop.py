@@ -31,6 +31,7 @@ SOURCE_OHM = 100
 
 # settling run
 SETTLE_STOP = 520e-9
+SETTLE_LONGEST = 1040e-9
 SETTLE_TMAX = 20e-12
 HOLD_MIN = 30
 # The hold's mean has stopped moving once the means of its two halves agree within a tenth of
@@ -380,7 +381,8 @@ print delay
     return spicerun.results(log, ["delay"])["delay"]
 
 
-def settling_run(header, netlist, work, coefficients, f_max, vctrl0, path_delay):
+def settling_run(header, netlist, work, coefficients, f_max, vctrl0, path_delay,
+                 stop=SETTLE_STOP):
     """Detector, converter, pumps, filter and bias on transistors; oscillator and divider fitted."""
     osdi = loop_model.compile_models()
     t_ref0 = 1e-9 + path_delay
@@ -421,7 +423,7 @@ CwDIV DIV 0 {{cw}}
 {latch_ic(netlist, "xpd")}
 {node_shunts(netlist, "Xpd pd" + chr(10) + "Xvi pd_vi" + chr(10) + "Xfd fd")}
 {CORE_OPTIONS}
-.tran 1p {SETTLE_STOP:.6e} 0 {SETTLE_TMAX * 1e12:g}p
+.tran 1p {stop:.6e} 0 {SETTLE_TMAX * 1e12:g}p
 .control
 save v(REF) v(DIV) v(VCTRL) v(VC1) v(VDP) v(VDN)
 run
@@ -682,6 +684,11 @@ def spur_only(header, netlist, work, oscillator):
     return 0
 
 
+def stage(text):
+    """A progress line on stderr, so that a run by hand shows where it is."""
+    print(f"loop: {text}", file=sys.stderr, flush=True)
+
+
 def model_bench(corner):
     """The model bench's figures, every one from the behavioural model fitted at the corner."""
     from model import bench as model_figures_bench
@@ -707,6 +714,7 @@ def main(argv=None):
     header = spicerun.header_for(corner)
     netlist = spicerun.cell_netlist(ALL_CELLS)
 
+    stage(f"{corner}: band search and band curve under the loop's own bias")
     oscillator = oscillator_fit(header, netlist, work / "fit")
     coefficients = oscillator["coefficients"]
     f_max = float(max(oscillator["curve"])) * 1.3
@@ -717,11 +725,21 @@ def main(argv=None):
     print(f"kvco_over_f = {fit.kvco_over_f(coefficients, oscillator['vctrl']):.4f}")
 
     if float(wring) != 1:
+        stage(f"{corner}: all-transistor run for the spur at wring = {wring}")
         return spur_only(header, netlist, work, oscillator)
 
+    stage(f"{corner}: run 1, settling with the fitted oscillator")
     delay = refbuf_delay(header, netlist, work / "path")
     settle = settling_run(header, netlist, work / "settle", coefficients, f_max,
                           oscillator["vctrl"], delay)
+
+    # A corner with a low crossover settles slowly, so an unsettled run is made again, once,
+    # twice as long, rather than read as unlocked.
+    if "static_error_ps" not in settle:
+        print(f"loop: settling run not settled in {SETTLE_STOP * 1e9:.0f} ns, running "
+              f"{SETTLE_LONGEST * 1e9:.0f} ns", file=sys.stderr, flush=True)
+        settle = settling_run(header, netlist, work / "settle_long", coefficients, f_max,
+                              oscillator["vctrl"], delay, stop=SETTLE_LONGEST)
 
     gain = fit.kvco_over_f(coefficients, settle["vctrl"])
     beta = gain * N * F_REF * settle["vctrl_ripple_v"] / F_REF
@@ -729,18 +747,23 @@ def main(argv=None):
 
     # The model compared with run 1 takes its detector, converter, pump and filter from block
     # runs at this corner, and the oscillator from the same curve that run 1 used.
+    stage(f"{corner}: model fitted from block runs, and its step response")
     fitted = corner_fit.fit_loop_parts(header, netlist, work / "model_fit", corner)
     mismatch_pct, _ = loop_model.matched_step(
         work / "model", corner, settle["cycle_times"], settle["errors"], t_start=START_ERROR,
         vco=tuple(coefficients), f_max=f_max, vctrl0=oscillator["vctrl"], fitted=fitted)
 
+    stage(f"{corner}: run 2, ten reference cycles on every transistor")
     full = transistor_run(header, netlist, work / "core", oscillator["band"], settle["vctrl"],
                           settle["vc1"], coefficients, delay,
                           state={"vdp": settle["vdp"], "vdn": settle["vdn"]})
 
     gm = converter_gain(header, netlist, work / "gm", settle["vctrl"])
     r1 = filter_resistor(header, netlist)
-    expected = [gm * r1 * error for error in full["case_errors"]]
+    # Each move is taken from VCTRL at the end of the zero-error case, which already holds that
+    # case's residual error (about -8 ps at ff), so the expected move is the change of error.
+    zero_error = full["zero_error_ps"] * 1e-12
+    expected = [gm * r1 * (error - zero_error) for error in full["case_errors"]]
     try:
         correction = measure.correction_ok(full["moves"], expected)
     except measure.MeasurementError as err:

@@ -41,8 +41,8 @@ Ports
 Block      Ports                                                       Levels
 =========  ==========================================================  ===============================================
 bias       VDD VSS EN IREF0 IREF1 IREF2 IREF3 VREF VPRE                VREF 0.37 V for the regulator, VPRE 0.37 V (weak)
-ldo        VDD VSS EN VREF VREG                                        VREG = 1.49 VREF (0.55 V), up to 6 mA of load
-vco_gm     VREG VSS VCTRL IREF ITAIL                                   ITAIL sourced from VREG into the ring
+ldo        VDD VSS EN VREF VREG                                        VREG = 1.49 VREF (0.55 V), 150 pF on chip, no series R
+vco_gm     VDD VREG VSS VCTRL IREF VREF REF ITAIL                      floor from a capacitor switched by REF, ITAIL into the ring
 ring       VREG VSS ITAIL BAND4 BAND3 BAND2 BAND1 BAND0 OUTP OUTN      BAND = 0 is the fastest band
 cml2cmos   VDD VSS INP INN OUT                                         OUT full swing, drives 20 fF or the prescaler
 prescaler  VDD VSS CK MC CNTEN OUT CNTCLK                              MC high divides by 3; CNTCLK = CK/4 while CNTEN

@@ -145,7 +145,9 @@ passed, and P1 to P5 came from a second reading of the revised plan.
        31 stays above 4.0 GHz at ff, 125 C. The fd_lpf bench fed the pump the same ideal source.
      - breaks the product
      - The bias block feeds vco_gm and the ldo in the vco bench, and the pump in the fd_lpf bench.
-       The ring's range is fixed at its cause, chosen by a written spread budget.
+       The floor current is referenced to a 108 fF capacitor switched by REF, with a servo holding
+       its node at VREF, so band 0 at the preset moves -4.8% and +6.9% for R and C at 1.2 and 0.8
+       where the old floor moved -27% and +38%.
      - vco bench rows ``range_low``, ``range_high``, ``band_overlap``, ``div_headroom``,
        ``preset_band0``, ``preset_band31`` at both temperatures and both wire loads;
        ``doc/spread_budget.rst``
@@ -153,14 +155,16 @@ passed, and P1 to P5 came from a second reading of the revised plan.
      - The regulator was stable only with a 4 nF output capacitor and a 1 ohm series resistor,
        neither of which can be built on chip.
      - breaks the product
-     - Compensation on chip with at most 200 pF on VREG in all and no series resistor.
-     - supply bench rows ``ldo_pm``, ``ldo_psrr``, ``ldo_error`` at the ring's own largest load,
-       with ``vreg_cap_pf`` printed
+     - Compensation on chip: the dominant pole is the output's, with 150 pF on VREG, and the pass
+       gate sits on 5 kohm to VDD so that it follows the supply. No series resistor.
+     - supply bench rows ``ldo_pm``, ``ldo_psrr``, ``ldo_error`` with the running ring as load
+       (band 0, VCTRL 0.50 V and the clamp), and the project row ``vreg_cap`` (at most 200 pF)
    * - D3
      - The model kept seed values for the detector, converter and pump. Only the oscillator was
        fitted, so the 8.6% agreement at tt was luck, and ss and ff missed by 59% and 54%.
      - breaks model_agreement
-     - Every model parameter is fitted from block runs at the same corner in the same script.
+     - Every model parameter is fitted from block runs at the same corner in the same script
+       (``model/corner_fit.py``). The gap is now 0.8% at tt and 5.2% at ss.
      - loop bench row ``model_agreement`` with the fitted parameters printed beside it
    * - D4
      - The detector's enable transient pushed VCTRL up about 2 mV whatever the phase error, and
@@ -193,9 +197,10 @@ passed, and P1 to P5 came from a second reading of the revised plan.
      - pd_vi's current lagged its held input by about 1 ns, so the first cycle delivered 75% of its
        charge, and the memory figure averaged only the end of the cycle.
      - degrades pm and the model
-     - Faster converter mirrors, the converter's pole measured and fitted into the model, memory
-       taken over the whole next cycle.
-     - pd bench ``memory_pct`` and the converter's pole
+     - The converter's pole is measured (180 to 195 MHz) and fitted into the model, and memory is
+       taken over the whole next cycle. Faster mirrors were tried and dropped, because they raised
+       the offset sigma by 24%.
+     - pd bench ``memory_pct``, ``hold_memory_pct``, ``pd_vi_pole_mhz``; model bench ``pm``
    * - D9
      - The spur row at wring 1 and 2 ran the whole loop twice at every corner.
      - breaks CI's budget
@@ -207,7 +212,8 @@ passed, and P1 to P5 came from a second reading of the revised plan.
      - breaks pm
      - A dummy tail in vco_gm takes the transconductor's complement, so VREG's load stays constant.
        Pushing and VREG's impedance are measured.
-     - supply bench ``vreg_z10_ohm`` and pushing; vco bench VREG current over the window
+     - project row ``vreg_load_flat`` of the vco bench (at most 100 uA over the window, worst
+       68 uA); supply bench ``vreg_z10_ohm`` and pushing, fitted into the model
    * - P2
      - Starting run 1 at VPRE makes it an acquisition of up to 4.6%, not the 50 ps step the row is
        defined on.
@@ -225,8 +231,11 @@ passed, and P1 to P5 came from a second reading of the revised plan.
      - A capacitance-referenced floor with a resistor-degenerated slope gives Kvco/f as 1/(RC), 0.69
        times at ss and 1.56 at ff.
      - keeps loop_locked at ss unmet
-     - The spread budget covers Kvco/f, and the slope's reference follows the floor's.
-     - vco bench ``kvco_rel_per_v`` at every corner; ``doc/spread_budget.rst``
+     - The spread budget covers Kvco/f. A degeneration servoed to a switched-capacitor replica was
+       tried and removed, because it compressed the curve at ff and 125 C and carried the
+       reference's ripple into the tail. Open: Kvco/f is 0.29 to 0.77 /V.
+     - vco bench ``kvco_rel_per_v`` at every corner; ``doc/spread_budget.rst``; listed as
+       ``loop_gain_spread``
    * - P5
      - A lock point up to 0.47 V plus 4% of drift reaches vco_gm's clamp.
      - loses lock over temperature
@@ -273,3 +282,49 @@ without it.
      - degrades lock time
      - The choice of c or c+1 sets CAL_FAIL when the count is more than 10% off.
      - logic bench: CAL_FAIL within 1.2 us of reset at 12% beyond band 0 and beyond band 31
+
+Review of this round's changes
+------------------------------
+
+Found while the first loop's faults were repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - A switched-capacitor floor has no DC operating point, so any deck that holds vco_gm and
+       starts from one gets a wrong floor.
+     - breaks every bench with the ring
+     - Each deck starts from a 400 ns power-up warm-up with REF running, and the servo's and
+       filter's voltages are loaded with ``.ic`` (``floor_start`` in the vco bench).
+     - vco, supply, loop and model benches
+   * - N2
+     - REF's and FB's buffers shared one subcircuit in the offset run, so both drew the same
+       mismatch and hid an offset source.
+     - hides an offset
+     - FB's buffer is drawn as its own copy.
+     - ``tests/test_pd.py``; pd bench ``offset_3sigma_ps``
+   * - N3
+     - With a 1 ps fall delay, a frequency-detector pulse under the threshold left the model's
+       delayed copy high, so UP and DN pulsed every cycle in lock and the logic never asserted LOCK.
+     - degrades lock_time in the model
+     - Both edges are delayed alike.
+     - model bench: LOCK asserts at tt, ss and ff
+   * - N4
+     - The converter's gain falls to 0.35 of tt at ss and rises to 2.2 times at ff, and Kvco/f
+       spreads from 0.29 to 0.77 /V, so the crossover runs from about 2 MHz (ss) to 22 MHz (ff).
+     - keeps the loop slow at ss and thin in margin at ff
+     - Open: the converter's gain and the slope should follow the switched-capacitor reference.
+     - model bench ``bw_corners`` and ``pm_corners``; listed as ``loop_gain_spread``
+   * - N5
+     - The acquisition from half a period of error takes VCTRL to within 0.05 V of both rails at
+       every corner, because the pump at about 3.4 times I_eq drives C1 alone.
+     - degrades div_headroom margin
+     - None yet. The divider's headroom is measured from band 0 at VCTRL = VDD, which covers it.
+     - model bench ``vctrl_min_v`` and ``vctrl_max_v``; vco bench ``div_headroom_pct``

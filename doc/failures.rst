@@ -95,6 +95,11 @@ Operating point of mismatch seeds at ff
    With mismatch drawn in the bias too, some seeds found no operating point at ff even with 1 Gohm
    shunts. A failed operating point now gets a last try with gmin stepping.
 
+Latch without a DC state in the whole loop
+   With EN gating only the arming, the latch nodes had no static path while armed with their input
+   low, and run 2 at ff found no operating point. Weak PMOS stacks now set both latches idle while
+   REF and FB are both low, which adds about 0.01 ps of offset.
+
 Bias and regulator
 ------------------
 
@@ -249,6 +254,34 @@ Thin band margins at the preset
    ss, -40 C with doubled wire loads, while band 31 had 8% to spare below 4.0 GHz. The fixed
    capacitor was cut to 24.5 fF, which leaves about 6% at both ends.
 
+Floor following the bias and the resistors
+   On the real bias the ring missed 6.0 GHz at ss, -40 C with doubled loads and 4.0 GHz at ff,
+   125 C, because the floor mirrored a current that goes as 1/(mu R^2) into capacitors that move
+   with R. The floor is now VREF over a switched capacitor clocked by REF, servoed and filtered.
+
+Servo holding the wrong voltage
+   The servo held its node at 0.21 V because VREF was not a port of vco_gm and floated. VREF is now
+   a port, fed from the bias.
+
+Servo ripple
+   With 0.2 pF on the servo's node the ripple was 19% and pushed the amplifier out of its linear
+   range, so the node averaged 0.40 V against 0.374 V. The node now has 2 pF and the first stage's
+   tail is a quarter of IREF.
+
+Warm-up of the floor
+   The warm-up's operating point failed at -40 C with VDD up and the enables low, and its transient
+   stopped on a small step at 100 ps and, at ff, at 40 ps. VDD and the enables now ramp together
+   from zero, at 40 ps steps with one retry at 10 ps.
+
+Degeneration servo dropped
+   A triode degeneration servoed to a switched-capacitor replica held Kvco/f to 0.43 to 0.52 /V at
+   ss, but it compressed the curve at ff and 125 C (0.14 /V) and carried the reference's ripple
+   into the tail. It was removed and the resistor kept, which leaves Kvco/f open.
+
+VREG low at ss
+   The vco bench stopped at ss and 125 C on VREG = 0.533 V, because VREF is low at that corner. The
+   bench's own tolerance now follows the regulator's 5% row.
+
 Closed loop
 -----------
 
@@ -291,8 +324,39 @@ Band curves measured on a bench reference current
    The vco bench feeds vco_gm from a 10 uA bench source, but the bias block gives 8.0 uA at ss. In
    the whole loop at ss the ring therefore ran far slower than the fitted curve, the free run asked
    for a 0.4 V trim of VCTRL, and the all-transistor run at ss shows no correction of the right
-   sign. Not fixed yet: the band curves for the loop must come from the ring on the real bias, and
-   the tail reference must follow the resistor spread less (listed in the pending file).
+   sign. The loop bench now measures the band curves with the bias, the regulator and REF feeding
+   the ring, and the floor follows a switched capacitor instead of the bias current.
+
+A lone DIV edge in run 2
+   The counter's first interval after its operating point is short, so a lone DIV edge charged one
+   sampling capacitor. REF now follows DIV from its first edge, and that interval is left out of
+   the count.
+
+Free-run frequency read high
+   The ring's period creeps for about 10 ns after the kick, so a short free run read it fast. The
+   free run lasts 12 ns and is read from 8 ns on.
+
+Switched-capacitor floor drifting in the free run
+   With REF idle in the free run, the new capacitance-referenced floor drifted and the trim
+   overshot. REF now runs in the free run with the detectors off.
+
+Hold mean still moving
+   Run 1's static error was the mean of a tail still drifting from -2.7 to -0.8 ps. The run is now
+   520 ns long, and the two halves of the hold must agree within 1 ps.
+
+Operating point without the deck-wide shunt
+   With 100 Gohm shunts the whole loop's operating point failed in the divider, the bank switches,
+   the buffers and the idle converter. 1 Gohm now goes only on the inside nodes of those cells, and
+   never on VCTRL, the held nodes or vco_gm.
+
+Unsettled loop at ss
+   At ss the settling run had not settled in 520 ns: the crossover is near 2 MHz, close to the
+   filter's zero at 1.4 MHz. An unsettled run is now made once more, 1040 ns long.
+
+Correction read against the wrong level at ff
+   At ff the zero-error case of run 2 sits at -8 ps, and the moves of the two step cases are taken
+   from VCTRL at the end of that case, so comparing them with the absolute errors read the ahead move
+   as 2.3 times too large. The expected moves now use each case's change of error from the zero case.
 
 Control logic
 -------------
@@ -316,24 +380,21 @@ Reset test missing a cycle of unknowns
    The reset test sampled the outputs at fixed times and could miss one cycle of x. It now checks
    every change of every output.
 
-A lone DIV edge in run 2
-   The counter's first interval after its operating point is short, so a lone DIV edge charged one
-   sampling capacitor. REF now follows DIV from its first edge, and that interval is left out of
-   the count.
+Model
+-----
 
-Free-run frequency read high
-   The ring's period creeps for about 10 ns after the kick, so a short free run read it fast. The
-   free run lasts 12 ns and is read from 8 ns on.
+Pushing run stuck at 1 GHz
+   The floor's fast start needs VREG to rise after the bias, which a 0.55 V source never does. The
+   pushing run now starts from the regulator-fed warm-up.
 
-Switched-capacitor floor drifting in the free run
-   With REF idle in the free run, the new capacitance-referenced floor drifted and the trim
-   overshot. REF now runs in the free run with the detectors off.
+Lock point rejected at ff
+   The cubic band curve dipped by about 1 MHz near 0.05 V. The fit now asks for exactly one rising
+   crossing of the target.
 
-Hold mean still moving
-   Run 1's static error was the mean of a tail still drifting from -2.7 to -0.8 ps. The run is now
-   520 ns long, and the two halves of the hold must agree within 1 ps.
+Threshold below the sweep at ff
+   The frequency detector's threshold is 0.32 ns at ff, below the lowest error swept. The sweep now
+   starts at 0.2 ns.
 
-Operating point without the deck-wide shunt
-   With 100 Gohm shunts the whole loop's operating point failed in the divider, the bank switches,
-   the buffers and the idle converter. 1 Gohm now goes only on the inside nodes of those cells, and
-   never on VCTRL, the held nodes or vco_gm.
+Search ending in band 0
+   CNTCLK was gated by a misnamed node in the model deck. It is gated by the enable the logic drives.
+

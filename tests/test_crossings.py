@@ -34,3 +34,11 @@ def test_table_without_status_fails():
 def test_empty_or_garbled_table_fails(text):
     with pytest.raises(crossings.ReportError):
         crossings.table_rows(text)
+
+
+def test_escaped_pipe_stays_in_its_cell():
+    line = ("| offset, \\|mean\\| + 3 sigma | at most 10 | 7.9 | ps | ff temp=125.0 | 7.9 | 7.9 | "
+            "met on the schematic |")
+    rows = crossings.table_rows("\n".join(TABLE.splitlines()[:2] + [line]))
+    assert rows[0]["Row"] == "offset, |mean| + 3 sigma"
+    assert rows[0]["Worst"] == "7.9"

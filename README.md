@@ -6,12 +6,16 @@ ASAP7 predictive FinFET kit at 0.7 V. From a 250 MHz reference it synthesises 4.
 whose held voltage a differential transconductor turns into filter current once a cycle. A
 complementary three-state frequency detector with its own pump helps during acquisition. The
 oscillator is a three-stage differential ring with symmetric loads on its own regulated 0.55 V
-supply, tuned by its tail current and set in one of 32 bands by a switched-capacitor bank.
+supply, tuned by its tail current and set in one of 32 bands by a switched-capacitor bank. Most
+of the tail is a floor current referenced to a capacitor switched by REF, so the ring's frequency
+follows the ratio of two capacitors rather than the bias current and the resistors. The control
+logic `pll_ctrl` (SystemVerilog) brings the blocks up, searches the band by counting CNTCLK against
+the reference, and detects lock and loss of lock.
 
 ```
  REFIN ─refbuf─┬───────────► pd ──VDP/VDN──► pd_vi ──► VCTRL ─ R1 ─ VC1 (C1), C2 on VCTRL
                │        ┌──► fd ──UP/DN────► fd_cp ───────────────► VC1
-               │       DIV ◄─ swallow ◄─ prescaler ◄─ cml2cmos ◄─ ring ◄─ vco_gm ◄─ VCTRL
+               │       DIV ◄─ swallow ◄─ prescaler ◄─ cml2cmos ◄─ ring ◄─ vco_gm ◄─ VCTRL, REF
                │                S<3:0>  MC     └─► CNTCLK (CK/4)   ▲ BAND<4:0>
                │                                                   └─ cml2cmos ─► CLKOUT
    bias ─► IREF0..3, VREF ─► ldo ─► VREG (ring, vco_gm);  VPRE ─► lpf precharge buffer
@@ -19,55 +23,66 @@ supply, tuned by its tail current and set in one of 32 bands by a switched-capac
 
 Every block is a hand-written SPICE subcircuit in `analog/` (one block a file), connected in
 `analog/pll_core.sp`. Ports, levels and the loop numbers are in `doc/blocks.rst`. The behavioural
-model (Verilog-A through OpenVAF, XSPICE) is in `model/`, the benches in `benches/`.
+model (Verilog-A through OpenVAF, XSPICE, the logic through d_cosim) is in `model/`, the logic in
+`logic/` and the benches in `benches/`.
 
 ## Results
 
 "Schematic" means the transistor netlists with estimated wire loads; "model" means the behavioural
-loop. Each row's limit is the specification's.
+loop fitted at the corner. Each row's limit is the specification's.
 
-All figures below come from the CI run of `signoff run signoff/pll.toml` on this revision, over
-tt, ss and ff (and, for the oscillator rows, -40 and 125 C and single and doubled ring wire loads),
-unless another run is named. "Worst" is the worst value over the runs that hold the row.
+The figures below come from `signoff sim signoff/pll.toml BENCH --corner tt,ss,ff` runs of this
+revision's benches, made while it was built (one run of each bench at each corner, and for the
+oscillator rows at -40 and 125 C and single and doubled ring wire loads). The CI run of
+`signoff run signoff/pll.toml` repeats them. "Worst" is the worst value over the runs that hold the
+row.
 
 | Row | Limit | Worst (where) | Worst at tt | Run | From |
 |---|---|---|---|---|---|
-| range_low | at most 4.0 GHz | 3.52 GHz (ff, 125 C) | 2.65 GHz | vco bench | schematic |
-| range_high | at least 6.0 GHz | 6.73 GHz (ss, 125 C, doubled loads) | 8.02 GHz | vco bench | schematic |
-| band_overlap | at least 10% | 42.8% (ss, 125 C, doubled loads) | 51.2% | vco bench | schematic |
-| div_headroom | at least 15% | 79% (ff, 125 C) | 127% | vco bench (divider checked to 20 GHz only) | schematic |
-| out_duty | at most 5% | 2.34% (ss, -40 C) | 1.42% | vco bench | schematic |
-| pd_offset (tt) | at most 10 ps | 8.46 ps | 8.46 ps | pd bench, 32 seeds, duty 40 and 60% | schematic |
-| static_error_window | at most 10 ps | **11.3 ps (ss), unmet** | 0.27 ps | pd bench | schematic |
-| pd_deadzone | at least 80% | 90.2% (ff) | 93.5% | pd bench | schematic |
-| bias_start | at most 200 ns | 102 ns (ss) | 66 ns | supply bench | schematic |
-| ldo_error | at most 5% | 2.51% (tt) | 2.51% | supply bench | schematic |
-| ldo_psrr | at least 20 dB | 23.3 dB (ss) | 25.0 dB | supply bench | schematic |
-| ldo_pm | at least 45 deg | 50.2 deg (ff) | 57.2 deg | supply bench | schematic |
+| range_low | at most 4.0 GHz | 3.20 GHz (ff, 125 C) | 2.61 GHz | vco bench | schematic |
+| range_high | at least 6.0 GHz | 6.83 GHz (ss, 125 C, doubled loads) | 8.26 GHz | vco bench | schematic |
+| band_overlap | at least 10% | 35.6% (ss, 125 C, doubled loads) | 52.2% | vco bench | schematic |
+| div_headroom | at least 15% | 93% (ff, 125 C) | 131% | vco bench (divider through cml2cmos, checked to 20 GHz only) | schematic |
+| out_duty | at most 5% | 2.40% (ss, -40 C) | 1.49% | vco bench | schematic |
+| pd_offset (tt) | at most 10 ps | 7.42 ps | 7.42 ps | pd bench, 32 seeds, duty 40 and 60% | schematic |
+| static_error_window | at most 10 ps | 2.76 ps (ss) | 0.20 ps | pd bench | schematic |
+| pd_deadzone | at least 80% | 92.9% (ff) | 96.0% | pd bench | schematic |
+| bias_start | at most 200 ns | 121 ns (ss) | 78 ns | supply bench, with the running ring as load | schematic |
+| ldo_error | at most 5% | 3.13% (ss) | 1.06% | supply bench | schematic |
+| ldo_psrr | at least 20 dB | 23.0 dB (ss, no load) | 30.5 dB | supply bench | schematic |
+| ldo_pm | at least 45 deg | 61.6 deg (ss, no load) | 74.3 deg | supply bench | schematic |
+| lock_time (tt) | at most 2 us | 1.99 us (N = 20) | 1.99 us | model bench, cold start with the logic | model |
+| bw_min, bw_max (tt) | 8 to 12 MHz | 9.46 to 9.96 MHz | 9.46 to 9.96 MHz | model bench, N = 16 to 24 | model |
+| pm (tt) | at least 55 deg | 57.3 deg | 57.3 deg | model bench | model |
 | loop_locked_tt | 1 | 1 | 1 | loop bench, runs 1 and 2 | fitted oscillator and dividers, the rest schematic (1); schematic (2) |
-| loop_locked | 1 at every corner | **0 (ss), unmet** | 1 | loop bench, runs 1 and 2 | as above |
-| static_phase_error | at most 10 ps | **not measured at ss (not settled)**; 0.74 ps at ff | 1.25 ps | loop bench, run 1 | fitted oscillator and dividers, the rest schematic |
-| ref_spur | at most -32 dBc | -58.6 dBc (ff) | -62.3 dBc | loop bench, run 2 | schematic |
-| model_agreement | at most 20% | **58.7% (ss), unmet**; 53.5% at ff | 8.6% | loop bench, run 1 against the model | model and schematic |
-| power_analog (tt) | at most 11 mW | 1.41 mW | 1.41 mW | loop bench, run 2 | schematic |
-| lock_time, bw_min, bw_max, pm | | not built yet | | model bench | model |
+| loop_locked | 1 at every corner | **0 (ss), unmet**: run 1's hold still moves by 1.04 ps after 1040 ns | 1 | loop bench, runs 1 and 2 | as above |
+| static_phase_error | at most 10 ps | **not measured at ss** (not settled); 0.39 ps at ff | 0.52 ps | loop bench, run 1 | fitted oscillator and dividers, the rest schematic |
+| ref_spur | at most -32 dBc | -64.9 dBc (ff) | -74.4 dBc | loop bench, run 2 | schematic |
+| ref_spur_2x | at most -32 dBc | -72.1 dBc (tt); -77.3 dBc at ss, ff left to the CI run | -72.1 dBc | loop bench, run 2, doubled ring loads | schematic |
+| model_agreement | at most 20% | 5.2% (ss); 4.8% at ff | 0.82% | loop bench, run 1 against the model fitted at the corner | model and schematic |
+| power_analog (tt) | at most 11 mW | 2.03 mW | 2.03 mW | loop bench, run 2 | schematic |
+| logic_pass, logic_reset | 0 | 0 | 0 | logic bench (Icarus), no corner | RTL |
 | jitter | at most 5 ps | not built yet | | noise budget | estimate |
-| logic_pass, logic_reset, flow rows, power_logic | | not built yet | | logic bench and flow | |
+| flow rows, power_logic | | not built yet | | logic's flow | |
 
 Run 1 of the loop bench is the settling run: the oscillator and dividers are the behavioural model
-fitted to the vco bench's band curve at that corner, every other block is transistors, and the loop
-starts at the preset band and VCTRL with a 50 ps phase error. Run 2 is ten reference cycles with every
-block on transistors, started in lock from run 1's VCTRL, with REF 20 ps ahead of DIV; it shows the
-divider's count of 23 in every cycle and VCTRL moving the right way, and gives the spur and the power.
-The whole loop on every transistor (`make loop-full`, recorded in `doc/loop_full.rst`) locked at tt
-with 1.13 ps of static phase error.
+fitted to the ring's band curve measured under the loop's own bias, regulator and options at that
+corner, every other block is transistors, and the loop starts at the band that the search picks at
+VPRE and the VCTRL that the curve predicts, with a 50 ps phase error. Run 2 is ten reference cycles
+with every block on transistors, started in lock from run 1's state with EN high: six at zero error
+(count, spur and power), then two with REF 20 ps ahead and two with it 20 ps behind, whose VCTRL
+moves must have opposite signs and sizes within a factor of two of the converter's gain times R1
+times the error.
 
-The project's own rows add band 0 reaching 6.0 GHz and band 31 reaching 4.0 GHz at the 0.35 V preset
-(worst 6.37 and 3.75 GHz), the frequency detector's threshold (0.32 to 0.81 ns, at most 1 ns), the
-filter's precharge, the pump's idle leakage, the divider's CNTCLK count at N = 23 (92) and its ratios,
-and a band step of at most 25% of a band's width, which is unmet (26 to 59%). How each margin moves
-with doubled ring wire loads is in `doc/wire_loads.rst`.
-
+The project's own rows add band 0 reaching 6.0 GHz and band 31 reaching 4.0 GHz at the preset
+(worst 6.58 and 3.42 GHz), the current that the oscillator draws from VREG staying within 100 uA
+over the window (worst 68 uA), the reference spur that the floor's switched capacitor can put on the
+tail (at most -45 dBc, worst -56 dBc), at most 200 pF on VREG (worst 180 pF at ss), the frequency
+detector's threshold (0.32 to 0.81 ns, at most 1 ns), the filter's precharge, the pump's idle
+leakage, the divider's CNTCLK count at N = 23 (92) and its ratios, and a band step of at most 25% of
+a band's width, which is unmet (25 to 66%). How the ring's frequency spreads over process, supply,
+temperature, R, C and wire loads is in `doc/spread_budget.rst`, and the model's fitted parameters
+are printed beside each loop and model figure.
 
 Rows not yet met, and parts of the specification not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints. Design failures met on the way are in `doc/failures.rst`, and
@@ -75,21 +90,32 @@ the review of the plan with the test that covers each fault is in `doc/design_re
 
 ## Known misses
 
-The loop does not yet hold at ss: the converter's transconductance halves at ss and 125 C and
-Kvco/f falls to 0.31 /V, so the crossover sits near the filter's zero, and the settling run has not
-settled after 340 ns. The band curves that start the loop are measured with a 10 uA bench reference,
-where the bias block gives 8.0 uA at ss, so the all-transistor run at ss starts far from 5.75 GHz.
-Model and transistors part by 59% (ss) and 54% (ff) of the step, against 20%.
+The loop's gain still spreads about ten to one over the corners. The detector's equivalent current
+is 0.25 mA at ss and 1.56 mA at ff against 0.71 mA at tt, and Kvco/f runs from 0.29 to 0.77 /V,
+because the converter's gain and the slope's degeneration do not follow the switched-capacitor
+reference as the floor does. At ss the model bench gives a 2.3 MHz crossover close to the filter's
+zero, so the settling run there needs about 1 us, and at ff it gives 22 MHz with 38 degrees of
+margin. These corners are held by stretch rows, since the specification binds bandwidth, margin and
+lock time at tt.
 
-The whole CI run took 35 minutes on 8 cores and 230 core-minutes, over the 200 core-minutes aimed
-for. Each loop bench run takes 14 to 22 minutes of one core (about 8 of them in the ten
-all-transistor cycles, at about 20 ms a time step for some 470 BSIM-CMG devices), against the 10
-minutes aimed for. `benches/cpu_report.py` prints the CPU time of every bench run after sign-off.
+The largest band step is 25 to 66% of a band's width against the project's 25%, and the ring drifts
+3.6 to 8.1% from -40 to 125 C at a fixed band and VCTRL against 2%. Both belong to the doubled-load
+and band-plan work that follows. VREG's impedance is above 5 ohm at tt and ss. The dummy tail keeps
+the ring's load on VREG constant instead, and the model takes the measured impedance and pushing.
+
+A loop bench run takes about 13 minutes of one core at tt, against the 10 aimed for, and the supply
+bench, which now runs the ring itself as the regulator's load, 8 to 16 minutes. `benches/cpu_report.py`
+prints the CPU time of every bench run after sign-off. The noise budget, the logic's flow, the four
+planted faults, the datasheet and `make drift` are not built yet, and `make loop-full` has not been
+rerun at this revision. `make crossings` has been run for the divider, pd and fd_lpf benches
+(`doc/crossings.rst`): the detector's offset reaches 11.6 and 12.2 ps with R and C spread against
+the devices, one mismatch seed of the pd bench finds no operating point at ss and -40 C, and the
+precharge run fails at ss with low R and C. These are listed in `signoff/pending`.
 
 ## Running it
 
-The project needs the ASAP7 kit under `$PDK_ROOT`, ngspice 45 with OSDI, OpenVAF and the sign-off
-command `signoff`, which judges every figure against the locked limits in `signoff/pll.limits.toml`.
+The project needs the ASAP7 kit under `$PDK_ROOT`, ngspice 45 with OSDI and XSPICE's d_cosim,
+OpenVAF, Icarus Verilog 13, Yosys with read_slang, and the sign-off command `signoff`, which judges every figure against the locked limits in `signoff/pll.limits.toml`.
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that every
 failure is on the pending list.
 
@@ -101,9 +127,10 @@ and the tests (unit tests of the measurement code, then `signoff run` on every b
 
     make setup test
 
-`.ci/run` calls `make test`. Other targets: `make vco`, `make pd` (one bench at `CORNER`, default
-tt) and `make loop-full`, which runs the whole loop on every transistor for about an hour and writes
-`doc/loop_full.rst`.
+`.ci/run` calls `make test`. Other targets: `make vco`, `make pd`, `make logic` (one bench at
+`CORNER`, default tt), `make loop-full`, which runs the whole loop on every transistor for about an
+hour and writes `doc/loop_full.rst`, and `make crossings`, which runs each block's shortest bench at
+the crossings of the ranges and writes `doc/crossings.rst`.
 
 ## Layout of the project
 
@@ -111,7 +138,8 @@ tt) and `make loop-full`, which runs the whole loop on every transistor for abou
 |---|---|
 | `analog/` | one SPICE subcircuit a block, and `pll_core.sp` above them |
 | `benches/` | the benches that `signoff` runs, and the measurement code |
-| `model/` | Verilog-A and XSPICE behavioural blocks and the model loop |
+| `logic/` | the control logic pll_ctrl in SystemVerilog and its testbenches |
+| `model/` | Verilog-A and XSPICE behavioural blocks, the fit at each corner and the model bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere |
 | `doc/` | block interfaces, design review, failures, the whole-loop record and plots |
