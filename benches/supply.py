@@ -255,26 +255,9 @@ def header_params(header):
     return params
 
 
-def subcircuit_table(netlist):
-    """{name: (ports, element lines)} of every subcircuit, continuation lines joined."""
-    table = {}
-    pattern = r"(?ims)^\.subckt\s+(\S+)([^\n]*(?:\n\+[^\n]*)*)\n(.*?)^\.ends"
-    for match in re.finditer(pattern, netlist):
-        ports = match.group(2).replace("\n+", " ").split()
-        lines = []
-        for line in match.group(3).splitlines():
-            line = line.split("$")[0].strip()
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            elif line and line[0] not in "*.":
-                lines.append(line)
-        table[match.group(1).lower()] = ([port.lower() for port in ports], lines)
-    return table
-
-
 def capacitance_on(netlist, cell, port, params):
     """Total capacitance in farads from one port of a cell, down through its subcircuits."""
-    table = subcircuit_table(netlist)
+    table = spicerun.subcircuits(netlist)
 
     def walk(name, node):
         if name not in table:
@@ -306,7 +289,7 @@ def capacitance_on(netlist, cell, port, params):
 # ---------------------------------------------------------------- decks
 
 def subckt_ports(netlist, cell):
-    table = subcircuit_table(netlist)
+    table = spicerun.subcircuits(netlist)
     if cell not in table:
         raise spicerun.SimulationError(f"{cell} subcircuit not found in the netlist")
     return table[cell][0]
