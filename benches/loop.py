@@ -32,6 +32,7 @@ SOURCE_OHM = 100
 # settling run
 SETTLE_STOP = 520e-9
 SETTLE_LONGEST = 1040e-9
+HELD_COMMON = 0.064  # the pd bench's held common mode, 62 to 65 mV over the corners
 SETTLE_TMAX = 20e-12
 HOLD_MIN = 30
 # The hold's mean has stopped moving once the means of its two halves agree within a tenth of
@@ -672,8 +673,13 @@ def spur_only(header, netlist, work, oscillator):
     from the fitted VCTRL and makes the zero-error case alone."""
     delay = refbuf_delay(header, netlist, work / "path")
     vctrl = oscillator["vctrl"]
+
+    # With no run 1 to take them from, the held voltages start at the detector's locked common
+    # mode, since at ff with doubled loads the operating point is not found without them.
+    held = {"vdp": HELD_COMMON, "vdn": HELD_COMMON}
     full = transistor_run(header, netlist, work / "core", oscillator["band"], vctrl, vctrl,
-                          oscillator["coefficients"], delay, plan=closed_plan(steps=False))
+                          oscillator["coefficients"], delay, state=held,
+                          plan=closed_plan(steps=False))
     print_figures({
         "count_ok": full["count_ok"],
         "start_freq_error_pct": full["start_freq_error_pct"],

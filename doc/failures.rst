@@ -358,6 +358,12 @@ Correction read against the wrong level at ff
    from VCTRL at the end of that case, so comparing them with the absolute errors read the ahead move
    as 2.3 times too large. The expected moves now use each case's change of error from the zero case.
 
+No operating point for the doubled-load spur run at ff
+   With doubled ring loads only the spur is run, so there is no run 1 to give the held voltages,
+   and at ff the all-transistor free run found no operating point (singular on the converter's trim
+   amplifier). The held voltages now start at the detector's locked common mode (64 mV), and the run
+   gives -64.3 dBc.
+
 Control logic
 -------------
 

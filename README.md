@@ -58,7 +58,7 @@ row.
 | loop_locked | 1 at every corner | **0 (ss), unmet**: run 1's hold still moves by 1.04 ps after 1040 ns | 1 | loop bench, runs 1 and 2 | as above |
 | static_phase_error | at most 10 ps | **not measured at ss** (not settled); 0.39 ps at ff | 0.52 ps | loop bench, run 1 | fitted oscillator and dividers, the rest schematic |
 | ref_spur | at most -32 dBc | -64.9 dBc (ff) | -74.4 dBc | loop bench, run 2 | schematic |
-| ref_spur_2x | at most -32 dBc | -72.1 dBc (tt); -77.3 dBc at ss, ff left to the CI run | -72.1 dBc | loop bench, run 2, doubled ring loads | schematic |
+| ref_spur_2x | at most -32 dBc | -64.3 dBc (ff) | -72.1 dBc | loop bench, run 2, doubled ring loads | schematic |
 | model_agreement | at most 20% | 5.2% (ss); 4.8% at ff | 0.82% | loop bench, run 1 against the model fitted at the corner | model and schematic |
 | power_analog (tt) | at most 11 mW | 2.03 mW | 2.03 mW | loop bench, run 2 | schematic |
 | logic_pass, logic_reset | 0 | 0 | 0 | logic bench (Icarus), no corner | RTL |
@@ -103,9 +103,10 @@ The largest band step is 25 to 66% of a band's width against the project's 25%, 
 and band-plan work that follows. VREG's impedance is above 5 ohm at tt and ss. The dummy tail keeps
 the ring's load on VREG constant instead, and the model takes the measured impedance and pushing.
 
-A loop bench run takes about 13 minutes of one core at tt, against the 10 aimed for, and the supply
-bench, which now runs the ring itself as the regulator's load, 8 to 16 minutes. `benches/cpu_report.py`
-prints the CPU time of every bench run after sign-off. The noise budget, the logic's flow, the four
+A loop bench run takes 13 to 17 minutes of one core, against the 10 aimed for, and the supply bench,
+which now runs the ring itself as the regulator's load, 8 to 15 minutes. The whole CI run on a clean
+clone used 185 core-minutes (about 35 minutes on 8 cores) against the 150 aimed for.
+`benches/cpu_report.py` prints the CPU time of every bench run after sign-off. The noise budget, the logic's flow, the four
 planted faults, the datasheet and `make drift` are not built yet, and `make loop-full` has not been
 rerun at this revision. `make crossings` has been run for the divider, pd and fd_lpf benches
 (`doc/crossings.rst`): the detector's offset reaches 11.6 and 12.2 ps with R and C spread against
