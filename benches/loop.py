@@ -674,12 +674,18 @@ def spur_only(header, netlist, work, oscillator):
     delay = refbuf_delay(header, netlist, work / "path")
     vctrl = oscillator["vctrl"]
 
-    # With no run 1 to take them from, the held voltages start at the detector's locked common
-    # mode, since at ff with doubled loads the operating point is not found without them.
-    held = {"vdp": HELD_COMMON, "vdn": HELD_COMMON}
-    full = transistor_run(header, netlist, work / "core", oscillator["band"], vctrl, vctrl,
-                          oscillator["coefficients"], delay, state=held,
-                          plan=closed_plan(steps=False))
+    # With no run 1 to give the held voltages, the operating point is found without them at tt
+    # and ss but not at ff with doubled loads, where they are started at the detector's locked
+    # common mode instead; at tt that start fails in turn, so the two are tried in this order.
+    try:
+        full = transistor_run(header, netlist, work / "core", oscillator["band"], vctrl, vctrl,
+                              oscillator["coefficients"], delay, plan=closed_plan(steps=False))
+    except spicerun.SimulationError as err:
+        stage(f"no operating point from a free start ({err}); held voltages at the common mode")
+        held = {"vdp": HELD_COMMON, "vdn": HELD_COMMON}
+        full = transistor_run(header, netlist, work / "core_held", oscillator["band"], vctrl,
+                              vctrl, oscillator["coefficients"], delay, state=held,
+                              plan=closed_plan(steps=False))
     print_figures({
         "count_ok": full["count_ok"],
         "start_freq_error_pct": full["start_freq_error_pct"],

@@ -361,8 +361,9 @@ Correction read against the wrong level at ff
 No operating point for the doubled-load spur run at ff
    With doubled ring loads only the spur is run, so there is no run 1 to give the held voltages,
    and at ff the all-transistor free run found no operating point (singular on the converter's trim
-   amplifier). The held voltages now start at the detector's locked common mode (64 mV), and the run
-   gives -64.3 dBc.
+   amplifier). Started with the held voltages at the detector's locked common mode (64 mV) the run
+   gives -64.3 dBc, but at tt that start found no operating point in turn. The free start is tried
+   first and the common-mode start only when it fails.
 
 Control logic
 -------------

@@ -32,7 +32,8 @@ def figures(log):
 def run_folder(spec, bench, corner, temp, wring):
     if bench == "vco":
         return spec / "vco" / f"{corner}_temp_{temp}_wring_{wring}"
-    return spec / "loop" / f"{corner}_wring_{wring}"
+    # The spur at the drawn loads is the loop bench's default run; doubled loads have their own.
+    return spec / "loop" / (corner if wring == 1 else f"{corner}_wring_{wring}")
 
 
 def margin(value, limit, sense):
