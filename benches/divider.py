@@ -1,9 +1,7 @@
 """Divider bench: the divider's cml2cmos, prescaler, swallow counter and reference buffer on transistors."""
 
-import argparse
 import math
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -373,23 +371,16 @@ def ratio_figures(header, netlist, workdir, ratios=(16, 20, 24)):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=spicerun.corner_from_env())
-    parser.add_argument("--temp", type=float, help="override the corner's temperature")
-    parser.add_argument("--vdd", type=float, help="override the corner's supply")
-    parser.add_argument("--workdir")
+    parser = spicerun.bench_parser(__doc__)
     parser.add_argument("--skip-max", action="store_true", help="leave out the frequency search")
     args = parser.parse_args(argv)
-    args.workdir = args.workdir or spicerun.default_workdir("divider", args.corner)
-
-    overrides = {key: value for key, value in (("temp", args.temp), ("vdd", args.vdd))
-                 if value is not None}
+    overrides = spicerun.bench_overrides(args)
     header = spicerun.header_for(args.corner, **overrides)
     netlist = spicerun.cell_netlist(CELLS)
     label = "_".join([args.corner] + [f"{key}{value:g}" for key, value in overrides.items()])
-    workdir = Path(args.workdir) / label
+    workdir = Path(args.workdir or spicerun.default_workdir("divider", args.corner)) / label
 
-    try:
+    def run():
         figures = count_run(header, netlist, workdir)
         figures.update(ratio_figures(header, netlist, workdir))
         figures.update(gate_run(header, netlist, workdir))
@@ -399,15 +390,9 @@ def main(argv=None):
         figures["div_ratio_ok"] = int(all(figures[f"ratio_ok_n{n}"] for n in (16, 20, 23, 24)))
         if not args.skip_max:
             figures["div_max_ghz"] = max_input_ghz(header, netlist, workdir)
-    except (spicerun.SimulationError, MeasurementError) as err:
-        print(f"divider: {err}", file=sys.stderr)
-        return 1
+        return figures
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-    return 0
+    return spicerun.report("divider", run)
 
 
 if __name__ == "__main__":

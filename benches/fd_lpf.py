@@ -1,7 +1,5 @@
 """Frequency detector, its pump and the filter's preset: threshold, pump current, leakage, precharge."""
 
-import argparse
-import resource
 import sys
 from pathlib import Path
 
@@ -346,29 +344,17 @@ def run_preset(header, netlist, workdir):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=spicerun.corner_from_env())
-    parser.add_argument("--temp", type=float, help="temperature in C, over the corner's")
-    parser.add_argument("--vdd", type=float, help="supply in V, over the corner's")
-    parser.add_argument("--workdir")
-    args = parser.parse_args(argv)
-    args.workdir = args.workdir or spicerun.default_workdir("fd_lpf", args.corner)
-    overrides = {key: value for key, value in (("temp", args.temp), ("vdd", args.vdd))
-                 if value is not None}
-    header = spicerun.header_for(args.corner, **overrides)
-    try:
-        found = run_detector(header, spicerun.cell_netlist(["fd", "fd_cp", "bias"]),
-                             args.workdir)
-        found.update(run_pump(header, spicerun.cell_netlist(["fd_cp", "bias"]), args.workdir))
-        found.update(run_preset(header, spicerun.cell_netlist(["bias", "lpf"]), args.workdir))
-    except (spicerun.SimulationError, MeasurementError) as err:
-        print(f"fd_lpf bench failed: {err}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-    return 0
+    args = spicerun.bench_parser(__doc__).parse_args(argv)
+    workdir = args.workdir or spicerun.default_workdir("fd_lpf", args.corner)
+    header = spicerun.header_for(args.corner, **spicerun.bench_overrides(args))
+
+    def run():
+        found = run_detector(header, spicerun.cell_netlist(["fd", "fd_cp", "bias"]), workdir)
+        found.update(run_pump(header, spicerun.cell_netlist(["fd_cp", "bias"]), workdir))
+        found.update(run_preset(header, spicerun.cell_netlist(["bias", "lpf"]), workdir))
+        return found
+
+    return spicerun.report("fd_lpf", run)
 
 
 if __name__ == "__main__":

@@ -223,6 +223,26 @@ def hold_shift_ps(errors, start):
     return float(numpy.mean(hold[hold.size - half:]) - numpy.mean(hold[:half])) * 1e12
 
 
+def settled_hold_start(errors, shift_ps, min_cycles, start=None):
+    """First cycle, from settle_index on, from which the hold's two halves agree within shift_ps.
+
+    A loop whose crossover sits near its filter's zero creeps on slowly after its drift has
+    fallen under the settle threshold, so the hold is moved later until its mean stops moving.
+    A record that leaves under min_cycles of such a hold has not settled.
+    """
+    errors = _series(errors, "errors", 4)
+    if not shift_ps > 0:
+        raise MeasurementError("shift_ps must be positive")
+    if min_cycles < 4:
+        raise MeasurementError("a hold needs at least four cycles")
+    first = settle_index(errors) if start is None else int(start)
+    for begin in range(max(first, 0), errors.size - min_cycles + 1):
+        if abs(hold_shift_ps(errors, begin)) <= shift_ps:
+            return begin
+    raise MeasurementError(f"no hold of {min_cycles} cycles whose mean moves by under "
+                           f"{shift_ps} ps")
+
+
 def window_mean(t, v, start, stop):
     """Time average of v from start to stop, interpolated at both ends."""
     t = _increasing(_series(t, "time", 2), "time", strict=False)

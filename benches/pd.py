@@ -1,9 +1,7 @@
 """Detector bench: pd and pd_vi on transistors, fed by bias and refbuf."""
 
-import argparse
 import math
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -690,38 +688,27 @@ def offset_figures(header, netlist, workdir, gain_a, start_cm, buffered=True):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=spicerun.corner_from_env())
-    parser.add_argument("--temp", type=float, help="override the corner's temperature")
-    parser.add_argument("--workdir")
+    parser = spicerun.bench_parser(__doc__, ("temp",))
     parser.add_argument("--no-seeds", action="store_true", help="leave out the mismatch run")
     parser.add_argument("--direct", action="store_true",
                         help="drive REF and FB through the source impedance alone, without refbuf")
     args = parser.parse_args(argv)
-    args.workdir = args.workdir or spicerun.default_workdir("pd", args.corner)
-
-    overrides = {} if args.temp is None else {"temp": args.temp}
-    header = spicerun.header_for(args.corner, **overrides)
+    header = spicerun.header_for(args.corner, **spicerun.bench_overrides(args))
     buffered = not args.direct
     netlist = spicerun.cell_netlist(cells(buffered) + ["lpf"])
-    workdir = Path(args.workdir) / (args.corner if args.temp is None else
-                                    f"{args.corner}_{args.temp:g}")
-    try:
+    workdir = (Path(args.workdir or spicerun.default_workdir("pd", args.corner))
+               / (args.corner if args.temp is None else f"{args.corner}_{args.temp:g}"))
+
+    def run():
         figures, gain_a, start_cm = main_figures(header, netlist, workdir, buffered)
         figures.update(window_figures(header, netlist, workdir, gain_a, start_cm, buffered))
         figures.update(enable_figures(header, netlist, workdir, buffered))
         if not args.no_seeds:
             figures.update(offset_figures(header, netlist, workdir, gain_a, start_cm,
                                           buffered))
-    except (spicerun.SimulationError, MeasurementError) as err:
-        print(f"pd: {err}", file=sys.stderr)
-        return 1
+        return figures
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-    return 0
+    return spicerun.report("pd", run)
 
 
 if __name__ == "__main__":

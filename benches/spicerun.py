@@ -1,8 +1,11 @@
 """Corner headers, ngspice runs and "name = value" results for the project's benches."""
 
+import argparse
 import os
 import re
+import resource
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -60,6 +63,53 @@ def default_workdir(bench, corner):
 
 def corner_from_env(default="tt"):
     return os.environ.get("SIGNOFF_CORNER", default)
+
+
+OVERRIDES = {"temp": "temperature in C, over the corner's",
+             "vdd": "supply in V, over the corner's",
+             "wring": "ring wire-load multiplier, over the corner's"}
+
+
+def bench_parser(description, overrides=("temp", "vdd")):
+    """A bench's command line: --corner, --workdir and the corner values it may override."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", default=corner_from_env())
+    for key in overrides:
+        parser.add_argument(f"--{key}", type=float, help=OVERRIDES[key])
+    parser.add_argument("--workdir")
+    return parser
+
+
+def bench_overrides(args):
+    """The corner values given on the command line, by name."""
+    return {key: getattr(args, key) for key in OVERRIDES
+            if getattr(args, key, None) is not None}
+
+
+def cpu_seconds(own=False):
+    """CPU time of the simulations so far, and of this process too with own set."""
+    usage = [resource.getrusage(resource.RUSAGE_CHILDREN)]
+    if own:
+        usage.append(resource.getrusage(resource.RUSAGE_SELF))
+    return sum(item.ru_utime + item.ru_stime for item in usage)
+
+
+def report(bench, measure_figures, errors=()):
+    """Runs a bench's measurement and prints its figures, then cpu_s; the exit code.
+
+    A simulation or measurement that fails prints its cause and gives 1, so that no figure of a
+    broken run is read.
+    """
+    from benches.measure import MeasurementError
+    try:
+        figures = measure_figures()
+    except (SimulationError, MeasurementError, *errors) as err:
+        print(f"{bench} bench failed: {err}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
 
 
 def header_for(corner, **overrides):

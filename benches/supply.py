@@ -1,8 +1,6 @@
 """Supply bench: bias and regulator start-up, regulation, rejection and loop margin under the ring."""
 
-import argparse
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -664,27 +662,11 @@ def figures(header, netlist, workdir):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=spicerun.corner_from_env())
-    parser.add_argument("--temp", type=float, help="temperature in C, over the corner's")
-    parser.add_argument("--vdd", type=float, help="supply in V, over the corner's")
-    parser.add_argument("--workdir")
-    args = parser.parse_args(argv)
-    args.workdir = args.workdir or spicerun.default_workdir("supply", args.corner)
-    overrides = {key: value for key, value in (("temp", args.temp), ("vdd", args.vdd))
-                 if value is not None}
-    header = spicerun.header_for(args.corner, **overrides)
+    args = spicerun.bench_parser(__doc__).parse_args(argv)
+    workdir = args.workdir or spicerun.default_workdir("supply", args.corner)
+    header = spicerun.header_for(args.corner, **spicerun.bench_overrides(args))
     netlist = spicerun.cell_netlist(CELLS)
-    try:
-        found = figures(header, netlist, args.workdir)
-    except (spicerun.SimulationError, MeasurementError) as err:
-        print(f"supply bench failed: {err}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-    return 0
+    return spicerun.report("supply", lambda: figures(header, netlist, workdir))
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
 """Oscillator bench: bias, regulator, vco_gm, ring, output buffers and prescaler on transistors."""
 
-import argparse
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -753,37 +751,23 @@ def startup_figures(header, netlist, workdir, seed=1, stop=500e-9):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=spicerun.corner_from_env())
-    parser.add_argument("--temp", type=float, help="temperature in C, over the corner's")
-    parser.add_argument("--wring", type=float, help="ring wire-load multiplier")
-    parser.add_argument("--workdir")
+    parser = spicerun.bench_parser(__doc__, ("temp", "wring"))
     parser.add_argument("--startup", action="store_true",
                         help="run the cold-start check alone, with mismatch seed 1")
     args = parser.parse_args(argv)
-    args.workdir = args.workdir or spicerun.default_workdir("vco", args.corner)
-    overrides = {}
-    if args.temp is not None:
-        overrides["temp"] = args.temp
-    if args.wring is not None:
-        overrides["wring"] = args.wring
-    header = spicerun.header_for(args.corner, **overrides)
+    workdir = args.workdir or spicerun.default_workdir("vco", args.corner)
+    header = spicerun.header_for(args.corner, **spicerun.bench_overrides(args))
     netlist = spicerun.cell_netlist(ring_cells())
-    try:
+
+    def run():
         if args.startup:
-            found = startup_figures(header, netlist, args.workdir)
-        else:
-            found = figures(header, netlist, args.workdir)
-    except (spicerun.SimulationError, MeasurementError) as err:
-        print(f"vco bench failed: {err}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    if not args.startup and "div_headroom_pct" not in found:
-        print("div_headroom_pct not printed: benches/divider.py is missing", file=sys.stderr)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-    return 0
+            return startup_figures(header, netlist, workdir)
+        found = figures(header, netlist, workdir)
+        if "div_headroom_pct" not in found:
+            print("div_headroom_pct not printed: benches/divider.py is missing", file=sys.stderr)
+        return found
+
+    return spicerun.report("vco", run)
 
 
 if __name__ == "__main__":

@@ -346,6 +346,48 @@ def test_hold_shift_refuses_a_short_or_bad_hold(errors, start):
         measure.hold_shift_ps(errors, start)
 
 
+# settled hold
+
+def creeping(offset, creep, cycles, tau_cycles=40):
+    """A fast 40 ps step response and a slow creep of creep ps, both ending at offset ps."""
+    k = numpy.arange(cycles)
+    return (offset + 40 * numpy.exp(-k / 5) + creep * numpy.exp(-k / tau_cycles)) * PS
+
+
+@pytest.mark.parametrize("creep", [8.0, -8.0])
+def test_settled_hold_waits_for_the_creep(creep):
+    # The creep drifts under 0.1 ps a cycle throughout, so settle_index passes over it.
+    errors = creeping(-2.0, creep, 160)
+    start = measure.settled_hold_start(errors, 1.0, 30)
+    assert measure.settle_index(errors) + 5 < start < 80
+    assert abs(measure.hold_shift_ps(errors, start)) <= 1.0
+    assert abs(measure.hold_shift_ps(errors, start - 1)) > 1.0
+    early = measure.static_error_ps(errors, measure.settle_index(errors))
+    late = measure.static_error_ps(errors, start)
+    assert abs(late - 2.0) < 1.0
+    assert abs(late - 2.0) < abs(early - 2.0)
+
+
+def test_settled_hold_of_a_flat_record_starts_at_once():
+    assert measure.settled_hold_start(numpy.full(40, 4 * PS), 1.0, 30) == 0
+
+
+def test_settled_hold_takes_a_given_start():
+    errors = creeping(0.0, 8.0, 160)
+    assert measure.settled_hold_start(errors, 1.0, 30, start=100) == 100
+
+
+@pytest.mark.parametrize("errors, shift, cycles", [
+    (creeping(-2.0, 20.0, 70, tau_cycles=100), 1.0, 30),
+    (creeping(-2.0, 8.0, 160), 0.0, 30),
+    (numpy.full(40, 4 * PS), 1.0, 3),
+    ([0.0, math.nan, 0.0, 0.0, 0.0], 1.0, 4),
+])
+def test_settled_hold_refuses_an_unsettled_or_bad_record(errors, shift, cycles):
+    with pytest.raises(MeasurementError):
+        measure.settled_hold_start(errors, shift, cycles)
+
+
 # window mean
 
 def test_window_mean_of_a_ramp_between_samples():
