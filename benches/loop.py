@@ -30,14 +30,20 @@ CURVE_POINTS = 5
 SOURCE_OHM = 100
 
 # settling run
-SETTLE_STOP = 520e-9
-SETTLE_LONGEST = 1040e-9
 HELD_COMMON = 0.064  # the pd bench's held common mode, 62 to 65 mV over the corners
-SETTLE_TMAX = 20e-12
+SETTLE_TMAX = 50e-12
 HOLD_MIN = 30
 # The hold's mean has stopped moving once the means of its two halves agree within a tenth of
 # the static-error limit.
 HOLD_SHIFT_PS = 1.0
+
+# Run 1 is as long as the fitted model needs, from the same start, before the reading of its
+# settled hold stays within SETTLE_TOLERANCE_PS of its final one, and SETTLE_MARGIN longer for
+# the transistors, which settled up to 12% later than the model over the corners.
+SETTLE_TOLERANCE_PS = 0.5
+SETTLE_MARGIN = 1.25
+SETTLE_SHORTEST = 60
+SETTLE_LONGEST = 260
 
 # all-transistor run: zero error, then REF ahead, then REF behind
 STEP_ERROR = 20e-12
@@ -382,9 +388,26 @@ print delay
     return spicerun.results(log, ["delay"])["delay"]
 
 
-def settling_run(header, netlist, work, coefficients, f_max, vctrl0, path_delay,
-                 stop=SETTLE_STOP):
+def settling_cycles(work, corner, coefficients, f_max, vctrl0, path_delay, fitted):
+    """Run 1's length in reference cycles, from the fitted model's own settling from run 1's
+    start; the longest length where the model has not settled within it."""
+    _, errors, _ = loop_model.step_response(
+        work, corner, t_start=START_ERROR, t_ref0=1e-9 + path_delay,
+        tstop=SETTLE_LONGEST * T_REF + 2e-9, vco=tuple(coefficients), f_max=f_max,
+        vctrl0=vctrl0, fitted=fitted)
+    try:
+        model = measure.settled_length(errors[:SETTLE_LONGEST], HOLD_SHIFT_PS, HOLD_MIN,
+                                       SETTLE_TOLERANCE_PS)
+    except measure.MeasurementError as err:
+        stage(f"the model has not settled in {SETTLE_LONGEST} cycles ({err})")
+        return SETTLE_LONGEST, SETTLE_LONGEST
+    cycles = int(numpy.ceil(SETTLE_MARGIN * model))
+    return min(max(cycles, SETTLE_SHORTEST), SETTLE_LONGEST), model
+
+
+def settling_run(header, netlist, work, coefficients, f_max, vctrl0, path_delay, cycles):
     """Detector, converter, pumps, filter and bias on transistors; oscillator and divider fitted."""
+    stop = cycles * T_REF
     osdi = loop_model.compile_models()
     t_ref0 = 1e-9 + path_delay
     c0, c1, c2, c3 = coefficients
@@ -441,13 +464,7 @@ wrdata settle.txt v(REF) v(DIV) v(VCTRL) v(VC1) v(VDP) v(VDN)
     found = {"t_ref0": t_ref0, "cycle_times": cycle_times, "errors": errors,
              "start_error_ps": errors[0] * 1e12, "locked": 0}
     try:
-        start = measure.settle_index(errors)
-        if errors.size - start < HOLD_MIN:
-            raise measure.MeasurementError(f"hold of {errors.size - start} cycles, "
-                                           f"{HOLD_MIN} needed")
-        shift = measure.hold_shift_ps(errors, start)
-        if abs(shift) > HOLD_SHIFT_PS:
-            raise measure.MeasurementError(f"the hold's mean still moves by {shift:.2f} ps")
+        start = measure.settled_hold_start(errors, HOLD_SHIFT_PS, HOLD_MIN)
     except measure.MeasurementError as err:
         # Not settled within the run: no static error is given, and the all-transistor run
         # starts from the last cycles' state.
@@ -697,8 +714,10 @@ def spur_only(header, netlist, work, oscillator):
 
 
 def stage(text):
-    """A progress line on stderr, so that a run by hand shows where it is."""
-    print(f"loop: {text}", file=sys.stderr, flush=True)
+    """A progress line on stderr, with the CPU time so far, so that a run by hand shows where it
+    is and where the time goes."""
+    print(f"loop: {text} (cpu {spicerun.cpu_seconds(own=True):.0f} s)", file=sys.stderr,
+          flush=True)
 
 
 def model_bench(corner):
@@ -740,27 +759,24 @@ def main(argv=None):
         stage(f"{corner}: all-transistor run for the spur at wring = {wring}")
         return spur_only(header, netlist, work, oscillator)
 
-    stage(f"{corner}: run 1, settling with the fitted oscillator")
+    # The model takes its detector, converter, pump and filter from block runs at this corner,
+    # and the oscillator from the same curve that run 1 uses. Its settling from run 1's start
+    # sets run 1's length, since a corner with a low crossover settles slowly.
+    stage(f"{corner}: model fitted from block runs, and its step response")
     delay = refbuf_delay(header, netlist, work / "path")
-    settle = settling_run(header, netlist, work / "settle", coefficients, f_max,
-                          oscillator["vctrl"], delay)
+    fitted = corner_fit.fit_loop_parts(header, netlist, work / "model_fit", corner)
+    cycles, model_cycles = settling_cycles(work / "model_lead", corner, coefficients, f_max,
+                                           oscillator["vctrl"], delay, fitted)
 
-    # A corner with a low crossover settles slowly, so an unsettled run is made again, once,
-    # twice as long, rather than read as unlocked.
-    if "static_error_ps" not in settle:
-        print(f"loop: settling run not settled in {SETTLE_STOP * 1e9:.0f} ns, running "
-              f"{SETTLE_LONGEST * 1e9:.0f} ns", file=sys.stderr, flush=True)
-        settle = settling_run(header, netlist, work / "settle_long", coefficients, f_max,
-                              oscillator["vctrl"], delay, stop=SETTLE_LONGEST)
+    stage(f"{corner}: run 1, {cycles} cycles with the fitted oscillator "
+          f"(the model settles in {model_cycles})")
+    settle = settling_run(header, netlist, work / "settle", coefficients, f_max,
+                          oscillator["vctrl"], delay, cycles)
 
     gain = fit.kvco_over_f(coefficients, settle["vctrl"])
     beta = gain * N * F_REF * settle["vctrl_ripple_v"] / F_REF
     spur_vctrl = 20 * numpy.log10(max(beta / 2, 1e-15))
 
-    # The model compared with run 1 takes its detector, converter, pump and filter from block
-    # runs at this corner, and the oscillator from the same curve that run 1 used.
-    stage(f"{corner}: model fitted from block runs, and its step response")
-    fitted = corner_fit.fit_loop_parts(header, netlist, work / "model_fit", corner)
     mismatch_pct, _ = loop_model.matched_step(
         work / "model", corner, settle["cycle_times"], settle["errors"], t_start=START_ERROR,
         vco=tuple(coefficients), f_max=f_max, vctrl0=oscillator["vctrl"], fitted=fitted)
@@ -787,6 +803,8 @@ def main(argv=None):
         "locked": locked,
         "settle_locked": settle["locked"],
         "start_error_ps": settle["start_error_ps"],
+        "settle_run_ns": cycles * T_REF * 1e9,
+        "settle_model_ns": model_cycles * T_REF * 1e9,
     }
     for name in ("settle_ns", "hold_cycles", "hold_shift_ps"):
         if name in settle:

@@ -243,6 +243,38 @@ def settled_hold_start(errors, shift_ps, min_cycles, start=None):
                            f"{shift_ps} ps")
 
 
+
+def settled_length(errors, shift_ps, min_cycles, tolerance_ps):
+    """Shortest record, in cycles, whose settled hold and that of every longer record read within
+    tolerance_ps of the whole record's reading.
+
+    The reading is the mean over the hold that settled_hold_start gives for the record cut at
+    that length. A loop that rings slowly reads a settled hold early in its last swing, so the
+    length is taken where the reading has stopped moving, not where a hold is first found.
+    """
+    errors = _series(errors, "errors", 4)
+    if not tolerance_ps > 0:
+        raise MeasurementError("tolerance_ps must be positive")
+
+    def reading(length):
+        try:
+            start = settled_hold_start(errors[:length], shift_ps, min_cycles)
+        except MeasurementError:
+            return None
+        return float(numpy.mean(errors[start:length])) * 1e12
+
+    final = reading(errors.size)
+    if final is None:
+        raise MeasurementError(f"the whole record of {errors.size} cycles has not settled")
+    length = errors.size
+    while length > min_cycles:
+        value = reading(length - 1)
+        if value is None or abs(value - final) > tolerance_ps:
+            break
+        length -= 1
+    return length
+
+
 def window_mean(t, v, start, stop):
     """Time average of v from start to stop, interpolated at both ends."""
     t = _increasing(_series(t, "time", 2), "time", strict=False)

@@ -147,6 +147,58 @@ of RGM, with its gate servoed so that a replica stack carries a quarter of the f
 curve above 0.35 V (Kvco/f 0.14 per volt) and carried the servo's 250 MHz ripple into the tail
 current, so it was set aside and RGM stays.
 
+Detector gain
+-------------
+
+The loop gain is the detector's gain, times the converter's transconductance, times R1 and
+Kvco/f. Both the detector's ramp current and the converter's tail come from the bias block today,
+so the ramp moves as the bias current over the sampling capacitor, and the converter's
+transconductance moves with the bias current and with temperature. Over the corners the product
+(the detector's equivalent current) spreads six to one, which is most of the loop gain's spread.
+
+We ran the pd bench once more with the detector's and the converter's reference pins fed by bench
+sources of cvar times 10 uA, standing in for a current referenced to a capacitor, as vco_gm's floor
+is. That run used bench sources, so it is an exploration and no row's figure. The other columns
+are the pd bench's own figures from the clean-clone CI run of the previous revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain on the bias (mV/ps)
+     - Gain, capacitance reference (mV/ps)
+     - I_eq on the bias (mA)
+     - I_eq, capacitance reference (mA)
+     - t_lin on the bias (ps)
+     - t_lin, capacitance reference (ps)
+   * - tt
+     - 1.51
+     - 1.54
+     - 0.71
+     - 0.73
+     - 92
+     - 90
+   * - ss
+     - 1.02
+     - 1.26
+     - 0.25
+     - 0.34
+     - 194
+     - 145
+   * - ff
+     - 2.09
+     - 1.65
+     - 1.56
+     - 1.05
+     - 52
+     - 60
+
+A capacitance-referenced current narrows the detector's gain from 0.67 to 1.38 times its typical
+value down to 0.82 to 1.07, and the equivalent current from six to one down to three to one. The
+converter's transconductance per unit of tail current is then the larger term left: at ss it is
+about half its typical value. Taking the detector's reference from vco_gm's switched capacitor, and
+a converter whose transconductance holds at 0.665 V and 125 C, is the next step for the loop gain.
+
 Lock point's travel
 -------------------
 

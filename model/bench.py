@@ -29,6 +29,9 @@ COLD_RATIOS = (16, 20, 24)
 COLD_STOP = 3.0e-6
 PROBE_STOP = 1.2e-6
 TMAX = 5e-12
+PROBE_TMAX = 20e-12
+PROBE_MARGIN = 2 * T_REF
+HOLD_CYCLES = 32
 STEP_N = 20
 STEP = 50e-12
 STEP_CYCLES = 60
@@ -96,8 +99,12 @@ def constant_bits(names, value):
     return lines
 
 
-def cold_deck(params, n, image, theta0, tstop):
-    """Cold start: reset, an NDIV write of n, then the logic's own sequence to lock."""
+def cold_deck(params, n, image, theta0, tstop, tmax=TMAX, stop=None):
+    """Cold start: reset, an NDIV write of n, then the logic's own sequence to lock.
+
+    With stop set to "release" the run ends PROBE_MARGIN after EN_PD rises, and with "lock"
+    HOLD_CYCLES reference cycles after LOCK rises; tstop bounds it either way.
+    """
     vdd = params["vdd"]
     release_reset = T_REF0 + 1.5 * T_REF
     write_on, write_off = T_REF0 + 3.5 * T_REF, T_REF0 + 4.5 * T_REF
@@ -111,6 +118,20 @@ def cold_deck(params, n, image, theta0, tstop):
     words = band_params(params)
     oscillator = "\n".join("+ " + " ".join(words[k:k + 4]) for k in range(0, len(words), 4))
     memory = min(max(params["memory"], loop_model.MEMORY_RANGE[0]), loop_model.MEMORY_RANGE[1])
+    ending, saved = [], ["v(ref)", "v(div)", "v(vctrl)", "v(alock)", "v(aen_pd)"]
+    saved += [f"v(aband{k})" for k in range(5)]
+    if stop is not None:
+        source, delay = {"release": ("den_pd", PROBE_MARGIN),
+                         "lock": ("dlock", HOLD_CYCLES * T_REF)}[stop]
+        ending = ["* end of the run, a fixed count of cycles after the event",
+                  f"Astop {source} dstop stop_delay",
+                  f".model stop_delay d_buffer(rise_delay={delay:.6e} fall_delay=1p)",
+                  "Astopdac [dstop] [astop] dac_logic"]
+        saved.append("v(astop)")
+    final = []
+    for k in range(5):
+        final += [f"let final_band{k} = v(aband{k})[length(v(aband{k})) - 1]",
+                  f"print final_band{k}"]
     lines = [
         f"* Oranis-Ring behavioural cold start at N = {n}",
         f".param vdd={vdd} rvar={params['rvar']} cvar={params['cvar']}",
@@ -204,12 +225,15 @@ def cold_deck(params, n, image, theta0, tstop):
         f".model pre_fit preset_buf vpre={params['vpre']:.6g} i_max={params['i_precharge']:.6g}",
         ".ic v(vctrl)=0 v(vc1)=0",
         "",
+        *ending,
         ".options method=trap",
-        f".tran 1p {tstop:.6e} 0 {TMAX:g}",
+        f".tran 1p {tstop:.6e} 0 {tmax:g}",
         ".control",
+        "save " + " ".join(saved),
+        *([f"stop when v(astop) > {vdd / 2:g}"] if stop is not None else []),
         "run",
         "wrdata cold.txt v(ref) v(div) v(vctrl) v(alock) v(aen_pd) v(aband4)",
-        *[f"meas tran final_band{k} find v(aband{k}) at={tstop:.6e}" for k in range(5)],
+        *final,
         ".endc",
         ".end",
         ""]
@@ -224,15 +248,18 @@ def oscillator_limits(params):
     return max(0.5 * slow, 0.2e9), 1.2 * fast
 
 
-def cold_run(workdir, params, n, image, theta0, tstop):
+def cold_run(workdir, params, n, image, theta0, tstop, tmax=TMAX, stop=None):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     link = workdir / image.name
     if link.resolve() != image.resolve():
         link.unlink(missing_ok=True)
         link.symlink_to(image.resolve())
-    log = spicerun.run(cold_deck(params, n, image, theta0, tstop), workdir, name="cold",
-                       osdi=loop_model.compile_models())
+    # The stop is the deck's own breakpoint, which ngspice reports as "doAnalyses: pause
+    # requested"; the record up to it is complete.
+    log = spicerun.run(cold_deck(params, n, image, theta0, tstop, tmax, stop), workdir,
+                       name="cold", osdi=loop_model.compile_models(),
+                       allowed=("pause requested",) if stop else ())
     time, ref, div, vctrl, lock, enable, search = spicerun.read_table(workdir / "cold.txt", 6)
     found = spicerun.results(log, [f"final_band{k}" for k in range(5)])
     band = sum(int(found[f"final_band{k}"] > params["vdd"] / 2) << k for k in range(5))
@@ -294,18 +321,28 @@ def lock_time(time, ref, div, lock, release, vdd, window_ps=LOCK_WINDOW_PS):
 
 
 def cold_start(workdir, params, n, image):
-    """Two runs: one finds the DIV phase at release, the second releases half a period off."""
+    """Two runs: one finds the DIV phase at release, the second releases half a period off.
+
+    The probe runs at PROBE_TMAX, since the detectors are idle until the release, and ends just
+    after it. The second run ends HOLD_CYCLES after LOCK, and runs again to COLD_STOP when the
+    phase has not entered its window for good by LOCK.
+    """
     vdd = params["vdd"]
-    probe = cold_run(Path(workdir) / f"n{n}_probe", params, n, image, 0.0, PROBE_STOP)
+    probe = cold_run(Path(workdir) / f"n{n}_probe", params, n, image, 0.0, PROBE_STOP,
+                     PROBE_TMAX, "release")
     precharge = precharge_error(probe, params["vpre"], vdd)
     release, error = release_error(probe, vdd)
     if release is None:
         raise ModelBenchError(f"N = {n}: the logic did not release the loop within "
                               f"{PROBE_STOP * 1e6:g} us")
     theta0 = float(numpy.mod(-(RELEASE_ERROR - error) * F_REF, 1.0))
-    run = cold_run(Path(workdir) / f"n{n}", params, n, image, theta0, COLD_STOP)
+    run = cold_run(Path(workdir) / f"n{n}", params, n, image, theta0, COLD_STOP, TMAX, "lock")
     release, error = release_error(run, vdd)
     found = lock_time(run["time"], run["ref"], run["div"], run["lock"], release, vdd)
+    if not (found["locked"] and found["phase_s"] <= found["lock_s"]):
+        run = cold_run(Path(workdir) / f"n{n}_long", params, n, image, theta0, COLD_STOP)
+        release, error = release_error(run, vdd)
+        found = lock_time(run["time"], run["ref"], run["div"], run["lock"], release, vdd)
     after = run["time"] >= (release if release is not None else run["time"][-1])
     found.update({"release_s": release, "release_error_s": error, "band": run["band"],
                   "precharge_error_v": precharge,

@@ -20,6 +20,11 @@ from model import fit  # noqa: E402
 ANCHORS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 BAND_POINTS = (0.05, 0.2, 0.35, 0.5, 0.65)
 BAND_GUESS = (1.2e9, 3.0e9)
+FIRST_GUESS = (3.0e9, 4.5e9)
+BAND_RATIO = 0.7
+BAND_MARGIN = 0.85
+BAND_STEPS = (3e-12, 2e-12, 1e-12)
+SUPPLY_LIMIT = 1.0
 
 PERIOD_PS = 4000.0
 CURVE_PS = (1, 20, 40, 60, 80, 120, 200, 400, 1000, 1900)
@@ -29,6 +34,8 @@ KICK_TAIL = 4
 
 FD_PLAN_PS = (200, 300, 400, 500, 700, 1100)
 FD_LOCK_PS = (0, 100, -100)
+FD_STEPS = ("10p", "5p", "2p")
+PRESET_STEPS = ("20p", "5p", "2p")
 
 PUSH_POINTS = (0.30, 0.40)
 PUSH_STEP = 0.02
@@ -115,8 +122,8 @@ def band_curves(header, netlist, workdir):
             tries += [anchor + 1, anchor - 1, anchor + 2, anchor - 2]
         for band in tries:
             try:
-                curves = vco_bench.band_curves(header, cells, Path(workdir) / "bands", [band],
-                                               BAND_POINTS, {band: BAND_GUESS})
+                freq = band_run(header, cells, Path(workdir) / "bands", band,
+                                expected(measured, band))
                 break
             except (spicerun.SimulationError, MeasurementError) as err:
                 failure = err
@@ -124,13 +131,90 @@ def band_curves(header, netlist, workdir):
         else:
             raise CornerFitError(f"no band near {anchor} could be measured: {failure}")
         replaced += band != anchor
-        freq = numpy.asarray(curves[band], dtype=float)
+        freq = numpy.asarray(freq, dtype=float)
         if numpy.any(numpy.diff(freq) <= 0):
             raise CornerFitError(f"band {band} does not rise with VCTRL: "
                                  f"{numpy.round(freq / 1e9, 3).tolist()} GHz")
         coefficients[band] = fit.band_curve(BAND_POINTS, freq)
         measured[band] = [float(f) for f in freq]
     return coefficients, measured, replaced
+
+
+def expected(measured, band):
+    """Frequencies expected of a band at BAND_POINTS from the bands measured before it, or None.
+
+    The period is extrapolated linearly in the band code from the last two, since the bank adds
+    capacitance in equal steps; with one band measured the period grows by 1 / BAND_RATIO.
+    """
+    bands = sorted(measured)
+    if not bands:
+        return None
+    last = 1 / numpy.asarray(measured[bands[-1]], dtype=float)
+    if len(bands) == 1:
+        return (BAND_RATIO / last).tolist()
+    before = 1 / numpy.asarray(measured[bands[-2]], dtype=float)
+    slope = (last - before) / (bands[-1] - bands[-2])
+    return (1 / (last + slope * (band - bands[-1]))).tolist()
+
+
+def band_run(header, cells, workdir, band, expected_freq=None):
+    """Frequencies of one band at BAND_POINTS.
+
+    Segments are sized for BAND_MARGIN of the expected frequencies (band 0 takes FIRST_GUESS),
+    and a band slower than that is run again with the broad BAND_GUESS.
+    """
+    if expected_freq is None:
+        guess = FIRST_GUESS
+    else:
+        guess = (BAND_MARGIN * expected_freq[0], BAND_MARGIN * expected_freq[-1])
+    try:
+        return measure_band(header, cells, workdir, band, guess)
+    except MeasurementError:
+        return measure_band(header, cells, workdir, band, BAND_GUESS)
+
+
+def measure_band(header, cells, workdir, band, guess):
+    """One vco bench deck at a band, shorter steps only where ngspice stops on the step."""
+    lengths, _ = vco_bench.timing(*guess, len(BAND_POINTS))
+    start = [vco_bench.floor_start(header, cells, workdir)]
+    run, name = Path(workdir) / f"band{band}", f"band{band}"
+    for step in BAND_STEPS:
+        text = vco_bench.deck(header, cells, band, BAND_POINTS, lengths, step,
+                              ["v(outp)-v(outn)"], start=start)
+        try:
+            log = spicerun.run(source_stepping(text), run, name=name,
+                               allowed=("singular matrix",))
+            break
+        except spicerun.SimulationError:
+            text = (run / f"{name}.log").read_text(errors="replace").lower()
+            if "timestep too small" not in text or step == BAND_STEPS[-1]:
+                raise
+    supply_check(log, name)
+    t, swing = spicerun.read_table(run / f"band{band}.dat", 1)
+    return vco_bench.segment_frequencies(t, swing, lengths)
+
+
+def source_stepping(text):
+    """The deck with its operating point found by source stepping alone.
+
+    At ff, -40 C dynamic gmin stepping left band 12 on a false root that drew 20 MA from VDD,
+    and the transient then stopped at its first step. Source stepping starts from zero supply
+    and follows the real solution.
+    """
+    line = ".options method=trap"
+    if text.count(line + "\n") != 1:
+        raise CornerFitError("the deck has no single .options line to extend")
+    return text.replace(line + "\n", line + " noopiter gminsteps=0\n")
+
+
+def supply_check(log, name):
+    """Refuses a transient whose starting point draws more than SUPPLY_LIMIT from VDD."""
+    match = re.search(r"(?im)^\s*vvdd#branch\s+(\S+)", log)
+    if not match:
+        raise CornerFitError(f"{name}: the log holds no starting point")
+    current = abs(float(match.group(1)))
+    if current > SUPPLY_LIMIT:
+        raise CornerFitError(f"{name}: false operating point, {current:.3g} A from VDD")
 
 
 def control_span(params):
@@ -251,10 +335,18 @@ def vreg_rc(z_points):
 
 # ---------------------------------------------------------------- detector and converter
 
-def detector_curve(header, netlist, workdir):
-    """Mean output current (A) at each time error (s, DIV late positive), half a period each way."""
+def detector_curve(header, netlist, workdir, start_cm):
+    """Mean output current (A) at each time error (s, DIV late positive), half a period each way.
+
+    One run climbs from the most negative error to the most positive, so that each point follows
+    its nearest neighbour. It opens with a cycle at zero error, because FB would rise before the
+    record starts at -1.9 ns.
+    """
     errors = sorted(set([-e for e in CURVE_PS] + [0.0] + list(CURVE_PS)))
-    currents = pd.transfer_curve(header, netlist, Path(workdir) / "curve", errors)
+    steps, last = pd.sequence(errors)
+    run = pd.simulate(header, netlist, Path(workdir) / "curve", "transfer", [0.0] + steps,
+                      start_cm=start_cm)
+    currents = [run["current"][k + 1] for k in last]
     return numpy.array(errors) * 1e-12, numpy.asarray(currents, dtype=float)
 
 
@@ -300,10 +392,9 @@ def fit_memory(charges, period=PERIOD_PS * 1e-12):
     return best[1], best[2]
 
 
-def memory_run(header, netlist, workdir):
+def memory_run(header, netlist, workdir, start_cm):
     """One-cycle error of KICK_PS after settling in lock, then KICK_TAIL cycles at zero."""
     errors = [0.0] * KICK_SETTLE + [KICK_PS] + [0.0] * KICK_TAIL
-    start_cm = pd.lock_common(header, netlist, Path(workdir) / "memory")
     run = pd.simulate(header, netlist, Path(workdir) / "memory", "kick", errors,
                       start_cm=start_cm)
     base = run["current"][KICK_SETTLE - 1]
@@ -319,8 +410,8 @@ def fd_threshold(header, netlist, workdir):
     plan += [(e * 1e-12, "up") for e in FD_PLAN_PS] + [(-e * 1e-12, "dn") for e in FD_PLAN_PS]
     plan += [(FD_PLAN_PS[-1] * 1e-12, "off")]
     cells = subset(netlist, present(netlist, ["bias", "fd", "fd_cp"]))
-    fd_lpf.run_with_steps(lambda step: fd_lpf.detector_deck(header, cells, step, plan),
-                          workdir, "detector")
+    run_with_steps(lambda step: latch_options(fd_lpf.detector_deck(header, cells, step, plan)),
+                   workdir, "detector", FD_STEPS)
     t, up, dn, _, vdd = spicerun.read_table(Path(workdir) / "detector.dat", 4)
     level = vdd.mean() / 2
     widths = {"up": [], "dn": []}
@@ -341,6 +432,43 @@ def fd_threshold(header, netlist, workdir):
     return max(fd_lpf.threshold(errors, widths["up"]), fd_lpf.threshold(errors, widths["dn"]))
 
 
+def latch_options(text):
+    """The deck with the charge tolerance of spicerun.OPTIONS and source stepping.
+
+    The detector's latch nodes hold about 0.1 fC, so at the default tolerance ngspice steps
+    across their edges and needs 2 ps steps; at 1e-17 a 10 ps step holds. The gmin methods fail
+    on the latches and only cost time ahead of source stepping.
+    """
+    line = ".options method=trap"
+    if text.count(line + "\n") != 1:
+        raise CornerFitError("the deck has no single .options line to extend")
+    return text.replace(line + "\n", line + " chgtol=1e-17 noopiter gminsteps=0\n")
+
+
+def run_with_steps(make_deck, workdir, name, steps):
+    """Runs make_deck(step) at each step in turn until ngspice no longer stops on the step."""
+    for step, shorter in zip(steps, steps[1:] + (None,)):
+        try:
+            return spicerun.run(make_deck(step), workdir, name=name,
+                                allowed=fd_lpf.GMIN_WARNING)
+        except spicerun.SimulationError:
+            if not fd_lpf.too_small(workdir, name) or shorter is None:
+                raise
+            print(f"model fit: {name} rerun with {shorter} steps", file=sys.stderr)
+    raise AssertionError("unreachable")
+
+
+def preset_run(header, netlist, workdir):
+    """VPRE and the precharge time of the lpf from zero, as fd_lpf's run_preset finds them."""
+    run_with_steps(lambda step: fd_lpf.preset_deck(header, netlist, step), workdir, "preset",
+                   PRESET_STEPS)
+    t, vctrl, vc1, vpre = spicerun.read_table(Path(workdir) / "preset.dat", 3)
+    target = float(vpre[-1])
+    settle = max(fd_lpf.settle_within(t, vctrl, target, fd_lpf.PRESET_BAND, fd_lpf.PRESET_AT),
+                 fd_lpf.settle_within(t, vc1, target, fd_lpf.PRESET_BAND, fd_lpf.PRESET_AT))
+    return {"lpf_vpre_v": target, "lpf_settle_ns": settle * 1e9}
+
+
 # ---------------------------------------------------------------- everything
 
 def fit_loop_parts(header, netlist, workdir, corner):
@@ -352,18 +480,19 @@ def fit_loop_parts(header, netlist, workdir, corner):
               "cvar": corner_values["cvar"], "temp": corner_values.get("temp", math.nan)}
 
     detector_cells = subset(netlist, present(netlist, pd.cells()))
-    errors, currents = detector_curve(header, detector_cells, workdir)
+    start_cm = pd.lock_common(header, detector_cells, workdir / "curve")
+    errors, currents = detector_curve(header, detector_cells, workdir, start_cm)
     params["pd_curve"] = (errors.tolist(), currents.tolist())
     small = numpy.interp([-20e-12, 20e-12], errors, currents)
     params["i_eq"] = float((small[1] - small[0]) / 40e-12 * PERIOD_PS * 1e-12)
-    params.update(memory_run(header, detector_cells, workdir))
+    params.update(memory_run(header, detector_cells, workdir, start_cm))
 
     params["t_fd"] = fd_threshold(header, netlist, workdir / "fd")
     pump = fd_lpf.run_pump(header, subset(netlist, present(netlist, ["bias", "fd_cp"])),
                            workdir / "fd")
     params["i_fd"] = 0.5 * (pump["cp_up_ua"] + pump["cp_dn_ua"]) * 1e-6
 
-    preset = fd_lpf.run_preset(header, subset(netlist, ["bias", "lpf"]), workdir / "preset")
+    preset = preset_run(header, subset(netlist, ["bias", "lpf"]), workdir / "preset")
     filter_nominal = filter_values(netlist)
     params.update(r_zero=filter_nominal["r1"], c_zero=filter_nominal["c1"],
                   c_pole=filter_nominal["c2"])

@@ -164,12 +164,13 @@ def test_load_refuses_a_damaged_file(tmp_path, text):
         corner_fit.load(path)
 
 
-def fake_band_curves(failing):
-    def measure(header, netlist, workdir, bands, points, guess=None, name="band"):
-        band = bands[0]
+def fake_band_curves(failing, guesses=None):
+    def measure(header, cells, workdir, band, guess):
+        if guesses is not None:
+            guesses.append((band, guess))
         if band in failing:
             raise corner_fit.spicerun.SimulationError(f"band{band}: timestep too small")
-        return {band: [6e9 - 0.1e9 * band + 1e9 * v for v in points]}
+        return [6e9 - 0.1e9 * band + 1e9 * v for v in corner_fit.BAND_POINTS]
     return measure
 
 
@@ -178,7 +179,7 @@ NETLIST = "".join(f".subckt {cell} A\nR1 A 0 1\n.ends {cell}\n"
 
 
 def test_a_failing_inner_band_is_replaced_by_its_neighbour(monkeypatch, tmp_path):
-    monkeypatch.setattr(corner_fit.vco_bench, "band_curves", fake_band_curves({12}))
+    monkeypatch.setattr(corner_fit, "measure_band", fake_band_curves({12}))
     coefficients, measured, replaced = corner_fit.band_curves(HEADER, NETLIST, tmp_path)
     assert sorted(coefficients) == [0, 4, 8, 13, 16, 20, 24, 28, 31]
     assert replaced == 1
@@ -186,6 +187,56 @@ def test_a_failing_inner_band_is_replaced_by_its_neighbour(monkeypatch, tmp_path
 
 
 def test_a_failing_end_band_fails_the_fit(monkeypatch, tmp_path):
-    monkeypatch.setattr(corner_fit.vco_bench, "band_curves", fake_band_curves({31}))
+    monkeypatch.setattr(corner_fit, "measure_band", fake_band_curves({31}))
     with pytest.raises(CornerFitError):
         corner_fit.band_curves(HEADER, NETLIST, tmp_path)
+
+
+def test_each_band_is_sized_from_the_last_one_measured(monkeypatch, tmp_path):
+    guesses = []
+    monkeypatch.setattr(corner_fit, "measure_band", fake_band_curves(set(), guesses))
+    corner_fit.band_curves(HEADER, NETLIST, tmp_path)
+    assert guesses[0] == (0, corner_fit.FIRST_GUESS)
+    band, guess = guesses[1]
+    assert band == 4
+    assert guess == pytest.approx((0.85 * 0.7 * 6.05e9, 0.85 * 0.7 * 6.65e9))
+
+
+def test_the_next_band_is_expected_from_the_period_of_the_last_two():
+    measured = {0: [5e9, 6e9], 4: [4e9, 5e9]}
+    period = [0.25e-9 + 0.05e-9, 0.2e-9 + (0.2e-9 - 1 / 6e9)]
+    assert corner_fit.expected(measured, 8) == pytest.approx([1 / p for p in period])
+    assert corner_fit.expected({0: [5e9, 6e9]}, 4) == pytest.approx([3.5e9, 4.2e9])
+    assert corner_fit.expected({}, 0) is None
+
+
+def test_a_band_slower_than_its_guess_runs_again_with_the_broad_guess(monkeypatch, tmp_path):
+    guesses = []
+
+    def measure(header, cells, workdir, band, guess):
+        guesses.append(guess)
+        if guess != corner_fit.BAND_GUESS:
+            raise corner_fit.MeasurementError("segment 0: 2 edges, 4 needed")
+        return [5e9, 5.5e9, 6e9, 6.5e9, 7e9]
+
+    monkeypatch.setattr(corner_fit, "measure_band", measure)
+    assert corner_fit.band_run(HEADER, NETLIST, tmp_path, 8, [6e9] * 5) == [5e9, 5.5e9, 6e9,
+                                                                          6.5e9, 7e9]
+    assert guesses == [pytest.approx((5.1e9, 5.1e9)), corner_fit.BAND_GUESS]
+
+
+def test_a_false_operating_point_is_refused():
+    good = "Initial Transient Solution\nvvdd#branch                        -0.00309243\n"
+    corner_fit.supply_check(good, "band8")
+    with pytest.raises(CornerFitError):
+        corner_fit.supply_check(good.replace("-0.00309243", "-1.96119e+07"), "band12")
+    with pytest.raises(CornerFitError):
+        corner_fit.supply_check("Initial Transient Solution\n", "band12")
+
+
+def test_source_stepping_and_latch_options_extend_the_one_options_line():
+    deck = "* t\n.options method=trap\n.tran 1p 1n\n"
+    assert ".options method=trap noopiter gminsteps=0\n" in corner_fit.source_stepping(deck)
+    assert "chgtol=1e-17" in corner_fit.latch_options(deck)
+    with pytest.raises(CornerFitError):
+        corner_fit.source_stepping("* t\n.tran 1p 1n\n")

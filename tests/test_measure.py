@@ -388,6 +388,62 @@ def test_settled_hold_refuses_an_unsettled_or_bad_record(errors, shift, cycles):
         measure.settled_hold_start(errors, shift, cycles)
 
 
+
+# settled length
+
+def ringing(offset, swing, cycles, period=120, tau_cycles=60):
+    """A slow, lightly damped swing of swing ps around offset ps, as a loop with a low crossover
+    rings after its fast step response."""
+    k = numpy.arange(cycles)
+    slow = swing * numpy.exp(-k / tau_cycles) * numpy.cos(2 * numpy.pi * k / period)
+    return (offset + 40 * numpy.exp(-k / 5) + slow) * PS
+
+
+def _settles(errors):
+    try:
+        measure.settled_hold_start(errors, 1.0, 30)
+    except MeasurementError:
+        return False
+    return True
+
+
+@pytest.mark.parametrize("swing", [10.0, -10.0])
+def test_settled_length_waits_for_the_reading_to_stop(swing):
+    errors = ringing(-2.0, swing, 400)
+    length = measure.settled_length(errors, 1.0, 30, 0.5)
+    final = measure.static_error_ps(errors, measure.settled_hold_start(errors, 1.0, 30))
+
+    # A hold is found well before the reading has stopped moving.
+    first = next(n for n in range(40, 400) if _settles(errors[:n]))
+    assert first + 20 < length < 390
+    for cut in (length, length + 25, 399):
+        start = measure.settled_hold_start(errors[:cut], 1.0, 30)
+        assert abs(measure.static_error_ps(errors[:cut], start) - final) <= 0.5
+    start = measure.settled_hold_start(errors[:length - 1], 1.0, 30)
+    assert abs(measure.static_error_ps(errors[:length - 1], start) - final) > 0.5
+
+
+def test_settled_length_of_a_flat_record_is_the_hold():
+    assert measure.settled_length(numpy.full(80, 4 * PS), 1.0, 30, 0.5) == 30
+
+
+def test_settled_length_grows_with_the_tail():
+    fast = measure.settled_length(creeping(-2.0, 8.0, 300, tau_cycles=20), 1.0, 30, 0.5)
+    slow = measure.settled_length(creeping(-2.0, 8.0, 300, tau_cycles=40), 1.0, 30, 0.5)
+    assert fast < slow
+
+
+@pytest.mark.parametrize("errors, tolerance", [
+    (creeping(-2.0, 20.0, 70, tau_cycles=100), 0.5),
+    (numpy.full(80, 4 * PS), 0.0),
+    ([0.0, math.nan, 0.0, 0.0, 0.0], 0.5),
+    ("garbled", 0.5),
+])
+def test_settled_length_refuses_an_unsettled_or_bad_record(errors, tolerance):
+    with pytest.raises(MeasurementError):
+        measure.settled_length(errors, 1.0, 30, tolerance)
+
+
 # window mean
 
 def test_window_mean_of_a_ramp_between_samples():
