@@ -60,32 +60,38 @@ def table_rows(text):
 
 
 def failure_of(bench, crossing):
-    """signoff's first line on a bench command that failed in that run, without its paths."""
+    """Where and why a bench command failed in that run, from signoff's first line on it, without
+    its paths and the words that the Bench column already gives; None when none failed."""
     log = OUT / f"{bench}_{crossing}.log"
     if not log.exists():
         return None
     for line in log.read_text(errors="replace").splitlines():
         if "exited with" in line and not line.startswith("row "):
-            return re.split(r";? see ", line.split(": ", 1)[-1])[0][:110]
+            run, found, cause = line.partition(": the command of bench ")
+            if not found:
+                run, _, cause = line.partition(": ")
+            where = run.removeprefix(f"{bench} ") if run.startswith(f"{bench} ") else ""
+            cause = re.split(r"[;,]? see ", cause)[0]
+            return where, re.sub(rf"^{re.escape(bench)} (exited with \d+): ", r"\1: ", cause)[:160]
     return None
 
 
 def read_one(bench, crossing, note, seconds):
-    """Rows of one run's table, and a note when the bench failed in it."""
-    note = failure_of(bench, crossing) or note
+    """Rows of one run's table, a note when the bench failed in it, and where it failed."""
+    where, note = failure_of(bench, crossing) or ("", note)
     table = OUT / f"{bench}_{crossing}" / "spec" / "table.md"
     if not table.exists():
-        return bench, crossing, None, note or "no table was written", seconds
+        return bench, crossing, None, note or "no table was written", where, seconds
     try:
         rows = table_rows(table.read_text())
     except ReportError as err:
-        return bench, crossing, None, f"unreadable table: {err}", seconds
-    return bench, crossing, rows, note, seconds
+        return bench, crossing, None, f"unreadable table: {err}", where, seconds
+    return bench, crossing, rows, note, where, seconds
 
 
 def run_one(bench, crossing, corner, overrides):
     out = OUT / f"{bench}_{crossing}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, bench, "-j", "1", "--corner", corner, "--out", str(out)]
     for name, value in overrides.items():
         command += ["--at", f"{name}={value}"]
     started = time.time()
@@ -100,7 +106,14 @@ def reread_one(bench, crossing, corner, overrides):
     return read_one(bench, crossing, None, 0.0)
 
 
+def rst_escaped(text):
+    """Cell text with the characters that reST reads as markup escaped (|mean| is not a
+    substitution)."""
+    return re.sub(r"([\\|*`])", r"\\\1", str(text))
+
+
 def rst_table(header, rows):
+    rows = [[rst_escaped(cell) for cell in row] for row in rows]
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
     line = lambda cells: "  ".join(str(c).ljust(w) for c, w in zip(cells, widths)).rstrip()
@@ -114,7 +127,9 @@ def write_doc(results, benches):
              "Each block's shortest bench was run once, outside CI, at the crossings that the",
              "specification's ranges allow, on the schematic. The status is signoff's own, from",
              "``signoff sim``, where a bench that failed leaves its rows not measured. The",
-             "runs' folders are under build/crossings, which is not committed.", "",
+             "Where column gives the corner and values at which signoff found the worst figure,",
+             "which shows that each crossing took effect. The runs' folders are under",
+             "build/crossings, which is not committed.", "",
              f"Benches run: {', '.join(benches)}."]
     left = [bench for bench in BENCHES if bench not in benches]
     if left:
@@ -125,18 +140,18 @@ def write_doc(results, benches):
         title = f"{name.replace('_', ' ').capitalize()} ({corner}, {where})"
         lines += [title, "-" * len(title), ""]
         rows = []
-        for bench, crossing, found, error, _ in results:
+        for bench, crossing, found, error, failed_at, _ in results:
             if crossing != name:
                 continue
             if found is None:
-                rows.append([bench, "(none)", "", "", error])
+                rows.append([bench, "(none)", "", "", failed_at, error])
                 continue
             for row in found:
-                rows.append([bench, row["Row"][:60], row["Limit"], row["Worst"],
+                rows.append([bench, row["Row"][:60], row["Limit"], row["Worst"], row["Where"],
                              row["Status"][:40]])
             if error:
-                rows.append([bench, "(the bench failed)", "", "", error])
-        lines += [rst_table(["Bench", "Row", "Limit", "Worst", "Status"], rows), ""]
+                rows.append([bench, "(the bench failed)", "", "", failed_at, error])
+        lines += [rst_table(["Bench", "Row", "Limit", "Worst", "Where", "Status"], rows), ""]
     DOC.write_text("\n".join(lines))
 
 
@@ -158,7 +173,7 @@ def main(argv=None):
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         step = reread_one if args.report else run_one
         for result in pool.map(lambda job: step(*job), jobs):
-            bench, crossing, found, error, seconds = result
+            bench, crossing, found, error, _, seconds = result
             state = "; ".join(part for part in (f"{len(found)} rows" if found else "",
                                                 error or "") if part)
             print(f"crossings: {bench} at {crossing}: {state} ({seconds:.0f} s)", flush=True)

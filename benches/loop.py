@@ -194,15 +194,19 @@ def node_shunts(netlist, deck_text, prefix="", cells=SHUNTED_CELLS):
     return spicerun.node_shunts(nodes, NODE_SHUNT)
 
 
-def simulate(deck, work, name, tmax, **options):
+def simulate(deck, work, name, tmax, used=None, **options):
     """Runs a deck whose .tran ends in its maximum step. A failed operating point is tried once
     more with the other set of methods, and a run that stops on a too-small step is repeated
-    with the maximum step halved, down to 1 ps. A singular-matrix warning is let through, since
-    the stepping methods then find the operating point."""
+    with the maximum step a sixth shorter each time, down to 1 ps. A singular-matrix warning is
+    let through, since the stepping methods then find the operating point. The maximum step
+    that got through goes into used["tmax"]."""
     switched = False
     while True:
         try:
-            return spicerun.run(deck, work, name=name, allowed=("singular matrix",), **options)
+            log = spicerun.run(deck, work, name=name, allowed=("singular matrix",), **options)
+            if used is not None:
+                used["tmax"] = tmax
+            return log
         except spicerun.SimulationError as err:
             log = (Path(work) / f"{name}.log").read_text(errors="replace").lower()
             if "transient op failed" in log:
@@ -219,7 +223,9 @@ def simulate(deck, work, name, tmax, **options):
                 continue
             if "timestep too small" not in str(err).lower() or tmax <= 1e-12:
                 raise
-            smaller = max(tmax / 2, 1e-12)
+            # At ff the stop comes within the first few ns at 3 ps and is gone at 2.5 ps, where
+            # halving would double the run's time.
+            smaller = max(round(tmax * 5 / 6 * 1e12, 2), 1.0) * 1e-12
             print(f"loop: {name} rerun at {smaller * 1e12:g} ps steps", file=sys.stderr)
             deck = deck.replace(f" 0 {tmax * 1e12:g}p\n", f" 0 {smaller * 1e12:g}p\n")
             tmax = smaller
@@ -513,7 +519,7 @@ def latch_ic(netlist, instance):
     return ".ic " + " ".join(f"v({node})={{vdd}}" for node in latches) if latches else ""
 
 
-def core_deck(header, netlist, band, state, rises, stop, closed, floor=""):
+def core_deck(header, netlist, band, state, rises, stop, closed, floor="", tmax=CORE_TMAX):
     """pll_core with the bias, regulator and detectors at their operating point. Open, the
     detectors are off and REF runs at 250 MHz for vco_gm's switched-capacitor floor, if it has
     one; closed, REF follows rises and the detector is on from the start."""
@@ -521,7 +527,7 @@ def core_deck(header, netlist, band, state, rises, stop, closed, floor=""):
              + code_controls(band))
     ref_lines = reference(rises) if closed else periodic_reference(1e-9)
     core = (ROOT / "analog" / "pll_core.sp").read_text()
-    tmax = f"{CORE_TMAX * 1e12:g}p"
+    tmax = f"{tmax * 1e12:g}p"
     return f"""* Oranis-Ring loop on every transistor, started in lock
 {header}
 {netlist}
@@ -539,27 +545,45 @@ Cload CLKOUT 0 20f
 {CORE_OPTIONS}
 .tran 1p {stop:.6e} 0 {tmax}
 .control
-save v(REF) v(DIV) v(VCTRL) v(CLKOUT) i(VDD)
+save v(REF) v(DIV) v(VCTRL) v(CLKOUT) i(VDD) v(VREG)
 run
-wrdata core.txt v(REF) v(DIV) v(VCTRL) v(CLKOUT) i(VDD)
+wrdata core.txt v(REF) v(DIV) v(VCTRL) v(CLKOUT) i(VDD) v(VREG)
 .endc
 .end
 """
 
 
+def transient_op_failed(work, name):
+    """Whether the run's log says that its transient's operating point failed."""
+    log = Path(work) / f"{name}.log"
+    return log.exists() and "transient op failed" in log.read_text(errors="replace").lower()
+
+
 def free_run(header, netlist, work, band, state):
-    """Loop open: the ring's frequency and the divider's edges from the start."""
+    """Loop open: the ring's frequency and the divider's edges from the start, and the maximum
+    step that the run got through."""
+    used = {}
     vdd = vdd_of(header)
     floor = floor_ic(header, netlist, work, "xcore.xgm")
-    simulate(core_deck(header, netlist, band, state, [], FREE_STOP, False, floor), work, "free",
-             CORE_TMAX)
-    time, _, div, _, clkout, _ = spicerun.read_table(work / "core.txt", 5)
+    try:
+        simulate(core_deck(header, netlist, band, state, [], FREE_STOP, False, floor), work,
+                 "free", CORE_TMAX, used)
+    except spicerun.SimulationError:
+        # With the detector and converter off, VDP and VDN are left at their operating point,
+        # since at ff, -40 C no method converged with them held at run 1's 74 mV.
+        if "vdp" not in state or not transient_op_failed(work, "free"):
+            raise
+        stage("free run without run 1's held detector voltages, which stopped its operating point")
+        state = {key: value for key, value in state.items() if key not in ("vdp", "vdn")}
+        simulate(core_deck(header, netlist, band, state, [], FREE_STOP, False, floor), work,
+                 "free", CORE_TMAX, used)
+    time, _, div, _, clkout, _, _ = spicerun.read_table(work / "core.txt", 6)
     div_edges = measure.edge_times(time, div, vdd / 2)
     out_edges = measure.edge_times(time, clkout, vdd / 2)
     late = out_edges[out_edges > FREE_SETTLED]
     if late.size < 10:
         raise measure.MeasurementError("free run: the ring did not run")
-    return (late.size - 1) / (late[-1] - late[0]), div_edges
+    return (late.size - 1) / (late[-1] - late[0]), div_edges, used["tmax"]
 
 
 def closed_plan(steps=True):
@@ -586,7 +610,7 @@ def transistor_run(header, netlist, work, band, vctrl, vc1, coefficients, path_d
     slope = numpy.polynomial.polynomial.polyval(
         vctrl, numpy.polynomial.polynomial.polyder(coefficients))
 
-    frequency, div_edges = free_run(header, netlist, work / "free", band, state)
+    frequency, div_edges, tmax = free_run(header, netlist, work / "free", band, state)
     start_error = (frequency - target) / target
     shift = (target - frequency) / slope
 
@@ -594,7 +618,7 @@ def transistor_run(header, netlist, work, band, vctrl, vc1, coefficients, path_d
     # one, since the ring can follow VCTRL more steeply in pll_core than on its fitted curve.
     if abs(start_error) > RETRIM_ERROR:
         trial = dict(state, vctrl=vctrl + shift, vc1=vc1 + shift)
-        second, second_edges = free_run(header, netlist, work / "free2", band, trial)
+        second, second_edges, tmax = free_run(header, netlist, work / "free2", band, trial)
         secant = (second - frequency) / shift
         if secant <= 0:
             raise measure.MeasurementError("the ring did not speed up with VCTRL in its free runs")
@@ -621,9 +645,13 @@ def transistor_run(header, netlist, work, band, vctrl, vc1, coefficients, path_d
     stop = rises[-1] + path_delay + 0.3e-9
 
     floor = floor_ic(header, netlist, work, "xcore.xgm")
-    simulate(core_deck(header, netlist, band, state, rises, stop, True, floor), work / "closed",
-             "closed", CORE_TMAX)
-    time, ref, div, vctrl_wave, clkout, idd = spicerun.read_table(work / "closed" / "core.txt", 5)
+    # The closed run starts at the free run's step, since the trim holds only at the step that
+    # measured the ring. At ff the ring ran 0.04% slower at 2.5 ps than at 1.5 ps, about 1.7 ps
+    # of phase a reference cycle.
+    simulate(core_deck(header, netlist, band, state, rises, stop, True, floor, tmax),
+             work / "closed", "closed", tmax)
+    time, ref, div, vctrl_wave, clkout, idd, vreg = spicerun.read_table(
+        work / "closed" / "core.txt", 6)
     ref_edges = measure.edge_times(time, ref, vdd / 2)
     div_edges = measure.edge_times(time, div, vdd / 2)
     out_edges = measure.edge_times(time, clkout, vdd / 2)
@@ -644,6 +672,8 @@ def transistor_run(header, netlist, work, band, vctrl, vc1, coefficients, path_d
     span = (ref_edges[first], ref_edges[zero])
     settled = out_edges[(out_edges >= span[0]) & (out_edges < span[1])]
     power = -measure.window_mean(time, idd, *span) * vdd
+    window = slice(max(int(numpy.searchsorted(time, span[0])) - 1, 0),
+                   int(numpy.searchsorted(time, span[1])) + 1)
     found = {
         "count_ok": count_ok,
         "errors": errors,
@@ -653,6 +683,8 @@ def transistor_run(header, netlist, work, band, vctrl, vc1, coefficients, path_d
         "zero_error_ps": float(numpy.mean(errors[first:zero])) * 1e12,
         "power_mw": power * 1e3,
         "ref_spur_dbc": measure.ref_spur_dbc(settled, F_REF),
+        "vctrl_tone_v": measure.tone_amplitude(time[window], vctrl_wave[window], F_REF, 3),
+        "vreg_tone_v": measure.tone_amplitude(time[window], vreg[window], F_REF, 3),
         "record": (time, cycle_times, vctrl_wave),
     }
 
@@ -829,6 +861,10 @@ def main(argv=None):
         "ref_spur_dbc": full["ref_spur_dbc"],
         "ref_spur_vctrl_dbc": spur_vctrl,
         "ref_spur_gap_db": abs(full["ref_spur_dbc"] - spur_vctrl),
+        "core_vctrl_tone_uv": full["vctrl_tone_v"] * 1e6,
+        "core_vreg_tone_uv": full["vreg_tone_v"] * 1e6,
+        "ref_spur_core_vctrl_dbc": measure.fm_spur_dbc(
+            fit.kvco_over_f(coefficients, full["vctrl_start_v"]), N, full["vctrl_tone_v"]),
         "power_mw": full["power_mw"],
     })
     print_figures(figures)

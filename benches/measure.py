@@ -200,6 +200,18 @@ def tone_amplitude(t, v, frequency, least_cycles=4):
     return 2 * abs(numpy.mean(values * numpy.exp(-1j * angle)))
 
 
+def fm_spur_dbc(gain_per_v, ratio, amplitude_v):
+    """Sideband of a tone of amplitude_v (V) at the reference on a control of an oscillator at
+    ratio times the reference, whose relative gain is gain_per_v (1/V): 20 log10 of beta / 2."""
+    values = [gain_per_v, ratio, amplitude_v]
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in values):
+        raise MeasurementError(f"gain, ratio and amplitude must be finite numbers: {values}")
+    if ratio <= 0 or amplitude_v < 0:
+        raise MeasurementError("ratio must be positive and the amplitude not negative")
+    beta = abs(gain_per_v) * ratio * amplitude_v
+    return 20 * math.log10(max(beta / 2, 1e-15))
+
+
 def cycles_between(fast_edges, slow_edges):
     """Number of fast edges in each interval between consecutive slow edges."""
     fast = _increasing(_series(fast_edges, "fast edges", 2), "fast edges")

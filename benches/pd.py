@@ -90,12 +90,14 @@ def bias_lines(enable, used):
 
 def deck(header, netlist, errors_ps, duties, vctrl, names, record="pd.dat",
          retry=(STEPS_PS[0], SHUNTS_OHM[0]), start_cm=None, enable_ps=None, filtered=False,
-         fb_buffer="refbuf"):
+         fb_buffer="refbuf", nodeset=None, snapshot=None):
     """Testbench text; cycle k has FB late by errors_ps[k] (REF ahead) at duty duties[k].
 
     With enable_ps the blocks' EN rises then, while the bias runs from the start. With filtered
     set VCTRL sits on lpf's R1, C1 and C2, starting at vctrl, and its voltage is recorded in
-    place of the converter's current.
+    place of the converter's current. A nodeset maps node names to the volts that guide the
+    operating point, and with snapshot set the run stops after its operating point and writes
+    every vector to that ASCII raw file instead of the record.
     """
     count = len(errors_ps)
     rises = [FIRST_EDGE_PS + k * PERIOD_PS for k in range(count)]
@@ -172,16 +174,35 @@ def deck(header, netlist, errors_ps, duties, vctrl, names, record="pd.dat",
     # operating point fails at -40 C (the OSDI devices add no gmin of their own).
     # The operating point goes straight to source stepping. The plain Newton solve and gmin
     # stepping fail on the detector's latches at every corner and would take most of a run's CPU,
-    # so they are only the last retry.
-    stepping = "" if gmin and gmin[0] else " noopiter gminsteps=0"
+    # so they are only the last retry. A guided run tries the plain solve first, because it
+    # starts next to the answer and converges there without stepping.
+    stepping = "" if nodeset or (gmin and gmin[0]) else " noopiter gminsteps=0"
+    if nodeset:
+        held = set(initial_nodes(lines))
+        guided = {node: volts for node, volts in sorted(nodeset.items()) if node not in held}
+        if not guided:
+            raise ValueError("the nodeset guides no node")
+        lines += ["* operating point guided by a run that converged"]
+        lines += [f".nodeset v({node})={volts:.6g}" for node, volts in guided.items()]
+    if snapshot:
+        stop, tmax = 2.0, 1.0
+        keep = ["set filetype=ascii", f"write {snapshot}"]
+    else:
+        keep = [f"wrdata {record} " + " ".join(record_vectors(filtered))]
     lines += [f".options method=trap chgtol=1e-17 rshunt={shunt:g}{stepping}",
               f".tran 1p {stop:.1f}p 0 {tmax:g}p",
               ".control",
               "run",
-              f"wrdata {record} " + " ".join(record_vectors(filtered)),
+              *keep,
               ".endc",
               ".end", ""]
     return "\n".join(lines)
+
+
+def initial_nodes(lines):
+    """Nodes that the deck's .ic lines set."""
+    return [match.group(1).lower() for line in lines if line.lower().startswith(".ic")
+            for match in re.finditer(r"v\(([^)]+)\)", line, re.I)]
 
 
 def record_vectors(filtered=False):
@@ -189,7 +210,7 @@ def record_vectors(filtered=False):
 
 
 def simulate(header, netlist, workdir, name, errors_ps, duties=None, vctrl=VCTRL_MID,
-             buffered=True, start_cm=None, fb_buffer="refbuf"):
+             buffered=True, start_cm=None, fb_buffer="refbuf", nodeset=None):
     """Runs one sequence of cycles; returns per-cycle figures (see cycle_figures) and the
     record (time in ps, converter current, held differential)."""
     duties = [0.5] * len(errors_ps) if duties is None else list(duties)
@@ -198,7 +219,8 @@ def simulate(header, netlist, workdir, name, errors_ps, duties=None, vctrl=VCTRL
     names = cells(buffered)
     columns = run_with_retries(
         lambda retry: deck(header, netlist, errors_ps, duties, vctrl, names, f"{name}.dat",
-                           retry, start_cm, fb_buffer=fb_buffer), workdir, name)
+                           retry, start_cm, fb_buffer=fb_buffer, nodeset=nodeset),
+        workdir, name)
     t_ps = columns[0] * 1e12
     vdd = vdd_of(header)
     powers = {"pd": -columns[4] * vdd, "pd_vi": -columns[5] * vdd}
@@ -210,11 +232,18 @@ def simulate(header, netlist, workdir, name, errors_ps, duties=None, vctrl=VCTRL
 def run_with_retries(make_deck, workdir, name):
     """Runs the deck that make_deck(retry) writes, rerunning as next_retry allows; returns the
     recorded columns once the bias is seen running."""
+    rerun(make_deck, workdir, name)
+    columns = spicerun.read_table(Path(workdir) / f"{name}.dat", len(RECORD))
+    check_reference_pins(name, {"irefpd": columns[6], "irefvi": columns[7]})
+    return columns
+
+
+def rerun(make_deck, workdir, name):
+    """Runs make_deck(retry) until it passes or next_retry has no retry left."""
     retry = (STEPS_PS[0], SHUNTS_OHM[0])
     while True:
         try:
-            run_checked(make_deck(retry), workdir, name)
-            break
+            return run_checked(make_deck(retry), workdir, name)
         except spicerun.SimulationError:
             retry = next_retry(retry, (Path(workdir) / f"{name}.log").read_text(errors="replace"))
             if retry is None:
@@ -222,9 +251,44 @@ def run_with_retries(make_deck, workdir, name):
             method = ", gmin stepping" if len(retry) > 2 else ""
             print(f"pd: {name} rerun with {retry[0]:g} ps steps and {retry[1]:g} ohm shunts"
                   f"{method}", file=sys.stderr)
-    columns = spicerun.read_table(Path(workdir) / f"{name}.dat", len(RECORD))
-    check_reference_pins(name, {"irefpd": columns[6], "irefvi": columns[7]})
-    return columns
+
+
+def stopped_on_operating_point(log):
+    """True when a run's log shows that the transient never found its operating point."""
+    text = log.lower()
+    return "transient op failed" in text or "initial timepoint" in text
+
+
+def read_operating_point(path):
+    """Node voltages at the first point of an ASCII raw file, the devices' own nodes left out."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as err:
+        raise MeasurementError(f"{path}: {err}") from err
+    head, found, values = text.partition("Values:")
+    count = re.search(r"No\. Variables:\s*(\d+)", head)
+    listed = head.partition("Variables:\n")[2].splitlines() if count else []
+    if not found or not count or len(listed) < int(count.group(1)):
+        raise MeasurementError(f"{path}: not an ASCII raw file")
+    numbers = values.split()[1:int(count.group(1)) + 1]
+    if len(numbers) < int(count.group(1)):
+        raise MeasurementError(f"{path}: first point is cut short")
+    volts = {}
+    for line, number in zip(listed, numbers):
+        words = line.split()
+        node = re.fullmatch(r"v\((.+)\)", words[1].lower()) if len(words) == 3 else None
+        if words[-1] != "voltage" or not node or "#" in node.group(1):
+            continue
+        try:
+            value = float(number)
+        except ValueError:
+            raise MeasurementError(f"{path}: {node.group(1)} reads {number!r}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}: {node.group(1)} is not finite")
+        volts[node.group(1)] = value
+    if not volts:
+        raise MeasurementError(f"{path}: no node voltage")
+    return volts
 
 
 def next_retry(retry, log):
@@ -671,15 +735,46 @@ def offset_figures(header, netlist, workdir, gain_a, start_cm, buffered=True):
     SEED_SETTLE cycles of its own duty."""
     duties = [0.4] * (SEED_SETTLE + 1) + [0.6] * (SEED_SETTLE + 1)
     cases = {0.4: SEED_SETTLE, 0.6: 2 * SEED_SETTLE + 1}
-    by_duty = {duty: [] for duty in cases}
     drawn_cells = MISMATCH_CELLS if buffered else ("pd", "pd_vi", "bias")
+
+    def drawn(seed):
+        return with_mismatch(with_fb_buffer(netlist) if buffered else netlist, seed, drawn_cells)
+
+    def run_seed(seed, nodeset=None):
+        return simulate(header, drawn(seed), workdir, f"seed{seed}", [0.0] * len(duties),
+                        duties, buffered=buffered, start_cm=start_cm, fb_buffer="refbuf_fb",
+                        nodeset=nodeset)
+
+    def guide(seed):
+        names = cells(buffered)
+        rerun(lambda retry: deck(header, drawn(seed), [0.0] * len(duties), duties, VCTRL_MID,
+                                 names, retry=retry, start_cm=start_cm, fb_buffer="refbuf_fb",
+                                 snapshot=f"guide{seed}.raw"), workdir, f"guide{seed}")
+        return read_operating_point(Path(workdir) / f"guide{seed}.raw")
+
+    runs = {seed: None for seed in SEEDS}
     for seed in SEEDS:
-        drawn = with_mismatch(with_fb_buffer(netlist) if buffered else netlist, seed,
-                              drawn_cells)
-        run = simulate(header, drawn, workdir, f"seed{seed}", [0.0] * len(duties), duties,
-                       buffered=buffered, start_cm=start_cm, fb_buffer="refbuf_fb")
-        for duty, k in cases.items():
-            by_duty[duty].append(-run["current"][k] / gain_a)
+        try:
+            runs[seed] = run_seed(seed)
+        except spicerun.SimulationError:
+            log = Path(workdir) / f"seed{seed}.log"
+            if not (log.exists() and stopped_on_operating_point(log.read_text(errors="replace"))):
+                raise
+
+    # A seed whose operating point cannot be found is run once more from the node voltages of
+    # the nearest seed that converged. It is never dropped, so a second failure fails the bench.
+    converged = [seed for seed, run in runs.items() if run is not None]
+    for seed in [seed for seed, run in runs.items() if run is None]:
+        if not converged:
+            raise spicerun.SimulationError(f"seed{seed}: no operating point, and no seed "
+                                           "converged to guide it")
+        nearest = min(converged, key=lambda other: (abs(other - seed), other))
+        print(f"pd: seed{seed} found no operating point; rerun once with the operating point "
+              f"of seed{nearest} as its nodeset", file=sys.stderr)
+        runs[seed] = run_seed(seed, guide(nearest))
+
+    by_duty = {duty: [-runs[seed]["current"][k] / gain_a for seed in SEEDS]
+               for duty, k in cases.items()}
     figures = {f"offset_3sigma_ps_duty{duty * 100:.0f}": offset_stat_ps(values)
                for duty, values in by_duty.items()}
     figures["offset_3sigma_ps"] = worst_offset_ps(by_duty)

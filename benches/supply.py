@@ -29,13 +29,29 @@ RING_BAND = 0
 VCTRL_TOP = 0.50
 START_STOP = 220e-9
 CLAMP_AT = 220e-9
-CLAMP_STOP = 260e-9
-LOAD_WINDOW = 25e-9
-START_STEPS = ("5p", "2p")
 KICKS = (40e-9, 80e-9)
 
+# The start-up run keeps the ring at its slowest band, which draws the same current from VREG as
+# band 0 within 0.5% and allows four times the step. The output buffers are left out there,
+# since they hang on VDD and stop the run on a collapsed step above 5 ps.
+START_BAND = 31
+START_RUN = 240e-9
+START_STEPS = ("20p", "5p")
+START_LOAD_TOLERANCE = 0.02
+
+# Each load run starts from the start-up run's slow nodes at a whole number of REF periods, so
+# that REF restarts in phase, and reads band 0 over the next two REF periods. The ring's current
+# still creeps by up to 0.25% per 10 ns at that time, so the readings belong near 206 ns at the
+# top and 246 ns at the clamp.
+LOAD_FROM = {"top": 200e-9, "clamp": 240e-9}
+LOAD_SETTLE = 2e-9
+LOAD_WINDOW = 8e-9
+LOAD_STEPS = ("5p", "2p")
+SLOW_NODES = ("vref", "vpre", "vreg", "xbias.ent", "xldo.slow", "xgm.x", "xgm.g", "xgm.nf",
+              "xgm.start")
+
 # With the ring running, trap integration stopped on a collapsed step at the EN node at 4 and
-# 5 ps steps, with xmu damping too. The start-up deck uses gear, which runs through at 5 ps.
+# 5 ps steps, with xmu damping too. The ring decks use gear, which runs through at 5 ps.
 INTEGRATION = ".options method=gear"
 
 # supply pushing
@@ -69,7 +85,8 @@ def settle_time(t, v, start, tol=SETTLE_TOL, tail=20e-9):
     """Time from start until v stays within tol of its final value (the mean of the last tail).
 
     The mean of the last tail must match that of the tail before it within a quarter of tol, so
-    that a signal still moving at the end of the run is not taken as settled.
+    that a signal still moving at the end of the run is not taken as settled. The last exit from
+    the band is interpolated between samples, so that the time does not depend on the step.
     """
     t = _record(t, "time")
     v = _record(v, "signal")
@@ -85,13 +102,15 @@ def settle_time(t, v, start, tol=SETTLE_TOL, tail=20e-9):
     before = v[(t >= t[-1] - 2 * tail) & (t < t[-1] - tail)].mean()
     if abs(final - before) > tol / 4 * abs(final):
         raise MeasurementError("signal still moving at the end of the record")
-    outside = numpy.flatnonzero(numpy.abs(v - final) > tol * abs(final))
+    excess = numpy.abs(v - final) - tol * abs(final)
+    outside = numpy.flatnonzero(excess > 0)
     if outside.size == 0:
         raise MeasurementError("signal never left its final band: it did not start from zero")
     last = outside[-1]
     if last + 1 >= t.size or t[last + 1] > t[-1] - 2 * tail:
         raise MeasurementError("signal still moving at the end of the record")
-    return max(t[last + 1] - start, 0.0)
+    fraction = excess[last] / (excess[last] - excess[last + 1])
+    return max(t[last] + fraction * (t[last + 1] - t[last]) - start, 0.0)
 
 
 def _band_values(freq, value, band, name):
@@ -320,7 +339,7 @@ def bias_lines(enable, ac_on_vdd=False, iref0_load=True, supply="{vdd}"):
     return "\n".join(lines)
 
 
-def ring_lines(netlist, vctrl, band=RING_BAND, vreg="vregring"):
+def ring_lines(netlist, vctrl, band=RING_BAND, vreg="vregring", buffers=True):
     """vco_gm and the ring with both output buffers, IREF0 from the bias and REF through refbuf."""
     period = 1 / F_REF
     nets = {"vdd": "vdd", "vreg": vreg, "vss": "0", "vctrl": "vctrl", "iref": "irefd",
@@ -343,13 +362,14 @@ def ring_lines(netlist, vctrl, band=RING_BAND, vreg="vregring"):
               "* ring load",
               instance(netlist, "vco_gm", "xgm", nets),
               instance(netlist, "ring", "xring", nets),
-              "xbufout vdd 0 outp outn clkout cml2cmos",
-              "xbufdiv vdd 0 outp outn ckdiv cml2cmos",
-              f"cclkout clkout 0 {CLKOUT_LOAD:g}",
-              f"cckdiv ckdiv 0 {CLKOUT_LOAD:g}",
               "cw5 vctrl 0 {cw}", "cw6 refin 0 {cw}", "cw7 ref 0 {cw}", "cw8 irefd 0 {cw}",
-              "cw9 itail 0 {cw*wring}", "cw10 outp 0 {cw*wring}", "cw11 outn 0 {cw*wring}",
-              "cw12 clkout 0 {cw}", "cw13 ckdiv 0 {cw}"]
+              "cw9 itail 0 {cw*wring}", "cw10 outp 0 {cw*wring}", "cw11 outn 0 {cw*wring}"]
+    if buffers:
+        lines += ["xbufout vdd 0 outp outn clkout cml2cmos",
+                  "xbufdiv vdd 0 outp outn ckdiv cml2cmos",
+                  f"cclkout clkout 0 {CLKOUT_LOAD:g}",
+                  f"cckdiv ckdiv 0 {CLKOUT_LOAD:g}",
+                  "cw12 clkout 0 {cw}", "cw13 ckdiv 0 {cw}"]
     return "\n".join(lines)
 
 
@@ -367,26 +387,67 @@ def start_deck(header, netlist, step):
     # point failed to converge at ff, -40 C.
     enable = f"pwl(0 0 {EN_AT:g} 0 {EN_AT + SUPPLY_RAMP:g} {{vdd}})"
     vctrl = (f"pwl(0 {VCTRL_TOP} {CLAMP_AT:g} {VCTRL_TOP} {CLAMP_AT + EDGE:g} {{vdd}})")
+    slow = " ".join(f"v({node})" for node in SLOW_NODES)
     return f"""* Oranis-Ring bias and regulator start-up under the ring, then the vco_gm clamp
 {header}
 {netlist}
 {bias_lines(enable, iref0_load=False, supply=enable)}
 xldo vdd 0 en vref vreg ldo
 vmring vreg vregring 0
-{ring_lines(netlist, vctrl)}
+{ring_lines(netlist, vctrl, band=START_BAND, buffers=False)}
 {kick_source(KICKS)}
 {spicerun.OPTIONS}
 {INTEGRATION}
-.tran {step} {CLAMP_STOP:g} 0 {step}
+.tran {step} {START_RUN:g} 0 {step}
 .control
 run
-wrdata start.dat v(vref) v(vpre) v(vreg) v(irefd) i(vmring) v(outp)-v(outn)
+wrdata start.dat v(irefd) i(vmring) v(outp)-v(outn) {slow}
+.endc
+.end
+"""
+
+
+def slow_state(t, columns, at):
+    """.ic line with each slow node's voltage at one time of the start-up run."""
+    t = _record(t, "time")
+    if len(columns) != len(SLOW_NODES):
+        raise MeasurementError(f"{len(columns)} slow-node records for {len(SLOW_NODES)} nodes")
+    if numpy.any(numpy.diff(t) < 0):
+        raise MeasurementError("time is not monotonic")
+    if not t[0] <= at <= t[-1] * (1 + 1e-9):
+        raise MeasurementError(f"{at:g} s lies outside the start-up record")
+    values = [numpy.interp(at, t, _record(column, node)) for node, column in
+              zip(SLOW_NODES, columns)]
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in zip(SLOW_NODES, values))
+
+
+def load_deck(header, netlist, label, state, step):
+    vctrl = "{vdd}" if label == "clamp" else VCTRL_TOP
+    stop = LOAD_SETTLE + LOAD_WINDOW
+    where = "at the vco_gm clamp" if label == "clamp" else "at the top of the window"
+    return f"""* Oranis-Ring ring load on the regulator, VCTRL {where}
+{header}
+{netlist}
+{bias_lines("{vdd}", iref0_load=False)}
+xldo vdd 0 en vref vreg ldo
+vmring vreg vregring 0
+{ring_lines(netlist, vctrl)}
+{kick_source([10e-12])}
+{state}
+{spicerun.OPTIONS}
+{INTEGRATION}
+.tran {step} {stop:g} 0 {step}
+.control
+run
+wrdata load.dat v(vreg) i(vmring) v(outp)-v(outn)
 .endc
 .end
 """
 
 
 def regulation_deck(header, netlist, load_max):
+    # The sweep ends half a step past the load, since a sweep ending on it lost its last point to
+    # rounding at some loads.
     return f"""* Oranis-Ring regulator output from no load to the ring's load
 {header}
 {netlist}
@@ -401,7 +462,7 @@ let vpre_v = v(vpre)
 let iref_a = i(vmeas)
 let pdd_w = -i(vdd)*v(vdd)
 print vref_v vpre_v iref_a pdd_w
-dc iload 0 {load_max:.6g} {load_max / 8:.6g}
+dc iload 0 {load_max * 17 / 16:.6g} {load_max / 8:.6g}
 wrdata regulation.dat v(vreg)
 .endc
 .end
@@ -478,14 +539,14 @@ wrdata loop.dat loopmag loopph
 """
 
 
-def push_deck(header, netlist, band, floor_ic):
+def push_deck(header, netlist, band, floor_ic, levels=PUSH_VREG):
     # VREG comes from a source here: this run measures the ring's own sensitivity to its supply.
     points = []
-    for index, level in enumerate(PUSH_VREG):
+    for index, level in enumerate(levels):
         begin = index * PUSH_SEGMENT
         points += [f"{begin + (EDGE if index else 0):g} {level}",
                    f"{begin + PUSH_SEGMENT:g} {level}"]
-    stop = PUSH_SEGMENT * len(PUSH_VREG)
+    stop = PUSH_SEGMENT * len(levels)
     return f"""* Oranis-Ring ring supply pushing, band {band}
 {header}
 {netlist}
@@ -530,30 +591,56 @@ def run_with_retry(deck_for, steps, workdir, name):
 
 
 def run_start(header, netlist, workdir):
-    """Start-up times, then VREG and the ring's current at VCTRL_TOP and at the clamp."""
+    """Start-up times, the record for the load runs and the ring current near the top window."""
     run_with_retry(lambda step: start_deck(header, netlist, step), START_STEPS, workdir, "start")
-    t, vref, vpre, vreg, iref, iring, ring = spicerun.read_table(Path(workdir) / "start.dat", 6)
+    t, iref, iring, ring, *slow = spicerun.read_table(Path(workdir) / "start.dat",
+                                                      3 + len(SLOW_NODES))
+    vref, vpre, vreg = slow[:3]
 
     # IREF0 is followed by the voltage of the diode that takes it (vco_gm's input), since the
     # current through the meter source rings from one step to the next under trap.
     early = t <= START_STOP
     times = {name: settle_time(t[early], signal[early], EN_AT)
              for name, signal in (("vref", vref), ("vpre", vpre), ("vreg", vreg), ("iref", iref))}
-    loads = {}
-    for label, stop in (("top", START_STOP), ("clamp", CLAMP_STOP)):
-        begin = stop - LOAD_WINDOW
-        loads[label] = (measure.window_mean(t, iring, begin, stop),
-                        measure.window_mean(t, vreg, begin, stop),
-                        ring_frequency(t, ring, begin, stop))
-    return max(times.values()) * 1e9, times, loads
+
+    # the ring's load over the top load run's window, where it must be running
+    begin = LOAD_FROM["top"] + LOAD_SETTLE
+    ring_frequency(t, ring, begin, begin + LOAD_WINDOW)
+    load = measure.window_mean(t, iring, begin, begin + LOAD_WINDOW)
+    return max(times.values()) * 1e9, times, (t, slow), load
+
+
+def run_load(header, netlist, workdir, label, record):
+    """The ring's current, VREG and the ring's frequency at band 0, from the slow state at
+    LOAD_FROM[label]."""
+    state = slow_state(*record, LOAD_FROM[label])
+    run = Path(workdir) / f"load_{label}"
+    run_with_retry(lambda step: load_deck(header, netlist, label, state, step), LOAD_STEPS, run,
+                   "load")
+    t, vreg, iring, ring = spicerun.read_table(run / "load.dat", 3)
+    begin, stop = LOAD_SETTLE, LOAD_SETTLE + LOAD_WINDOW
+    return (measure.window_mean(t, iring, begin, stop), measure.window_mean(t, vreg, begin, stop),
+            ring_frequency(t, ring, begin, stop))
+
+
+def check_start_load(start, top):
+    """The start-up run must load VREG as band 0 does, at the same time of the start."""
+    if not top > 0 or not numpy.isfinite(start):
+        raise MeasurementError("the ring draws no current from VREG")
+    if abs(start - top) > START_LOAD_TOLERANCE * top:
+        raise MeasurementError(f"start-up run draws {start * 1e3:.4g} mA from VREG, band 0 "
+                               f"{top * 1e3:.4g} mA")
 
 
 def run_regulation(header, netlist, workdir, load_max):
     log = spicerun.run(regulation_deck(header, netlist, load_max), workdir, name="regulation",
                        allowed=GMIN_WARNING)
     values = spicerun.results(log, ["vref_v", "vpre_v", "iref_a", "pdd_w"])
-    _, vreg = spicerun.read_table(Path(workdir) / "regulation.dat", 1)
+    load, vreg = spicerun.read_table(Path(workdir) / "regulation.dat", 1)
     vreg = _record(vreg, "VREG", 2)
+    if not abs(load[-1] - load_max) <= 1e-4 * load_max:
+        raise MeasurementError(f"regulation sweep ends at {load[-1]:.4g} A, not at the ring's "
+                               f"{load_max:.4g} A")
     for value in vreg:
         check_vreg("regulation", value)
     if not 0.25 < values["vref_v"] < 0.5 or not 0.25 < values["vpre_v"] < 0.5:
@@ -579,40 +666,48 @@ def run_loop(header, netlist, workdir, load):
     return phase_margin(freq, magnitude, phase)
 
 
-def run_push(header, netlist, workdir, band, floor_ic):
-    """Ring frequency at the centre supply and its pushing in %/V, at one band."""
+def run_push(header, netlist, workdir, band, floor_ic, levels=PUSH_VREG):
+    """Ring frequency at each supply level in turn, at one band."""
     run = Path(workdir) / f"push{band}"
-    run_with_retry(lambda step: push_deck(header, netlist, band, floor_ic).replace(
+    run_with_retry(lambda step: push_deck(header, netlist, band, floor_ic, levels).replace(
         f".tran {PUSH_STEP} ", f".tran {step} ").replace(f" 0 {PUSH_STEP}\n", f" 0 {step}\n"),
         (PUSH_STEP, "1p"), run, "push")
     t, ring = spicerun.read_table(run / "push.dat", 1)
-    frequencies = [ring_frequency(t, ring, index * PUSH_SEGMENT + PUSH_SETTLE,
-                                  (index + 1) * PUSH_SEGMENT, cycles=2)
-                   for index in range(len(PUSH_VREG))]
-    centre, high, low = frequencies
+    return [ring_frequency(t, ring, index * PUSH_SEGMENT + PUSH_SETTLE,
+                           (index + 1) * PUSH_SEGMENT, cycles=2)
+            for index in range(len(levels))]
+
+
+def run_pushing(header, netlist, workdir, band, floor_ic):
+    """Ring frequency at the centre supply and its pushing in %/V, at one band."""
+    centre, high, low = run_push(header, netlist, workdir, band, floor_ic)
     return centre, pushing_pct_per_volt(centre, high, low, PUSH_VREG[1], PUSH_VREG[2])
 
 
 def pushing(header, netlist, workdir):
     from benches import vco
     floor_ic = vco.floor_start(header, netlist, Path(workdir))
-    found = {}
 
+    # The search runs the centre supply alone, which is the first segment of the full run.
     def frequency_of(band):
-        found[band] = run_push(header, netlist, workdir, band, floor_ic)
-        return found[band][0]
+        if band == 0:
+            return band0[0]
+        return run_push(header, netlist, workdir, band, floor_ic, PUSH_VREG[:1])[0]
 
-    frequency_of(0)
+    band0 = run_pushing(header, netlist, workdir, 0, floor_ic)
     band, _ = nearest_band(frequency_of, PUSH_TARGET)
-    return found[0], band, found[band]
+    found = band0 if band == 0 else run_pushing(header, netlist, workdir, band, floor_ic)
+    return band0, band, found
 
 
 def figures(header, netlist, workdir):
     found = {}
-    found["start_ns"], times, loads = run_start(header, netlist, workdir)
+    found["start_ns"], times, record, start_a = run_start(header, netlist, workdir)
     for name, seconds in times.items():
         found[f"start_{name}_ns"] = seconds * 1e9
-    (top_a, top_v, top_hz), (clamp_a, clamp_v, clamp_hz) = loads["top"], loads["clamp"]
+    top_a, top_v, top_hz = run_load(header, netlist, workdir, "top", record)
+    clamp_a, clamp_v, clamp_hz = run_load(header, netlist, workdir, "clamp", record)
+    check_start_load(start_a, top_a)
     load_max = max(top_a, clamp_a)
     if not load_max > 0:
         raise MeasurementError("the ring draws no current from VREG")

@@ -328,3 +328,38 @@ Found while the first loop's faults were repaired.
      - degrades div_headroom margin
      - None yet. The divider's headroom is measured from band 0 at VCTRL = VDD, which covers it.
      - model bench ``vctrl_min_v`` and ``vctrl_max_v``; vco bench ``div_headroom_pct``
+   * - N6
+     - At ss run 1 settled into a slow creep of about 0.02 ps a cycle after an undershoot, and a
+       hold that began where the drift first fell under 0.1 ps a cycle read halves 1.04 ps apart,
+       so the loop was reported as unsettled.
+     - breaks loop_locked and static_phase_error at ss
+     - The hold starts where its two halves agree within 1 ps, and run 1 is as long as the model
+       fitted at the corner needs from the same start, plus 25%.
+     - loop bench at ss: ``hold_cycles``, ``hold_shift_ps``, ``static_phase_error_ps``;
+       ``tests/test_measure.py``
+   * - N7
+     - Run 2's spur lies 17 to 18 dB above run 1's estimate from its VCTRL ripple at tt and ss.
+       Run 2's own VCTRL and VREG tones at 250 MHz explain at most -79.8 dBc at tt against the
+       -70.3 dBc measured, so most of the spur takes another path into the ring.
+     - leaves ref_spur's source unexplained, although the row is met by over 30 dB
+     - Open. The candidates are the floor's switched capacitor on the tail, clocked by REF, and
+       the divider's load on the ring as its modulus switches; they are not separated yet.
+     - loop bench ``core_vctrl_tone_uv``, ``core_vreg_tone_uv`` and
+       ``ref_spur_core_vctrl_dbc``; vco bench ``floor_spur_dbc``; listed as ``spur_gap``
+   * - N8
+     - VREG is set at 1.49 times VREF, and VREF follows the beta multiplier's current, which goes
+       as 1/R squared. At ss with low resistors and capacitors, and at ff with high ones, VREG
+       leaves the ring's range.
+     - breaks range_low or range_high at the crossings of process and passives
+     - Open. VREF should come from a reference that does not follow the resistor.
+     - ``make crossings`` (doc/crossings.rst); listed under ``crossings``
+   * - N9
+     - The loop bench took up to 17 minutes of one core a corner and the supply bench up to 15,
+       so CI used 185 core-minutes against 150.
+     - breaks CI's budget
+     - Run 1's length follows the fitted model's settling at the corner instead of a fixed
+       1040 ns retry, and run 2's closed run starts at the step its free run got through. The
+       supply bench's start-up runs the ring at band 31, which draws the same current at a
+       longer step, and the load is read from two short runs started from its state. The loop
+       bench at ss and ff stays over 10 minutes.
+     - ``benches/cpu_report.py`` at the end of ``make test``; listed as ``cpu_budget``

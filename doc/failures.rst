@@ -164,6 +164,23 @@ Supply bench with the running ring
    deck uses gear. That deck also failed its operating point at ff and -40 C with VDD up and EN low,
    so VDD now rises with EN.
 
+Coarse start-up run stopped at EN
+   Run at 20 ps steps, the start-up deck stopped on a too-small step about 2 ns after EN, with the
+   trouble reported at the EN node under gear and trap alike. A stiffer EN source did not help, but
+   leaving out the two output buffers did, since they bias themselves on VDD as it rises. The
+   start-up run has no buffers, as they draw nothing from VREG, and the load runs keep them.
+
+Ring left still in the start-up run
+   Without kicks at 20 ps steps the ring stayed still at ff and drew 6% less from VREG than when
+   running, which would have measured the start-up under a lighter load. The run now kicks the
+   ring at band 31, which draws the same current as band 0 within 0.5%, and the bench compares
+   the two currents near 206 ns.
+
+Ring load read from the warmed-up floor
+   A load run started from the vco bench's warmed-up floor read the ring current 2.3% below the
+   start-up run's at ff, because the floor filter is still creeping after 400 ns. The load runs
+   start from the start-up run's own slow nodes at the time they are read.
+
 Broken loop-gain bench
    Breaking the regulator loop with a 1 MH inductor gave a -7e16 V operating point with no error
    message. The break is now 1 Gohm and 1 F, and the bench checks the operating point.
@@ -364,6 +381,36 @@ No operating point for the doubled-load spur run at ff
    amplifier). Started with the held voltages at the detector's locked common mode (64 mV) the run
    gives -64.3 dBc, but at tt that start found no operating point in turn. The free start is tried
    first and the common-mode start only when it fails.
+
+Hold read inside a slow creep at ss
+   The 1040 ns run at ss entered 20 ps within 40 ns, undershot to -16 ps near 200 ns and crept back
+   at about 0.02 ps a cycle, flat only from about 840 ns. The hold began where the drift first fell
+   under 0.1 ps a cycle, about 500 ns inside the creep, so its halves differed by 1.04 ps and the
+   loop was read as unsettled. This was the third attempt at ss. The hold now starts where its two
+   halves agree within 1 ps (``measure.settled_hold_start``), and run 1 is as long as the model
+   fitted at the corner needs from the same start before that reading stops moving, plus 25%. At ss
+   that is 228 cycles, and the loop bench gives a 1.58 ps static error over an 86-cycle hold.
+
+Held detector voltages in the free run at ff
+   At ff and -40 C the free run of run 2 found no operating point under either set of methods with
+   VDP and VDN held at run 1's 74 mV. In the free run the detector and converter are disabled, and
+   without the hold the operating point leaves VDP and VDN at ground, far from the held values.
+   A free run that fails this way is made once more without them. The closed run keeps them and
+   starts at ff without trouble.
+
+Floor filter started off its settled value
+   The whole loop at tt read 11.1 ps over its hold against run 1's 0.7 ps, with VCTRL still rising
+   16 mV/us. vco_gm's floor filter node NF is FREF through a 1.6 us filter and is started from the
+   400 ns warm-up about 1 mV above FREF's mean, so the tail crept for microseconds and the loop
+   tracked it. Starting NF at FREF's mean left the whole loop's free run at tt and the band search
+   at ss with doubled loads without an operating point, while values 0.5 mV either side converged,
+   so the change was taken back. The floor's start is open, and the 10-cycle run 2 sees under
+   0.1 mV of the creep.
+
+Frequency detector threshold run at ff
+   The model fit's threshold run with the latch options stopped at ff on a small step at 5 and
+   2 ps and then on its operating point, so the fit at ff failed. It is now made once more as the
+   fd_lpf bench makes it, with every operating-point method and its own steps.
 
 Control logic
 -------------

@@ -387,6 +387,7 @@ def model_figures(header, netlist, workdir, corner, params=None):
     params["f_min"], params["f_max"] = oscillator_limits(params)
     figures = {}
 
+    corner_fit.stage(f"{corner}: open-loop gain over N")
     rows = loop_gain.sweep(params)
     figures["bw_min_mhz"] = min(row["bw"] for row in rows) / 1e6
     figures["bw_max_mhz"] = max(row["bw"] for row in rows) / 1e6
@@ -397,12 +398,14 @@ def model_figures(header, netlist, workdir, corner, params=None):
         figures[f"band_n{row['n']}"] = row["band"]
         figures[f"vctrl_lock_n{row['n']}_v"] = row["vctrl"]
 
+    corner_fit.stage(f"{corner}: step check")
     figures["step_check_gap_pct"] = step_check(workdir / "step", params, corner)
 
     image, source = compile_logic(workdir / "logic")
     figures["logic_is_stand_in"] = int(source.resolve() != LOGIC.resolve())
     worst, low, high, locked = 0.0, None, None, 1
     for n in COLD_RATIOS:
+        corner_fit.stage(f"{corner}: cold start at N = {n}")
         found = cold_start(workdir / "cold", params, n, image)
         figures[f"lock_time_n{n}_us"] = found["time_s"] * 1e6
         figures[f"lock_assert_n{n}_us"] = found["lock_s"] * 1e6
@@ -420,6 +423,7 @@ def model_figures(header, netlist, workdir, corner, params=None):
     figures["vctrl_min_v"] = low
     figures["vctrl_max_v"] = high
     figures.update(corner_fit.summary(params))
+    corner_fit.stage(f"{corner}: done")
     return figures
 
 

@@ -47,6 +47,12 @@ class CornerFitError(MeasurementError):
     pass
 
 
+def stage(text):
+    """A progress line on stderr with the CPU time so far, ours and the simulations'."""
+    print(f"model: {text} (cpu {spicerun.cpu_seconds(own=True):.0f} s)", file=sys.stderr,
+          flush=True)
+
+
 # ---------------------------------------------------------------- header and netlist
 
 def header_params(header):
@@ -121,6 +127,7 @@ def band_curves(header, netlist, workdir):
         if inner:
             tries += [anchor + 1, anchor - 1, anchor + 2, anchor - 2]
         for band in tries:
+            stage(f"band {band}")
             try:
                 freq = band_run(header, cells, Path(workdir) / "bands", band,
                                 expected(measured, band))
@@ -410,8 +417,17 @@ def fd_threshold(header, netlist, workdir):
     plan += [(e * 1e-12, "up") for e in FD_PLAN_PS] + [(-e * 1e-12, "dn") for e in FD_PLAN_PS]
     plan += [(FD_PLAN_PS[-1] * 1e-12, "off")]
     cells = subset(netlist, present(netlist, ["bias", "fd", "fd_cp"]))
-    run_with_steps(lambda step: latch_options(fd_lpf.detector_deck(header, cells, step, plan)),
-                   workdir, "detector", FD_STEPS)
+    try:
+        run_with_steps(lambda step: latch_options(fd_lpf.detector_deck(header, cells, step, plan)),
+                       workdir, "detector", FD_STEPS)
+    except spicerun.SimulationError:
+        # At ff source stepping alone found no operating point for the latches, so the deck is
+        # run as the fd_lpf bench runs it, with every method and its own steps.
+        if not op_failed(workdir, "detector"):
+            raise
+        print("model fit: detector rerun with every operating-point method", file=sys.stderr)
+        fd_lpf.run_with_steps(lambda step: fd_lpf.detector_deck(header, cells, step, plan),
+                              workdir, "detector")
     t, up, dn, _, vdd = spicerun.read_table(Path(workdir) / "detector.dat", 4)
     level = vdd.mean() / 2
     widths = {"up": [], "dn": []}
@@ -443,6 +459,14 @@ def latch_options(text):
     if text.count(line + "\n") != 1:
         raise CornerFitError("the deck has no single .options line to extend")
     return text.replace(line + "\n", line + " chgtol=1e-17 noopiter gminsteps=0\n")
+
+
+def op_failed(workdir, name):
+    """Whether the run's log says that its operating point failed."""
+    log = Path(workdir) / f"{name}.log"
+    if not log.exists():
+        return False
+    return "operating point could not be simulated" in log.read_text(errors="replace").lower()
 
 
 def run_with_steps(make_deck, workdir, name, steps):
@@ -480,19 +504,25 @@ def fit_loop_parts(header, netlist, workdir, corner):
               "cvar": corner_values["cvar"], "temp": corner_values.get("temp", math.nan)}
 
     detector_cells = subset(netlist, present(netlist, pd.cells()))
+    stage(f"{corner}: detector transfer curve")
     start_cm = pd.lock_common(header, detector_cells, workdir / "curve")
     errors, currents = detector_curve(header, detector_cells, workdir, start_cm)
     params["pd_curve"] = (errors.tolist(), currents.tolist())
     small = numpy.interp([-20e-12, 20e-12], errors, currents)
     params["i_eq"] = float((small[1] - small[0]) / 40e-12 * PERIOD_PS * 1e-12)
+    stage(f"{corner}: detector memory")
     params.update(memory_run(header, detector_cells, workdir, start_cm))
 
+    stage(f"{corner}: frequency detector threshold")
     params["t_fd"] = fd_threshold(header, netlist, workdir / "fd")
+    stage(f"{corner}: frequency detector pump")
     pump = fd_lpf.run_pump(header, subset(netlist, present(netlist, ["bias", "fd_cp"])),
                            workdir / "fd")
     params["i_fd"] = 0.5 * (pump["cp_up_ua"] + pump["cp_dn_ua"]) * 1e-6
 
+    stage(f"{corner}: filter precharge")
     preset = preset_run(header, subset(netlist, ["bias", "lpf"]), workdir / "preset")
+    stage(f"{corner}: loop parts fitted")
     filter_nominal = filter_values(netlist)
     params.update(r_zero=filter_nominal["r1"], c_zero=filter_nominal["c1"],
                   c_pole=filter_nominal["c2"])
@@ -517,8 +547,10 @@ def fit_corner(header, netlist, workdir, corner):
     params["bands_replaced"] = replaced
     params["band_points"] = {"vctrl": list(BAND_POINTS), "freq": measured}
 
+    stage(f"{corner}: supply pushing")
     params.update(pushing(header, netlist, workdir / "push", coefficients))
     if re.search(r"(?im)^\.subckt\s+ldo\b", netlist):
+        stage(f"{corner}: VREG impedance")
         supply = vreg_impedance(header, netlist, workdir, params["i_ring"])
         params["vreg0"] = supply["vreg0"]
         params["z_vreg"] = supply["z_vreg"]

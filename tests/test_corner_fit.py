@@ -240,3 +240,12 @@ def test_source_stepping_and_latch_options_extend_the_one_options_line():
     assert "chgtol=1e-17" in corner_fit.latch_options(deck)
     with pytest.raises(CornerFitError):
         corner_fit.source_stepping("* t\n.tran 1p 1n\n")
+
+
+def test_an_operating_point_failure_is_read_from_the_log(tmp_path):
+    assert not corner_fit.op_failed(tmp_path, "detector")
+    (tmp_path / "detector.log").write_text(
+        "Error: The operating point could not be simulated successfully.\n")
+    assert corner_fit.op_failed(tmp_path, "detector")
+    (tmp_path / "detector.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+    assert not corner_fit.op_failed(tmp_path, "detector")

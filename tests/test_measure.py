@@ -501,3 +501,20 @@ def test_correction_needs_opposite_signs_and_sizes_within_two(moves, expected, o
 def test_correction_refuses_bad_input(moves, expected):
     with pytest.raises(MeasurementError):
         measure.correction_ok(moves, expected)
+
+
+# spur from a control tone
+
+def test_fm_spur_of_a_known_tone():
+    # 0.5 /V at N = 20 and 10 uV: beta = 1e-4, sideband -86.0 dBc
+    assert measure.fm_spur_dbc(0.5, 20, 10e-6) == pytest.approx(-86.02, abs=0.01)
+    assert measure.fm_spur_dbc(0.5, 20, 20e-6) - measure.fm_spur_dbc(0.5, 20, 10e-6) == \
+        pytest.approx(6.02, abs=0.01)
+    assert measure.fm_spur_dbc(-0.5, 20, 10e-6) == measure.fm_spur_dbc(0.5, 20, 10e-6)
+
+
+@pytest.mark.parametrize("gain, ratio, amplitude", [
+    (0.5, 20, math.nan), (0.5, 0, 1e-5), (0.5, 20, -1e-5), ("0.5", 20, 1e-5), (None, 20, 1e-5)])
+def test_fm_spur_refuses_bad_input(gain, ratio, amplitude):
+    with pytest.raises(MeasurementError):
+        measure.fm_spur_dbc(gain, ratio, amplitude)

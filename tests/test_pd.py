@@ -433,3 +433,138 @@ def test_run_checks_what_ngspice_only_warns_of(monkeypatch):
     answer("Warning: singular matrix:  check node xpd.rm\n")
     with pytest.raises(pd.spicerun.SimulationError):
         pd.run_checked("* deck", "build", "run")
+
+
+# guided rerun of a seed without an operating point
+
+GUIDE = Path(__file__).resolve().parent / "cases" / "pd_guide.raw"
+
+
+def test_operating_point_is_the_first_point_of_node_voltages():
+    volts = pd.read_operating_point(GUIDE)
+    assert volts == {"vdp": pytest.approx(0.03458), "xpd.sr": pytest.approx(0.665),
+                     "irefpd": pytest.approx(0.3012)}
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("Values:", "Points:"),
+    lambda text: text.split("Values:")[0] + "Values:\n 0\t0.0\n\t3.4e-02\n",
+    lambda text: text.replace("3.012000000000000e-01", "nan", 1),
+    lambda text: text.replace("3.012000000000000e-01", "0.3o12", 1),
+    lambda text: text.replace("voltage", "current"),
+    lambda text: "",
+])
+def test_garbled_operating_point_fails(tmp_path, garble):
+    path = tmp_path / "guide.raw"
+    path.write_text(garble(GUIDE.read_text()))
+    with pytest.raises(MeasurementError):
+        pd.read_operating_point(path)
+
+
+def test_missing_operating_point_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        pd.read_operating_point(tmp_path / "none.raw")
+
+
+def test_guided_deck_sets_every_node_but_those_held_by_ic():
+    args = ("* header", "* netlist", [0.0], [0.5], 0.35, pd.cells())
+    guide = {"vdp": 0.03, "xpd.sr": 0.665, "irefpd": 0.3012}
+    text = pd.deck(*args, start_cm=0.03, nodeset=guide)
+    assert ".nodeset v(irefpd)=0.3012" in text
+    assert "nodeset v(vdp)" not in text and "nodeset v(xpd.sr)" not in text
+    assert "noopiter" not in text
+    assert "noopiter gminsteps=0" in pd.deck(*args, start_cm=0.03)
+    with pytest.raises(ValueError):
+        pd.deck(*args, start_cm=0.03, nodeset={"vdp": 0.03})
+
+
+def test_snapshot_deck_stops_after_its_operating_point():
+    text = pd.deck("* header", "* netlist", [0.0] * 4, [0.5] * 4, 0.35, pd.cells(),
+                   snapshot="guide3.raw")
+    assert ".tran 1p 2.0p 0 1p" in text and "write guide3.raw" in text
+    assert "wrdata" not in text
+
+
+class Seeds:
+    """Stands in for the seed runs: each seed's current, and the seeds that fail and how."""
+
+    def __init__(self, monkeypatch, workdir, failing, guided_fails=False):
+        self.workdir, self.failing, self.guided_fails = workdir, failing, guided_fails
+        self.calls, self.guides = [], []
+        monkeypatch.setattr(pd, "with_fb_buffer", lambda netlist: netlist)
+        monkeypatch.setattr(pd, "with_mismatch", lambda netlist, seed, cells: seed)
+        monkeypatch.setattr(pd, "simulate", self.simulate)
+        monkeypatch.setattr(pd, "rerun", lambda make_deck, workdir, name: name)
+        monkeypatch.setattr(pd, "read_operating_point", self.guide)
+
+    def guide(self, path):
+        self.guides.append(Path(path).name)
+        return {"vdp": 0.03}
+
+    def simulate(self, header, seed, workdir, name, errors, duties, nodeset=None, **kwargs):
+        self.calls.append((seed, nodeset))
+        failure = self.failing.get(seed)
+        if failure and (nodeset is None or self.guided_fails):
+            (Path(workdir) / f"{name}.log").write_text(failure)
+            raise pd.spicerun.SimulationError(f"{name}: ngspice exit 1")
+        return {"current": [-1e-9 * seed] * len(errors)}
+
+
+def offsets(workdir):
+    return pd.offset_figures("* header", "* netlist", workdir, 1e-7, 0.03)
+
+
+def test_seed_without_operating_point_is_rerun_once_from_its_neighbour(monkeypatch, tmp_path,
+                                                                       capsys):
+    monkeypatch.setattr(pd, "SEEDS", range(1, 6))
+    seeds = Seeds(monkeypatch, tmp_path, {3: OP_FAILURE})
+    figures = offsets(tmp_path)
+    assert seeds.calls.count((3, None)) == 1 and seeds.calls.count((3, {"vdp": 0.03})) == 1
+    assert seeds.guides == ["guide2.raw"]
+    assert "seed3 found no operating point" in capsys.readouterr().err
+    values = [0.01 * seed for seed in range(1, 6)]
+    assert figures["offset_mean_ps"] == pytest.approx(numpy.mean(values))
+    assert figures["offset_3sigma_ps"] == pytest.approx(pd.offset_stat_ps(values))
+
+
+def test_first_seed_takes_the_next_one_that_converged(monkeypatch, tmp_path):
+    monkeypatch.setattr(pd, "SEEDS", range(1, 4))
+    seeds = Seeds(monkeypatch, tmp_path, {1: OP_FAILURE, 2: OP_FAILURE})
+    offsets(tmp_path)
+    assert seeds.guides == ["guide3.raw", "guide3.raw"]
+
+
+def test_guided_seed_that_fails_again_fails_the_bench(monkeypatch, tmp_path):
+    monkeypatch.setattr(pd, "SEEDS", range(1, 4))
+    seeds = Seeds(monkeypatch, tmp_path, {2: OP_FAILURE}, guided_fails=True)
+    with pytest.raises(pd.spicerun.SimulationError):
+        offsets(tmp_path)
+    assert [seed for seed, _ in seeds.calls].count(2) == 2
+
+
+def test_other_seed_failures_are_not_guided(monkeypatch, tmp_path):
+    monkeypatch.setattr(pd, "SEEDS", range(1, 4))
+    seeds = Seeds(monkeypatch, tmp_path, {2: EDGE_FAILURE})
+    with pytest.raises(pd.spicerun.SimulationError):
+        offsets(tmp_path)
+    assert seeds.guides == []
+
+
+def test_no_seed_to_guide_fails_the_bench(monkeypatch, tmp_path):
+    monkeypatch.setattr(pd, "SEEDS", range(1, 3))
+    Seeds(monkeypatch, tmp_path, {1: OP_FAILURE, 2: OP_FAILURE})
+    with pytest.raises(pd.spicerun.SimulationError):
+        offsets(tmp_path)
+
+
+def test_seed_failure_without_a_log_is_not_guided(monkeypatch, tmp_path):
+    monkeypatch.setattr(pd, "SEEDS", range(1, 3))
+    seeds = Seeds(monkeypatch, tmp_path, {})
+
+    def timed_out(header, seed, workdir, name, errors, duties, nodeset=None, **kwargs):
+        raise pd.spicerun.SimulationError(f"{name}: ngspice ran over 3600 s")
+
+    monkeypatch.setattr(pd, "simulate", timed_out)
+    with pytest.raises(pd.spicerun.SimulationError):
+        offsets(tmp_path)
+    assert seeds.guides == []

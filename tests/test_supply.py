@@ -34,6 +34,13 @@ def test_settle_time_of_an_exponential():
     assert supply.settle_time(t, v, 5 * NS) == pytest.approx(20 * NS * numpy.log(50), rel=0.01)
 
 
+def test_settle_time_between_coarse_samples():
+    t = numpy.linspace(0, 400 * NS, 401)
+    v = rise(t, 5 * NS, 0.55, 20 * NS)
+    # 1 ns samples, so the band exit is found by interpolation
+    assert supply.settle_time(t, v, 5 * NS) == pytest.approx(20 * NS * numpy.log(50), abs=0.2 * NS)
+
+
 def test_settle_time_counts_from_the_enable():
     t = numpy.linspace(0, 400 * NS, 40001)
     early = supply.settle_time(t, rise(t, 5 * NS, 0.55, 10 * NS), 5 * NS)
@@ -340,3 +347,95 @@ def test_settle_within_refuses_a_signal_outside_at_the_end():
     v = rise(t, 5 * NS, 0.34, 10 * NS)
     with pytest.raises(MeasurementError):
         fd_lpf.settle_within(t, v, 0.35, 5e-3, 5 * NS)
+
+
+# slow state for the load runs
+
+def test_slow_state_reads_each_node_at_its_time():
+    t = numpy.linspace(0, 240 * NS, 2401)
+    columns = [0.1 * (index + 1) + 1e6 * t * (index + 1) for index in range(len(supply.SLOW_NODES))]
+    line = supply.slow_state(t, columns, 200 * NS)
+    values = dict(item.split("=") for item in line.split()[1:])
+    assert list(values) == [f"v({node})" for node in supply.SLOW_NODES]
+    assert float(values["v(vref)"]) == pytest.approx(0.1 + 0.2, rel=1e-6)
+    assert float(values["v(xgm.start)"]) == pytest.approx(0.9 + 1.8, rel=1e-6)
+
+
+def test_slow_state_refuses_a_short_or_garbled_record():
+    t = numpy.linspace(0, 240 * NS, 2401)
+    columns = [numpy.full(t.size, 0.5)] * len(supply.SLOW_NODES)
+    with pytest.raises(MeasurementError):
+        supply.slow_state(t, columns, 250 * NS)
+    with pytest.raises(MeasurementError):
+        supply.slow_state(t, columns[:-1], 200 * NS)
+    broken = list(columns)
+    broken[2] = numpy.full(t.size, numpy.nan)
+    with pytest.raises(MeasurementError):
+        supply.slow_state(t, broken, 200 * NS)
+
+
+def test_start_load_must_match_band_zero():
+    supply.check_start_load(1.7733e-3, 1.7754e-3)
+    with pytest.raises(MeasurementError):
+        supply.check_start_load(1.60e-3, 1.71e-3)
+    with pytest.raises(MeasurementError):
+        supply.check_start_load(1.71e-3, 0.0)
+    with pytest.raises(MeasurementError):
+        supply.check_start_load(float("nan"), 1.71e-3)
+
+
+# decks
+
+HEADER = "* corner tt\n.temp 25\n.param vdd=0.7\n.param cvar=1\n.param cw=0.15e-15\n"
+
+
+def test_start_deck_runs_the_slowest_band_without_buffers():
+    netlist = spicerun.cell_netlist(supply.CELLS)
+    deck = supply.start_deck(HEADER, netlist, "20p")
+    assert "xbufout" not in deck and "xbufdiv" not in deck
+    assert all(f"vband{bit} band{bit}src 0 {{vdd}}" in deck for bit in range(5))
+    assert all(f"v({node})" in deck for node in supply.SLOW_NODES)
+
+
+def test_regulation_sweep_takes_the_ring_load_last():
+    netlist = spicerun.cell_netlist(supply.CELLS)
+    for load in (1.71537e-3, 1.77667e-3, 1.67194e-3):
+        deck = supply.regulation_deck(HEADER, netlist, load)
+        words = next(line for line in deck.splitlines() if line.startswith("dc iload")).split()
+        stop, step = float(words[3]), float(words[4])
+        points = [0.0]
+        while points[-1] + step <= stop:
+            points.append(points[-1] + step)
+        assert len(points) == 9 and points[-1] == pytest.approx(load, rel=1e-5)
+
+
+def test_load_deck_runs_band_zero_with_buffers_from_the_state():
+    netlist = spicerun.cell_netlist(supply.CELLS)
+    deck = supply.load_deck(HEADER, netlist, "top", ".ic v(vreg)=0.55", "5p")
+    assert "xbufout vdd 0 outp outn clkout cml2cmos" in deck and ".ic v(vreg)=0.55" in deck
+    assert all(f"vband{bit} band{bit}src 0 0" in deck for bit in range(5))
+    assert ".tran 5p 1e-08 0 5p" in deck and "vvctrl vctrlsrc 0 0.5" in deck
+    clamp = supply.load_deck(HEADER, netlist, "clamp", ".ic v(vreg)=0.55", "5p")
+    assert "vvctrl vctrlsrc 0 {vdd}" in clamp
+
+
+# pushing search
+
+def test_pushing_searches_on_the_centre_supply_alone(monkeypatch, tmp_path):
+    from benches import vco
+    table = band_table(0.12e9)
+    runs = []
+
+    def run_push(header, netlist, workdir, band, floor_ic, levels=supply.PUSH_VREG):
+        runs.append((band, len(levels)))
+        centre = table[band]
+        return [centre * (1 + 0.01 * (level - 0.55) / 0.01) for level in levels]
+
+    monkeypatch.setattr(supply, "run_push", run_push)
+    monkeypatch.setattr(vco, "floor_start", lambda header, netlist, workdir: ".ic")
+    (f_band0, push_band0), band, (f_band, push_band) = supply.pushing("", "", tmp_path)
+    # 5.75 GHz lies 0.03 GHz from band 6 and 0.09 GHz from band 7
+    assert band == 6 and f_band == pytest.approx(5.78e9) and f_band0 == pytest.approx(6.5e9)
+    assert push_band == pytest.approx(100) and push_band0 == pytest.approx(100)
+    assert runs[0] == (0, 3) and runs[-1] == (6, 3)
+    assert all(levels == 1 for _, levels in runs[1:-1]) and len(runs) > 3
