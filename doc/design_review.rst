@@ -338,9 +338,10 @@ Found while the first loop's faults were repaired.
      - loop bench at ss: ``hold_cycles``, ``hold_shift_ps``, ``static_phase_error_ps``;
        ``tests/test_measure.py``
    * - N7
-     - Run 2's spur lies 17 to 18 dB above run 1's estimate from its VCTRL ripple at tt and ss.
+     - Run 2's spur lies about 18 dB above run 1's estimate from its VCTRL ripple at tt and ss.
        Run 2's own VCTRL and VREG tones at 250 MHz explain at most -79.8 dBc at tt against the
-       -70.3 dBc measured, so most of the spur takes another path into the ring.
+       -70.3 dBc measured, so most of the spur takes another path into the ring. At ff the VCTRL
+       tone alone explains the spur.
      - leaves ref_spur's source unexplained, although the row is met by over 30 dB
      - Open. The candidates are the floor's switched capacitor on the tail, clocked by REF, and
        the divider's load on the ring as its modulus switches; they are not separated yet.
@@ -360,6 +361,6 @@ Found while the first loop's faults were repaired.
      - Run 1's length follows the fitted model's settling at the corner instead of a fixed
        1040 ns retry, and run 2's closed run starts at the step its free run got through. The
        supply bench's start-up runs the ring at band 31, which draws the same current at a
-       longer step, and the load is read from two short runs started from its state. The loop
-       bench at ss and ff stays over 10 minutes.
+       longer step, and the load is read from two short runs started from its state. CI now
+       uses 140 core-minutes, and the loop bench at ff still takes 12.2 minutes.
      - ``benches/cpu_report.py`` at the end of ``make test``; listed as ``cpu_budget``

@@ -31,11 +31,9 @@ model (Verilog-A through OpenVAF, XSPICE, the logic through d_cosim) is in `mode
 "Schematic" means the transistor netlists with estimated wire loads; "model" means the behavioural
 loop fitted at the corner. Each row's limit is the specification's.
 
-The figures below come from `signoff sim signoff/pll.toml BENCH --corner tt,ss,ff` runs of this
-revision's benches, made while it was built (one run of each bench at each corner, and for the
-oscillator rows at -40 and 125 C and single and doubled ring wire loads). The CI run of
-`signoff run signoff/pll.toml` repeats them. "Worst" is the worst value over the runs that hold the
-row.
+The figures below come from the clean-clone CI run of this revision (`signoff run
+signoff/pll.toml`: every bench at tt, ss and ff, and the oscillator rows at -40 and 125 C and single
+and doubled ring wire loads). "Worst" is the worst value over the runs that hold the row.
 
 | Row | Limit | Worst (where) | Worst at tt | Run | From |
 |---|---|---|---|---|---|
@@ -44,22 +42,22 @@ row.
 | band_overlap | at least 10% | 35.6% (ss, 125 C, doubled loads) | 52.2% | vco bench | schematic |
 | div_headroom | at least 15% | 93% (ff, 125 C) | 131% | vco bench (divider through cml2cmos, checked to 20 GHz only) | schematic |
 | out_duty | at most 5% | 2.40% (ss, -40 C) | 1.49% | vco bench | schematic |
-| pd_offset (tt) | at most 10 ps | 7.42 ps | 7.42 ps | pd bench, 32 seeds, duty 40 and 60% | schematic |
-| static_error_window | at most 10 ps | 2.76 ps (ss) | 0.20 ps | pd bench | schematic |
-| pd_deadzone | at least 80% | 92.9% (ff) | 96.0% | pd bench | schematic |
+| pd_offset (tt) | at most 10 ps | 8.44 ps | 8.44 ps | pd bench, 32 seeds, duty 40 and 60% | schematic |
+| static_error_window | at most 10 ps | 2.75 ps (ss) | 0.20 ps | pd bench | schematic |
+| pd_deadzone | at least 80% | 95.3% (ff) | 97.9% | pd bench | schematic |
 | bias_start | at most 200 ns | 121 ns (ss) | 78 ns | supply bench, with the running ring as load | schematic |
-| ldo_error | at most 5% | 3.13% (ss) | 1.06% | supply bench | schematic |
+| ldo_error | at most 5% | 3.14% (ss) | 1.06% | supply bench | schematic |
 | ldo_psrr | at least 20 dB | 23.0 dB (ss, no load) | 30.5 dB | supply bench | schematic |
 | ldo_pm | at least 45 deg | 61.6 deg (ss, no load) | 74.3 deg | supply bench | schematic |
-| lock_time (tt) | at most 2 us | 1.99 us (N = 20) | 1.99 us | model bench, cold start with the logic | model |
-| bw_min, bw_max (tt) | 8 to 12 MHz | 9.46 to 9.96 MHz | 9.46 to 9.96 MHz | model bench, N = 16 to 24 | model |
-| pm (tt) | at least 55 deg | 57.3 deg | 57.3 deg | model bench | model |
+| lock_time (tt) | at most 2 us | 1.71 us (N = 16) | 1.71 us | model bench, cold start with the logic | model |
+| bw_min, bw_max (tt) | 8 to 12 MHz | 9.73 to 10.27 MHz | 9.73 to 10.27 MHz | model bench, N = 16 to 24 | model |
+| pm (tt) | at least 55 deg | 57.0 deg | 57.0 deg | model bench | model |
 | loop_locked_tt | 1 | 1 | 1 | loop bench, runs 1 and 2 | fitted oscillator and dividers, the rest schematic (1); schematic (2) |
-| loop_locked | 1 at every corner | **0 (ss), unmet**: run 1's hold still moves by 1.04 ps after 1040 ns | 1 | loop bench, runs 1 and 2 | as above |
-| static_phase_error | at most 10 ps | **not measured at ss** (not settled); 0.39 ps at ff | 0.52 ps | loop bench, run 1 | fitted oscillator and dividers, the rest schematic |
-| ref_spur | at most -32 dBc | -64.9 dBc (ff) | -74.4 dBc | loop bench, run 2 | schematic |
-| ref_spur_2x | at most -32 dBc | -64.3 dBc (ff) | -72.1 dBc | loop bench, run 2, doubled ring loads | schematic |
-| model_agreement | at most 20% | 5.2% (ss); 4.8% at ff | 0.82% | loop bench, run 1 against the model fitted at the corner | model and schematic |
+| loop_locked | 1 at every corner | 1 (tt, ss and ff) | 1 | loop bench, runs 1 and 2 | as above |
+| static_phase_error | at most 10 ps | 1.58 ps (ss, 86-cycle hold); 0.53 ps at ff | 0.68 ps | loop bench, run 1 | fitted oscillator and dividers, the rest schematic |
+| ref_spur | at most -32 dBc | -69.3 dBc (ff) | -70.3 dBc | loop bench, run 2 | schematic |
+| ref_spur_2x | at most -32 dBc | -64.7 dBc (ff) | -72.1 dBc | loop bench, run 2, doubled ring loads | schematic |
+| model_agreement | at most 20% | 5.3% (ss); 4.3% at ff | 1.3% | loop bench, run 1 against the model fitted at the corner | model and schematic |
 | power_analog (tt) | at most 11 mW | 2.03 mW | 2.03 mW | loop bench, run 2 | schematic |
 | logic_pass, logic_reset | 0 | 0 | 0 | logic bench (Icarus), no corner | RTL |
 | jitter | at most 5 ps | not built yet | | noise budget | estimate |
@@ -103,15 +101,26 @@ The largest band step is 25 to 66% of a band's width against the project's 25%, 
 and band-plan work that follows. VREG's impedance is above 5 ohm at tt and ss. The dummy tail keeps
 the ring's load on VREG constant instead, and the model takes the measured impedance and pushing.
 
-A loop bench run takes 13 to 17 minutes of one core, against the 10 aimed for, and the supply bench,
-which now runs the ring itself as the regulator's load, 8 to 15 minutes. The whole CI run on a clean
-clone used 185 core-minutes (about 35 minutes on 8 cores) against the 150 aimed for.
-`benches/cpu_report.py` prints the CPU time of every bench run after sign-off. The noise budget, the logic's flow, the four
-planted faults, the datasheet and `make drift` are not built yet, and `make loop-full` has not been
-rerun at this revision. `make crossings` has been run for the divider, pd and fd_lpf benches
-(`doc/crossings.rst`): the detector's offset reaches 11.6 and 12.2 ps with R and C spread against
-the devices, one mismatch seed of the pd bench finds no operating point at ss and -40 C, and the
-precharge run fails at ss with low R and C. These are listed in `signoff/pending`.
+A loop bench run took 8.9 (tt), 10.0 (ss) and 12.2 (ff) minutes of one core in the clean-clone CI
+run, against the 10 aimed for, and the supply bench 2.6 to 5.6 minutes. The whole run used 140
+core-minutes, about 23 minutes on 8 cores. `benches/cpu_report.py` prints the CPU time of every
+bench run after sign-off.
+
+Run 2's reference spur lies about 18 dB above run 1's estimate from its VCTRL ripple at tt and ss.
+Run 2's own VCTRL and VREG tones account for at most -79.8 dBc of the -70.3 dBc at tt, so the rest
+reaches the ring another way (the floor's REF-clocked capacitor on the tail, or the divider's load
+as its modulus switches), which is not separated yet. At ff the VCTRL tone alone accounts for it.
+
+`make loop-full` at this revision (tt, 36 minutes of one core, recorded in Whole transistor loop) locks and counts
+N = 23 in every cycle, but reads 11.1 ps over its hold against run 1's 0.7 ps, because the whole
+loop follows the slow creep of vco_gm's floor filter, which the benches start from a 400 ns warm-up
+about 1 mV off its settled value. `make crossings` (recorded in Crossings of the ranges) ran all five block benches
+at the four crossings of the ranges. The detector's offset reaches 11.6 to 12.4 ps there, VREG
+follows the bias current's spread with the resistors (0.49 to 0.59 V, so the vco bench stops at the
+two crossings of process and passives), the precharge leaves a 6.4 mV standing error at ss with low
+R and C, and the supply bench's rejection deck finds no operating point at ss and -40 C. The noise
+budget, the logic's flow, the four planted faults, the datasheet and `make drift` are not built yet.
+All of these are listed in `signoff/pending`.
 
 ## Running it
 
