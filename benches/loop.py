@@ -455,20 +455,28 @@ CwDIV DIV 0 {{cw}}
 {CORE_OPTIONS}
 .tran 1p {stop:.6e} 0 {SETTLE_TMAX * 1e12:g}p
 .control
-save v(REF) v(DIV) v(VCTRL) v(VC1) v(VDP) v(VDN)
+save v(REF) v(DIV) v(VCTRL) v(VC1) v(VDP) v(VDN) v(UP) v(DN)
 run
-wrdata settle.txt v(REF) v(DIV) v(VCTRL) v(VC1) v(VDP) v(VDN)
+wrdata settle.txt v(REF) v(DIV) v(VCTRL) v(VC1) v(VDP) v(VDN) v(UP) v(DN)
 .endc
 .end
 """
     simulate(deck, work, "settle", SETTLE_TMAX, osdi=osdi)
-    time, ref, div, vctrl, vc1, vdp, vdn = spicerun.read_table(work / "settle.txt", 6)
+    time, ref, div, vctrl, vc1, vdp, vdn, up, down = spicerun.read_table(work / "settle.txt", 8)
     vdd = vdd_of(header)
     ref_edges = measure.edge_times(time, ref, vdd / 2)
+
+    # The model that run 1 is compared with leaves the frequency detector out, which holds only
+    # while UP and DN stay low, as they do for errors well inside the detector's threshold.
+    pulses = fd_pulses(time, up, down, vdd)
+    if pulses:
+        raise measure.MeasurementError(
+            f"settling run: the frequency detector pumped {pulses} times, but the fitted model "
+            f"leaves it out")
     div_edges = measure.edge_times(time, div, vdd / 2)
     cycle_times, errors = measure.phase_error(ref_edges, div_edges, times=True)
     found = {"t_ref0": t_ref0, "cycle_times": cycle_times, "errors": errors,
-             "start_error_ps": errors[0] * 1e12, "locked": 0}
+             "start_error_ps": errors[0] * 1e12, "locked": 0, "fd_pulses": pulses}
     try:
         start = measure.settled_hold_start(errors, HOLD_SHIFT_PS, HOLD_MIN)
     except measure.MeasurementError as err:
@@ -497,6 +505,18 @@ wrdata settle.txt v(REF) v(DIV) v(VCTRL) v(VC1) v(VDP) v(VDN)
             "settle_ns": (hold_from - cycle_times[0]) * 1e9,
         })
     return found
+
+
+def fd_pulses(time, up, down, vdd):
+    """Pulses on the frequency detector's UP and DN, a line high from the start counted too."""
+    count = 0
+    for name, line in (("UP", up), ("DN", down)):
+        line = numpy.asarray(line, dtype=float)
+        if line.shape != numpy.shape(time) or not numpy.all(numpy.isfinite(line)):
+            raise measure.MeasurementError(f"{name}: not a record of the run's length")
+        high = line >= vdd / 2
+        count += int(high[0]) + int(numpy.count_nonzero(~high[:-1] & high[1:]))
+    return count
 
 
 # ---------------------------------------------------------------- run 2: every transistor
@@ -796,7 +816,8 @@ def main(argv=None):
     # sets run 1's length, since a corner with a low crossover settles slowly.
     stage(f"{corner}: model fitted from block runs, and its step response")
     delay = refbuf_delay(header, netlist, work / "path")
-    fitted = corner_fit.fit_loop_parts(header, netlist, work / "model_fit", corner)
+    fitted = corner_fit.fit_loop_parts(header, netlist, work / "model_fit", corner,
+                                       acquisition=False)
     cycles, model_cycles = settling_cycles(work / "model_lead", corner, coefficients, f_max,
                                            oscillator["vctrl"], delay, fitted)
 
@@ -834,6 +855,7 @@ def main(argv=None):
     figures = {
         "locked": locked,
         "settle_locked": settle["locked"],
+        "settle_fd_pulses": settle["fd_pulses"],
         "start_error_ps": settle["start_error_ps"],
         "settle_run_ns": cycles * T_REF * 1e9,
         "settle_model_ns": model_cycles * T_REF * 1e9,

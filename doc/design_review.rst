@@ -359,8 +359,9 @@ Found while the first loop's faults were repaired.
        so CI used 185 core-minutes against 150.
      - breaks CI's budget
      - Run 1's length follows the fitted model's settling at the corner instead of a fixed
-       1040 ns retry, and run 2's closed run starts at the step its free run got through. The
+       1040 ns retry, run 2's closed run starts at the step its free run got through, and the
+       loop bench's model leaves out the frequency detector and precharge, which run 1 never
+       uses (its UP and DN pulses are counted and must be none). The
        supply bench's start-up runs the ring at band 31, which draws the same current at a
-       longer step, and the load is read from two short runs started from its state. CI now
-       uses 140 core-minutes, and the loop bench at ff still takes 12.2 minutes.
+       longer step, and the load is read from two short runs started from its state.
      - ``benches/cpu_report.py`` at the end of ``make test``; listed as ``cpu_budget``

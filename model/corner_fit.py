@@ -495,9 +495,11 @@ def preset_run(header, netlist, workdir):
 
 # ---------------------------------------------------------------- everything
 
-def fit_loop_parts(header, netlist, workdir, corner):
+def fit_loop_parts(header, netlist, workdir, corner, acquisition=True):
     """Detector, converter, pump, threshold and filter at the corner: every parameter of the
-    behavioural loop but the oscillator's, as a plain dict (see fit_corner)."""
+    behavioural loop but the oscillator's, as a plain dict (see fit_corner). Without acquisition
+    the frequency detector, its pump and the precharge are not fitted, for a loop that starts
+    in lock and never leaves the frequency detector's dead band."""
     workdir = Path(workdir)
     corner_values = header_params(header)
     params = {"corner": corner, "vdd": corner_values["vdd"], "rvar": corner_values["rvar"],
@@ -513,6 +515,14 @@ def fit_loop_parts(header, netlist, workdir, corner):
     stage(f"{corner}: detector memory")
     params.update(memory_run(header, detector_cells, workdir, start_cm))
 
+    filter_nominal = filter_values(netlist)
+    params.update(r_zero=filter_nominal["r1"], c_zero=filter_nominal["c1"],
+                  c_pole=filter_nominal["c2"])
+    params["acquisition"] = bool(acquisition)
+    if not acquisition:
+        stage(f"{corner}: loop parts fitted, frequency detector and precharge left out")
+        return params
+
     stage(f"{corner}: frequency detector threshold")
     params["t_fd"] = fd_threshold(header, netlist, workdir / "fd")
     stage(f"{corner}: frequency detector pump")
@@ -523,9 +533,6 @@ def fit_loop_parts(header, netlist, workdir, corner):
     stage(f"{corner}: filter precharge")
     preset = preset_run(header, subset(netlist, ["bias", "lpf"]), workdir / "preset")
     stage(f"{corner}: loop parts fitted")
-    filter_nominal = filter_values(netlist)
-    params.update(r_zero=filter_nominal["r1"], c_zero=filter_nominal["c1"],
-                  c_pole=filter_nominal["c2"])
     params["vpre"] = float(preset["lpf_vpre_v"])
     params["t_precharge"] = float(preset["lpf_settle_ns"]) * 1e-9
     params["i_precharge"] = (params["cvar"] * params["c_zero"] * params["vpre"]
@@ -598,9 +605,12 @@ def summary(params):
     """The fitted numbers as "name = value" pairs for a bench's output.
 
     The oscillator's and the supply's entries are left out when the fit did not make them
-    (fit_loop_parts); the detector's, pump's and filter's must be there.
+    (fit_loop_parts), and so are the acquisition's where the fit left them out; the detector's,
+    converter's and filter's must be there.
     """
     optional = {"bands_replaced", "k_push", "g_ring", "r_vreg"}
+    if params.get("acquisition") is False:
+        optional |= {"t_fd", "i_fd", "vpre", "t_precharge"}
     found = {}
     for name, key, scale in SUMMARY:
         if key in params:

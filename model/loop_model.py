@@ -131,18 +131,24 @@ def fitted_overrides(fitted):
 
     The converter's own saturation is left out, since the measured curve already holds it. The
     oscillator is not taken from the dict, because the transistor run that the model is compared
-    with carries its own fitted oscillator.
+    with carries its own fitted oscillator. A fit without the acquisition parts sets the
+    frequency detector's pump to zero, and its threshold stays at the deck's.
     """
-    missing = [name for name in ("pd_curve", "memory", "tau_vi", "i_fd", "t_fd", "r_zero",
-                                 "c_zero", "c_pole") if name not in fitted]
+    acquisition = fitted.get("acquisition", True)
+    needed = ["pd_curve", "memory", "tau_vi", "r_zero", "c_zero", "c_pole"]
+    needed += ["i_fd", "t_fd"] if acquisition else []
+    missing = [name for name in needed if name not in fitted]
     if missing:
         raise KeyError("fitted parameters lack " + ", ".join(missing))
     errors, currents = (numpy.asarray(values, dtype=float) for values in fitted["pd_curve"])
     values = {"gm": FITTED_GM, "i_sat": FITTED_I_SAT,
               "memory": min(max(float(fitted["memory"]), MEMORY_RANGE[0]), MEMORY_RANGE[1]),
-              "tau_vi": float(fitted["tau_vi"]), "i_fd": float(fitted["i_fd"]),
-              "t_fd": float(fitted["t_fd"]), "r_zero": float(fitted["r_zero"]),
+              "tau_vi": float(fitted["tau_vi"]), "r_zero": float(fitted["r_zero"]),
               "c_zero": float(fitted["c_zero"]), "c_pole": float(fitted["c_pole"])}
+    if acquisition:
+        values.update(i_fd=float(fitted["i_fd"]), t_fd=float(fitted["t_fd"]))
+    else:
+        values["i_fd"] = 0.0
     return values, (errors, currents / FITTED_GM)
 
 

@@ -249,3 +249,14 @@ def test_an_operating_point_failure_is_read_from_the_log(tmp_path):
     assert corner_fit.op_failed(tmp_path, "detector")
     (tmp_path / "detector.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
     assert not corner_fit.op_failed(tmp_path, "detector")
+
+
+def test_summary_leaves_out_acquisition_only_where_the_fit_did():
+    params = {"i_eq": 0.7e-3, "memory": 0.05, "tau_vi": 0.85e-9, "r_zero": 630.0, "rvar": 1.0,
+              "c_zero": 127e-12, "cvar": 1.0, "pd_curve": ([-1e-9, 1e-9], [-2e-5, 2e-5]),
+              "acquisition": False}
+    found = corner_fit.summary(params)
+    assert "fit_t_fd_ns" not in found and found["fit_i_eq_ma"] == pytest.approx(0.7)
+    params["acquisition"] = True
+    with pytest.raises(KeyError):
+        corner_fit.summary(params)

@@ -1,4 +1,7 @@
-from benches import loop
+import numpy
+import pytest
+
+from benches import loop, measure
 
 
 def test_transient_op_failed_reads_the_log(tmp_path):
@@ -7,3 +10,25 @@ def test_transient_op_failed_reads_the_log(tmp_path):
     assert loop.transient_op_failed(tmp_path, "free")
     assert not loop.transient_op_failed(tmp_path, "other")
     assert not loop.transient_op_failed(tmp_path, "missing")
+
+
+def test_fd_pulses_counts_each_line():
+    time = numpy.linspace(0, 40e-9, 4001)
+    low = numpy.zeros_like(time)
+    up = numpy.where((time > 5e-9) & (time < 5.3e-9), 0.7, 0.0)
+    up += numpy.where((time > 25e-9) & (time < 25.3e-9), 0.7, 0.0)
+    down = numpy.where(time < 1e-9, 0.7, 0.0)
+    assert loop.fd_pulses(time, low, low, 0.7) == 0
+    assert loop.fd_pulses(time, up, low, 0.7) == 2
+    assert loop.fd_pulses(time, low, up, 0.7) == 2
+    assert loop.fd_pulses(time, up, down, 0.7) == 3
+
+
+def test_fd_pulses_refuses_a_short_line():
+    time = numpy.linspace(0, 40e-9, 4001)
+    with pytest.raises(measure.MeasurementError):
+        loop.fd_pulses(time, numpy.zeros(10), numpy.zeros_like(time), 0.7)
+    line = numpy.zeros_like(time)
+    line[5] = numpy.nan
+    with pytest.raises(measure.MeasurementError):
+        loop.fd_pulses(time, numpy.zeros_like(time), line, 0.7)

@@ -176,3 +176,16 @@ def test_step_decays_with_the_right_sign(response):
     assert abs(errors[4]) < 0.6 * abs(step)
     assert numpy.sign(errors[4]) == numpy.sign(step)
     assert numpy.max(numpy.abs(errors[-10:])) < 0.1 * abs(step)
+
+
+def test_fit_without_acquisition_turns_the_pump_off():
+    values = fitted()
+    del values["i_fd"], values["t_fd"]
+    with pytest.raises(KeyError):
+        loop_model.fitted_overrides(values)
+    values["acquisition"] = False
+    found, _ = loop_model.fitted_overrides(values)
+    assert found["i_fd"] == 0.0 and "t_fd" not in found
+    values.update(acquisition=True, i_fd=2.4e-3, t_fd=0.5e-9)
+    found, _ = loop_model.fitted_overrides(values)
+    assert found["i_fd"] == 2.4e-3 and found["t_fd"] == 0.5e-9

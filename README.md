@@ -66,7 +66,10 @@ and doubled ring wire loads). "Worst" is the worst value over the runs that hold
 Run 1 of the loop bench is the settling run: the oscillator and dividers are the behavioural model
 fitted to the ring's band curve measured under the loop's own bias, regulator and options at that
 corner, every other block is transistors, and the loop starts at the band that the search picks at
-VPRE and the VCTRL that the curve predicts, with a 50 ps phase error. Run 2 is ten reference cycles
+VPRE and the VCTRL that the curve predicts, with a 50 ps phase error. The model that run 1 is
+compared with takes the detector, converter and filter from block runs at the corner and leaves
+the frequency detector and the precharge out, since run 1 starts well inside the frequency
+detector's threshold; the bench fails if UP or DN pulse during run 1. Run 2 is ten reference cycles
 with every block on transistors, started in lock from run 1's state with EN high: six at zero error
 (count, spur and power), then two with REF 20 ps ahead and two with it 20 ps behind, whose VCTRL
 moves must have opposite signs and sizes within a factor of two of the converter's gain times R1
