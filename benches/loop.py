@@ -476,7 +476,8 @@ wrdata settle.txt v(REF) v(DIV) v(VCTRL) v(VC1) v(VDP) v(VDN) v(UP) v(DN)
     div_edges = measure.edge_times(time, div, vdd / 2)
     cycle_times, errors = measure.phase_error(ref_edges, div_edges, times=True)
     found = {"t_ref0": t_ref0, "cycle_times": cycle_times, "errors": errors,
-             "start_error_ps": errors[0] * 1e12, "locked": 0, "fd_pulses": pulses}
+             "start_error_ps": errors[0] * 1e12, "locked": 0, "fd_pulses": pulses,
+             "record": (time, vctrl)}
     try:
         start = measure.settled_hold_start(errors, HOLD_SHIFT_PS, HOLD_MIN)
     except measure.MeasurementError as err:

@@ -63,8 +63,7 @@ def simulate(corner, work):
           f"(the model settles in {model_cycles})")
     settle = loop.settling_run(header, netlist, work / "settle", coefficients, f_max, vctrl,
                                delay, cycles)
-    settle_time, _, _, settle_vctrl, _, _, _ = spicerun.read_table(
-        work / "settle" / "settle.txt", 6)
+    settle_time, settle_vctrl = settle["record"]
     cpu_settle = spicerun.cpu_seconds(own=True)
 
     stage(f"{corner}: whole loop, {cycles} cycles on every transistor")
