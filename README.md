@@ -104,10 +104,12 @@ The largest band step is 25 to 66% of a band's width against the project's 25%, 
 and band-plan work that follows. VREG's impedance is above 5 ohm at tt and ss. The dummy tail keeps
 the ring's load on VREG constant instead, and the model takes the measured impedance and pushing.
 
-A loop bench run took 8.3 (tt), 9.3 (ss) and 9.8 (ff) minutes of one core in the clean-clone CI
-run, against the 10 aimed for, and the supply bench 2.2 to 4.8 minutes against its planned 1. The
-whole run used 133 core-minutes, about 20 minutes on 8 cores. `benches/cpu_report.py` prints the
-CPU time of every bench run after sign-off.
+In the last clean-clone CI run a loop bench run took 8.8 (tt), 10.4 (ss) and 11.0 (ff) minutes of
+one core, against the 10 aimed for. The run before it, whose code differed only in how `make
+loop-full` reads run 1, gave 8.3, 9.3 and 9.8 minutes. The time of the all-transistor run 2 moves
+by over 10% with the load of the other runs, so the 10 minutes is not held at ss and ff. The supply
+bench took 2.3 to 5.2 minutes against its planned 1. The whole run used 139 core-minutes, about 20
+minutes on 8 cores. `benches/cpu_report.py` prints the CPU time of every bench run after sign-off.
 
 Run 2's reference spur lies about 18 dB above run 1's estimate from its VCTRL ripple at tt and ss.
 Run 2's own VCTRL and VREG tones account for at most -79.8 dBc of the -70.3 dBc at tt, so the rest
