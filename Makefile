@@ -4,8 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CORNER ?= tt
+WRING ?= 1
 
-.PHONY: all setup test unit signoff loop loop-full vco pd logic crossings clean
+.PHONY: all setup test unit signoff loop loop-full vco pd logic noise drift crossings tuning clean
 
 all: model
 
@@ -29,14 +30,18 @@ test: all unit signoff
 loop: all
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/loop.py
 
-vco pd logic: all
+vco pd logic noise drift: all
 	$(SIGNOFF) sim signoff/pll.toml $@ --corner $(CORNER)
 
 loop-full: all
-	$(PYTHON) benches/loop_full.py --corner $(CORNER)
+	$(PYTHON) benches/loop_full.py --corner $(CORNER) --wring $(WRING)
 
 crossings: all
 	$(PYTHON) benches/crossings.py -j $(JOBS)
+
+# about 64 oscillator runs; writes doc/plots/tuning_tt.png
+tuning: all
+	$(PYTHON) doc/plots/tuning.py
 
 clean:
 	rm -rf build

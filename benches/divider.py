@@ -151,8 +151,21 @@ def vdd_of(header):
     return float(values[-1])
 
 
+_records = {}
+
+
 def simulate(header, netlist, workdir, name, f_ck, n, stop, reference=False, gate=None):
-    """Runs one deck; returns the record as a dict of arrays, time under "t"."""
+    """Runs one deck; returns the record as a dict of arrays, time under "t".
+
+    A deck that differs from an earlier one only in a shorter stop is not run again: the earlier
+    record is cut at the stop instead.
+    """
+    same = (header, netlist, f_ck, n, reference, gate)
+    if same in _records and _records[same]["t"][-1] >= stop:
+        earlier = _records[same]
+        keep = earlier["t"] <= stop
+        return {column: values[keep] if isinstance(values, numpy.ndarray) else values
+                for column, values in earlier.items()}
     workdir = Path(workdir) / name
 
     # At ss and -40 C the operating point warns of a singular matrix on a counter node and then
@@ -168,6 +181,7 @@ def simulate(header, netlist, workdir, name, f_ck, n, stop, reference=False, gat
     # Input cycles are counted on the ring's side of the buffer, so that a buffer that drops
     # cycles fails the ratio instead of hiding it.
     record["ring"] = record.pop("ckp,ckn") + record["vdd"] / 2
+    _records[same] = record
     return record
 
 

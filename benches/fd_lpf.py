@@ -24,7 +24,12 @@ PRESET_BAND = 5e-3
 PRESET_AT = 5e-9
 PRESET_STOP = 250e-9
 STEPS = ("5p", "2p", "1p")
+PRESET_STEPS = ("20p", "5p", "2p")
 IREF_PIN_V = (0.15, 0.6)
+
+# The latch nodes hold about 0.1 fC. At ngspice's own charge tolerance the step control crosses
+# their edges and stops, so the detector needed 2 ps at tt and 1 ps at ff; at this one 5 ps holds.
+LATCH_CHGTOL = 1e-17
 
 # ngspice warns of a singular matrix on its way to some operating points and then finds them by
 # gmin stepping. The warning is let through, and the figures are checked instead.
@@ -158,7 +163,7 @@ cw1 ref 0 {{cw}}
 cw2 fb 0 {{cw}}
 cw3 up 0 {{cw}}
 cw4 dn 0 {{cw}}
-.options method=trap
+.options method=trap chgtol={LATCH_CHGTOL:g}
 .tran {step} {stop:.5e} 0 {step}
 .control
 run
@@ -174,8 +179,8 @@ def too_small(workdir, name):
     return log.exists() and "timestep too small" in log.read_text(errors="replace").lower()
 
 
-def run_with_steps(make_deck, workdir, name):
-    for step, shorter in zip(STEPS, STEPS[1:] + (None,)):
+def run_with_steps(make_deck, workdir, name, steps=STEPS):
+    for step, shorter in zip(steps, steps[1:] + (None,)):
         try:
             return spicerun.run(make_deck(step), workdir, name=name, allowed=GMIN_WARNING)
         except spicerun.SimulationError:
@@ -325,7 +330,8 @@ end
 
 
 def run_preset(header, netlist, workdir):
-    run_with_steps(lambda step: preset_deck(header, netlist, step), workdir, "preset")
+    run_with_steps(lambda step: preset_deck(header, netlist, step), workdir, "preset",
+                   PRESET_STEPS)
     t, vctrl, vc1, vpre = spicerun.read_table(Path(workdir) / "preset.dat", 3)
     target = float(vpre[-1])
     found = {"lpf_vpre_v": target}

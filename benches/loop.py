@@ -36,12 +36,19 @@ HOLD_MIN = 30
 # The hold's mean has stopped moving once the means of its two halves agree within a tenth of
 # the static-error limit.
 HOLD_SHIFT_PS = 1.0
+# The hold must also be flat. At 0.005 ps a cycle the error would move by another HOLD_SHIFT_PS
+# within 200 cycles (0.8 us, about the slowest corner's settling), so the reading would not be the
+# static error yet.
+HOLD_SLOPE_PS = 0.005
 
 # Run 1 is as long as the fitted model needs, from the same start, before the reading of its
 # settled hold stays within SETTLE_TOLERANCE_PS of its final one, and SETTLE_MARGIN longer for
-# the transistors, which settled up to 12% later than the model over the corners.
+# the transistors, which settled up to 12% later than the model over the corners. A run 1
+# without a settled hold by then is carried on from its last state, SETTLE_MORE of its length at
+# a time up to SETTLE_LONGEST, so an extension costs only its own cycles.
 SETTLE_TOLERANCE_PS = 0.5
-SETTLE_MARGIN = 1.25
+SETTLE_MARGIN = 1.1
+SETTLE_MORE = 0.2
 SETTLE_SHORTEST = 60
 SETTLE_LONGEST = 260
 
@@ -403,7 +410,7 @@ def settling_cycles(work, corner, coefficients, f_max, vctrl0, path_delay, fitte
         vctrl0=vctrl0, fitted=fitted)
     try:
         model = measure.settled_length(errors[:SETTLE_LONGEST], HOLD_SHIFT_PS, HOLD_MIN,
-                                       SETTLE_TOLERANCE_PS)
+                                       SETTLE_TOLERANCE_PS, slope_ps=HOLD_SLOPE_PS)
     except measure.MeasurementError as err:
         stage(f"the model has not settled in {SETTLE_LONGEST} cycles ({err})")
         return SETTLE_LONGEST, SETTLE_LONGEST
@@ -411,16 +418,12 @@ def settling_cycles(work, corner, coefficients, f_max, vctrl0, path_delay, fitte
     return min(max(cycles, SETTLE_SHORTEST), SETTLE_LONGEST), model
 
 
-def settling_run(header, netlist, work, coefficients, f_max, vctrl0, path_delay, cycles):
-    """Detector, converter, pumps, filter and bias on transistors; oscillator and divider fitted."""
-    stop = cycles * T_REF
-    osdi = loop_model.compile_models()
-    t_ref0 = 1e-9 + path_delay
+def settling_deck(header, netlist, coefficients, f_max, t_start, t_ref0, stop, start):
     c0, c1, c2, c3 = coefficients
-    deck = f"""* Oranis-Ring loop, settling run: fitted oscillator and divider, rest on transistors
+    return f"""* Oranis-Ring loop, settling run: fitted oscillator and divider, rest on transistors
 {header}
 {netlist}
-.model osc_fit vco_div n={N} f_ref={F_REF} t_start={START_ERROR} t_ref0={t_ref0:.6e}
+.model osc_fit vco_div n={N} f_ref={F_REF} t_start={t_start:.9e} t_ref0={t_ref0:.9e}
 + c0={c0:.8e} c1={c1:.8e} c2={c2:.8e} c3={c3:.8e} f_max={f_max:.6e} f_min=1e9
 
 VDD VDD 0 {{vdd}}
@@ -449,20 +452,79 @@ CwVC1 VC1 0 {{cw}}
 Nosc VCTRL DIV PHI VDD 0 osc_fit
 CwDIV DIV 0 {{cw}}
 
-.ic v(VCTRL)={vctrl0:.6f} v(VC1)={vctrl0:.6f}
-{latch_ic(netlist, "xpd")}
+{start}
 {node_shunts(netlist, "Xpd pd" + chr(10) + "Xvi pd_vi" + chr(10) + "Xfd fd")}
 {CORE_OPTIONS}
 .tran 1p {stop:.6e} 0 {SETTLE_TMAX * 1e12:g}p
 .control
-save v(REF) v(DIV) v(VCTRL) v(VC1) v(VDP) v(VDN) v(UP) v(DN)
+save v(REF) v(DIV) v(VCTRL) v(VC1) v(VDP) v(VDN) v(UP) v(DN) v(PHI)
 run
-wrdata settle.txt v(REF) v(DIV) v(VCTRL) v(VC1) v(VDP) v(VDN) v(UP) v(DN)
+wrdata settle.txt v(REF) v(DIV) v(VCTRL) v(VC1) v(VDP) v(VDN) v(UP) v(DN) v(PHI)
+wrnodev settle.ic
 .endc
 .end
 """
-    simulate(deck, work, "settle", SETTLE_TMAX, osdi=osdi)
-    time, ref, div, vctrl, vc1, vdp, vdn, up, down = spicerun.read_table(work / "settle.txt", 8)
+
+
+def read_state(path):
+    """Node voltages that ngspice's wrnodev wrote, by lower-case name; device-internal nodes
+    are left out."""
+    values = {}
+    text = Path(path).read_text(errors="replace")
+    for name, value in re.findall(r"(?im)^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", text):
+        if "#" not in name:
+            values[name.lower()] = float(value)
+    if not values:
+        raise spicerun.SimulationError(f"{path}: no node voltages")
+    return values
+
+
+def state_ic(values):
+    return "\n".join(f".ic v({name})={value:.9g}" for name, value in values.items())
+
+
+def settling_run(header, netlist, work, coefficients, f_max, vctrl0, path_delay, cycles):
+    """Detector, converter, pumps, filter and bias on transistors; oscillator and divider fitted.
+    A run without a settled hold is carried on from its last state up to SETTLE_LONGEST."""
+    osdi = loop_model.compile_models()
+    work = Path(work)
+    t_ref0 = 1e-9 + path_delay
+    start = f".ic v(VCTRL)={vctrl0:.6f} v(VC1)={vctrl0:.6f}\n{latch_ic(netlist, 'xpd')}"
+    t_start, done, length, columns, piece = START_ERROR, 0, cycles, None, work
+    while True:
+        deck = settling_deck(header, netlist, coefficients, f_max, t_start,
+                             t_ref0 - done * T_REF, length * T_REF, start)
+        simulate(deck, piece, "settle", SETTLE_TMAX, osdi=osdi)
+        table = spicerun.read_table(piece / "settle.txt", 9)
+        table[0] = table[0] + done * T_REF
+        if columns is None:
+            columns = table
+        else:
+            columns = [numpy.concatenate([old, new[1:]]) for old, new in zip(columns, table)]
+        done += length
+        found = settled_record(header, columns, t_ref0)
+        if "static_error_ps" in found or done >= SETTLE_LONGEST:
+            break
+
+        # Carried on from the last state: the oscillator model's phase comes in through its start
+        # error, and the sources restart in step, since a piece holds whole reference cycles.
+        length = min(int(numpy.ceil(SETTLE_MORE * done)), SETTLE_LONGEST - done)
+        stage(f"run 1 has no settled hold in {done} cycles, carried on for {length} more")
+        state = read_state(piece / "settle.ic")
+        state = {name: value for name, value in state.items()
+                 if name not in ("phi", "vdd", "refsrc") and not name.endswith("_src")}
+        start = state_ic(state)
+        t_start = -float(columns[9][-1]) / (N * F_REF)
+        piece = work / f"more{done}"
+
+    found["cycles"] = done
+    found["state"] = read_state(piece / "settle.ic")
+    return found
+
+
+def settled_record(header, columns, t_ref0):
+    """Run 1's figures from its record: the hold, the static error and the state at its end."""
+    time, ref, div, vctrl, vc1, vdp, vdn, up, down, _ = columns
     vdd = vdd_of(header)
     ref_edges = measure.edge_times(time, ref, vdd / 2)
 
@@ -479,16 +541,18 @@ wrdata settle.txt v(REF) v(DIV) v(VCTRL) v(VC1) v(VDP) v(VDN) v(UP) v(DN)
              "start_error_ps": errors[0] * 1e12, "locked": 0, "fd_pulses": pulses,
              "record": (time, vctrl)}
     try:
-        start = measure.settled_hold_start(errors, HOLD_SHIFT_PS, HOLD_MIN)
+        start = measure.settled_hold_start(errors, HOLD_SHIFT_PS, HOLD_MIN,
+                                           slope_ps=HOLD_SLOPE_PS)
     except measure.MeasurementError as err:
         # Not settled within the run: no static error is given, and the all-transistor run
-        # starts from the last cycles' state.
+        # starts from the last cycles' VCTRL.
         print(f"loop: settling run: {err}", file=sys.stderr)
         start = None
     hold_from = cycle_times[start] if start is not None else cycle_times[-HOLD_MIN // 3]
     in_hold = time >= hold_from
 
-    # detector state just ahead of a REF edge, where the all-transistor run starts
+    # held voltages just ahead of the last REF edge, for a closed run that cannot take every
+    # node of run 1's end
     before = ref_edges[-1] - 0.3e-9
     found.update({
         "vctrl": float(numpy.mean(vctrl[in_hold])),
@@ -502,9 +566,14 @@ wrdata settle.txt v(REF) v(DIV) v(VCTRL) v(VC1) v(VDP) v(VDN) v(UP) v(DN)
             "locked": measure.locked(errors, LOCK_WINDOW_PS, errors.size - start),
             "static_error_ps": measure.static_error_ps(errors, start),
             "hold_shift_ps": abs(measure.hold_shift_ps(errors, start)),
+            "hold_slope_ps_per_cycle": measure.hold_slope_ps(errors, start),
             "hold_cycles": errors.size - start,
             "settle_ns": (hold_from - cycle_times[0]) * 1e9,
         })
+    else:
+        # the slope over the last HOLD_MIN cycles, to show how far the record is from a hold
+        found["hold_slope_ps_per_cycle"] = measure.hold_slope_ps(
+            errors, max(errors.size - HOLD_MIN, 0))
     return found
 
 
@@ -808,7 +877,9 @@ def main(argv=None):
     print(f"vctrl_predicted_v = {oscillator['vctrl']:.4f}")
     print(f"kvco_over_f = {fit.kvco_over_f(coefficients, oscillator['vctrl']):.4f}")
 
-    if float(wring) != 1:
+    # At doubled loads the typical corner gets the whole bench, settling run included, and the
+    # other corners hold the spur alone, which keeps CI's CPU in its budget.
+    if float(wring) != 1 and corner != "tt":
         stage(f"{corner}: all-transistor run for the spur at wring = {wring}")
         return spur_only(header, netlist, work, oscillator)
 
@@ -858,10 +929,10 @@ def main(argv=None):
         "settle_locked": settle["locked"],
         "settle_fd_pulses": settle["fd_pulses"],
         "start_error_ps": settle["start_error_ps"],
-        "settle_run_ns": cycles * T_REF * 1e9,
+        "settle_run_ns": settle["cycles"] * T_REF * 1e9,
         "settle_model_ns": model_cycles * T_REF * 1e9,
     }
-    for name in ("settle_ns", "hold_cycles", "hold_shift_ps"):
+    for name in ("settle_ns", "hold_cycles", "hold_shift_ps", "hold_slope_ps_per_cycle"):
         if name in settle:
             figures[name] = settle[name]
     if "static_error_ps" in settle:

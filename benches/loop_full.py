@@ -33,15 +33,20 @@ def stage(text):
           flush=True)
 
 
-def record_path(corner):
-    return ROOT / "build" / "loop_full" / corner / "record.npz"
+def record_path(corner, wring=1):
+    folder = corner if wring == 1 else f"{corner}_wring{wring}"
+    return ROOT / "build" / "loop_full" / folder / "record.npz"
+
+
+def plot_name(corner, wring=1):
+    return f"loop_full_{corner}.png" if wring == 1 else f"loop_full_{corner}_wring{wring}.png"
 
 
 # ---------------------------------------------------------------- runs
 
-def simulate(corner, work):
+def simulate(corner, work, wring=1):
     """Both runs from the same start; the record that the doc is made from."""
-    header = spicerun.header_for(corner)
+    header = spicerun.header_for(corner, **({} if wring == 1 else {"wring": wring}))
     netlist = spicerun.cell_netlist(loop.ALL_CELLS)
     started = clock.time()
 
@@ -121,9 +126,13 @@ def load_record(path):
 def hold_figures(cycle_times, errors):
     """Start error, and the settled hold by loop.py's rule; no hold figures when it has none."""
     errors = numpy.asarray(errors, dtype=float)
-    found = {"start_error_ps": errors[0] * 1e12, "locked": 0, "hold_start": None}
+    last = max(errors.size - loop.HOLD_MIN, 0)
+    found = {"start_error_ps": errors[0] * 1e12, "locked": 0, "hold_start": None,
+             "last_error_ps": float(numpy.mean(errors[last:])) * 1e12,
+             "last_slope_ps": measure.hold_slope_ps(errors, last)}
     try:
-        start = measure.settled_hold_start(errors, loop.HOLD_SHIFT_PS, loop.HOLD_MIN)
+        start = measure.settled_hold_start(errors, loop.HOLD_SHIFT_PS, loop.HOLD_MIN,
+                                           slope_ps=loop.HOLD_SLOPE_PS)
     except measure.MeasurementError as err:
         print(f"loop-full: no settled hold ({err})", file=sys.stderr)
         return found
@@ -214,7 +223,11 @@ def comparison_rows(record):
         return form.format(found[key]) if key in found else "not settled"
 
     rows = [("start error (ps)", f"{settle['start_error_ps']:.1f}",
-             f"{full['start_error_ps']:.1f}")]
+             f"{full['start_error_ps']:.1f}"),
+            (f"mean error over the last {loop.HOLD_MIN} cycles (ps)",
+             f"{settle['last_error_ps']:.2f}", f"{full['last_error_ps']:.2f}"),
+            (f"error's slope over the last {loop.HOLD_MIN} cycles (ps a cycle)",
+             f"{settle['last_slope_ps']:.4f}", f"{full['last_slope_ps']:.4f}")]
     for name, key, form in (("hold starts (ns after release)", "settle_ns", "{:.0f}"),
                             ("hold (cycles)", "hold_cycles", "{:d}"),
                             ("static phase error over the hold (ps)", "static_error_ps",
@@ -271,6 +284,23 @@ def prose(text):
     return textwrap.fill(" ".join(text.split()), 96)
 
 
+RUN1_FIXED = (" Run 1 kept the record's fixed length here, where the loop bench carries it on"
+              " until it settles.")
+
+
+def unsettled_note(record, settle, full):
+    """A paragraph for runs that end without a hold that meets the loop bench's rule."""
+    names = [name for name, found in (("run 1", settle), ("the whole loop", full))
+             if found["hold_start"] is None]
+    if not names:
+        return []
+    return [prose(f"""{" and ".join(names).capitalize()} ended after {int(record["cycles"])} cycles
+                   without a hold that meets the rule. Over the last {loop.HOLD_MIN} cycles run 1
+                   reads {settle["last_error_ps"]:.2f} ps and the whole loop
+                   {full["last_error_ps"]:.2f} ps, moving by {settle["last_slope_ps"]:.3f} and
+                   {full["last_slope_ps"]:.3f} ps a cycle.{RUN1_FIXED if settle["hold_start"] is None else ""}""")]
+
+
 def drift_note(settle, full):
     """A paragraph when the whole loop's VCTRL ramps over its hold far faster than run 1's."""
     if "vctrl_slope" not in settle or "vctrl_slope" not in full:
@@ -285,8 +315,8 @@ def drift_note(settle, full):
                    error.""")]
 
 
-def document_text(corner, record):
-    """The page's text, and the figures of run 1 and of the whole loop."""
+def results_section(corner, wring, record):
+    """The start and results of one pair of runs, and the figures of run 1 and the whole loop."""
     rows, settle, full = comparison_rows(record)
     irregular, largest = reference_departures(record["cycle_times"])
     start_rows = [("band", int(record["band"])),
@@ -300,19 +330,39 @@ def document_text(corner, record):
                   ("model settles in (cycles)", int(record["model_cycles"])),
                   ("CPU time of the fits (s)", f"{record['cpu_fit_s']:.0f}"),
                   ("wall time of make loop-full (s)", f"{record['wall_s']:.0f}")]
-    lead = f"{loop.START_ERROR * 1e12:.0f} ps"
     cpu = record["cpu_fit_s"] + record["cpu_settle_s"] + record["cpu_full_s"]
+    heading = f"Results at {corner}, wring = {wring}"
+    loads = "as drawn" if wring == 1 else "doubled"
+    blocks = [
+        f"{heading}\n{'-' * len(heading)}",
+        prose(f"""With the ring's wire loads {loads}, the fits and both runs took
+              {cpu / 60:.0f} minutes of one core. The record is
+              ``{record_path(corner, wring).relative_to(ROOT)}``."""),
+        table(start_rows, ("Quantity", "Value")),
+        table(rows, ("Quantity", "Run 1", "Whole loop")),
+        *unsettled_note(record, settle, full),
+        *drift_note(settle, full),
+        f".. image:: plots/{plot_name(corner, wring)}",
+    ]
+    return blocks, settle, full
+
+
+def document_text(corner, records):
+    """The page's text for the records by wire load, and each one's figures of run 1 and of the
+    whole loop."""
+    if not records:
+        raise measure.MeasurementError("no record to write the page from")
+    lead = f"{loop.START_ERROR * 1e12:.0f} ps"
     blocks = [
         "Whole transistor loop\n=====================",
         ".. Generated by benches/loop_full.py (make loop-full); edit that script, not this file.",
         prose(f"""``make loop-full`` runs the loop at N = {loop.N} with every block on transistors,
               from the same start as run 1 of the loop bench, and runs run 1 beside it so that the
-              two can be compared. Both are schematic simulations with wire loads. With the fits
-              they took {cpu / 60:.0f} minutes of one core at {corner}, so they are kept outside
-              CI. The runs are saved in
-              ``build/loop_full/{corner}/record.npz``, and ``python3 benches/loop_full.py --corner
-              {corner} --from-record`` rewrites this page and its plot from that record without
-              simulating."""),
+              two can be compared. Both are schematic simulations with wire loads, made with the
+              ring's wire loads as drawn (wring = 1) and doubled (wring = 2, ``make loop-full
+              WRING=2``). Each pair takes most of an hour of one core, so they are kept outside
+              CI. ``python3 benches/loop_full.py --corner {corner} --from-record`` rewrites this
+              page and its plots from the saved records without simulating."""),
         "Start\n-----",
         prose(f"""The band comes from the band search and VCTRL from the searched band's fitted
               curve, as in run 1, where the fitted oscillator then runs at exactly N x 250 MHz. At
@@ -328,44 +378,53 @@ def document_text(corner, record):
               given below. In run 1 REF is periodic from its first edge, which the fitted divider
               follows by {lead}."""),
         prose(f"""Both runs last as long as the model, fitted from block runs at this corner, needs
-              to settle from this start, with the loop bench's margin of
-              {(loop.SETTLE_MARGIN - 1) * 100:.0f}%, and never less than {SHORTEST} reference
-              cycles. The hold is read by the loop bench's own rule. It starts where the error
-              drifts by under 0.1 ps a cycle and is moved later until the means of its two halves
-              agree within {loop.HOLD_SHIFT_PS:g} ps, and it must last at least {loop.HOLD_MIN}
+              to settle from this start, with the loop bench's margin when the run was made (the
+              tables give both lengths), and never less than {SHORTEST} reference cycles. The
+              hold is read by the loop bench's own rule. It starts where the error drifts by under
+              0.1 ps a cycle and is moved later until the means of its two halves agree within
+              {loop.HOLD_SHIFT_PS:g} ps and a line fitted over it slopes by under
+              {loop.HOLD_SLOPE_PS:g} ps a cycle, and it must last at least {loop.HOLD_MIN}
               cycles."""),
-        table(start_rows, ("Quantity", "Value")),
-        f"Results at {corner}\n{'-' * (11 + len(corner))}",
         prose("""Run 1 has its oscillator and divider fitted and every other block on
               transistors. The whole loop has every block on transistors, so only it gives the
-              divider's count, VREG, the spur and the power."""),
-        table(rows, ("Quantity", "Run 1", "Whole loop")),
-        *drift_note(settle, full),
-        prose("""The figure shows run 1 on the left and the whole loop on the right, phase error
-              (DIV late positive) above and VCTRL below. The dashed line marks the start of each
-              run's hold. All four plots come from schematic simulations."""),
-        f".. image:: plots/loop_full_{corner}.png",
+              divider's count, VREG, the spur and the power. Each figure shows run 1 on the left
+              and the whole loop on the right, phase error (DIV late positive) above and VCTRL
+              below. The dashed line marks the start of each run's hold. All plots come from
+              schematic simulations."""),
     ]
-    text = "\n\n".join(blocks) + "\n"
-    return text, settle, full
+    figures = {}
+    for wring in sorted(records):
+        section, settle, full = results_section(corner, wring, records[wring])
+        blocks += section
+        figures[wring] = (settle, full)
+    missing = [w for w in (1, 2) if w not in records]
+    if missing:
+        blocks.append(prose(f"""No record at wring = {missing[0]} was found when this page was
+                            written, so that case is not shown."""))
+    return "\n\n".join(blocks) + "\n", figures
 
 
-def document(corner, record, folder=ROOT / "doc"):
-    """Writes the page and its plot; 1 when the whole loop locked and counted N."""
-    text, settle, full = document_text(corner, record)
-    plot(folder / "plots" / f"loop_full_{corner}.png", corner, record, settle, full)
+def document(corner, records, folder=ROOT / "doc"):
+    """Writes the page and its plots; 1 when every whole loop locked and counted N."""
+    text, figures = document_text(corner, records)
+    for wring, (settle, full) in figures.items():
+        plot(folder / "plots" / plot_name(corner, wring), f"{corner}, wring {wring}",
+             records[wring], settle, full)
     (folder / "loop_full.rst").write_text(text)
     print(text)
-    return int(full["locked"] and record["count_ok"])
+    return int(all(full["locked"] and records[wring]["count_ok"]
+                   for wring, (_, full) in figures.items()))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Whole loop on every transistor, beside run 1")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--wring", type=int, default=1, choices=(1, 2),
+                        help="ring wire-load multiplier of the run")
     parser.add_argument("--from-record", action="store_true",
-                        help="rewrite the doc from the saved record without simulating")
+                        help="rewrite the doc from the saved records without simulating")
     args = parser.parse_args(argv)
-    path = record_path(args.corner)
+    path = record_path(args.corner, args.wring)
 
     # The plot comes after an hour of simulation, so its library is looked for first.
     if importlib.util.find_spec("matplotlib") is None:
@@ -375,8 +434,12 @@ def main(argv=None):
     if not args.from_record:
         work = path.parent
         work.mkdir(parents=True, exist_ok=True)
-        save_record(path, simulate(args.corner, work))
-    return 0 if document(args.corner, load_record(path)) else 1
+        save_record(path, simulate(args.corner, work, args.wring))
+    records = {wring: load_record(record_path(args.corner, wring)) for wring in (1, 2)
+               if record_path(args.corner, wring).is_file()}
+    if args.wring not in records:
+        records[args.wring] = load_record(path)
+    return 0 if document(args.corner, records) else 1
 
 
 if __name__ == "__main__":

@@ -235,28 +235,44 @@ def hold_shift_ps(errors, start):
     return float(numpy.mean(hold[hold.size - half:]) - numpy.mean(hold[:half])) * 1e12
 
 
-def settled_hold_start(errors, shift_ps, min_cycles, start=None):
-    """First cycle, from settle_index on, from which the hold's two halves agree within shift_ps.
+def hold_slope_ps(errors, start):
+    """Slope of a straight line fitted to the error from cycle start to the end, in ps a cycle."""
+    errors = _series(errors, "errors", 4)
+    if not 0 <= start <= errors.size - 4:
+        raise MeasurementError(f"hold start {start} leaves under four cycles of {errors.size}")
+    hold = errors[start:]
+    x = numpy.arange(hold.size) - (hold.size - 1) / 2
+    return float(hold @ x / (x @ x)) * 1e12
+
+
+def settled_hold_start(errors, shift_ps, min_cycles, start=None, slope_ps=None):
+    """First cycle, from settle_index on, from which the hold's two halves agree within shift_ps
+    and, with slope_ps given, its fitted slope stays under slope_ps a cycle.
 
     A loop whose crossover sits near its filter's zero creeps on slowly after its drift has
     fallen under the settle threshold, so the hold is moved later until its mean stops moving.
-    A record that leaves under min_cycles of such a hold has not settled.
+    The halves alone pass a long hold on a steady ramp (0.02 ps a cycle over 86 cycles moves the
+    halves by under 1 ps), which the slope catches. A record that leaves under min_cycles of
+    such a hold has not settled.
     """
     errors = _series(errors, "errors", 4)
     if not shift_ps > 0:
         raise MeasurementError("shift_ps must be positive")
+    if slope_ps is not None and not slope_ps > 0:
+        raise MeasurementError("slope_ps must be positive")
     if min_cycles < 4:
         raise MeasurementError("a hold needs at least four cycles")
     first = settle_index(errors) if start is None else int(start)
     for begin in range(max(first, 0), errors.size - min_cycles + 1):
-        if abs(hold_shift_ps(errors, begin)) <= shift_ps:
+        if abs(hold_shift_ps(errors, begin)) > shift_ps:
+            continue
+        if slope_ps is None or abs(hold_slope_ps(errors, begin)) <= slope_ps:
             return begin
-    raise MeasurementError(f"no hold of {min_cycles} cycles whose mean moves by under "
-                           f"{shift_ps} ps")
+    rule = f"{shift_ps} ps" if slope_ps is None else f"{shift_ps} ps at under {slope_ps} ps a cycle"
+    raise MeasurementError(f"no hold of {min_cycles} cycles whose mean moves by under {rule}")
 
 
-
-def settled_length(errors, shift_ps, min_cycles, tolerance_ps):
+def settled_length(errors, shift_ps, min_cycles, tolerance_ps, slope_ps=None):
     """Shortest record, in cycles, whose settled hold and that of every longer record read within
     tolerance_ps of the whole record's reading.
 
@@ -270,7 +286,7 @@ def settled_length(errors, shift_ps, min_cycles, tolerance_ps):
 
     def reading(length):
         try:
-            start = settled_hold_start(errors[:length], shift_ps, min_cycles)
+            start = settled_hold_start(errors[:length], shift_ps, min_cycles, slope_ps=slope_ps)
         except MeasurementError:
             return None
         return float(numpy.mean(errors[start:length])) * 1e12

@@ -38,7 +38,7 @@ START = 0.2e-9
 CYCLES = 3
 STEPS_PER_CYCLE = 50
 TMAX = 3e-12
-RETRY_TMAX = 1e-12
+RETRY_STEPS = (2e-12, 1e-12)
 F_GUESS = 1.8e9
 F_BAND0_GUESS = 4e9
 TMAX_FREQUENCY = 8e9
@@ -332,16 +332,22 @@ def timing(f_slowest, f_fastest, count, f_top=None):
 
 
 def simulate(text, run, name, tmax):
-    """Runs a deck; a run that stops on a too-small step is repeated once at RETRY_TMAX."""
-    try:
-        return spicerun.run(text, run, name=name, allowed=("singular matrix",))
-    except spicerun.SimulationError:
-        log = Path(run) / f"{name}.log"
-        stopped = log.exists() and "timestep too small" in log.read_text().lower()
-        if not stopped or tmax <= RETRY_TMAX:
-            raise
-    slower = text.replace(f"{tmax:.4g}", f"{RETRY_TMAX:.4g}")
-    return spicerun.run(slower, run, name=name, allowed=("singular matrix",))
+    """Runs a deck; a run that stops on a too-small step is repeated at each shorter RETRY_STEPS.
+
+    At ff and -40 C band 0 stopped at 3 ps and ran clean at 2 ps in a quarter of the time that
+    1 ps takes.
+    """
+    steps = [tmax] + [step for step in RETRY_STEPS if step < tmax]
+    for step, shorter in zip(steps, steps[1:] + [None]):
+        try:
+            return spicerun.run(text.replace(f"{tmax:.4g}", f"{step:.4g}"), run, name=name,
+                                allowed=("singular matrix",))
+        except spicerun.SimulationError:
+            log = Path(run) / f"{name}.log"
+            stopped = log.exists() and "timestep too small" in log.read_text().lower()
+            if not stopped or shorter is None:
+                raise
+    raise AssertionError("unreachable")
 
 
 FLOOR_NODES = ("x", "g", "nf")

@@ -84,3 +84,88 @@ I_eq        0.8 mA               converter saturates at about 16 uA
 R1, C1, C2  630 ohm, 127 pF, 4 pF
 FD pump     about 2.4 mA         into C1 alone
 ==========  ===================  ============================================
+
+Noise budget
+------------
+
+Random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are
+silent in a transient. The noise bench (``benches/noise.py``) builds the estimate from the blocks'
+own noise at their locked bias and from the ring's impulse sensitivity. It shapes every source by
+the loop model fitted at the same corner and integrates the output phase noise from 1 to 100 MHz,
+at N = 16, 20 and 24. The worst of the three is ``jitter_ps``.
+
+For each N the band is the one that the search picks at VPRE, on band curves measured under the
+loop's own bias (both end bands and each band that the search asks for). VCTRL is the lock point
+on that band's curve. The detector's transfer curve and memory come from the same block runs that
+the model bench uses, so the loop gain G is the model's.
+
+The ring's sensitivity comes from one transient per N, with the ring on the ldo, vco_gm on the
+bias and REF running. Small charge kicks land in turn on the three stage outputs (0.125 fC,
+differential), on ITAIL (0.5 fC) and on VREG (300 fC), 24 in all. Each kick's phase step is read
+from straight lines fitted to the output's rising crossings before and after it. ITAIL and VREG
+kicks are read 1.2 and 2.4 ns later, since ITAIL's node takes about 0.25 ns to pass a kick on to
+the tails and the regulator about 2 ns to pull VREG back. A VREG kick's step is divided by the
+area of VREG's excursion, which gives the sensitivity to VREG in rad per volt-second. Three of the
+stage kicks are followed by a twin of half the charge at the same phase, and the bench fails if
+the twin's sensitivity is off by more than 20%.
+
+=========  ==================================================================  ====================
+Group      What is simulated                                                   Enters the loop as
+=========  ==================================================================  ====================
+ring       .noise of one delay cell held at 12 points of its cycle, outputs    oscillator phase
+           shorted to read the differential noise current
+tail       .noise of bias and vco_gm into the ring's input diode, ITAIL held   oscillator phase
+           at its locked voltage
+regulator  .noise of VREG from bias and ldo, loaded by the ring's current      oscillator phase
+detector   .noise of pd_vi's output current, and of the pd's charging          current into VCTRL,
+           sources over the charge window with kT/C of the capacitors          time error at input
+filter     .noise of lpf into VCTRL held at its lock point (R1 mainly)         current into VCTRL
+=========  ==================================================================  ====================
+
+The white part of a noise current folds down through the mean square of the sensitivity, and its
+slow part (flicker) through the sensitivity's mean, each averaged over the cycle. The three stages
+add in power. A source on the oscillator's side is shaped by 1/(1 + G), a current into VCTRL by
+Z(s) Kvco / (N f_ref s (1 + G)) and the detector's time noise by G/(1 + G), where Z is the
+filter's impedance. The output phase is 2 pi N f_ref times DIV's time error.
+
+The estimates below come from the noise bench in the sign-off run (``signoff run
+signoff/pll.toml``) on the schematic. Every figure is an estimate from the noise bench, not a
+measurement of a noisy transient.
+
+=====================================  =========  =========  =========
+Figure (estimate)                      tt         ss         ff
+=====================================  =========  =========  =========
+jitter, worst N, 1 to 100 MHz          8.54 ps    13.3 ps    7.39 ps
+worst N                                16         16         24
+ring devices                           2.46 ps    7.05 ps    1.85 ps
+tail path (vco_gm, bias)               7.84 ps    11.1 ps    6.80 ps
+regulator (ldo, VREF)                  2.30 ps    1.84 ps    2.21 ps
+detector and converter                 0.14 ps    0.15 ps    0.16 ps
+filter                                 0.13 ps    0.17 ps    0.11 ps
+loop bandwidth (model, worst N)        10.3 MHz   2.7 MHz    23.0 MHz
+power (bias, ldo, vco_gm, ring,        1.97 mW    1.68 mW    2.20 mW
+both cml2cmos, refbuf, pd_vi)
+=====================================  =========  =========  =========
+
+The tail path sets the jitter at every corner. At 10 MHz about 64% of ITAIL's noise comes from the
+floor's output mirrors (Nfloor, Nfd, Nfo), which sit after the floor's 100 kHz filter, 13% from
+the ring's input diode and 12% from the transconductor's PMOS diode. The ring multiplies ITAIL by
+12 into its three tails, so this noise reaches the ring at full weight. The noise is thermal over
+most of the band, so longer devices alone do not remove it. At ss the loop's bandwidth falls to
+2.7 MHz (see the loop gain spread in the open items), and more of the oscillator's noise passes.
+
+The figure leaves out the dividers' and buffers' noise, the replica amplifier's noise on VBP and
+the ring's common-mode noise. For .noise the switched capacitor of the floor is replaced by the
+resistor 1/(f_ref C) that it stands for, and that resistor's thermal noise stands for its sampled
+noise. VREF's noise reaches both VREG and the floor, and the two paths are added in power. Just
+after each crossing a stage's cross-coupled loads regenerate, and there a 0.125 fC kick reads 15
+to 30% less than 0.0625 fC does, so the ring group may read somewhat low.
+
+The known-answer test in ``tests/test_noise.py`` injects white current noise on ITAIL of a ring
+fed by a bench current. The jitter from the kicks' sensitivity agrees within 20% with the one
+from the ring's measured df/dITAIL (Kvco arithmetic) through the same loop.
+
+.. figure:: plots/phase_noise_tt.png
+
+   Phase noise estimate by source from the noise bench at tt, worst N, with the 1 to 100 MHz band
+   shaded (drawn by ``doc/plots/phase_noise.py`` from the bench's ``phase_noise.txt``).

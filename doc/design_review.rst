@@ -197,9 +197,10 @@ passed, and P1 to P5 came from a second reading of the revised plan.
      - pd_vi's current lagged its held input by about 1 ns, so the first cycle delivered 75% of its
        charge, and the memory figure averaged only the end of the cycle.
      - degrades pm and the model
-     - The converter's pole is measured (180 to 195 MHz) and fitted into the model, and memory is
-       taken over the whole next cycle. Faster mirrors were tried and dropped, because they raised
-       the offset sigma by 24%.
+     - The converter's lag is fitted into the model from a kick run, and memory is taken over the
+       whole next cycle. Faster mirrors were tried and dropped, because they raised the offset
+       sigma by 24%. The kick fit gives a pole 1.5 times slower than the pd bench's lag deck
+       measures (N13).
      - pd bench ``memory_pct``, ``hold_memory_pct``, ``pd_vi_pole_mhz``; model bench ``pm``
    * - D9
      - The spur row at wring 1 and 2 ran the whole loop twice at every corner.
@@ -334,7 +335,8 @@ Found while the first loop's faults were repaired.
        so the loop was reported as unsettled.
      - breaks loop_locked and static_phase_error at ss
      - The hold starts where its two halves agree within 1 ps, and run 1 is as long as the model
-       fitted at the corner needs from the same start, plus 25%.
+       fitted at the corner needs from the same start, plus 10%, carried on from its last state
+       while no hold is settled (see N10).
      - loop bench at ss: ``hold_cycles``, ``hold_shift_ps``, ``static_phase_error_ps``;
        ``tests/test_measure.py``
    * - N7
@@ -365,3 +367,69 @@ Found while the first loop's faults were repaired.
        supply bench's start-up runs the ring at band 31, which draws the same current at a
        longer step, and the load is read from two short runs started from its state.
      - ``benches/cpu_report.py`` at the end of ``make test``; listed as ``cpu_budget``
+
+Review of the loop at every corner
+----------------------------------
+
+Once the loop locked at tt, ss and ff, its netlists, benches and the waveforms of a sign-off run
+at ss were read as at a design review, and the reading stopped at five faults. Each was worked
+from the run's logs and data. None breaks a row as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N10
+     - At ss run 1's hold still drifts by 0.022 ps a cycle (halves -1.09 and -2.07 ps, last
+       cycles -2.1 to -2.3 ps), so the static error of 1.58 ps is the mean of a ramp and the
+       halves rule passes at 0.983 ps against 1.0.
+     - weakens loop_locked and static_phase_error at ss, and goal_static_phase_error reads met
+     - A hold must also have a fitted slope under 0.005 ps a cycle, at which the error would move
+       by another 1 ps within 200 cycles. Run 1 is carried on from its last state (every node
+       from ``wrnodev``, the fitted oscillator's phase as its start error) until it has one, up
+       to 260 cycles, or the loop is not called settled. At ss the hold then reads 2.1 ps.
+     - loop bench ``hold_slope_ps_per_cycle``, ``static_phase_error_ps``;
+       ``tests/test_measure.py`` (a hold ramping 0.022 ps a cycle is not settled)
+   * - N11
+     - Run 2 at ss does not start still. VCTRL climbs 0.20 mV over the six zero-error cycles, so
+       the ahead and behind moves are read against a moving base, and the behind move reaches 57%
+       of its expected size against a floor of 50%.
+     - weakens correction_ok, on which loop_locked at ss rests
+     - Open. Starting pd and pd_vi from every node of run 1's end left the drift as it was,
+       because it comes from the ring and VREG still settling after the operating point, and at
+       ff no operating point was found with those nodes held. Reading each case from the level
+       ahead of it, less the zero case's drift, then put the ahead move at ff at 179% of its
+       expected size, near the factor of two. Neither change is in the bench.
+     - loop bench at ss ``vctrl_move_behind_mv`` against ``vctrl_expected_behind_mv``; listed as
+       ``run2_start``
+   * - N12
+     - At ss the model bench takes the loop gain in bands 7 (N = 20) and 3 (N = 24) from its
+       interpolated curves at VPRE, while the cold start with the logic ends in bands 6 and 2.
+       At N = 24 that gives 2.32 MHz and 53.3 degrees at 0.43 V instead of 2.50 MHz and 54.7
+       degrees at 0.28 V.
+     - weakens bw_corners and pm_corners, which read a band the chip does not use
+     - Open.
+     - model bench at ss ``band_n20``, ``band_n24`` against ``cold_band_n20``,
+       ``cold_band_n24``; listed as ``model_band``
+   * - N13
+     - The model's converter lag comes from a kick run, 1328 ps at ss (1150 at tt, 1045 at ff),
+       while the pd bench's lag deck gives 888 ps (824, 817) for the same cells. The model's phase
+       margin then reads about 1 to 2 degrees low.
+     - weakens pm and the model's agreement
+     - Open. The two runs hold the converter's output at different voltages, which is the first
+       thing to compare.
+     - loop bench ``fit_tau_vi_ps``; pd bench ``pd_vi_lag_ps``; listed as ``converter_lag``
+   * - N14
+     - The model's frequency-detector pump is one symmetric 1.755 mA at ss, the mean of up and
+       down measured at VC1 = 0.35 V (1649 and 1861 uA). The ss cold start drives VCTRL to 0.010
+       and 0.612 V, where the pump was never measured and is already 34% weaker at the window's
+       edge. The pump is 7.0 times I_eq at ss against 3.3 at tt.
+     - weakens lock_time_corners at ss
+     - Open. Fit up and down as tables over VC1 and hold the pump's ratio to I_eq over corners.
+     - fd_lpf bench ``cp_up_ua``, ``cp_dn_ua``, ``cp_min_ua``; model bench at ss ``vctrl_min_v``,
+       ``vctrl_max_v``; listed as ``fd_pump_model``

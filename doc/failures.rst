@@ -299,6 +299,30 @@ VREG low at ss
    The vco bench stopped at ss and 125 C on VREG = 0.533 V, because VREF is low at that corner. The
    bench's own tolerance now follows the regulator's 5% row.
 
+Coarse steps in the fast bands
+   The binary bank adds the same capacitance at every step, which is a large share of the small
+   total capacitance in the fast bands. At ss, 125 C a band is only about 8% wide, and the steps
+   there were 3.3 to 5.2% of the frequency, so band_step read 66%. A segmented bank was tried, in
+   which BAND4 and BAND3 pick one of four segments and the low bits add weights scaled to the
+   segment. It brought the step to 28 to 47% over the ss runs (vco bench, schematic).
+
+Shared segment switches
+   Grounding each segment's capacitors through one shared switch left a floating node with about
+   40 fF on it. The capacitance that node hid moved with the corner, so the step into band 16 was
+   0.3% of the frequency at ff and 6% at ss. Each capacitor then got its own stack, with the
+   segment's switch next to the capacitor.
+
+Warm-up ladder at ff, -40 C
+   A 40, 20 and 10 ps ladder for the floor's warm-up would have saved about 12 s a warm-up at ff,
+   -40 C. It moved the floor's starting voltages by about 7 uV, and with that the drift bench's
+   band 16 found no operating point at any step when cold. The warm-up went back to 40 and then
+   10 ps. The oscillator decks' operating point at ff, -40 C is that sensitive to their start.
+
+Operating point of the segmented bank
+   The inner nodes of the switch stacks sit behind off devices. The operating point failed at ss,
+   -40 C with doubled loads, and with 10 Mohm bleed resistors it still failed at tt, -40 C. The
+   binary bank was kept, and band_step stays open (see Band step in Frequency spread of the ring).
+
 Closed loop
 -----------
 
@@ -412,6 +436,29 @@ Frequency detector threshold run at ff
    2 ps and then on its operating point, so the fit at ff failed. It is now made once more as the
    fd_lpf bench makes it, with every operating-point method and its own steps.
 
+Hold read on a ramp at ss
+   The hold passed the halves rule at 0.98 ps while its error still fell 0.022 ps a cycle, so the
+   1.58 ps static error was the mean of a ramp. The fitted model shows the same late swing. A hold
+   must now also have a fitted slope under 0.005 ps a cycle, and run 1 is carried on from its last
+   state (``wrnodev``, with the model's phase passed on as its start error) until it has one, up
+   to 260 cycles.
+
+Zero case of run 2 drifting
+   VCTRL climbed 0.2 mV over the zero case at ss, and the behind move was read from the zero
+   case's end at 57%. Starting pd and pd_vi from run 1's last state left the drift unchanged,
+   because it comes from the ring and VREG still settling after the operating point, and at ff
+   no operating point was found with those nodes held. Reading each case from the level ahead of
+   it, less the zero case's drift, put the ahead move at ff at 179% of its expected size. Both
+   were left out of the bench, and the drift stays open.
+
+Closed run carried on from the free run
+   Starting the closed run where the free run stopped saved 27 s at ss. The zero case then drifted
+   from -0.3 to -9.9 ps, because the free run's REF has its own phase and vco_gm's nodes were left
+   at the untrimmed VCTRL. It was taken back.
+
+Run 1 at 100 ps steps
+   This gave 13% fewer steps at tt and no clear CPU saving, so the step stays at 50 ps.
+
 Control logic
 -------------
 
@@ -434,6 +481,19 @@ Reset test missing a cycle of unknowns
    The reset test sampled the outputs at fixed times and could miss one cycle of x. It now checks
    every change of every output.
 
+Cycle slips at a band step
+   Switching the band in one cycle moves the ring by about 4.5% at N = 20. The sampling detector
+   saturates near 21 uA, which slews C1 by only 0.17 V/us, so the model slipped 2.5 cycles while
+   LOCK stayed high. A precharge to VPRE at the step lost lock, because VPRE sits 0.04 V from the
+   new lock point. The logic now dithers between the two bands over 512 cycles, and the phase error
+   stays within 133 ps at tt. At ss the glide still asks VCTRL for about 0.1 V/us against the
+   0.095 V/us that the detector gives, and the model slips about three cycles there (listed as
+   ``pll:spec:track_phase``).
+
+Band stepping back at ss
+   After a step the loop overshot past the other comparator and the logic stepped straight back.
+   Each comparator must now be seen low after a step before it can step again.
+
 Model
 -----
 
@@ -452,3 +512,7 @@ Threshold below the sweep at ff
 Search ending in band 0
    CNTCLK was gated by a misnamed node in the model deck. It is gated by the enable the logic drives.
 
+Slips read as half a period
+   The track run's phase error was first taken against the nearest REF edge, which wraps at half a
+   period, so a run with slips read 1970 ps and passed. DIV and REF edges are now paired in turn
+   from LOCK.

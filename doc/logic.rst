@@ -5,7 +5,7 @@ Control logic
 holds four registers. It runs on REF (250 MHz). CNTCLK (the ring divided by 4, taken ahead of the
 prescaler) and DIV each clock a small counter of their own, and the frequency detector's UP and DN
 pulses each set a catcher flip-flop. Every other flip-flop is on REF. The file holds one top module
-and four small helpers with a ``pll_ctrl_`` prefix, so that Icarus, Yosys (``read_slang``) and the
+and five small helpers with a ``pll_ctrl_`` prefix, so that Icarus, Yosys (``read_slang``) and the
 d_cosim model all read it as it is.
 
 Ports
@@ -22,6 +22,8 @@ Port                        Dir    Meaning
 ``reg_write``               in     register write strobe, sampled on REF's rising edge
 ``reg_addr<1:0>``           in     0 CTRL, 1 NDIV, 2 BAND_SET, 3 STATUS
 ``reg_wdata<7:0>``          in     write data
+``vctrl_hi``, ``vctrl_lo``  in     VCTRL above about 0.45 V, below about 0.25 V, from two
+                                   comparators, asynchronous
 ``reg_rdata<8:0>``          out    read data of ``reg_addr``, combinational
 ``en_bias``, ``en_reg``     out    bias and regulator enables
 ``pre``                     out    precharge of VCTRL to VPRE
@@ -49,10 +51,12 @@ bias           1         0       0      0       0      0       8 cycles (32 ns) 
 precharge      1         1       1      1       0      0       50 cycles (200 ns) have passed
 search         1         1       1      1       0      0       the last band bit and the pair count
 acquire        1         1       0      1       1      1       a good lock window, or CAL_FAIL
-locked         1         1       0      0       1      0       a lock window counts wrong
+locked         1         1       0      0       1      0 (1)   a lock window counts wrong
 relock         1         1       0      1       1      1       a good window, or a second wrong one
 fail           1         1       0      0       1      1       a restart
 =============  ========  ======  =====  ======  =====  ======  ====================================
+
+In the locked state ``en_fd`` is 1 only during a band step's hold (see Band tracking).
 
 A restart (CTRL start, a legal NDIV write, or two wrong lock windows in a row) returns to the
 precharge state. Bias and regulator stay on, and ``cal_done``, ``cal_fail`` and ``los`` are
@@ -99,6 +103,32 @@ CNTCLK, and each rising edge must find its partner in the same or the next CNTCL
 CNTCLK has 4 cycles per REF period, so half a period of error is 2 cycles and is rejected at every
 N.
 
+Band tracking
+~~~~~~~~~~~~~
+
+The ring's frequency at a fixed band and VCTRL moves by 8% at tt and 18% at ff from -40 to 125 C,
+so a band chosen at one temperature can leave the lock point outside the window at the other.
+While locked, the logic follows this drift by stepping the band. Each comparator input is
+synchronised to REF and must hold a new level for 16 cycles before the logic acts on it. When
+``vctrl_hi`` is steady high, the logic steps to the next faster band (code minus one), and
+``vctrl_lo`` steps to the next slower band in the same way. For example, at N = 20 and tt the loop
+locks on band 9 at 0.34 V. A ring that becomes 8.1% faster pulls VCTRL down to 0.25 V, where the
+logic steps to band 10.
+
+A step does not switch the band at once. For 512 cycles the logic uses the new band in a share of
+cycles that rises from 0 to 1, so the loop sees a ramp instead of a jump of several percent, which
+would slip cycles. The step starts a hold of 768 cycles. During the hold the frequency detector is
+on, no lock window starts, and a window that was running at the step is not judged. LOCK and LOS
+are not touched, and the windows resume after the hold.
+
+No step is taken past band 0 or band 31, with both comparators high, or while band_override is
+set. After a step, each comparator must be seen low before it can step the band again. A
+comparator stuck high therefore steps the band once and never again, and a loop that overshoots
+past the other comparator does not step straight back.
+
+The two comparators are not built yet. The model and the logic bench drive ``vctrl_hi`` and
+``vctrl_lo`` from VCTRL behaviourally.
+
 Registers
 ---------
 
@@ -126,6 +156,9 @@ and counts while it is high, and raises its acknowledge once the window has clos
 count only after it saw the acknowledge low once the window opened and high after it closed, so a
 counter whose clock stopped cannot hand over a stale count. If no acknowledge comes within 32 cycles, the
 count reads 0, which ends in CAL_FAIL.
+
+``vctrl_hi`` and ``vctrl_lo`` come from comparators with no clock and pass two flip-flops on
+REF. The flow treats them as asynchronous inputs.
 
 The flow must declare REF (4 ns), CNTCLK (0.5 ns), DIV, ``fd_up`` and ``fd_dn`` as clocks that are
 asynchronous to each other. REF and DIV are also sampled as data on CNTCLK. The window flags are
@@ -179,6 +212,11 @@ registers             CTRL, BAND_SET and STATUS read back, band_override skips t
 jitter                8 ps around zero phase error for 20 us gives no LOS and no restart
 half a period         0.5 and 0.45 of a period with the frequency exact and both detectors idle
                       holds LOCK off for 3 us (N = 20 and 16), and zero error locks
+track high and low    a drift that takes VCTRL from its lock point toward 0.48 V (0.22 V) over
+                      3000 cycles steps the band once toward the middle, with LOCK held, no LOS,
+                      no restart and VCTRL in its window
+track at band 0, 31   the same drift takes no step past the end band
+stuck comparator      ``vctrl_hi`` stuck high steps the band once in 20 us, with LOCK held
 ====================  ==========================================================================
 
 The reset test (``logic/tb_pll_ctrl_reset.sv``) runs twice, first with CNTCLK and DIV held low and

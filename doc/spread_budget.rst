@@ -199,6 +199,20 @@ converter's transconductance per unit of tail current is then the larger term le
 about half its typical value. Taking the detector's reference from vco_gm's switched capacitor, and
 a converter whose transconductance holds at 0.665 V and 125 C, is the next step for the loop gain.
 
+Band step
+---------
+
+The band_step row asks that adjacent bands at VCTRL = 0.50 V differ by at most a quarter of the
+faster band's width. That is about 2.0% of the frequency at ss, 125 C, 2.7% at tt, 125 C and 3.0%
+at ff, 125 C. At a fixed band and VCTRL the ring at ff, 125 C runs 1.47 to 1.58 times as fast as at
+ss, 125 C with doubled loads, which is more than the 1.5 of 4.0 to 6.0 GHz. The bands that serve at
+ss are therefore not those that serve at ff. With 2% of margin at both ends, ss needs about 23
+steps of 2.0% and ff about 13 steps of 3.0%. That is 36 steps against the 31 of five bits, so no
+bank holds 25% at ss, 125 C with today's Kvco/f, and the best even spread is about 29%. The binary
+bank gives 25 to 66%, and a segmented bank that reached 28 to 47% at ss failed its operating point
+at tt, -40 C (Design failures, Oscillator). A higher Kvco/f at ss, 125 C or a sixth band bit would
+close the row.
+
 Lock point's travel
 -------------------
 

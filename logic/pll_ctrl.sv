@@ -5,6 +5,9 @@
 // reference cycles, then keeps whichever of the last band and the next slower one counts nearer
 // 4N. It releases the loop, asserts LOCK once a 64-cycle DIV window is exact, in phase and free of
 // frequency-detector pulses, and falls back or restarts when later windows count wrong.
+// While locked it follows slow drift by stepping the band one code toward the middle of the
+// control window whenever a debounced comparator reports VCTRL near one of its edges, dithering
+// between the two bands with a rising share of the new one so that the loop sees a ramp.
 module pll_ctrl #(
     parameter int BAND_BITS        = 5,
     parameter int BIAS_CYCLES      = 8,
@@ -15,7 +18,10 @@ module pll_ctrl #(
     parameter int ACK_TIMEOUT      = 32,
     parameter int RELEASE_TIMEOUT  = 250,
     parameter int END_LIMIT_PCT    = 10,
-    parameter int N_RESET          = 20
+    parameter int N_RESET          = 20,
+    parameter int DEBOUNCE_CYCLES  = 16,
+    parameter int TRACK_GLIDE      = 512,
+    parameter int TRACK_HOLD       = 768
 ) (
     input  logic                 ref_clk,
     input  logic                 rst_n,
@@ -26,6 +32,7 @@ module pll_ctrl #(
     input  logic                 reg_write,
     input  logic [1:0]           reg_addr,
     input  logic [7:0]           reg_wdata,
+    input  logic                 vctrl_hi, vctrl_lo,
     output logic [BAND_BITS+3:0] reg_rdata,
     output logic                 en_bias, en_reg, pre, en_pd, en_fd, cnten,
     output logic [BAND_BITS-1:0] band,
@@ -241,6 +248,20 @@ module pll_ctrl #(
         end
     end
 
+    // VCTRL comparators, synchronised and debounced
+    logic vctrl_hi_sync, vctrl_lo_sync, vctrl_hi_steady, vctrl_lo_steady;
+
+    pll_ctrl_sync2 hi_sync (.clk(ref_clk), .rst_n(rst_ref_n), .d(vctrl_hi), .q(vctrl_hi_sync));
+    pll_ctrl_sync2 lo_sync (.clk(ref_clk), .rst_n(rst_ref_n), .d(vctrl_lo), .q(vctrl_lo_sync));
+
+    pll_ctrl_debounce #(.CYCLES(DEBOUNCE_CYCLES)) hi_filter (
+        .clk(ref_clk), .rst_n(rst_ref_n), .d(vctrl_hi_sync), .q(vctrl_hi_steady)
+    );
+
+    pll_ctrl_debounce #(.CYCLES(DEBOUNCE_CYCLES)) lo_filter (
+        .clk(ref_clk), .rst_n(rst_ref_n), .d(vctrl_lo_sync), .q(vctrl_lo_steady)
+    );
+
     // sequence
     state_t                    state;
     logic [7:0]                timer;
@@ -254,6 +275,11 @@ module pll_ctrl #(
     logic                      too_fast, on_target, window_good, limit_exceeded;
     logic [COUNT_BITS-1:0]     distance_c, distance_next, distance_pick;
     logic                      pick_next;
+    logic [11:0]               track_timer, glide_elapsed, glide_sum;
+    logic [BAND_BITS-1:0]      band_from;
+    logic                      gliding, glide_new;
+    logic                      track_armed_hi, track_armed_lo, window_spoiled;
+    logic                      step_faster, step_slower;
 
     assign target = COUNT_BITS'({ndiv, 2'b00});
     assign too_fast = cnt_result > target;
@@ -265,6 +291,22 @@ module pll_ctrl #(
     assign pick_next = pair_full && distance_next < distance_c;
     assign distance_pick = pick_next ? distance_next : distance_c;
     assign limit_exceeded = 16'(distance_pick) * 16'd100 > 16'(target) * 16'(END_LIMIT_PCT);
+
+    // During the glide the new band is used in a share of cycles that rises from 0 to 1, spread
+    // by a first-order accumulator, so the ring's mean frequency ramps over TRACK_GLIDE cycles.
+    assign glide_elapsed = 12'(TRACK_HOLD - 1) - track_timer;
+    assign gliding = state == ST_LOCKED && track_timer != '0
+                     && glide_elapsed < 12'(TRACK_GLIDE);
+
+    // After a step each comparator must be seen low before it can step the band again. One stuck
+    // high then steps the band once and no further, and a loop that overshoots past the other
+    // comparator while it settles on the new band does not step straight back.
+    assign step_faster = state == ST_LOCKED && track_timer == '0 && !band_override
+                         && vctrl_hi_steady && !vctrl_lo_steady && track_armed_hi
+                         && band_trial != '0;
+    assign step_slower = state == ST_LOCKED && track_timer == '0 && !band_override
+                         && vctrl_lo_steady && !vctrl_hi_steady && track_armed_lo
+                         && band_trial != BAND_LAST;
 
     always_ff @(posedge ref_clk or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
@@ -286,6 +328,13 @@ module pll_ctrl #(
             los_flag <= 1'b0;
             done_flag <= 1'b0;
             fail_flag <= 1'b0;
+            track_timer <= '0;
+            track_armed_hi <= 1'b0;
+            track_armed_lo <= 1'b0;
+            window_spoiled <= 1'b0;
+            band_from <= '0;
+            glide_sum <= '0;
+            glide_new <= 1'b1;
         end else if (restart_request && state != ST_OFF && state != ST_BIAS) begin
             state <= ST_PRECHARGE;
             timer <= '0;
@@ -294,9 +343,24 @@ module pll_ctrl #(
             los_flag <= 1'b0;
             done_flag <= 1'b0;
             fail_flag <= 1'b0;
+            track_timer <= '0;
+            window_spoiled <= 1'b0;
+            glide_new <= 1'b1;
         end else begin
             measure_start <= 1'b0;
             if (release_timer != '1) release_timer <= release_timer + 1'b1;
+            if (track_timer != '0) track_timer <= track_timer - 1'b1;
+            if (!vctrl_hi_steady) track_armed_hi <= 1'b1;
+            if (!vctrl_lo_steady) track_armed_lo <= 1'b1;
+            if (!gliding) begin
+                glide_new <= 1'b1;
+            end else if (glide_sum + glide_elapsed >= 12'(TRACK_GLIDE)) begin
+                glide_sum <= glide_sum + glide_elapsed - 12'(TRACK_GLIDE);
+                glide_new <= 1'b1;
+            end else begin
+                glide_sum <= glide_sum + glide_elapsed;
+                glide_new <= 1'b0;
+            end
 
             case (state)
                 ST_OFF: begin
@@ -395,6 +459,8 @@ module pll_ctrl #(
                     end
                 end
 
+                // A window that saw a band step is not judged, and none starts until the loop
+                // has had TRACK_HOLD cycles to settle on the new band.
                 ST_ACQUIRE, ST_RELOCK, ST_LOCKED:
                     if (measure_done) begin
                         if (state != ST_LOCKED && window_good) begin
@@ -406,7 +472,7 @@ module pll_ctrl #(
                                 fail_flag <= 1'b1;
                                 state <= ST_FAIL;
                             end
-                        end else if (!on_target) begin
+                        end else if (!on_target && !window_spoiled) begin
                             los_flag <= 1'b1;
                             second_miss <= 1'b1;
                             if (second_miss) begin
@@ -419,11 +485,22 @@ module pll_ctrl #(
                         end else begin
                             second_miss <= 1'b0;
                         end
-                    end else if (!measure_start && measure_state == MEASURE_IDLE) begin
+                    end else if (step_faster || step_slower) begin
+                        band_trial <= step_faster ? band_trial - 1'b1 : band_trial + 1'b1;
+                        band_from <= band_trial;
+                        glide_sum <= '0;
+                        glide_new <= 1'b0;
+                        track_armed_hi <= 1'b0;
+                        track_armed_lo <= 1'b0;
+                        track_timer <= 12'(TRACK_HOLD - 1);
+                        window_spoiled <= 1'b1;
+                    end else if (!measure_start && measure_state == MEASURE_IDLE
+                                 && track_timer == '0) begin
                         measure_start <= 1'b1;
                         measure_cycles <= 7'(LOCK_WINDOW);
                         use_cnt <= state != ST_LOCKED;
                         use_div <= 1'b1;
+                        window_spoiled <= 1'b0;
                     end
 
                 ST_FAIL: ;
@@ -462,12 +539,14 @@ module pll_ctrl #(
             pre <= calibrating;
             cnten <= calibrating || state == ST_ACQUIRE || state == ST_RELOCK;
             en_pd <= released;
-            en_fd <= released && (state != ST_LOCKED || fd_force);
+            // The frequency detector is back on through a band step's hold, because a step
+            // of several percent saturates the sampling detector within a few cycles.
+            en_fd <= released && (state != ST_LOCKED || fd_force || track_timer != '0);
             lock <= state == ST_LOCKED;
             los <= los_flag;
             cal_done <= done_flag;
             cal_fail <= fail_flag;
-            band <= band_override ? band_set : band_trial;
+            band <= band_override ? band_set : (glide_new ? band_trial : band_from);
             swallow <= 4'(ndiv - 5'd16);
         end
     end
@@ -579,5 +658,33 @@ module pll_ctrl_reset_sync (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) {rst_n_sync, stage} <= 2'b00;
         else {rst_n_sync, stage} <= {stage, 1'b1};
+
+endmodule
+
+
+// Follows d once it has held a new level for CYCLES clock cycles in a row.
+module pll_ctrl_debounce #(
+    parameter int CYCLES = 16
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic d,
+    output logic q
+);
+
+    logic [$clog2(CYCLES + 1)-1:0] count;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            q <= 1'b0;
+            count <= '0;
+        end else if (d == q) begin
+            count <= '0;
+        end else if (count == CYCLES - 1) begin
+            q <= d;
+            count <= '0;
+        end else begin
+            count <= count + 1'b1;
+        end
 
 endmodule

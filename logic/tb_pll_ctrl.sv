@@ -27,12 +27,17 @@ module tb_pll_ctrl;
     // edge delays of DIV and CNTCLK behind the ring
     localparam real EDGE_DELAY = 0.010;
 
+    // VCTRL comparators of the analog side
+    localparam real COMPARE_HIGH = 0.45;
+    localparam real COMPARE_LOW = 0.25;
+
     logic       ref_clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       cntclk, div, fd_up = 1'b0, fd_dn = 1'b0;
     logic       reg_write = 1'b0;
     logic [1:0] reg_addr = 2'd0;
     logic [7:0] reg_wdata = 8'd0;
+    logic       vctrl_hi, vctrl_lo;
     logic [8:0] reg_rdata;
     logic       en_bias, en_reg, pre, en_pd, en_fd, cnten;
     logic [4:0] band;
@@ -48,6 +53,7 @@ module tb_pll_ctrl;
     real    jitter = 0.0;
     logic   cntclk_dead = 1'b0;
     logic   freeze = 1'b0;
+    logic   hi_stuck = 1'b0;
     integer seed = 1;
 
     // loop state
@@ -129,6 +135,8 @@ module tb_pll_ctrl;
     always @(cntclk_ideal) cntclk_jittered <= #(edge_delay()) cntclk_ideal;
 
     assign div = div_jittered;
+    assign vctrl_hi = hi_stuck || vctrl > COMPARE_HIGH;
+    assign vctrl_lo = vctrl < COMPARE_LOW;
     assign cntclk = cntclk_dead ? 1'b0 : cntclk_jittered;
 
     // detectors and filter
@@ -214,8 +222,9 @@ module tb_pll_ctrl;
                   "VCTRL within 5 mV of the preset when a search count starts");
 
     // observers
-    integer lock_rises = 0, los_rises = 0, pre_rises = 0;
+    integer lock_rises = 0, lock_falls = 0, los_rises = 0, pre_rises = 0;
     always @(posedge lock) lock_rises = lock_rises + 1;
+    always @(negedge lock) lock_falls = lock_falls + 1;
     always @(posedge los) los_rises = los_rises + 1;
     always @(posedge pre) pre_rises = pre_rises + 1;
 
@@ -251,6 +260,7 @@ module tb_pll_ctrl;
         jitter = 0.002;
         cntclk_dead = 1'b0;
         freeze = 1'b0;
+        hi_stuck = 1'b0;
         realign = 1'b0;
         seed = case_seed;
         repeat (3) @(negedge ref_clk);
@@ -258,6 +268,7 @@ module tb_pll_ctrl;
         case_start = $realtime;
         repeat (3) @(negedge ref_clk);
         lock_rises = 0;
+        lock_falls = 0;
         los_rises = 0;
         pre_rises = 0;
     endtask
@@ -339,6 +350,34 @@ module tb_pll_ctrl;
         lower = F_BAND0 / (1.0 + BAND_SLOPE * (code + 1));
         return ratio / T_REF / (upper - fraction * (upper - lower));
     endfunction
+
+    // Ring drift, slow against the loop: the scale moves so that VCTRL would go from where the
+    // loop holds it to v_end on the same band, linearly over the given cycles.
+    task automatic drift_to(input real v_end, input integer cycles);
+        real first, last;
+        first = scale;
+        last = scale * (1.0 + KV * (vctrl - V_PRESET)) / (1.0 + KV * (v_end - V_PRESET));
+        for (int k = 1; k <= cycles; k++) begin
+            scale = first + (last - first) * k / cycles;
+            @(posedge ref_clk);
+        end
+    endtask
+
+    task automatic expect_track(input string name, input real v_end, input integer steps);
+        integer start_band;
+        start_band = band;
+        lock_falls = 0;
+        los_rises = 0;
+        pre_rises = 0;
+        drift_to(v_end, 3000);
+        wait_cycles(1000);
+        check(band == start_band + steps, $sformatf("%s: band %0d to %0d, %0d steps expected",
+                                                    name, start_band, band, steps));
+        check(lock === 1'b1 && lock_falls == 0 && los_rises == 0 && pre_rises == 0,
+              {name, ": LOCK held without LOS or restart"});
+        check(vctrl >= WINDOW_LOW && vctrl <= WINDOW_HIGH, {name, ": VCTRL in its window"});
+        $display("case %s: band %0d to %0d, VCTRL %.3f V", name, start_band, band, vctrl);
+    endtask
 
     integer waited;
     logic [8:0] value;
@@ -483,6 +522,40 @@ module tb_pll_ctrl;
         wait_cycles(5000);
         check(los_rises == 0 && pre_rises == 0 && lock === 1'b1,
               "jitter: no loss of lock and no restart over 20 us");
+
+        // band tracking: drift across each edge of the window steps once toward the middle
+        start_case(1.0, 80);
+        expect_lock("track_high_lock", 20, 1500);
+        expect_track("track_high", 0.48, -1);
+
+        start_case(1.0, 81);
+        expect_lock("track_low_lock", 20, 1500);
+        expect_track("track_low", 0.22, 1);
+
+        // no step past the end bands
+        start_case(24 / T_REF / 1.02 / F_BAND0, 82);
+        write_register(2'd1, 8'd24);
+        expect_lock("track_band0_lock", 24, 1500);
+        check(band == 0, "track_band0_lock: band 0");
+        expect_track("track_band0", 0.48, 0);
+
+        start_case(16 / T_REF * 1.02 / (F_BAND0 / (1.0 + BAND_SLOPE * 31)), 83);
+        write_register(2'd1, 8'd16);
+        expect_lock("track_band31_lock", 16, 1500);
+        check(band == 31, "track_band31_lock: band 31");
+        expect_track("track_band31", 0.22, 0);
+
+        // a comparator stuck high steps the band once and no further
+        start_case(1.0, 84);
+        expect_lock("track_stuck_lock", 20, 1500);
+        band_before = band;
+        lock_falls = 0;
+        hi_stuck = 1'b1;
+        wait_cycles(5000);
+        check(band == band_before - 1, $sformatf("track_stuck: band %0d to %0d, one step",
+                                                 band_before, band));
+        check(lock === 1'b1 && lock_falls == 0, "track_stuck: LOCK held");
+        $display("case track_stuck: band %0d to %0d, VCTRL %.3f V", band_before, band, vctrl);
 
         // half a period of phase error, frequency exact, detectors idle
         for (int trial = 0; trial < 6; trial++) begin

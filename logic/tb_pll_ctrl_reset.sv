@@ -9,6 +9,7 @@ module tb_pll_ctrl_reset;
     logic       reg_write = 1'b0;
     logic [1:0] reg_addr = 2'd0;
     logic [7:0] reg_wdata = 8'd0;
+    logic       vctrl_hi = 1'b0, vctrl_lo = 1'b0;
     logic [8:0] reg_rdata;
     logic       en_bias, en_reg, pre, en_pd, en_fd, cnten;
     logic [4:0] band;

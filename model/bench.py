@@ -36,6 +36,25 @@ STEP_N = 20
 STEP = 50e-12
 STEP_CYCLES = 60
 
+# Band tracking over a temperature ramp. The drift is the drift bench's worst band from -40 to
+# 125 C at each corner (schematic), positive where the ring runs faster hot. At ss that is -5.0%,
+# which may leave VCTRL short of a comparator, so ss takes tt's 8.1% with its own sign. The drift
+# starts just after the cold start's LOCK at N = 20, and its ramp asks VCTRL for a third of the
+# slew that the saturated detector gives C1, so that the loop follows it.
+TRACK_N = 20
+TRACK_DRIFT = {"tt": 0.081, "ss": -0.081, "ff": 0.179}
+TRACK_DELAY = 0.1e-6
+TRACK_SLEW_SHARE = 1 / 3
+TRACK_RAMP_MIN = 2.0e-6
+TRACK_TMAX = 10e-12
+# the logic's hold after a step and one judged lock window with its handshake
+TRACK_TAIL = (768 + 64 + 20) * T_REF
+# a band held this many cycles in a row counts as settled, so the glide's dither is not counted
+TRACK_SETTLED = 32
+TRACK_END = TRACK_TAIL + 0.2e-6
+COMPARE_HIGH = 0.45
+COMPARE_LOW = 0.25
+
 # A release exactly half a period off is ambiguous to both detectors, so the release is set just
 # short of it, DIV late.
 RELEASE_ERROR = T_REF / 2 - 10e-12
@@ -46,7 +65,8 @@ ALL_CELLS = ["bias", "ldo", "vco_gm", "ring", "cml2cmos", "prescaler", "swallow"
              "pd", "pd_vi", "fd", "fd_cp", "lpf"]
 
 LOGIC_INPUTS = (["ref_clk", "rst_n", "cntclk", "div", "fd_up", "fd_dn", "reg_write"]
-                + [f"reg_addr{k}" for k in (1, 0)] + [f"reg_wdata{k}" for k in range(7, -1, -1)])
+                + [f"reg_addr{k}" for k in (1, 0)] + [f"reg_wdata{k}" for k in range(7, -1, -1)]
+                + ["vctrl_hi", "vctrl_lo"])
 LOGIC_OUTPUTS = ([f"reg_rdata{k}" for k in range(8, -1, -1)]
                  + ["en_bias", "en_reg", "pre", "en_pd", "en_fd", "cnten"]
                  + [f"band{k}" for k in range(4, -1, -1)] + [f"swallow{k}" for k in range(3, -1, -1)]
@@ -99,11 +119,42 @@ def constant_bits(names, value):
     return lines
 
 
-def cold_deck(params, n, image, theta0, tstop, tmax=TMAX, stop=None):
+def track_stop_lines(delay):
+    """astop rises delay after the first band change while LOCK is high."""
+    lines = ["* end of the run, a fixed time after the first band step in lock"]
+    for k in range(5):
+        lines += [f"Aseen{k} dband{k} dband{k}_late edge_delay",
+                  f"Achange{k} [dband{k} dband{k}_late] dchange{k} xor_logic"]
+    lines += [".model edge_delay d_buffer(rise_delay=100p fall_delay=100p)",
+              ".model xor_logic d_xor(rise_delay=1p fall_delay=1p)",
+              "Achanged [dchange0 dchange1 dchange2 dchange3 dchange4] dchanged or_fd",
+              "Asteplock [dchanged dlock] dstepclk and_logic",
+              "Astepff high dstepclk low low dstepped dsteppedbar dff_fd",
+              "Astop dstepped dstop stop_delay",
+              f".model stop_delay d_buffer(rise_delay={delay:.6e} fall_delay=1p)",
+              "Astopdac [dstop] [astop] dac_logic"]
+    return lines
+
+
+def comparator_lines():
+    """VCTRL comparators at 0.45 and 0.25 V, standing in for the ones the analog side provides."""
+    return ["* VCTRL comparators",
+            "Acmphigh [vctrl] [dvctrl_hi] cmp_high",
+            f".model cmp_high adc_bridge(in_low={COMPARE_HIGH} in_high={COMPARE_HIGH} "
+            "rise_delay=1p fall_delay=1p)",
+            "Acmplow [vctrl] [dvctrl_above_lo] cmp_low",
+            f".model cmp_low adc_bridge(in_low={COMPARE_LOW} in_high={COMPARE_LOW} "
+            "rise_delay=1p fall_delay=1p)",
+            "Acmpinv dvctrl_above_lo dvctrl_lo inv_fd"]
+
+
+def cold_deck(params, n, image, theta0, tstop, tmax=TMAX, stop=None, track=None):
     """Cold start: reset, an NDIV write of n, then the logic's own sequence to lock.
 
     With stop set to "release" the run ends PROBE_MARGIN after EN_PD rises, and with "lock"
-    HOLD_CYCLES reference cycles after LOCK rises; tstop bounds it either way.
+    HOLD_CYCLES reference cycles after LOCK rises; tstop bounds it either way. Without track the
+    VCTRL comparators are held low, so the cold start ends before any band step. track holds the
+    oscillator's drift, its start and its ramp time, and the comparators then watch VCTRL.
     """
     vdd = params["vdd"]
     release_reset = T_REF0 + 1.5 * T_REF
@@ -120,6 +171,14 @@ def cold_deck(params, n, image, theta0, tstop, tmax=TMAX, stop=None):
     memory = min(max(params["memory"], loop_model.MEMORY_RANGE[0]), loop_model.MEMORY_RANGE[1])
     ending, saved = [], ["v(ref)", "v(div)", "v(vctrl)", "v(alock)", "v(aen_pd)"]
     saved += [f"v(aband{k})" for k in range(5)]
+    heat, record = [], []
+    if track is not None:
+        heat = [f"+ drift={track['drift']:.6g} t_drift={track['start']:.6e} "
+                f"t_ramp={track['ramp']:.6e}"]
+        ending = track_stop_lines(TRACK_END)
+        saved += ["v(apre)", "v(astop)"]
+        record = ["wrdata track.txt v(ref) v(div) v(vctrl) v(alock) v(apre) "
+                  + " ".join(f"v(aband{k})" for k in range(4, -1, -1))]
     if stop is not None:
         source, delay = {"release": ("den_pd", PROBE_MARGIN),
                          "lock": ("dlock", HOLD_CYCLES * T_REF)}[stop]
@@ -149,6 +208,8 @@ def cold_deck(params, n, image, theta0, tstop, tmax=TMAX, stop=None):
         ".model adc_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
         *constant_bits(["reg_addr1", "reg_addr0"], NDIV_ADDRESS),
         *constant_bits([f"reg_wdata{k}" for k in range(7, -1, -1)], n),
+        *(comparator_lines() if track is not None
+          else constant_bits(["vctrl_hi", "vctrl_lo"], 0)),
         ".model pullup_logic d_pullup",
         ".model pulldown_logic d_pulldown",
         "",
@@ -175,6 +236,7 @@ def cold_deck(params, n, image, theta0, tstop, tmax=TMAX, stop=None):
         f"+ f_max={params['f_max']:.6e} f_min={params['f_min']:.6e} "
         f"v_low={corner_fit.control_span(params)[0]:g} v_high={corner_fit.control_span(params)[1]:g}",
         f"+ k_push={params['k_push']:.6g} vreg0={params['vreg0']:.6g}",
+        *heat,
         "Cdiv div 0 5f",
         "Ccnt cntclk 0 5f",
         "",
@@ -230,9 +292,10 @@ def cold_deck(params, n, image, theta0, tstop, tmax=TMAX, stop=None):
         f".tran 1p {tstop:.6e} 0 {tmax:g}",
         ".control",
         "save " + " ".join(saved),
-        *([f"stop when v(astop) > {vdd / 2:g}"] if stop is not None else []),
+        *([f"stop when v(astop) > {vdd / 2:g}"] if stop is not None or track else []),
         "run",
         "wrdata cold.txt v(ref) v(div) v(vctrl) v(alock) v(aen_pd) v(aband4)",
+        *record,
         *final,
         ".endc",
         ".end",
@@ -344,10 +407,113 @@ def cold_start(workdir, params, n, image):
         release, error = release_error(run, vdd)
         found = lock_time(run["time"], run["ref"], run["div"], run["lock"], release, vdd)
     after = run["time"] >= (release if release is not None else run["time"][-1])
-    found.update({"release_s": release, "release_error_s": error, "band": run["band"],
+    found.update({"theta0": theta0, "release_s": release, "release_error_s": error,
+                  "band": run["band"],
                   "precharge_error_v": precharge,
                   "vctrl_min": float(run["vctrl"][after].min()),
                   "vctrl_max": float(run["vctrl"][after].max())})
+    return found
+
+
+# ---------------------------------------------------------------- band tracking
+
+def crossings(time, values, level, rising):
+    """Times at which a record crosses level in one direction; none is an empty array."""
+    try:
+        return measure.edge_times(time, values, level, rising=rising)
+    except measure.MeasurementError as err:
+        if "no rising crossing" in str(err) or "no falling crossing" in str(err):
+            return numpy.zeros(0)
+        raise
+
+
+def track_figures(time, ref, div, vctrl, lock, pre, bits, vdd, tail=TRACK_TAIL):
+    """LOCK drops, band steps, restarts, largest phase error and VCTRL's span from LOCK's first
+    rise to the end of the record.
+
+    bits holds the band's five records, most significant first. The code is read half a
+    reference period after each REF rise, away from the logic's own edges, and a step counts
+    once the new band has been held TRACK_SETTLED cycles in a row. The record must go
+    on for tail after the first step, or a drop of LOCK after the step could be missed.
+    """
+    time = numpy.asarray(time, dtype=float)
+    columns = [numpy.asarray(column, dtype=float) for column in (ref, div, vctrl, lock, pre,
+                                                                   *bits)]
+    if len(bits) != 5 or any(column.shape != time.shape for column in columns):
+        raise ModelBenchError("track records missing or of unequal length")
+    ref, div, vctrl, lock, pre = columns[:5]
+    start = first_rise(time, lock, vdd / 2)
+    if start is None:
+        raise ModelBenchError("the loop never locked in the track run")
+    drops = crossings(time, lock, vdd / 2, rising=False)
+    restarts = crossings(time, pre, vdd / 2, rising=True)
+
+    ref_edges = measure.edge_times(time, ref, vdd / 2)
+    samples = ref_edges[ref_edges > start] + T_REF / 2
+    samples = samples[samples <= time[-1]]
+    if samples.size < 2:
+        raise ModelBenchError("the track run ends at LOCK")
+    codes = sum((numpy.interp(samples, time, column) > vdd / 2).astype(int) << (4 - k)
+                for k, column in enumerate(columns[5:]))
+    changes = numpy.flatnonzero(numpy.diff(codes))
+    if changes.size and time[-1] - samples[changes[0] + 1] < tail:
+        raise ModelBenchError("the track run ends before a lock window after the first band step")
+    bounds = numpy.concatenate(([0], changes + 1, [codes.size]))
+    settled = [codes[first] for first, end in zip(bounds[:-1], bounds[1:])
+               if end - first >= TRACK_SETTLED]
+    steps = sum(1 for before, after in zip(settled[:-1], settled[1:]) if before != after)
+
+    # DIV edges are paired with REF edges in turn from the first one after LOCK, so that a
+    # cycle slip reads as a full period instead of wrapping back inside half of one.
+    div_edges = measure.edge_times(time, div, vdd / 2)
+    div_edges = div_edges[div_edges > start]
+    if div_edges.size < 2:
+        raise ModelBenchError("no DIV edges after LOCK in the track run")
+    first = int(numpy.argmin(numpy.abs(ref_edges - div_edges[0])))
+    count = min(div_edges.size, ref_edges.size - first)
+    errors = div_edges[:count] - ref_edges[first:first + count]
+    after = time >= start
+    return {"track_steps": steps,
+            "track_band_start": int(codes[0]),
+            "track_band_end": int(codes[-1]),
+            "track_lock_drops": int(numpy.count_nonzero(drops > start)),
+            "track_restarts": int(numpy.count_nonzero(restarts > start)),
+            "track_phase_max_ps": float(numpy.max(numpy.abs(errors))) * 1e12,
+            "track_vctrl_min_v": float(vctrl[after].min()),
+            "track_vctrl_max_v": float(vctrl[after].max())}
+
+
+def track_ramp(params, n, drift):
+    """Ramp time over which the drift moves VCTRL at TRACK_SLEW_SHARE of the detector's slew."""
+    band = loop_gain.search_band(params, n)
+    _, slope = loop_gain.lock_point(params, n, band)
+    currents = numpy.abs(numpy.asarray(params["pd_curve"][1], dtype=float))
+    slew = float(currents.max()) / (params["c_zero"] * params["cvar"])
+    swing = abs(drift) * n * F_REF / slope
+    return max(TRACK_RAMP_MIN, swing / (TRACK_SLEW_SHARE * slew))
+
+
+def track_run(workdir, params, image, corner, theta0, lock_s, n=TRACK_N):
+    """The cold start at n from theta0, then from TRACK_DELAY after its LOCK (at lock_s) the ring
+    drifts by the corner's TRACK_DRIFT over track_ramp while the logic tracks. The run ends
+    TRACK_END after the first band step in lock, or that long after the ramp."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    link = workdir / image.name
+    if link.resolve() != image.resolve():
+        link.unlink(missing_ok=True)
+        link.symlink_to(image.resolve())
+    drift = TRACK_DRIFT.get(corner, TRACK_DRIFT["tt"])
+    ramp = track_ramp(params, n, drift)
+    track = {"drift": drift, "start": lock_s + TRACK_DELAY, "ramp": ramp}
+    stop = track["start"] + ramp + TRACK_END
+    deck = cold_deck(params, n, image, theta0, stop, TRACK_TMAX, track=track)
+    spicerun.run(deck, workdir, name="track", osdi=loop_model.compile_models(),
+                 allowed=("pause requested",))
+    time, *columns = spicerun.read_table(workdir / "track.txt", 10)
+    found = track_figures(time, *columns[:5], columns[5:], params["vdd"])
+    found["track_drift_pct"] = 100 * drift
+    found["track_ramp_us"] = ramp * 1e6
     return found
 
 
@@ -404,9 +570,11 @@ def model_figures(header, netlist, workdir, corner, params=None):
     image, source = compile_logic(workdir / "logic")
     figures["logic_is_stand_in"] = int(source.resolve() != LOGIC.resolve())
     worst, low, high, locked = 0.0, None, None, 1
+    starts = {}
     for n in COLD_RATIOS:
         corner_fit.stage(f"{corner}: cold start at N = {n}")
         found = cold_start(workdir / "cold", params, n, image)
+        starts[n] = found
         figures[f"lock_time_n{n}_us"] = found["time_s"] * 1e6
         figures[f"lock_assert_n{n}_us"] = found["lock_s"] * 1e6
         figures[f"phase_settle_n{n}_us"] = found["phase_s"] * 1e6
@@ -422,6 +590,14 @@ def model_figures(header, netlist, workdir, corner, params=None):
     figures["cold_locked"] = locked
     figures["vctrl_min_v"] = low
     figures["vctrl_max_v"] = high
+
+    corner_fit.stage(f"{corner}: band tracking over a temperature ramp")
+    start = starts[TRACK_N]
+    if not start["locked"]:
+        raise ModelBenchError(f"no band tracking run: the cold start at N = {TRACK_N} "
+                              "did not lock")
+    figures.update(track_run(workdir / "track", params, image, corner, start["theta0"],
+                             start["lock_s"]))
     figures.update(corner_fit.summary(params))
     corner_fit.stage(f"{corner}: done")
     return figures

@@ -422,12 +422,12 @@ def fd_threshold(header, netlist, workdir):
                        workdir, "detector", FD_STEPS)
     except spicerun.SimulationError:
         # At ff source stepping alone found no operating point for the latches, so the deck is
-        # run as the fd_lpf bench runs it, with every method and its own steps.
+        # run as the fd_lpf bench runs it, with every method.
         if not op_failed(workdir, "detector"):
             raise
         print("model fit: detector rerun with every operating-point method", file=sys.stderr)
-        fd_lpf.run_with_steps(lambda step: fd_lpf.detector_deck(header, cells, step, plan),
-                              workdir, "detector")
+        run_with_steps(lambda step: fd_lpf.detector_deck(header, cells, step, plan),
+                       workdir, "detector", FD_STEPS)
     t, up, dn, _, vdd = spicerun.read_table(Path(workdir) / "detector.dat", 4)
     level = vdd.mean() / 2
     widths = {"up": [], "dn": []}
@@ -455,10 +455,11 @@ def latch_options(text):
     across their edges and needs 2 ps steps; at 1e-17 a 10 ps step holds. The gmin methods fail
     on the latches and only cost time ahead of source stepping.
     """
-    line = ".options method=trap"
-    if text.count(line + "\n") != 1:
+    lines = re.findall(r"(?m)^\.options method=trap(?: chgtol=\S+)?$", text)
+    if len(lines) != 1:
         raise CornerFitError("the deck has no single .options line to extend")
-    return text.replace(line + "\n", line + " chgtol=1e-17 noopiter gminsteps=0\n")
+    return text.replace(lines[0] + "\n",
+                        ".options method=trap chgtol=1e-17 noopiter gminsteps=0\n")
 
 
 def op_failed(workdir, name):

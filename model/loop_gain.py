@@ -177,3 +177,19 @@ def step_prediction(params, n, kvco, step, cycles, substeps=400):
             shift = kvco * voltages[0] + f_lock * params["k_push"] * vreg
             error -= dt * shift / (n * F_REF)
     return numpy.array(out)
+
+
+def noise_transfers(params, n, kvco, frequency):
+    """Closed-loop transfers at frequency (Hz) for noise that enters the loop.
+
+    "reference" takes a time error at the detector's input to DIV's time error, "current" takes
+    a current into VCTRL to DIV's time error (s/A), and "oscillator" takes the free-running
+    oscillator's phase to the output's. DIV's time error is the output's, so the output phase
+    is 2 pi N F_REF times it.
+    """
+    s = 2j * math.pi * frequency
+    gain = open_loop(params, n, kvco, frequency)
+    pushed = kvco - n * F_REF * params["k_push"] * params["g_ring"] * vreg_impedance(params, s)
+    forward = filter_impedance(params, s) * pushed / (n * F_REF * s)
+    return {"reference": gain / (1 + gain), "current": forward / (1 + gain),
+            "oscillator": 1 / (1 + gain)}

@@ -66,6 +66,11 @@ module vco_bank(VCTRL, VREG, B4, B3, B2, B1, B0, S3, S2, S1, S0, DIV, CNTCLK, VD
   parameter real k_push = 0;
   parameter real vreg0 = 0.55 from (0:inf);
 
+  // temperature drift, a relative change reached linearly over t_ramp from t_drift
+  parameter real drift = 0;
+  parameter real t_drift = 0 from [0:inf);
+  parameter real t_ramp = 1e-6 from (0:inf);
+
   // DIV phase at time zero, in DIV cycles after the REF edge at t_ref0
   parameter real theta0 = 0;
   parameter real t_ref0 = 0;
@@ -75,7 +80,7 @@ module vco_bank(VCTRL, VREG, B4, B3, B2, B1, B0, S3, S2, S1, S0, DIV, CNTCLK, VD
   parameter real k_edge = 56 from (0:inf);
   parameter real r_out = 100 from (0:inf);
 
-  real vdd, v, band, s, n, f, weight, period, supply, theta, psi;
+  real vdd, v, band, s, n, f, weight, period, supply, heat, theta, psi;
 
   analog function real bit;
     input level, vdd, v_gate;
@@ -133,7 +138,8 @@ module vco_bank(VCTRL, VREG, B4, B3, B2, B1, B0, S3, S2, S1, S0, DIV, CNTCLK, VD
     weight = hat(band, a_8, a_7, a_8 + 1);
     period = period + weight / max(f, f_min);
     supply = 1 + k_push * (V(VREG, VSS) - vreg0);
-    f = min(max(supply / period, f_min), f_max);
+    heat = 1 + drift * min(max(($abstime - t_drift) / t_ramp, 0.0), 1.0);
+    f = min(max(supply * heat / period, f_min), f_max);
 
     // DIV and CNTCLK phases, each integrated as its excess over a fixed rate so that the
     // states stay small

@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import fd_lpf  # noqa: E402
 from model import corner_fit  # noqa: E402
 from model.corner_fit import CornerFitError  # noqa: E402
 
@@ -260,3 +261,12 @@ def test_summary_leaves_out_acquisition_only_where_the_fit_did():
     params["acquisition"] = True
     with pytest.raises(KeyError):
         corner_fit.summary(params)
+
+
+def test_latch_options_extend_the_detector_deck_once():
+    deck = fd_lpf.detector_deck("* header", "* netlist", "10p", fd_lpf.cycle_plan())
+    options = [line for line in corner_fit.latch_options(deck).splitlines()
+               if line.startswith(".options")]
+    assert options == [".options method=trap chgtol=1e-17 noopiter gminsteps=0"]
+    with pytest.raises(CornerFitError):
+        corner_fit.latch_options(deck + ".options method=trap\n")

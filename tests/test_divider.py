@@ -169,3 +169,27 @@ def test_max_input_takes_worst(monkeypatch, limits):
 def test_worst_limit_refuses(limits):
     with pytest.raises(MeasurementError):
         divider.worst_limit(limits)
+
+
+def test_shorter_deck_reuses_the_record(monkeypatch, tmp_path):
+    runs = []
+    t = numpy.linspace(0, 10e-9, 11)
+
+    def run(text, workdir, name, allowed=()):
+        runs.append(name)
+        Path(workdir).mkdir(parents=True, exist_ok=True)
+        columns = [value for _ in divider.RECORD for value in (t, 0 * t + len(runs))]
+        numpy.savetxt(Path(workdir) / "divider.dat", numpy.column_stack(columns))
+        return ""
+
+    monkeypatch.setattr(divider.spicerun, "run", run)
+    monkeypatch.setattr(divider, "_records", {})
+    header = ".param vdd=0.7\n"
+    long = divider.simulate(header, "", tmp_path, "lock_n24", 6e9, 24, 10e-9)
+    short = divider.simulate(header, "", tmp_path, "max_n24", 6e9, 24, 4e-9)
+    assert runs == ["lock_n24"]
+    assert short["t"][-1] == pytest.approx(4e-9) and long["t"][-1] == pytest.approx(10e-9)
+    assert numpy.array_equal(short["div"], long["div"][:5])
+    divider.simulate(header, "", tmp_path, "max_n16", 6e9, 16, 4e-9)
+    divider.simulate(header, "", tmp_path, "max_n24", 6e9, 24, 12e-9)
+    assert runs == ["lock_n24", "max_n16", "max_n24"]

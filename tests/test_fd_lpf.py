@@ -42,3 +42,37 @@ def test_pump_figures_and_a_dead_bias(monkeypatch):
     logs["pump_dn"] = pump_log(-1e-3, 0.3)[:-12]
     with pytest.raises(MeasurementError):
         fd_lpf.run_pump("* header", "* netlist", "build")
+
+
+def stepping_run(tmp_path, monkeypatch, holds):
+    """spicerun.run that stops on a too-small step unless the deck's step is in holds."""
+    tried = []
+
+    def run(deck, workdir, name, allowed):
+        step = next(line.split()[1] for line in deck.splitlines() if line.startswith(".tran"))
+        tried.append(step)
+        if step not in holds:
+            (Path(workdir) / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise fd_lpf.spicerun.SimulationError("stopped")
+        return ""
+
+    monkeypatch.setattr(fd_lpf.spicerun, "run", run)
+    return tried
+
+
+def test_detector_holds_the_latch_charge_tolerance():
+    deck = fd_lpf.detector_deck("* header", "* netlist", "5p", fd_lpf.cycle_plan())
+    options = [line for line in deck.splitlines() if line.startswith(".options")]
+    assert options == [".options method=trap chgtol=1e-17"]
+
+
+def test_steps_shorten_only_on_a_stopped_run(tmp_path, monkeypatch):
+    tried = stepping_run(tmp_path, monkeypatch, {"5p"})
+    fd_lpf.run_with_steps(lambda step: f".tran {step} 1n\n", tmp_path, "preset",
+                          fd_lpf.PRESET_STEPS)
+    assert tried == ["20p", "5p"]
+
+    tried = stepping_run(tmp_path, monkeypatch, set())
+    with pytest.raises(fd_lpf.spicerun.SimulationError):
+        fd_lpf.run_with_steps(lambda step: f".tran {step} 1n\n", tmp_path, "detector")
+    assert tried == list(fd_lpf.STEPS)

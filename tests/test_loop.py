@@ -32,3 +32,15 @@ def test_fd_pulses_refuses_a_short_line():
     line[5] = numpy.nan
     with pytest.raises(measure.MeasurementError):
         loop.fd_pulses(time, numpy.zeros_like(time), line, 0.7)
+
+
+def test_read_state_takes_node_voltages(tmp_path):
+    (tmp_path / "core.ic").write_text(
+        "* Intermediate Transient Solution\n* Recorded at simulation time: 1.2e-08\n"
+        ".ic v(vctrl) = 0.422546\n.ic v(xcore.xvi.vt) = 0.31\n.ic v(n.xcore.xpd.nrpb#di) = 0.1\n")
+    state = loop.read_state(tmp_path / "core.ic")
+    assert state == {"vctrl": pytest.approx(0.422546), "xcore.xvi.vt": pytest.approx(0.31)}
+    (tmp_path / "empty.ic").write_text("* nothing\n")
+    with pytest.raises(loop.spicerun.SimulationError):
+        loop.read_state(tmp_path / "empty.ic")
+

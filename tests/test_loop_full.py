@@ -104,10 +104,24 @@ def test_garbled_record_fails(tmp_path):
 
 
 def test_page_from_a_record():
-    text, settle, full = loop_full.document_text("tt", record())
+    text, figures = loop_full.document_text("tt", {1: record()})
+    settle, full = figures[1]
     assert ".. image:: plots/loop_full_tt.png" in text
     assert "Run 1" in text and "Whole loop" in text
+    assert "No record at wring = 2" in text
     assert full["locked"] == 1 and settle["static_error_ps"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_page_with_both_wire_loads():
+    text, figures = loop_full.document_text("tt", {1: record(), 2: record(static=6e-12)})
+    assert ".. image:: plots/loop_full_tt_wring2.png" in text
+    assert "Results at tt, wring = 1" in text and "Results at tt, wring = 2" in text
+    assert figures[2][1]["static_error_ps"] == pytest.approx(6.0, abs=0.05)
+    assert figures[2][1]["last_error_ps"] == pytest.approx(6.0, abs=0.05)
+    assert figures[1][1]["last_error_ps"] == pytest.approx(3.0, abs=0.05)
+    assert abs(figures[2][1]["last_slope_ps"]) < 0.01
+    with pytest.raises(MeasurementError):
+        loop_full.document_text("tt", {})
 
 
 def test_reference_departures_count_a_late_edge():

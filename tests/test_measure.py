@@ -518,3 +518,65 @@ def test_fm_spur_of_a_known_tone():
 def test_fm_spur_refuses_bad_input(gain, ratio, amplitude):
     with pytest.raises(MeasurementError):
         measure.fm_spur_dbc(gain, ratio, amplitude)
+
+
+# hold slope
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_hold_slope_of_a_ramp(sign):
+    errors = (3.0 + sign * 0.05 * numpy.arange(60)) * PS
+    assert measure.hold_slope_ps(errors, 0) == pytest.approx(sign * 0.05, abs=1e-9)
+    assert measure.hold_slope_ps(errors, 40) == pytest.approx(sign * 0.05, abs=1e-9)
+    assert measure.hold_slope_ps(numpy.full(40, 4 * PS), 0) == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("errors, start", [
+    (numpy.zeros(10), 7),
+    ([0.0, 0.0, math.nan, 0.0, 0.0], 0),
+])
+def test_hold_slope_refuses_a_short_or_bad_hold(errors, start):
+    with pytest.raises(MeasurementError):
+        measure.hold_slope_ps(errors, start)
+
+
+def ramped_hold(slope_ps, cycles=86, scatter_ps=0.1, seed=3):
+    """A settled step response followed by a hold of cycles cycles ramping slope_ps a cycle, with
+    the simulator's own scatter."""
+    generator = numpy.random.default_rng(seed)
+    lead = 40 * numpy.exp(-numpy.arange(60) / 5)
+    hold = -1.1 - slope_ps * numpy.arange(cycles) + scatter_ps * generator.standard_normal(cycles)
+    return numpy.concatenate([lead - 1.1, hold]) * PS
+
+
+def test_a_ramping_hold_is_not_settled():
+    # 0.022 ps a cycle over 86 cycles: the halves differ by under 1 ps, the slope does not pass
+    errors = ramped_hold(0.022)
+    assert abs(measure.hold_shift_ps(errors, 60)) < 1.0
+    assert measure.hold_slope_ps(errors, 60) == pytest.approx(-0.022, abs=0.003)
+    assert measure.settled_hold_start(errors, 1.0, 30) <= 60
+    with pytest.raises(MeasurementError):
+        measure.settled_hold_start(errors, 1.0, 30, slope_ps=0.005)
+
+
+def test_a_flat_hold_is_settled():
+    errors = ramped_hold(0.0)
+    start = measure.settled_hold_start(errors, 1.0, 30, slope_ps=0.005)
+    assert start <= 80
+    assert abs(measure.hold_slope_ps(errors, start)) <= 0.005
+    assert measure.static_error_ps(errors, start) == pytest.approx(1.1, abs=0.1)
+
+
+def test_the_slope_moves_the_hold_past_a_tail():
+    errors = creeping(-2.0, 8.0, 300)
+    loose = measure.settled_hold_start(errors, 1.0, 30)
+    strict = measure.settled_hold_start(errors, 1.0, 30, slope_ps=0.005)
+    assert strict > loose
+    assert abs(measure.hold_slope_ps(errors, strict)) <= 0.005
+    assert abs(measure.hold_slope_ps(errors, strict - 1)) > 0.005
+    assert measure.settled_length(errors, 1.0, 30, 0.5, slope_ps=0.005) > \
+        measure.settled_length(errors, 1.0, 30, 0.5)
+
+
+def test_settled_hold_refuses_a_bad_slope_bound():
+    with pytest.raises(MeasurementError):
+        measure.settled_hold_start(numpy.full(40, 4 * PS), 1.0, 30, slope_ps=0.0)

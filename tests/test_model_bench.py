@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -103,8 +104,25 @@ def test_missing_logic_fails(tmp_path):
         bench.compile_logic(tmp_path, tmp_path / "absent.sv")
 
 
+def module_ports(text, direction, band_bits=5):
+    """Bit names of pll_ctrl's ports of one direction, in declaration order, msb first."""
+    body = re.search(r"(?s)\)\s*\((.*?)\);", text.split("module pll_ctrl #", 1)[1]).group(1)
+    names = []
+    for match in re.finditer(r"(input|output)\s+logic\s*(\[([^:]+):0\])?\s*([^;]*?)(?=,\s*"
+                             r"(?:input|output)|$)", body.strip()):
+        if match.group(1) != direction:
+            continue
+        width = 1 + eval(match.group(3), {"BAND_BITS": band_bits}) if match.group(2) else 0
+        for name in (word.strip() for word in match.group(4).split(",")):
+            names += [f"{name}{k}" for k in range(width - 1, -1, -1)] if width else [name]
+    return names
+
+
 def test_logic_port_lists_match_the_module():
-    assert len(bench.LOGIC_INPUTS) == 6 + 1 + 2 + 8
+    text = bench.LOGIC.read_text()
+    assert bench.LOGIC_INPUTS == module_ports(text, "input")
+    assert bench.LOGIC_OUTPUTS == module_ports(text, "output")
+    assert len(bench.LOGIC_INPUTS) == 6 + 1 + 2 + 8 + 2
     assert len(bench.LOGIC_OUTPUTS) == 9 + 6 + 5 + 4 + 4
 
 
@@ -136,3 +154,97 @@ def test_band_parameters_need_both_end_bands():
     bands = {band: [1e9, 0, 0, 0] for band in (1, 4, 8, 12, 16, 20, 24, 28, 31)}
     with pytest.raises(bench.ModelBenchError):
         bench.band_params({"bands": bands})
+
+
+# band tracking
+
+def levels(time, changes, first):
+    """A record that starts at first and takes each (time, value) of changes in turn."""
+    values = numpy.full(time.shape, float(first))
+    for at, value in changes:
+        values[time >= at] = value
+    return values
+
+
+def track_records(errors, lock_changes, pre_changes, band_changes, cycles=200):
+    """REF, DIV, VCTRL, LOCK, PRE and the five band bits (most significant first)."""
+    time, ref, div, _ = records(errors, None, cycles)
+    lock = levels(time, [(at, VDD * high) for at, high in lock_changes], 0)
+    pre = levels(time, [(at, VDD * high) for at, high in pre_changes], 0)
+    codes = levels(time, band_changes, band_changes[0][1])
+    bits = [VDD * ((codes.astype(int) >> (4 - k)) & 1) for k in range(5)]
+    vctrl = 0.3 + 0.001 * numpy.sin(time * 1e8)
+    return time, ref, div, vctrl, lock, pre, bits
+
+
+def cycle(k):
+    return 2e-9 + k * T_REF + 1e-9
+
+
+def tracking_case():
+    errors = numpy.full(200, 20e-12)
+    errors[3] = 1.5e-9
+    errors[65] = -700e-12
+    return track_records(errors, [(cycle(10), 1)], [(cycle(1), 1), (cycle(3), 0)],
+                         [(0.0, 12), (cycle(5), 9), (cycle(60), 10)])
+
+
+def test_track_figures_known_answer():
+    found = bench.track_figures(*tracking_case(), vdd=VDD, tail=100e-9)
+    assert found["track_steps"] == 1
+    assert (found["track_band_start"], found["track_band_end"]) == (9, 10)
+    assert found["track_lock_drops"] == 0
+    assert found["track_restarts"] == 0
+    assert found["track_phase_max_ps"] == pytest.approx(700, abs=2)
+
+
+def test_track_figures_count_drops_restarts_and_steps_after_lock():
+    errors = numpy.full(200, 20e-12)
+    errors[60] = 900e-12
+    records_ = track_records(errors, [(cycle(10), 1), (cycle(50), 0), (cycle(52), 1)],
+                             [(cycle(1), 1), (cycle(3), 0), (cycle(55), 1), (cycle(57), 0)],
+                             [(0.0, 9), (cycle(50), 8), (cycle(100), 7)])
+    found = bench.track_figures(*records_, vdd=VDD, tail=100e-9)
+    assert found["track_steps"] == 2
+    assert (found["track_band_start"], found["track_band_end"]) == (9, 7)
+    assert found["track_lock_drops"] == 1
+    assert found["track_restarts"] == 1
+    assert found["track_phase_max_ps"] == pytest.approx(900, abs=2)
+
+
+def test_track_run_too_short_after_its_step_fails():
+    with pytest.raises(bench.ModelBenchError):
+        bench.track_figures(*tracking_case(), vdd=VDD, tail=600e-9)
+
+
+def test_track_figures_without_lock_fail():
+    time, ref, div, vctrl, lock, pre, bits = tracking_case()
+    with pytest.raises(bench.ModelBenchError):
+        bench.track_figures(time, ref, div, vctrl, 0 * lock, pre, bits, VDD)
+
+
+def test_track_figures_with_garbled_records_fail():
+    time, ref, div, vctrl, lock, pre, bits = tracking_case()
+    with pytest.raises(bench.ModelBenchError):
+        bench.track_figures(time, ref, div, vctrl[:-5], lock, pre, bits, VDD)
+    with pytest.raises(bench.ModelBenchError):
+        bench.track_figures(time, ref, div, vctrl, lock, pre, bits[:4], VDD)
+
+
+def test_track_phase_counts_a_cycle_slip_as_a_period():
+    errors = numpy.full(200, 20e-12)
+    errors[40:50] = numpy.linspace(0.4e-9, 4.0e-9, 10)
+    errors[50:] = 4.0e-9 + 20e-12
+    found = bench.track_figures(*track_records(errors, [(cycle(10), 1)], [],
+                                               [(0.0, 9), (cycle(60), 10)]), vdd=VDD, tail=100e-9)
+    assert found["track_phase_max_ps"] == pytest.approx(4020, abs=2)
+
+
+def test_track_steps_ignore_the_glide_dither():
+    rng = numpy.random.default_rng(3)
+    glide = [(cycle(k), 10 if rng.random() < (k - 60) / 40 else 9) for k in range(60, 100)]
+    records_ = track_records(numpy.full(200, 20e-12), [(cycle(10), 1)], [],
+                             [(0.0, 9), *glide, (cycle(100), 10)])
+    found = bench.track_figures(*records_, vdd=VDD, tail=100e-9)
+    assert found["track_steps"] == 1
+    assert (found["track_band_start"], found["track_band_end"]) == (9, 10)

@@ -339,3 +339,26 @@ def test_spur_of_a_known_modulation():
         vco.spur_dbc(math.nan, 5.75e9)
     with pytest.raises(MeasurementError):
         vco.spur_dbc(-1e-4, 5.75e9)
+
+
+def test_a_stopped_run_is_repeated_at_each_shorter_step(tmp_path, monkeypatch):
+    tried = []
+    holds = [1.5e-12]
+
+    def run(text, run, name, allowed):
+        step = float(text.split()[1])
+        tried.append(step)
+        if step > holds[0]:
+            (Path(run) / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise vco.spicerun.SimulationError("stopped")
+        return "log"
+
+    monkeypatch.setattr(vco.spicerun, "run", run)
+    assert vco.simulate(f".tran {3e-12:.4g} 2n 0 {3e-12:.4g}", tmp_path, "band0", 3e-12) == "log"
+    assert tried == [3e-12, 2e-12, 1e-12]
+
+    tried.clear()
+    holds[0] = 0.5e-12
+    with pytest.raises(vco.spicerun.SimulationError):
+        vco.simulate(f".tran {1.2e-12:.4g} 2n", tmp_path, "band0", 1.2e-12)
+    assert tried == [1.2e-12, 1e-12]

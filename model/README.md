@@ -44,6 +44,10 @@ whose impedance rises toward the crossover is taken at its 10 MHz value.
 | vctrl_min_v, vctrl_max_v | VCTRL from the release to the end of every cold start |
 | step_check_gap_pct | largest gap between the ngspice model and the per-cycle prediction of the same loop for a 50 ps step at N = 20 |
 | precharge_error_n*_mv | VCTRL's distance from VPRE when the search sets its first bit |
+| track_lock_drops, track_restarts | falls of LOCK and restarts of the sequence after LOCK first rose, in a run at N = 20 where the ring drifts by the corner's drift (typed in from the drift bench) while the logic tracks the band |
+| track_steps, track_band_start, track_band_end | band steps the logic takes in that run, and its first and last band |
+| track_phase_max_ps | largest phase error from LOCK's rise to the end of that run, with DIV and REF edges paired in turn so that a slip counts a whole period |
+| track_drift_pct, track_ramp_us, track_vctrl_min_v, track_vctrl_max_v | the drift applied, the time it is spread over, and VCTRL's extremes in that run |
 
 Each cold start is run twice. The first run finds DIV's phase when the logic raises EN_PD, and the
 second shifts DIV so that the loop is released with DIV late by half a period less 10 ps, which is
