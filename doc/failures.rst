@@ -318,6 +318,21 @@ Warm-up ladder at ff, -40 C
    band 16 found no operating point at any step when cold. The warm-up went back to 40 and then
    10 ps. The oscillator decks' operating point at ff, -40 C is that sensitive to their start.
 
+Tail noise from the floor mirrors
+   The noise bench put 7.84 of the 8.54 ps at tt in the tail path, mostly from Nfloor, Nfd and Nfo
+   behind the 100 kHz filter, the ring's input diode and the 1:4 transconductor mirror.
+   Degeneration had no room: Nfo sits at its saturation voltage at ss, 125 C, and Ngm is within
+   50 mV of triode at the top of the window. Longer or narrower Nfd and Nfo put Nfo in triode and
+   lowered the floor by 6 to 8% at ss. A filter on Nfo's gate (6 Mohm, 3 pF to VREG), a 1:1
+   transconductor and a copy of the ring's input diode in vco_gm, which shares a doubled ITAIL with
+   the ring, took the tail to 3.23 ps and the estimate to 4.70 ps (noise bench at tt). Filtering
+   the gate removed the in-band rise of tail current with VREG that offset the ring's own pushing,
+   so the regulator's share rose from 2.30 to 2.99 ps until a 70 fF capacitor from the gate to
+   ground restored it. With Npi0 on the unfiltered mirror node, 139 uV of ripple reached VREG, so
+   it moved to the filtered gate. This vco_gm lost its operating point in the vco bench at ss,
+   -40 C with doubled loads, on a band deck that changed with small edits, and is not in the
+   design. A nodeset on the filtered gate, or a 1 Tohm shunt, found that deck's operating point.
+
 Operating point of the segmented bank
    The inner nodes of the switch stacks sit behind off devices. The operating point failed at ss,
    -40 C with doubled loads, and with 10 Mohm bleed resistors it still failed at tt, -40 C. The
