@@ -649,24 +649,32 @@ def transient_op_failed(work, name):
     return log.exists() and "transient op failed" in log.read_text(errors="replace").lower()
 
 
+def held_starts(state):
+    """The held detector voltages to start from, in turn: run 1's, none, and the detector's
+    locked common mode."""
+    bare = {key: value for key, value in state.items() if key not in ("vdp", "vdn")}
+    starts = [state] if "vdp" in state else []
+    return starts + [bare, dict(bare, vdp=HELD_COMMON, vdn=HELD_COMMON)]
+
+
 def free_run(header, netlist, work, band, state):
     """Loop open: the ring's frequency and the divider's edges from the start, and the maximum
     step that the run got through."""
     used = {}
     vdd = vdd_of(header)
     floor = floor_ic(header, netlist, work, "xcore.xgm")
-    try:
-        simulate(core_deck(header, netlist, band, state, [], FREE_STOP, False, floor), work,
-                 "free", CORE_TMAX, used)
-    except spicerun.SimulationError:
-        # With the detector and converter off, VDP and VDN are left at their operating point,
-        # since at ff, -40 C no method converged with them held at run 1's 74 mV.
-        if "vdp" not in state or not transient_op_failed(work, "free"):
-            raise
-        stage("free run without run 1's held detector voltages, which stopped its operating point")
-        state = {key: value for key, value in state.items() if key not in ("vdp", "vdn")}
-        simulate(core_deck(header, netlist, band, state, [], FREE_STOP, False, floor), work,
-                 "free", CORE_TMAX, used)
+    # With the detector and converter off, VDP and VDN are left at their operating point, or
+    # held at the detector's locked common mode, when run 1's values stop the operating point.
+    # At ff which start converges moves with VCTRL's last digits.
+    for count, start in enumerate(held_starts(state)):
+        try:
+            simulate(core_deck(header, netlist, band, start, [], FREE_STOP, False, floor), work,
+                     "free", CORE_TMAX, used)
+            break
+        except spicerun.SimulationError:
+            if count == len(held_starts(state)) - 1 or not transient_op_failed(work, "free"):
+                raise
+            stage("free run from other held detector voltages, since its operating point failed")
     time, _, div, _, clkout, _, _ = spicerun.read_table(work / "core.txt", 6)
     div_edges = measure.edge_times(time, div, vdd / 2)
     out_edges = measure.edge_times(time, clkout, vdd / 2)
@@ -738,8 +746,16 @@ def transistor_run(header, netlist, work, band, vctrl, vc1, coefficients, path_d
     # The closed run starts at the free run's step, since the trim holds only at the step that
     # measured the ring. At ff the ring ran 0.04% slower at 2.5 ps than at 1.5 ps, about 1.7 ps
     # of phase a reference cycle.
-    simulate(core_deck(header, netlist, band, state, rises, stop, True, floor, tmax),
-             work / "closed", "closed", tmax)
+    starts = held_starts(state)
+    for count, start in enumerate(starts):
+        try:
+            simulate(core_deck(header, netlist, band, start, rises, stop, True, floor, tmax),
+                     work / "closed", "closed", tmax)
+            break
+        except spicerun.SimulationError:
+            if count == len(starts) - 1 or not transient_op_failed(work / "closed", "closed"):
+                raise
+            stage("closed run from other held detector voltages, since its operating point failed")
     time, ref, div, vctrl_wave, clkout, idd, vreg = spicerun.read_table(
         work / "closed" / "core.txt", 6)
     ref_edges = measure.edge_times(time, ref, vdd / 2)

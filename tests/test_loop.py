@@ -44,3 +44,12 @@ def test_read_state_takes_node_voltages(tmp_path):
     with pytest.raises(loop.spicerun.SimulationError):
         loop.read_state(tmp_path / "empty.ic")
 
+
+
+def test_held_starts_try_run_one_then_none_then_common_mode():
+    state = {"vctrl": 0.35, "vc1": 0.35, "vdp": 0.074, "vdn": 0.071}
+    starts = loop.held_starts(state)
+    assert [start.get("vdp") for start in starts] == [0.074, None, loop.HELD_COMMON]
+    assert all(start["vctrl"] == 0.35 for start in starts)
+    assert [start.get("vdp") for start in loop.held_starts({"vctrl": 0.35})] == \
+        [None, loop.HELD_COMMON]
