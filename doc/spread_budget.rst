@@ -247,6 +247,12 @@ take 0.15 V, the whole of it. Both the band step (the band_step row, 25% of a ba
 drift (2% for this budget) remain open. Before the change the drift alone was 32 to 40% over the
 same span.
 
+The drift bench (``benches/drift.py``) measures the drift at every corner from both temperatures in
+one run, at bands 0, 16 and 31 and VCTRL = 0.35 V with the ring fed by bias, regulator and vco_gm.
+In the sign-off run it gave 8.1% at tt, 5.0% at ss (the ring is slower when hot there) and 17.9% at
+ff, worst over the three bands (schematic). Since 2% is out of reach, the logic tracks the band while
+locked instead (Control logic, Band tracking), and the drift row is printed only.
+
 Results at the corners
 ----------------------
 

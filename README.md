@@ -10,7 +10,8 @@ supply, tuned by its tail current and set in one of 32 bands by a switched-capac
 of the tail is a floor current referenced to a capacitor switched by REF, so the ring's frequency
 follows the ratio of two capacitors rather than the bias current and the resistors. The control
 logic `pll_ctrl` (SystemVerilog) brings the blocks up, searches the band by counting CNTCLK against
-the reference, and detects lock and loss of lock.
+the reference, detects lock and loss of lock, and steps the band while locked when VCTRL nears an
+edge of its window, so that the loop follows the ring's drift with temperature.
 
 ```
  REFIN ─refbuf─┬───────────► pd ──VDP/VDN──► pd_vi ──► VCTRL ─ R1 ─ VC1 (C1), C2 on VCTRL
@@ -60,7 +61,13 @@ and doubled ring wire loads). "Worst" is the worst value over the runs that hold
 | model_agreement | at most 20% | 5.3% (ss); 4.3% at ff | 1.3% | loop bench, run 1 against the model fitted at the corner | model and schematic |
 | power_analog (tt) | at most 11 mW | 2.03 mW | 2.03 mW | loop bench, run 2 | schematic |
 | logic_pass, logic_reset | 0 | 0 | 0 | logic bench (Icarus), no corner | RTL |
-| jitter | at most 5 ps | not built yet | | noise budget | estimate |
+| jitter (tt) | at most 5 ps | 8.54 ps, unmet (13.3 ps at ss, 7.39 ps at ff) | 8.54 ps | noise bench, worst of N = 16, 20, 24, 1 to 100 MHz | estimate |
+| loop_locked_2x, static_phase_error_2x (tt) | 1; at most 10 ps | 1; 0.34 ps | 0.34 ps | loop bench at doubled ring loads, runs 1 and 2 | as loop_locked |
+| power_2x (tt) | at most 11 mW | 2.03 mW | 2.03 mW | loop bench at doubled ring loads, run 2 | schematic |
+| lock_time_2x (tt) | at most 2 us | 3 us, unmet (N = 16 does not lock) | 3 us | model bench fitted at doubled ring loads | model |
+| jitter_2x (tt) | at most 5 ps | 8.59 ps, unmet | 8.59 ps | noise bench at doubled ring loads | estimate |
+| track_lock_held, track_no_restart, track_steps | 0; 0; at least 1 | 0; 0; 1 (tt, ss and ff) | 0; 0; 1 | model bench, the ring drifting by the drift bench's figure while the logic tracks the band | model |
+| track_phase | at most 2000 ps | 13.6 ns at ss, unmet; 134 ps at ff | 133 ps | as above | model |
 | flow rows, power_logic | | not built yet | | logic's flow | |
 
 Run 1 of the loop bench is the settling run: the oscillator and dividers are the behavioural model
@@ -91,41 +98,49 @@ the review of the plan with the test that covers each fault is in `doc/design_re
 
 ## Known misses
 
-The loop's gain still spreads about ten to one over the corners. The detector's equivalent current
-is 0.25 mA at ss and 1.56 mA at ff against 0.71 mA at tt, and Kvco/f runs from 0.29 to 0.77 /V,
-because the converter's gain and the slope's degeneration do not follow the switched-capacitor
-reference as the floor does. At ss the model bench gives a 2.3 MHz crossover close to the filter's
-zero, so the settling run there needs about 1 us, and at ff it gives 22 MHz with 38 degrees of
-margin. These corners are held by stretch rows, since the specification binds bandwidth, margin and
-lock time at tt.
+The jitter estimate is 8.54 ps at tt against 5 ps (noise bench, schematic, an estimate from .noise
+of the blocks and the ring's impulse sensitivity, shaped by the loop fitted at the corner). The tail
+path into ITAIL gives 7.84 ps of it, mostly the floor's output mirrors behind their 100 kHz filter.
+A vco_gm with the floor filtered on the output mirror's gate, a 1:1 transconductor and a copy of the
+ring's input diode sharing ITAIL reached 4.70 ps at tt, but the vco bench lost its operating point
+at ss, -40 C with doubled loads, so it is not in the design yet (Design failures, Oscillator). The
+noise budget with its method and the phase noise by source is in Blocks and their interfaces.
+In that plot the tail path stays flat inside the loop's bandwidth, where the loop should suppress
+it, so its shaping is still to be checked and the estimate may be high.
 
-The largest band step is 25 to 66% of a band's width against the project's 25%, and the ring drifts
-3.6 to 8.1% from -40 to 125 C at a fixed band and VCTRL against 2%. Both belong to the doubled-load
-and band-plan work that follows. VREG's impedance is above 5 ohm at tt and ss. The dummy tail keeps
-the ring's load on VREG constant instead, and the model takes the measured impedance and pushing.
+The largest band step is 25 to 66% of a band's width against the project's 25%. With Kvco/f at
+0.29 /V at ss, five bits give 31 steps where about 36 are needed, so no bank holds 25% (Frequency
+spread of the ring, Band step), and a segmented bank that reached 28 to 47% at ss lost its operating
+point at tt, -40 C. The ring drifts 8.1% (tt), 5.0% (ss) and 17.9% (ff) from -40 to 125 C at a
+fixed band and VCTRL (drift bench), against the 2% that the spread budget would need, so pll_ctrl
+tracks the band instead. In the model the loop holds LOCK through the band step at every corner,
+within 134 ps at tt and ff, but at ss it slips about three cycles (13.6 ns) while LOCK holds. The
+two comparators on VCTRL that tracking needs are not built yet, and the model and the logic bench
+drive those inputs behaviourally.
 
-In the last clean-clone CI run a loop bench run took 8.8 (tt), 10.4 (ss) and 11.0 (ff) minutes of
-one core, against the 10 aimed for. The run before it, whose code differed only in how `make
-loop-full` reads run 1, gave 8.3, 9.3 and 9.8 minutes. The time of the all-transistor run 2 moves
-by over 10% with the load of the other runs, so the 10 minutes is not held at ss and ff. The supply
-bench took 2.3 to 5.2 minutes against its planned 1. The whole run used 139 core-minutes, about 20
-minutes on 8 cores. `benches/cpu_report.py` prints the CPU time of every bench run after sign-off.
+With the model fitted at doubled ring loads, the cold start at N = 16 does not lock within its 3 us
+run at tt, which has not been analysed yet. The loop's gain still spreads about ten to one over the
+corners (0.25 mA of equivalent detector current at ss, 1.56 mA at ff, 0.71 mA at tt), which the
+stretch rows bw_corners and pm_corners show.
 
-Run 2's reference spur lies about 18 dB above run 1's estimate from its VCTRL ripple at tt and ss.
-Run 2's own VCTRL and VREG tones account for at most -79.8 dBc of the -70.3 dBc at tt, so the rest
-reaches the ring another way (the floor's REF-clocked capacitor on the tail, or the divider's load
-as its modulus switches), which is not separated yet. At ff the VCTRL tone alone accounts for it.
+A review of the loop's work at ss found five faults (Design review, N10 to N14). Run 1's hold must
+now also be flat (under 0.005 ps a cycle), and run 1 is carried on from its last state until it
+is, so the static error at ss reads 2.14 ps. Run 2 at ss still does not start still, the model
+bench takes bw and pm at ss in bands that the cold start does not choose, the model's converter lag
+is 1.3 to 1.5 times the pd bench's, and the model's frequency-detector pump was measured only at
+VC1 = 0.35 V.
 
-`make loop-full` at this revision (tt, 36 minutes of one core, recorded in Whole transistor loop) locks and counts
-N = 23 in every cycle, but reads 11.1 ps over its hold against run 1's 0.7 ps, because the whole
-loop follows the slow creep of vco_gm's floor filter, which the benches start from a 400 ns warm-up
-about 1 mV off its settled value. `make crossings` (recorded in Crossings of the ranges) ran all five block benches
-at the four crossings of the ranges. The detector's offset reaches 11.6 to 12.4 ps there, VREG
-follows the bias current's spread with the resistors (0.49 to 0.59 V, so the vco bench stops at the
-two crossings of process and passives), the precharge leaves a 6.4 mV standing error at ss with low
-R and C, and the supply bench's rejection deck finds no operating point at ss and -40 C. The noise
-budget, the logic's flow, the four planted faults, the datasheet and `make drift` are not built yet.
-All of these are listed in `signoff/pending`.
+CPU_PARAGRAPH
+
+`make loop-full` (tt, 37 minutes of one core at each load, recorded in Whole transistor loop) locks
+and counts N = 23 in every cycle at both wire loads, but its whole loop reads 11.1 ps over its last
+30 cycles and still moves, while run 1 from the same start reads -0.4 ps. The whole loop follows
+the slow creep of vco_gm's floor filter, which the benches start from a 400 ns warm-up about 1 mV off
+its settled value. `make crossings` (recorded in Crossings of the ranges) found the detector's
+offset at 11.6 to 12.4 ps there, VREG following the resistors (0.49 to 0.59 V), a 6.4 mV standing
+precharge error at ss with low R and C, and no operating point for the supply bench's rejection deck
+at ss and -40 C. The logic's flow, the four planted faults and the datasheet are not built yet. All
+of these are listed in `signoff/pending`.
 
 ## Running it
 
@@ -143,9 +158,11 @@ and the tests (unit tests of the measurement code, then `signoff run` on every b
     make setup test
 
 `.ci/run` calls `make test`. Other targets: `make vco`, `make pd`, `make logic` (one bench at
-`CORNER`, default tt), `make loop-full`, which runs the whole loop on every transistor for about an
-hour and writes `doc/loop_full.rst`, and `make crossings`, which runs each block's shortest bench at
-the crossings of the ranges and writes `doc/crossings.rst`.
+`CORNER`, default tt), `make noise` and `make drift` (the same for the noise and drift benches),
+`make loop-full` (with `WRING=2` for doubled ring loads), which runs the whole loop on every
+transistor for most of an hour and writes `doc/loop_full.rst`, `make tuning`, which draws every
+band's tuning curve at tt into `doc/plots/tuning_tt.png`, and `make crossings`, which runs each
+block's shortest bench at the crossings of the ranges and writes `doc/crossings.rst`.
 
 ## Layout of the project
 
