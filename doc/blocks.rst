@@ -128,8 +128,8 @@ add in power. A source on the oscillator's side is shaped by 1/(1 + G), a curren
 Z(s) Kvco / (N f_ref s (1 + G)) and the detector's time noise by G/(1 + G), where Z is the
 filter's impedance. The output phase is 2 pi N f_ref times DIV's time error.
 
-The estimates below come from the noise bench in the sign-off run (``signoff run
-signoff/pll.toml``) on the schematic. Every figure is an estimate from the noise bench, not a
+The estimates below come from the noise bench in the clean-clone CI run of 81f6330 (``signoff
+run signoff/pll.toml``) on the schematic. Every figure is an estimate from the noise bench, not a
 measurement of a noisy transient.
 
 =====================================  =========  =========  =========

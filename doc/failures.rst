@@ -474,6 +474,14 @@ Closed run carried on from the free run
 Run 1 at 100 ps steps
    This gave 13% fewer steps at tt and no clear CPU saving, so the step stays at 50 ps.
 
+Free run's operating point at ff after the slope rule
+   With the hold's slope rule the model settles later, and run 1 at ff grew from 63 to 82 cycles.
+   Run 2's free run then found no operating point at ff with run 1's held detector voltages,
+   without them, or with the detector's locked common mode, in two clean-clone CI runs, and the ff
+   loop rows had no value. On the failing deck a kick of 0.45 and 0.25 V on the ring's outputs
+   instead of 0.5 and 0.2 V got through the operating point, as did leaving the latches' .ic out,
+   but neither has been tried in the bench. The rows stay open at ff.
+
 Control logic
 -------------
 

@@ -249,7 +249,7 @@ same span.
 
 The drift bench (``benches/drift.py``) measures the drift at every corner from both temperatures in
 one run, at bands 0, 16 and 31 and VCTRL = 0.35 V with the ring fed by bias, regulator and vco_gm.
-In the sign-off run it gave 8.1% at tt, 5.0% at ss (the ring is slower when hot there) and 17.9% at
+In the clean-clone CI run of 81f6330 it gave 8.1% at tt, 5.0% at ss (the ring is slower when hot there) and 17.9% at
 ff, worst over the three bands (schematic). Since 2% is out of reach, the logic tracks the band while
 locked instead (Control logic, Band tracking), and the drift row is printed only.
 

@@ -118,7 +118,7 @@ def render(table, rows):
     return lines, sorted(unmet), missing
 
 
-def main(run):
+def main(run, label="a signoff run"):
     try:
         rows = rows_of()
         table = pairs(read_values(Path(run) / "spec" / "values.csv"), rows)
@@ -136,7 +136,8 @@ Doubled wire loads on the ring
 The ring and its band bank are the most sensitive to parasitics, so every net of theirs carries
 {{cw*wring}}. Every row measured with the loads doubled (wring = 2) is listed here beside the
 same figure at the drawn loads. The margin is the measured value against the row's limit,
-positive when met. The figures are from the schematic runs of ``signoff run signoff/pll.toml``.
+positive when met. The figures are from the schematic runs of ``signoff run signoff/pll.toml``
+in {label}.
 The settling run, static phase error, lock time and power at doubled loads are run at the typical
 corner only, and the other corners hold the spur.
 {verdict}
@@ -153,10 +154,11 @@ corner only, and the other corners hold the spur.
 {chr(10).join(lines)}
 """
     if missing:
-        text += "\nNot run at the drawn loads in this run: " + ", ".join(missing) + ".\n"
+        text += ("\nNo value at the drawn loads in this run's spec/values.csv: " + ", ".join(missing)
+                 + ".\n")
     (ROOT / "doc" / "wire_loads.rst").write_text(text)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/pll"))
+    sys.exit(main(*(sys.argv[1:3] or ["build/signoff/pll"])))

@@ -32,7 +32,7 @@ model (Verilog-A through OpenVAF, XSPICE, the logic through d_cosim) is in `mode
 "Schematic" means the transistor netlists with estimated wire loads; "model" means the behavioural
 loop fitted at the corner. Each row's limit is the specification's.
 
-The figures below come from the clean-clone CI run of this revision (`signoff run
+The figures below come from the clean-clone CI runs of 81f6330 and 5647fa3, which differ only in the loop bench's fallbacks at ff (`signoff run
 signoff/pll.toml`: every bench at tt, ss and ff, and the oscillator rows at -40 and 125 C and single
 and doubled ring wire loads). "Worst" is the worst value over the runs that hold the row.
 
@@ -54,11 +54,11 @@ and doubled ring wire loads). "Worst" is the worst value over the runs that hold
 | bw_min, bw_max (tt) | 8 to 12 MHz | 9.73 to 10.27 MHz | 9.73 to 10.27 MHz | model bench, N = 16 to 24 | model |
 | pm (tt) | at least 55 deg | 57.0 deg | 57.0 deg | model bench | model |
 | loop_locked_tt | 1 | 1 | 1 | loop bench, runs 1 and 2 | fitted oscillator and dividers, the rest schematic (1); schematic (2) |
-| loop_locked | 1 at every corner | 1 (tt, ss and ff) | 1 | loop bench, runs 1 and 2 | as above |
-| static_phase_error | at most 10 ps | 1.58 ps (ss, 86-cycle hold); 0.53 ps at ff | 0.68 ps | loop bench, run 1 | fitted oscillator and dividers, the rest schematic |
-| ref_spur | at most -32 dBc | -69.3 dBc (ff) | -70.3 dBc | loop bench, run 2 | schematic |
-| ref_spur_2x | at most -32 dBc | -64.7 dBc (ff) | -72.1 dBc | loop bench, run 2, doubled ring loads | schematic |
-| model_agreement | at most 20% | 5.3% (ss); 4.3% at ff | 1.3% | loop bench, run 1 against the model fitted at the corner | model and schematic |
+| loop_locked | 1 at every corner | 1 at tt and ss; no value at ff (run 2's free run found no operating point) | 1 | loop bench, runs 1 and 2 | as above |
+| static_phase_error | at most 10 ps | 2.14 ps (ss, 62-cycle hold); no value at ff | 0.32 ps | loop bench, run 1 | fitted oscillator and dividers, the rest schematic |
+| ref_spur | at most -32 dBc | -67.5 dBc (tt); no value at ff | -67.5 dBc | loop bench, run 2 | schematic |
+| ref_spur_2x | at most -32 dBc | -64.7 dBc (ff) | -69.7 dBc | loop bench, run 2, doubled ring loads | schematic |
+| model_agreement | at most 20% | 5.3% (ss); no value at ff | 1.3% | loop bench, run 1 against the model fitted at the corner | model and schematic |
 | power_analog (tt) | at most 11 mW | 2.03 mW | 2.03 mW | loop bench, run 2 | schematic |
 | logic_pass, logic_reset | 0 | 0 | 0 | logic bench (Icarus), no corner | RTL |
 | jitter (tt) | at most 5 ps | 8.54 ps, unmet (13.3 ps at ss, 7.39 ps at ff) | 8.54 ps | noise bench, worst of N = 16, 20, 24, 1 to 100 MHz | estimate |
@@ -130,7 +130,12 @@ bench takes bw and pm at ss in bands that the cold start does not choose, the mo
 is 1.3 to 1.5 times the pd bench's, and the model's frequency-detector pump was measured only at
 VC1 = 0.35 V.
 
-CPU_PARAGRAPH
+In the clean-clone CI run of 81f6330 the sign-off took 176 core-minutes without the loop bench at
+ff (about 11 more), against the 150 aimed for. The noise bench (5 to 7 minutes a run), the drift
+bench, the model's track run and the runs at doubled loads added about 45, and step ladders in the
+block benches took about 8 out. A loop bench run took 9.7 (tt) and 10.9 (ss) minutes of one core
+against 10, and the supply bench 2.8 to 5.5 minutes against its planned 1.
+`benches/cpu_report.py` prints the CPU time of every bench run after sign-off.
 
 `make loop-full` (tt, 37 minutes of one core at each load, recorded in Whole transistor loop) locks
 and counts N = 23 in every cycle at both wire loads, but its whole loop reads 11.1 ps over its last
