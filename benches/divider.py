@@ -15,7 +15,6 @@ from benches.measure import MeasurementError  # noqa: E402
 CELLS = ["cml2cmos", "prescaler", "swallow", "refbuf"]
 F_REF = 250e6
 EDGE = 20e-12
-REF_EDGE = 25e-12
 SOURCE_OHM = 100
 STEPS_PER_CYCLE = 50
 SEARCH_LOW = 6e9
@@ -96,11 +95,9 @@ def deck(header, netlist, f_ck, n, stop, reference=False, gate=None):
         level = "pwl(0 0 100p {vdd})" if bit else "0"
         lines += [f"v{name} {name}src 0 {level}", f"r{name} {name}src {name} {SOURCE_OHM}"]
     if reference:
-        half = 0.5 / F_REF
-        lines += ["", "* reference",
-                  f"vref refsrc 0 pulse(0 {{vdd}} 1n {REF_EDGE:.4g} {REF_EDGE:.4g} "
-                  f"{half - REF_EDGE:.6g} {1 / F_REF:.6g})",
-                  f"rref refsrc refin {SOURCE_OHM}"]
+        lines += ["", "* reference from the pad",
+                  *spicerun.reference_pad("refsrc", "refin",
+                                          spicerun.reference_pulse(1e-9, 1 / F_REF))]
     else:
         lines += ["", "vref refin 0 0"]
     lines += ["",

@@ -121,25 +121,26 @@ def bias_lines(used):
     return "\n".join(lines)
 
 
-def reference(rises):
-    """REF source with 25 ps edges centred on the given rising times through 100 ohm, high for
-    half a period or half the gap to the next rise where that is shorter."""
+def reference(rises, duty=0.5):
+    """REF from the pad with its ramps centred on the given rising times, high for duty of a
+    period or of the gap to the next rise where that is shorter."""
     points = ["0 0"]
     gaps = list(numpy.diff(rises)) + [T_REF]
+    ramp = spicerun.PAD_EDGE / 2
     for rise, gap in zip(rises, gaps):
-        fall = rise + min(T_REF, gap) / 2
+        fall = rise + duty * min(T_REF, gap)
         for centre, low, high in ((rise, "0", "{vdd}"), (fall, "{vdd}", "0")):
-            points.append(f"{centre - 12.5e-12:.6e} {low}")
-            points.append(f"{centre + 12.5e-12:.6e} {high}")
-    return (f"Vrefsrc REFSRC 0 PWL({' '.join(points)})\n"
-            f"Rrefsrc REFSRC REFIN {SOURCE_OHM}\nCwrefin REFIN 0 {{cw}}")
+            points.append(f"{centre - ramp:.6e} {low}")
+            points.append(f"{centre + ramp:.6e} {high}")
+    lines = spicerun.reference_pad("refsrc", "REFIN", f"PWL({' '.join(points)})")
+    return "\n".join(lines + ["Cwrefin REFIN 0 {cw}"])
 
 
-def periodic_reference(first):
-    """The same REF source as a pulse train, its first rising edge centred on first."""
-    return (f"Vrefsrc REFSRC 0 PULSE(0 {{vdd}} {first - 12.5e-12:.6e} 25p 25p "
-            f"{T_REF / 2 - 25e-12:.6e} {T_REF:.6e})\n"
-            f"Rrefsrc REFSRC REFIN {SOURCE_OHM}\nCwrefin REFIN 0 {{cw}}")
+def periodic_reference(first, duty=0.5):
+    """The same REF as a pulse train, its first rising ramp centred on first."""
+    lines = spicerun.reference_pad("refsrc", "REFIN",
+                                   spicerun.reference_pulse(first, T_REF, duty))
+    return "\n".join(lines + ["Cwrefin REFIN 0 {cw}"])
 
 
 def header_params(header):

@@ -64,9 +64,9 @@ def cells(buffered=True):
 
 # ---------------------------------------------------------------- stimulus
 
-def clock_pwl(rises_ps, highs_ps, stop_ps):
+def clock_pwl(rises_ps, highs_ps, stop_ps, edge_ps=EDGE_PS):
     """PWL text for a clock whose edges cross half supply at the given times."""
-    half = EDGE_PS / 2
+    half = edge_ps / 2
     points = [(0.0, "0")]
     for rise, high in zip(rises_ps, highs_ps):
         fall = rise + high
@@ -105,9 +105,10 @@ def deck(header, netlist, errors_ps, duties, vctrl, names, record="pd.dat",
     fb_rises = [r + e for r, e in zip(rises, errors_ps)]
     fb_highs = [d * PERIOD_PS for d in duties]
     tmax, shunt, *gmin = retry
-    ref = clock_pwl(rises, [PERIOD_PS / 2] * count, stop)
-    fb = clock_pwl(fb_rises, fb_highs, stop)
     buffered = "refbuf" in names
+    edge = spicerun.PAD_EDGE * 1e12 if buffered else EDGE_PS
+    ref = clock_pwl(rises, [PERIOD_PS / 2] * count, stop, edge)
+    fb = clock_pwl(fb_rises, fb_highs, stop, edge)
     lines = [f"* detector and converter, {count} cycles, VCTRL {vctrl:.3f} V", header, netlist,
              "* supplies, one a block",
              "vddpd vddpd 0 {vdd}",
@@ -124,14 +125,17 @@ def deck(header, netlist, errors_ps, duties, vctrl, names, record="pd.dat",
     lines += ["",
              "* reference currents",
              *bias_lines("en", ("irefpd", "irefvi")),
-             "",
-             "* REF and FB through the source impedance",
-             f"vref refsrc 0 {ref}",
-             f"rref refsrc {'refin' if buffered else 'ref'} {SOURCE_OHM}",
-             f"vfb fbsrc 0 {fb}",
-             f"rfb fbsrc {'fbin' if buffered else 'fb'} {SOURCE_OHM}"]
+             ""]
     if buffered:
-        lines += ["xrefbuf vdd 0 refin ref refbuf", f"xfbbuf vdd 0 fbin fb {fb_buffer}"]
+        # FB's buffer gets the same input edge as REF's, so that the sources add no offset.
+        lines += ["* REF from the pad, FB alike, each through its buffer",
+                  *spicerun.reference_pad("refsrc", "refin", ref),
+                  *spicerun.reference_pad("fbsrc", "fbin", fb),
+                  "xrefbuf vdd 0 refin ref refbuf", f"xfbbuf vdd 0 fbin fb {fb_buffer}"]
+    else:
+        lines += ["* REF and FB through the source impedance",
+                  f"vref refsrc 0 {ref}", f"rref refsrc ref {SOURCE_OHM}",
+                  f"vfb fbsrc 0 {fb}", f"rfb fbsrc fb {SOURCE_OHM}"]
     lines += ["",
               "* fd's input gates on REF and FB",
               "nfdrefn 0 ref 0 0 nmos_lvt nfin=5 l=20n",

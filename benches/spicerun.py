@@ -20,6 +20,14 @@ MODEL_FILE = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 OPTIONS = ".options method=trap chgtol=1e-17 rshunt=1e11"
 
 
+# REF reaches the chip from a 50 ohm source through its pad, whose 200 fF turn the source's 10 ps
+# ramp into an edge of about 25 ps (10 to 90%). Behind 100 ohm into a wire load alone REFIN was a
+# 0.1 ps node, and runs at ff stopped on it with too small a step.
+PAD_OHM = 50
+PAD_CAP = 200e-15
+PAD_EDGE = 10e-12
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -238,3 +246,19 @@ def internal_nodes(netlist, cell, instance):
 def node_shunts(nodes, ohms, name="Rshunt"):
     """One resistor to ground on each named node."""
     return "\n".join(f"{name}{index} {node} 0 {ohms:g}" for index, node in enumerate(nodes))
+
+
+def reference_pad(source, node, waveform):
+    """A reference source of waveform behind the pad's impedance, driving node."""
+    return [f"v{source} {source} 0 {waveform}",
+            f"r{source} {source} {node} {PAD_OHM}",
+            f"c{source}pad {node} 0 {PAD_CAP:g}"]
+
+
+def reference_pulse(first, period, duty=0.5):
+    """A clock from 0 to vdd whose first rising ramp is centred on first, high for duty of each
+    period between the centres of its ramps."""
+    if not 0 < duty < 1 or first < PAD_EDGE / 2:
+        raise ValueError("duty must lie between 0 and 1 and the first edge after half a ramp")
+    return (f"pulse(0 {{vdd}} {first - PAD_EDGE / 2:.6e} {PAD_EDGE:.4g} {PAD_EDGE:.4g} "
+            f"{duty * period - PAD_EDGE:.6e} {period:.6e})")

@@ -353,10 +353,8 @@ def ring_lines(netlist, vctrl, band=RING_BAND, vreg="vregring", buffers=True):
         lines += [f"vband{bit} band{bit}src 0 {'{vdd}' if value else 0}",
                   f"rband{bit} band{bit}src band{bit} {SOURCE_OHM}"]
     lines += ["",
-              "* REF through its buffer, for the floor's switched capacitor",
-              f"vrefin refsrc 0 pulse(0 {{vdd}} 0.5n {EDGE:g} {EDGE:g} "
-              f"{period / 2 - EDGE:.6g} {period:.6g})",
-              f"rrefin refsrc refin {SOURCE_OHM}",
+              "* REF from the pad through its buffer, for the floor's switched capacitor",
+              *spicerun.reference_pad("refsrc", "refin", spicerun.reference_pulse(0.5e-9, period)),
               "xrefbuf vdd 0 refin ref refbuf",
               "",
               "* ring load",

@@ -29,7 +29,6 @@ VREG_OHM = 2
 VREG_CAP = 10e-12
 CLKOUT_LOAD = 20e-15
 EDGE = 20e-12
-REF_EDGE = 25e-12
 REF_DELAY = 0.5e-9
 
 # Each VCTRL segment settles, then gives CYCLES whole cycles; the first also holds the start.
@@ -107,18 +106,15 @@ def supply_lines(netlist):
 def reference_lines(netlist):
     """REF for the floor's switched capacitor, through refbuf when it is there."""
     period = 1 / F_REF
-    source = (f"vrefin refsrc 0 pulse(0 {{vdd}} {REF_DELAY:.4g} {REF_EDGE:.4g} {REF_EDGE:.4g} "
-              f"{period / 2 - REF_EDGE:.6g} {period:.6g})")
+    waveform = spicerun.reference_pulse(REF_DELAY, period)
     if has_cell(netlist, "refbuf"):
-        return ["* REF through its buffer",
-                source,
-                f"rrefin refsrc refin {SOURCE_OHM}",
+        return ["* REF from the pad through its buffer",
+                *spicerun.reference_pad("refsrc", "refin", waveform),
                 "xrefbuf vdd 0 refin ref refbuf",
                 "cw_refin refin 0 {cw}",
                 "cw_ref ref 0 {cw}"]
-    return ["* REF from a source",
-            source,
-            f"rrefin refsrc ref {SOURCE_OHM}",
+    return ["* REF from the pad",
+            *spicerun.reference_pad("refsrc", "ref", waveform),
             "cw_ref ref 0 {cw}"]
 
 

@@ -353,7 +353,11 @@ def test_deck_feeds_the_blocks_from_bias_and_refbuf():
     by_name = {words[0]: words for words in elements}
     assert by_name["xrefbuf"][1:] == ["vdd", "0", "refin", "ref", "refbuf"]
     assert by_name["xfbbuf"][1:] == ["vdd", "0", "fbin", "fb", "refbuf"]
-    assert by_name["rref"][1:] == ["refsrc", "refin", "100"]
+    # REF and FB alike from a pad: 50 ohm into 200 fF
+    assert by_name["rrefsrc"][1:] == ["refsrc", "refin", "50"]
+    assert by_name["rfbsrc"][1:] == ["fbsrc", "fbin", "50"]
+    assert by_name["crefsrcpad"][1:] == ["refin", "0", "2e-13"]
+    assert by_name["cfbsrcpad"][1:] == ["fbin", "0", "2e-13"]
     assert by_name["xpd"][6] == "irefpd" and by_name["xvi"][6] == "irefvi"
     tran = next(line.split() for line in text.splitlines() if line.startswith(".tran"))
     # two cycles from the first edge at 1 ns, then a short tail
