@@ -8,73 +8,56 @@ SPEC = importlib.util.spec_from_file_location(
 wire_loads = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(wire_loads)
 
-CONFIG = """
-[[spec]]
-name = "spur"
-figure = "loop.ref_spur_dbc"
-max = -32
-unit = "dBc"
 
-[[spec]]
-name = "spur_2x"
-figure = "loop.ref_spur_dbc"
-max = -32
-unit = "dBc"
-at = {wring = [2]}
-
-[[spec]]
-name = "overlap"
-figure = "vco.overlap_min_pct"
-min = 10
-unit = "%"
-
-[[spec]]
-name = "goal_power"
-figure = "loop.power_mw"
-max = 2.5
-stretch = true
-"""
+def test_margin_in_both_senses():
+    # at most -32 dBc: -70 leaves 38, -20 is 12 over
+    assert wire_loads.margin(-70.0, high=-32.0) == pytest.approx(38.0)
+    assert wire_loads.margin(-20.0, high=-32.0) == pytest.approx(-12.0)
+    # at least 6 GHz: 8.26 leaves 2.26, 5.5 is 0.5 short
+    assert wire_loads.margin(8.26, low=6.0) == pytest.approx(2.26)
+    assert wire_loads.margin(5.5, low=6.0) == pytest.approx(-0.5)
 
 
-def table(tmp_path, lines):
-    (tmp_path / "pll.toml").write_text(CONFIG)
-    rows = wire_loads.rows_of(("pll.toml",), tmp_path)
-    values = tmp_path / "values.csv"
-    values.write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
-    return rows, wire_loads.pairs(wire_loads.read_values(values), rows)
+def test_two_sided_row_takes_the_nearer_end():
+    # 91 to 93: 92.5 is 0.5 from the top, 91.2 is 0.2 from the bottom
+    assert wire_loads.margin(92.5, 91.0, 93.0) == pytest.approx(0.5)
+    assert wire_loads.margin(91.2, 91.0, 93.0) == pytest.approx(0.2)
+    assert wire_loads.margin(95.0, 91.0, 93.0) == pytest.approx(-2.0)
+    assert wire_loads.margin(88.0, 91.0, 93.0) == pytest.approx(-3.0)
 
 
-def test_margins_at_both_loads(tmp_path):
-    rows, pairs = table(tmp_path, ["spur,tt,-70,dBc,schematic",
-                                   "spur_2x,tt wring=2,-60,dBc,schematic",
-                                   "overlap,ss temp=-40 wring=1,30,%,schematic",
-                                   "overlap,ss temp=-40 wring=2,5,%,schematic"])
-    lines, unmet, missing = wire_loads.render(pairs, rows)
-    assert not missing
-    assert unmet == ["overlap"]
-    spur = next(line for line in lines if "spur, spur_2x" in line)
-    # -70 against -32 is 38 dB to spare, -60 is 28, so the change is -10
-    assert "+38" in spur and "+28" in spur and "-10" in spur
-    overlap = next(line for line in lines if line.startswith("   * - overlap"))
-    assert "ss, -40 C" in overlap and "+20" in overlap and "-5" in overlap and "-25" in overlap
-
-
-def test_single_load_and_stretch_rows_left_out(tmp_path):
-    rows, pairs = table(tmp_path, ["spur,ss,-70,dBc,schematic",
-                                   "goal_power,tt wring=2,2.0,mW,schematic",
-                                   "spur_2x,tt wring=2,-60,dBc,schematic"])
-    lines, unmet, missing = wire_loads.render(pairs, rows)
-    assert len(lines) == 1 and "not run" in lines[0]
-    assert missing == ["loop.ref_spur_dbc at tt"]
-
-
-def test_garbled_or_missing_input_fails(tmp_path):
+@pytest.mark.parametrize("value", [None, "1.2", float("nan"), float("inf"), True])
+def test_garbled_value_fails(value):
     with pytest.raises(wire_loads.WireLoadError):
-        table(tmp_path, ["spur,typical,-70,dBc,schematic"])
+        wire_loads.margin(value, high=10.0)
+
+
+def test_missing_limit_fails():
     with pytest.raises(wire_loads.WireLoadError):
-        table(tmp_path, ["unknown_row,tt wring=2,-70,dBc,schematic"])
+        wire_loads.margin(1.0)
+
+
+@pytest.mark.parametrize("where", ["", "wring=2", "ss temp", "ss wring=two", "tt wring=2 =1"])
+def test_garbled_place_fails(where):
     with pytest.raises(wire_loads.WireLoadError):
-        wire_loads.read_values(tmp_path / "absent.csv")
-    rows, pairs = table(tmp_path, ["spur,tt,-70,dBc,schematic"])
+        wire_loads.split_where(where)
+
+
+def test_missing_run_fails(tmp_path):
     with pytest.raises(wire_loads.WireLoadError):
-        wire_loads.render(pairs, rows)
+        wire_loads.read_report(tmp_path)
+    with pytest.raises(wire_loads.WireLoadError):
+        wire_loads.read_values(tmp_path / "values.csv")
+
+
+def test_limits_come_from_the_configuration(tmp_path):
+    (tmp_path / "a.toml").write_text('[[spec]]\nname = "x"\nfigure = "b.x"\nmin = 1\nmax = 3\n'
+                                     '[[spec]]\nname = "y"\nfigure = "b.y"\nmax = 2\n'
+                                     'stretch = true\n')
+    rows = wire_loads.read_limits(("a.toml",), tmp_path)
+    assert rows == {"x": (1, 3, False), "y": (None, 2, True)}
+    (tmp_path / "b.toml").write_text('[[spec]]\nname = "z"\nfigure = "b.z"\n')
+    with pytest.raises(wire_loads.WireLoadError):
+        wire_loads.read_limits(("b.toml",), tmp_path)
+    with pytest.raises(wire_loads.WireLoadError):
+        wire_loads.read_limits(("absent.toml",), tmp_path)
