@@ -12,7 +12,7 @@ if __package__ in (None, ""):
 from benches import spicerun, vco  # noqa: E402
 from benches.measure import MeasurementError  # noqa: E402
 
-CELLS = ["bias", "ldo", "vco_gm", "ring", "cml2cmos", "refbuf"]
+CELLS = vco.ring_cells()
 COLD = -40
 HOT = 125
 BANDS = (0, 16, 31)

@@ -12,7 +12,6 @@ if __package__ in (None, ""):
 from benches import spicerun  # noqa: E402
 from benches.measure import MeasurementError  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 RECORD = ["i(vctrl)", "v(vdp)", "v(vdn)", "i(vddpd)", "i(vddvi)", "v(irefpd)", "v(irefvi)"]
 
 # stimulus
@@ -57,9 +56,29 @@ FIN_WIDTH_UM = 0.0705
 MISMATCH_CELLS = ("pd", "pd_vi", "bias", "refbuf", "refbuf_fb")
 
 
-def cells(buffered=True):
-    """The cells a run holds; with buffered set, refbuf drives REF and FB."""
-    return ["pd", "pd_vi", "bias", "refbuf"] if buffered else ["pd", "pd_vi", "bias"]
+# what each block does here on chip, for the error when a netlist lacks it
+ROLES = {"pd": "is the detector under test",
+         "pd_vi": "is the converter under test",
+         "bias": "feeds the detector's, converter's and pump's reference currents",
+         "refbuf": "buffers REF and FB into the detector",
+         "lpf": "holds VCTRL",
+         "fd_cp": "leaks into the filter while idle"}
+
+
+def cells():
+    """The cells a detector run holds, refbuf driving REF and FB."""
+    return ["pd", "pd_vi", "bias", "refbuf"]
+
+
+class MissingBlockError(spicerun.SimulationError):
+    pass
+
+
+def require(netlist, names):
+    """Raises on the first named block that the netlist lacks, saying what it does on chip."""
+    for name in names:
+        if not re.search(rf"(?im)^\.subckt\s+{name}\s", netlist):
+            raise MissingBlockError(f"the netlist has no {name}, which {ROLES[name]} on chip")
 
 
 # ---------------------------------------------------------------- stimulus
@@ -105,8 +124,8 @@ def deck(header, netlist, errors_ps, duties, vctrl, names, record="pd.dat",
     fb_rises = [r + e for r, e in zip(rises, errors_ps)]
     fb_highs = [d * PERIOD_PS for d in duties]
     tmax, shunt, *gmin = retry
-    buffered = "refbuf" in names
-    edge = spicerun.PAD_EDGE * 1e12 if buffered else EDGE_PS
+    require(netlist, names)
+    edge = spicerun.PAD_EDGE * 1e12
     ref = clock_pwl(rises, [PERIOD_PS / 2] * count, stop, edge)
     fb = clock_pwl(fb_rises, fb_highs, stop, edge)
     lines = [f"* detector and converter, {count} cycles, VCTRL {vctrl:.3f} V", header, netlist,
@@ -126,16 +145,11 @@ def deck(header, netlist, errors_ps, duties, vctrl, names, record="pd.dat",
              "* reference currents",
              *bias_lines("en", ("irefpd", "irefvi")),
              ""]
-    if buffered:
-        # FB's buffer gets the same input edge as REF's, so that the sources add no offset.
-        lines += ["* REF from the pad, FB alike, each through its buffer",
-                  *spicerun.reference_pad("refsrc", "refin", ref),
-                  *spicerun.reference_pad("fbsrc", "fbin", fb),
-                  "xrefbuf vdd 0 refin ref refbuf", f"xfbbuf vdd 0 fbin fb {fb_buffer}"]
-    else:
-        lines += ["* REF and FB through the source impedance",
-                  f"vref refsrc 0 {ref}", f"rref refsrc ref {SOURCE_OHM}",
-                  f"vfb fbsrc 0 {fb}", f"rfb fbsrc fb {SOURCE_OHM}"]
+    # FB's buffer gets the same input edge as REF's, so that the sources add no offset.
+    lines += ["* REF from the pad, FB alike, each through its buffer",
+              *spicerun.reference_pad("refsrc", "refin", ref),
+              *spicerun.reference_pad("fbsrc", "fbin", fb),
+              "xrefbuf vdd 0 refin ref refbuf", f"xfbbuf vdd 0 fbin fb {fb_buffer}"]
     lines += ["",
               "* fd's input gates on REF and FB",
               "nfdrefn 0 ref 0 0 nmos_lvt nfin=5 l=20n",
@@ -163,8 +177,7 @@ def deck(header, netlist, errors_ps, duties, vctrl, names, record="pd.dat",
         lines += ["cw14 enpd 0 {cw}"]
     if filtered:
         lines += ["cw15 vc1 0 {cw}"]
-    if buffered:
-        lines += ["cw12 refin 0 {cw}", "cw13 fbin 0 {cw}"]
+    lines += ["cw12 refin 0 {cw}", "cw13 fbin 0 {cw}"]
     lines += ["",
               "* The latches start idle. At -40 C the operating point leaves SR and SF half way",
               "* up, and the first transfer then carries about twice the charge.",
@@ -214,13 +227,13 @@ def record_vectors(filtered=False):
 
 
 def simulate(header, netlist, workdir, name, errors_ps, duties=None, vctrl=VCTRL_MID,
-             buffered=True, start_cm=None, fb_buffer="refbuf", nodeset=None):
+             start_cm=None, fb_buffer="refbuf", nodeset=None):
     """Runs one sequence of cycles; returns per-cycle figures (see cycle_figures) and the
     record (time in ps, converter current, held differential)."""
     duties = [0.5] * len(errors_ps) if duties is None else list(duties)
     if len(duties) != len(errors_ps):
         raise ValueError("one duty a cycle is needed")
-    names = cells(buffered)
+    names = cells()
     columns = run_with_retries(
         lambda retry: deck(header, netlist, errors_ps, duties, vctrl, names, f"{name}.dat",
                            retry, start_cm, fb_buffer=fb_buffer, nodeset=nodeset),
@@ -589,14 +602,13 @@ def sequence(points, settle=SETTLE):
     return errors, last
 
 
-def sweep(header, netlist, workdir, name, chunks, vctrl=VCTRL_MID, buffered=True,
-          start_cm=None):
+def sweep(header, netlist, workdir, name, chunks, vctrl=VCTRL_MID, start_cm=None):
     """Mean output current and held differential at each phase error, one run a chunk."""
     currents, volts = {}, {}
     for index, chunk in enumerate(chunks):
         errors, last = sequence(chunk)
         run = simulate(header, netlist, workdir, f"{name}{index}", errors, vctrl=vctrl,
-                       buffered=buffered, start_cm=start_cm)
+                       start_cm=start_cm)
         for e, k in zip(chunk, last):
             currents[e] = run["current"][k]
             volts[e] = run["held_volts"][k]
@@ -618,33 +630,33 @@ def chunked(errors_ps):
     return [group[k:k + CHUNK] for group in groups for k in range(0, len(group), CHUNK)]
 
 
-def lock_common(header, netlist, workdir, buffered=True):
+def lock_common(header, netlist, workdir):
     """Common mode of the held nodes at zero phase error, to start later runs from."""
-    run = simulate(header, netlist, workdir, "common", [0.0] * (SETTLE + 2), buffered=buffered)
+    run = simulate(header, netlist, workdir, "common", [0.0] * (SETTLE + 2))
     return float(run["held_common"][-1])
 
 
-def transfer_curve(header, netlist, workdir, errors_ps, vctrl=VCTRL_MID, buffered=True):
+def transfer_curve(header, netlist, workdir, errors_ps, vctrl=VCTRL_MID):
     """Mean converter output current (A, into VCTRL) for each phase error (ps, REF ahead)."""
     if len(errors_ps) == 0:
         raise ValueError("no phase error given")
-    start_cm = lock_common(header, netlist, workdir, buffered)
+    start_cm = lock_common(header, netlist, workdir)
     currents, _ = sweep(header, netlist, workdir, "transfer", chunked(errors_ps), vctrl,
-                        buffered, start_cm)
+                        start_cm)
     return numpy.array([currents[float(e)] for e in errors_ps])
 
 
-def main_figures(header, netlist, workdir, buffered=True):
+def main_figures(header, netlist, workdir):
     """Gain, dead zone, linear range and memory at VCTRL = 0.35 V, and power in lock."""
     errors = [0.0] * (SETTLE + 2) + [MEMORY_PS, 0.0]
     base, kicked = SETTLE + 1, SETTLE + 2
-    kick = simulate(header, netlist, workdir, "memory", errors, buffered=buffered)
+    kick = simulate(header, netlist, workdir, "memory", errors)
     start_cm = float(kick["held_common"][base])
 
     points = [-SMALL_PS, SMALL_PS, -LARGE_PS, LARGE_PS] + [s * e for s in (1, -1)
                                                            for e in SWEEP_PS]
     currents, volts = sweep(header, netlist, workdir, "sweep", chunked(points),
-                            buffered=buffered, start_cm=start_cm)
+                            start_cm=start_cm)
     points = sorted(currents)
     values = [currents[e] for e in points]
     _, gain_a = slope(points, values, SMALL_PS, LARGE_PS)
@@ -679,9 +691,9 @@ def converter_lag_ps(run, base, kicked):
                   hold_end)
 
 
-def enable_figures(header, netlist, workdir, buffered=True):
+def enable_figures(header, netlist, workdir):
     """VCTRL on the real filter while EN rises with REF and FB aligned."""
-    names = cells(buffered) + ["lpf"]
+    names = cells() + ["lpf"]
     enable = FIRST_EDGE_PS + (ENABLE_CYCLE + 0.25) * PERIOD_PS
     count = ENABLE_CYCLE + KICK_CYCLES
     columns = run_with_retries(
@@ -694,38 +706,35 @@ def enable_figures(header, netlist, workdir, buffered=True):
             "vctrl_drift_before_mv": kick_mv(t_ps, vctrl, FIRST_EDGE_PS, enable)}
 
 
-def leakage(header, netlist, workdir, vctrl):
-    """Idle current of fd_cp and of lpf's released preset into the filter at vctrl, if present.
+def leakage_deck(header, netlist, vctrl):
+    """Idle fd_cp and lpf with its preset released, VCTRL and VC1 held at vctrl.
 
     The bias block feeds fd_cp's reference and lpf's VPRE.
     """
-    parts, lines, used = [], [], []
-    if (ROOT / "analog" / "fd_cp.sp").exists():
-        parts.append("fd_cp")
-        used.append("irefcp")
-        lines += ["xcp vdd 0 0 0 irefcp vc1 fd_cp"]
-    if (ROOT / "analog" / "lpf.sp").exists():
-        parts.append("lpf")
-        lines += ["xlpf vdd 0 vctrl vc1 0 vpre lpf"]
-    if not parts:
-        return 0.0, parts
-    text = "\n".join([f"* idle leakage into the filter at {vctrl:.3f} V", header,
-                      spicerun.cell_netlist(parts + ["bias"]), "vdd vdd 0 {vdd}",
+    require(netlist, ["bias", "fd_cp", "lpf"])
+    return "\n".join([f"* idle leakage into the filter at {vctrl:.3f} V", header, netlist,
+                      "vdd vdd 0 {vdd}",
                       f"vctrl vctrl 0 {vctrl:.4f}", f"vc1 vc1 0 {vctrl:.4f}",
-                      *bias_lines("vdd", used), *lines,
+                      *bias_lines("vdd", ["irefcp"]),
+                      "xcp vdd 0 0 0 irefcp vc1 fd_cp",
+                      "xlpf vdd 0 vctrl vc1 0 vpre lpf",
                       ".options rshunt=1e11", ".control", "op",
                       "let ileak = i(vctrl) + i(vc1)", "print ileak", ".endc", ".end", ""])
-    log = run_checked(text, workdir, f"leak{vctrl * 1000:.0f}")
-    return spicerun.results(log, ["ileak"])["ileak"], parts
 
 
-def window_figures(header, netlist, workdir, gain_a, start_cm, buffered=True):
+def leakage(header, netlist, workdir, vctrl):
+    """Idle current of fd_cp and of lpf's released preset into the filter at vctrl."""
+    log = run_checked(leakage_deck(header, netlist, vctrl), workdir, f"leak{vctrl * 1000:.0f}")
+    return spicerun.results(log, ["ileak"])["ileak"]
+
+
+def window_figures(header, netlist, workdir, gain_a, start_cm):
     """Static error that the converter and the idle leakage imply across the window."""
     figures, worst = {}, 0.0
     for vctrl in WINDOW:
         run = simulate(header, netlist, workdir, f"window{vctrl * 1000:.0f}",
-                       [0.0] * (SETTLE + 1), vctrl=vctrl, buffered=buffered, start_cm=start_cm)
-        leak, parts = leakage(header, netlist, workdir, vctrl)
+                       [0.0] * (SETTLE + 1), vctrl=vctrl, start_cm=start_cm)
+        leak = leakage(header, netlist, workdir, vctrl)
         error_ps = abs((run["current"][-1] + leak) / gain_a)
         figures[f"window_error_ps_{vctrl * 1000:.0f}mv"] = error_ps
         figures[f"leak_ua_{vctrl * 1000:.0f}mv"] = leak * 1e6
@@ -734,23 +743,22 @@ def window_figures(header, netlist, workdir, gain_a, start_cm, buffered=True):
     return figures
 
 
-def offset_figures(header, netlist, workdir, gain_a, start_cm, buffered=True):
+def offset_figures(header, netlist, workdir, gain_a, start_cm):
     """Offset over the mismatch seeds, FB duty 40% then 60% in one run a seed, each read after
     SEED_SETTLE cycles of its own duty."""
     duties = [0.4] * (SEED_SETTLE + 1) + [0.6] * (SEED_SETTLE + 1)
     cases = {0.4: SEED_SETTLE, 0.6: 2 * SEED_SETTLE + 1}
-    drawn_cells = MISMATCH_CELLS if buffered else ("pd", "pd_vi", "bias")
 
     def drawn(seed):
-        return with_mismatch(with_fb_buffer(netlist) if buffered else netlist, seed, drawn_cells)
+        return with_mismatch(with_fb_buffer(netlist), seed, MISMATCH_CELLS)
 
     def run_seed(seed, nodeset=None):
         return simulate(header, drawn(seed), workdir, f"seed{seed}", [0.0] * len(duties),
-                        duties, buffered=buffered, start_cm=start_cm, fb_buffer="refbuf_fb",
+                        duties, start_cm=start_cm, fb_buffer="refbuf_fb",
                         nodeset=nodeset)
 
     def guide(seed):
-        names = cells(buffered)
+        names = cells()
         rerun(lambda retry: deck(header, drawn(seed), [0.0] * len(duties), duties, VCTRL_MID,
                                  names, retry=retry, start_cm=start_cm, fb_buffer="refbuf_fb",
                                  snapshot=f"guide{seed}.raw"), workdir, f"guide{seed}")
@@ -789,22 +797,18 @@ def offset_figures(header, netlist, workdir, gain_a, start_cm, buffered=True):
 def main(argv=None):
     parser = spicerun.bench_parser(__doc__, ("temp",))
     parser.add_argument("--no-seeds", action="store_true", help="leave out the mismatch run")
-    parser.add_argument("--direct", action="store_true",
-                        help="drive REF and FB through the source impedance alone, without refbuf")
     args = parser.parse_args(argv)
     header = spicerun.header_for(args.corner, **spicerun.bench_overrides(args))
-    buffered = not args.direct
-    netlist = spicerun.cell_netlist(cells(buffered) + ["lpf"])
+    netlist = spicerun.cell_netlist(cells() + ["fd_cp", "lpf"])
     workdir = (Path(args.workdir or spicerun.default_workdir("pd", args.corner))
                / (args.corner if args.temp is None else f"{args.corner}_{args.temp:g}"))
 
     def run():
-        figures, gain_a, start_cm = main_figures(header, netlist, workdir, buffered)
-        figures.update(window_figures(header, netlist, workdir, gain_a, start_cm, buffered))
-        figures.update(enable_figures(header, netlist, workdir, buffered))
+        figures, gain_a, start_cm = main_figures(header, netlist, workdir)
+        figures.update(window_figures(header, netlist, workdir, gain_a, start_cm))
+        figures.update(enable_figures(header, netlist, workdir))
         if not args.no_seeds:
-            figures.update(offset_figures(header, netlist, workdir, gain_a, start_cm,
-                                          buffered))
+            figures.update(offset_figures(header, netlist, workdir, gain_a, start_cm))
         return figures
 
     return spicerun.report("pd", run)

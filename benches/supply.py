@@ -2,6 +2,7 @@
 
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy
@@ -40,12 +41,12 @@ START_STEPS = ("20p", "5p")
 START_LOAD_TOLERANCE = 0.02
 
 # Each load run starts from the start-up run's slow nodes at a whole number of REF periods, so
-# that REF restarts in phase, and reads band 0 over the next two REF periods. The ring's current
-# still creeps by up to 0.25% per 10 ns at that time, so the readings belong near 206 ns at the
-# top and 246 ns at the clamp.
+# that REF restarts in phase, and reads band 0 over the next REF period. The ring's current
+# still creeps by up to 0.25% per 10 ns at that time, so the readings belong near 204 ns at the
+# top and 244 ns at the clamp.
 LOAD_FROM = {"top": 200e-9, "clamp": 240e-9}
 LOAD_SETTLE = 2e-9
-LOAD_WINDOW = 8e-9
+LOAD_STOP = 6e-9
 LOAD_STEPS = ("5p", "2p")
 SLOW_NODES = ("vref", "vpre", "vreg", "xbias.ent", "xldo.slow", "xgm.x", "xgm.g", "xgm.nf",
               "xgm.start")
@@ -54,7 +55,12 @@ SLOW_NODES = ("vref", "vpre", "vreg", "xbias.ent", "xldo.slow", "xgm.x", "xgm.g"
 # 5 ps steps, with xmu damping too. The ring decks use gear, which runs through at 5 ps.
 INTEGRATION = ".options method=gear"
 
-# supply pushing
+# The start-up run reads only slow nodes and the ring's mean current, so it takes a truncation
+# tolerance of 20 in place of 7, which saves about a third of its time at tt and ff. The load
+# runs keep 7, because the ring's frequency there moved by 0.5% at 14.
+START_INTEGRATION = ".options method=gear trtol=20"
+
+# supply pushing, and the ring's conductance on VREG from the same run
 PUSH_VCTRL = 0.35
 PUSH_TARGET = 5.75e9
 PUSH_VREG = (0.55, 0.56, 0.54)
@@ -62,6 +68,10 @@ PUSH_SEGMENT = 2e-9
 PUSH_SETTLE = 0.5e-9
 PUSH_STEP = "2p"
 BANDS = 32
+
+# After each step of VREG the ring's current settles with a time constant of about 0.4 ns, much
+# slower than its frequency, so the current is read over the last 0.8 ns of each segment only.
+PUSH_CURRENT_WINDOW = 0.8e-9
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15}
@@ -197,6 +207,32 @@ def pushing_pct_per_volt(f_centre, f_high, f_low, v_high, v_low):
     if v_high <= v_low:
         raise MeasurementError("the high supply must lie above the low one")
     return float((f_high - f_low) / (v_high - v_low) / f_centre * 100)
+
+
+def cycle_mean(t, value, ring, start, stop):
+    """Mean of value over the whole ring cycles between start and stop, so that the ring's own
+    ripple does not bias it."""
+    edges = measure.edge_times(t, ring, 0.0)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 2:
+        raise MeasurementError(f"no whole ring cycle from {start:g} to {stop:g} s")
+    return measure.window_mean(t, value, inside[0], inside[-1])
+
+
+def conductance(current_high, current_low, vreg_high, vreg_low):
+    """Small-signal conductance in siemens of a load drawing each current at each supply.
+
+    A current that does not move with the supply gives zero, an ideal sink, and one that falls as
+    the supply rises gives a negative conductance, which the decks take as it is.
+    """
+    values = [current_high, current_low, vreg_high, vreg_low]
+    if not all(value is not None and numpy.isfinite(value) for value in values):
+        raise MeasurementError("the conductance needs a finite current at each of two supplies")
+    if not 0 < vreg_low < vreg_high:
+        raise MeasurementError("the supplies must be positive and the high one above the low one")
+    if current_high <= 0 or current_low <= 0:
+        raise MeasurementError("the load must draw current from the supply at both levels")
+    return float((current_high - current_low) / (vreg_high - vreg_low))
 
 
 def nearest_band(frequency_of, target, bands=BANDS):
@@ -395,7 +431,7 @@ vmring vreg vregring 0
 {ring_lines(netlist, vctrl, band=START_BAND, buffers=False)}
 {kick_source(KICKS)}
 {spicerun.OPTIONS}
-{INTEGRATION}
+{START_INTEGRATION}
 .tran {step} {START_RUN:g} 0 {step}
 .control
 run
@@ -421,7 +457,6 @@ def slow_state(t, columns, at):
 
 def load_deck(header, netlist, label, state, step):
     vctrl = "{vdd}" if label == "clamp" else VCTRL_TOP
-    stop = LOAD_SETTLE + LOAD_WINDOW
     where = "at the vco_gm clamp" if label == "clamp" else "at the top of the window"
     return f"""* Oranis-Ring ring load on the regulator, VCTRL {where}
 {header}
@@ -434,7 +469,7 @@ vmring vreg vregring 0
 {state}
 {spicerun.OPTIONS}
 {INTEGRATION}
-.tran {step} {stop:g} 0 {step}
+.tran {step} {LOAD_STOP:g} 0 {step}
 .control
 run
 wrdata load.dat v(vreg) i(vmring) v(outp)-v(outn)
@@ -443,15 +478,43 @@ wrdata load.dat v(vreg) i(vmring) v(outp)-v(outn)
 """
 
 
-def regulation_deck(header, netlist, load_max):
-    # The sweep ends half a step past the load, since a sweep ending on it lost its last point to
-    # rounding at some loads.
+# A running ring has no small-signal operating point, so the regulator decks load VREG with the
+# ring's equivalent: the current it draws at its operating point, its conductance from the
+# pushing run and the capacitors that it and vco_gm put on VREG.
+RingLoad = namedtuple("RingLoad", "current vreg conductance capacitance")
+
+
+def largest_load(loads, conductance, capacitance):
+    """The ring's equivalent at the largest of its (current, VREG) loads."""
+    current, vreg = max(loads, key=lambda load: load[0])
+    if not current > 0 or not numpy.isfinite(vreg):
+        raise MeasurementError("the ring draws no current from VREG")
+    return RingLoad(current, vreg, conductance, capacitance)
+
+
+def ring_equivalent(ring, share):
+    """The ring's equivalent on VREG at a share of its load, set by the source vload.
+
+    The share scales the current and the conductance together, so that no load leaves only the
+    capacitors and a DC sweep of vload runs from no load to the ring's own line.
+    """
+    return "\n".join([
+        "* the ring's equivalent on VREG",
+        f"vload share 0 {share:g}",
+        f"bring vreg 0 i = v(share) * ({ring.current:.6g} + {ring.conductance:.6g} * "
+        f"(v(vreg) - {ring.vreg:.6g}))",
+        f"cring vreg 0 {ring.capacitance:.6g}"])
+
+
+def regulation_deck(header, netlist, ring):
+    # The sweep ends half a step past the full load, since a sweep ending on it lost its last
+    # point to rounding at some loads.
     return f"""* Oranis-Ring regulator output from no load to the ring's load
 {header}
 {netlist}
 {bias_lines("{vdd}")}
 xldo vdd 0 en vref vreg ldo
-iload vreg 0 0
+{ring_equivalent(ring, 0)}
 {spicerun.OPTIONS}
 .control
 op
@@ -460,22 +523,20 @@ let vpre_v = v(vpre)
 let iref_a = i(vmeas)
 let pdd_w = -i(vdd)*v(vdd)
 print vref_v vpre_v iref_a pdd_w
-dc iload 0 {load_max * 17 / 16:.6g} {load_max / 8:.6g}
+dc vload 0 {17 / 16:g} {1 / 8:g}
 wrdata regulation.dat v(vreg)
 .endc
 .end
 """
 
 
-# The AC decks replace the running ring by its measured average current: a running ring has no
-# small-signal operating point.
-def psrr_deck(header, netlist, load):
-    return f"""* Oranis-Ring regulator supply rejection and output impedance, {load * 1e3:.3g} mA
+def psrr_deck(header, netlist, ring, share):
+    return f"""* Oranis-Ring regulator rejection and output impedance, {share:g} of the ring's load
 {header}
 {netlist}
 {bias_lines("{vdd}", ac_on_vdd=True)}
 xldo vdd 0 en vref vreg ldo
-iload vreg 0 {load:.6g}
+{ring_equivalent(ring, share)}
 iprobe 0 vreg dc 0 ac 0
 {spicerun.OPTIONS}
 .ac dec 20 {PSRR_BAND[0] / 10:g} {PSRR_BAND[1] * 10:g}
@@ -509,9 +570,9 @@ def open_loop(netlist):
     return opened
 
 
-def loop_deck(header, netlist, load):
+def loop_deck(header, netlist, ring, share):
     # The resistor closes the loop at DC and the capacitor carries the test signal above 1 kHz.
-    return f"""* Oranis-Ring regulator loop gain, {load * 1e3:.3g} mA
+    return f"""* Oranis-Ring regulator loop gain, {share:g} of the ring's load
 {header}
 {netlist}
 {open_loop(netlist)}
@@ -520,7 +581,7 @@ xldo vdd 0 en vref vreg fb fbx ldo_open
 rclose fb fbx 1e9
 cinj fbx inj 1
 vinj inj 0 dc 0 ac 1
-iload vreg 0 {load:.6g}
+{ring_equivalent(ring, share)}
 {spicerun.OPTIONS}
 .ac dec 20 1e3 1e10
 .control
@@ -538,7 +599,8 @@ wrdata loop.dat loopmag loopph
 
 
 def push_deck(header, netlist, band, floor_ic, levels=PUSH_VREG):
-    # VREG comes from a source here: this run measures the ring's own sensitivity to its supply.
+    # VREG comes from a source here: this run measures the ring's own sensitivity to its supply,
+    # in frequency and in current.
     points = []
     for index, level in enumerate(levels):
         begin = index * PUSH_SEGMENT
@@ -557,7 +619,8 @@ vvreg vreg 0 pwl({' '.join(points)})
 .tran {PUSH_STEP} {stop:g} 0 {PUSH_STEP}
 .control
 run
-wrdata push.dat v(outp)-v(outn)
+let iring = -i(vvreg)
+wrdata push.dat v(outp)-v(outn) iring
 .endc
 .end
 """
@@ -602,9 +665,9 @@ def run_start(header, netlist, workdir):
              for name, signal in (("vref", vref), ("vpre", vpre), ("vreg", vreg), ("iref", iref))}
 
     # the ring's load over the top load run's window, where it must be running
-    begin = LOAD_FROM["top"] + LOAD_SETTLE
-    ring_frequency(t, ring, begin, begin + LOAD_WINDOW)
-    load = measure.window_mean(t, iring, begin, begin + LOAD_WINDOW)
+    begin, stop = LOAD_FROM["top"] + LOAD_SETTLE, LOAD_FROM["top"] + LOAD_STOP
+    ring_frequency(t, ring, begin, stop)
+    load = measure.window_mean(t, iring, begin, stop)
     return max(times.values()) * 1e9, times, (t, slow), load
 
 
@@ -616,7 +679,7 @@ def run_load(header, netlist, workdir, label, record):
     run_with_retry(lambda step: load_deck(header, netlist, label, state, step), LOAD_STEPS, run,
                    "load")
     t, vreg, iring, ring = spicerun.read_table(run / "load.dat", 3)
-    begin, stop = LOAD_SETTLE, LOAD_SETTLE + LOAD_WINDOW
+    begin, stop = LOAD_SETTLE, LOAD_STOP
     return (measure.window_mean(t, iring, begin, stop), measure.window_mean(t, vreg, begin, stop),
             ring_frequency(t, ring, begin, stop))
 
@@ -630,15 +693,14 @@ def check_start_load(start, top):
                                f"{top * 1e3:.4g} mA")
 
 
-def run_regulation(header, netlist, workdir, load_max):
-    log = spicerun.run(regulation_deck(header, netlist, load_max), workdir, name="regulation",
+def run_regulation(header, netlist, workdir, ring):
+    log = spicerun.run(regulation_deck(header, netlist, ring), workdir, name="regulation",
                        allowed=GMIN_WARNING)
     values = spicerun.results(log, ["vref_v", "vpre_v", "iref_a", "pdd_w"])
-    load, vreg = spicerun.read_table(Path(workdir) / "regulation.dat", 1)
+    share, vreg = spicerun.read_table(Path(workdir) / "regulation.dat", 1)
     vreg = _record(vreg, "VREG", 2)
-    if not abs(load[-1] - load_max) <= 1e-4 * load_max:
-        raise MeasurementError(f"regulation sweep ends at {load[-1]:.4g} A, not at the ring's "
-                               f"{load_max:.4g} A")
+    if not abs(share[-1] - 1) <= 1e-4:
+        raise MeasurementError(f"regulation sweep ends at {share[-1]:.4g} of the ring's load")
     for value in vreg:
         check_vreg("regulation", value)
     if not 0.25 < values["vref_v"] < 0.5 or not 0.25 < values["vpre_v"] < 0.5:
@@ -646,9 +708,10 @@ def run_regulation(header, netlist, workdir, load_max):
     return values, vreg
 
 
-def run_psrr(header, netlist, workdir, load):
-    name = f"psrr{load * 1e6:.0f}ua"
-    log = spicerun.run(psrr_deck(header, netlist, load), workdir, name=name, allowed=GMIN_WARNING)
+def run_psrr(header, netlist, workdir, ring, label, share):
+    name = f"psrr_{label}"
+    log = spicerun.run(psrr_deck(header, netlist, ring, share), workdir, name=name,
+                       allowed=GMIN_WARNING)
     check_vreg(name, spicerun.results(log, ["vreg_v"])["vreg_v"])
     freq, gain = spicerun.read_table(Path(workdir) / "psrr.dat", 1)
     zfreq, impedance = spicerun.read_table(Path(workdir) / "impedance.dat", 1)
@@ -656,30 +719,39 @@ def run_psrr(header, netlist, workdir, load):
             largest_in_band(zfreq, impedance))
 
 
-def run_loop(header, netlist, workdir, load):
-    name = f"loop{load * 1e6:.0f}ua"
-    log = spicerun.run(loop_deck(header, netlist, load), workdir, name=name, allowed=GMIN_WARNING)
+def run_loop(header, netlist, workdir, ring, label, share):
+    name = f"loop_{label}"
+    log = spicerun.run(loop_deck(header, netlist, ring, share), workdir, name=name,
+                       allowed=GMIN_WARNING)
     check_vreg(name, spicerun.results(log, ["vreg_v"])["vreg_v"])
     freq, magnitude, phase = spicerun.read_table(Path(workdir) / "loop.dat", 2)
     return phase_margin(freq, magnitude, phase)
 
 
 def run_push(header, netlist, workdir, band, floor_ic, levels=PUSH_VREG):
-    """Ring frequency at each supply level in turn, at one band."""
+    """Ring frequency and the current it draws from VREG at each supply level in turn, at one
+    band."""
     run = Path(workdir) / f"push{band}"
     run_with_retry(lambda step: push_deck(header, netlist, band, floor_ic, levels).replace(
         f".tran {PUSH_STEP} ", f".tran {step} ").replace(f" 0 {PUSH_STEP}\n", f" 0 {step}\n"),
         (PUSH_STEP, "1p"), run, "push")
-    t, ring = spicerun.read_table(run / "push.dat", 1)
-    return [ring_frequency(t, ring, index * PUSH_SEGMENT + PUSH_SETTLE,
-                           (index + 1) * PUSH_SEGMENT, cycles=2)
-            for index in range(len(levels))]
+    t, ring, current = spicerun.read_table(run / "push.dat", 2)
+    frequencies, currents = [], []
+    for index in range(len(levels)):
+        stop = (index + 1) * PUSH_SEGMENT
+        frequencies.append(ring_frequency(t, ring, stop - PUSH_SEGMENT + PUSH_SETTLE, stop,
+                                          cycles=2))
+        currents.append(cycle_mean(t, current, ring, stop - PUSH_CURRENT_WINDOW, stop))
+    return frequencies, currents
 
 
 def run_pushing(header, netlist, workdir, band, floor_ic):
-    """Ring frequency at the centre supply and its pushing in %/V, at one band."""
-    centre, high, low = run_push(header, netlist, workdir, band, floor_ic)
-    return centre, pushing_pct_per_volt(centre, high, low, PUSH_VREG[1], PUSH_VREG[2])
+    """Ring frequency at the centre supply, its pushing in %/V and the ring's conductance on VREG,
+    at one band."""
+    (centre, high, low), (_, current_high, current_low) = run_push(header, netlist, workdir,
+                                                                   band, floor_ic)
+    return (centre, pushing_pct_per_volt(centre, high, low, PUSH_VREG[1], PUSH_VREG[2]),
+            conductance(current_high, current_low, PUSH_VREG[1], PUSH_VREG[2]))
 
 
 def pushing(header, netlist, workdir):
@@ -690,7 +762,7 @@ def pushing(header, netlist, workdir):
     def frequency_of(band):
         if band == 0:
             return band0[0]
-        return run_push(header, netlist, workdir, band, floor_ic, PUSH_VREG[:1])[0]
+        return run_push(header, netlist, workdir, band, floor_ic, PUSH_VREG[:1])[0][0]
 
     band0 = run_pushing(header, netlist, workdir, 0, floor_ic)
     band, _ = nearest_band(frequency_of, PUSH_TARGET)
@@ -698,19 +770,38 @@ def pushing(header, netlist, workdir):
     return band0, band, found
 
 
+def stage(text):
+    print(f"supply: {text} (cpu {spicerun.cpu_seconds(own=True):.0f} s)", file=sys.stderr,
+          flush=True)
+
+
 def figures(header, netlist, workdir):
     found = {}
+    stage("start-up under the ring")
     found["start_ns"], times, record, start_a = run_start(header, netlist, workdir)
     for name, seconds in times.items():
         found[f"start_{name}_ns"] = seconds * 1e9
+    stage("ring load at the top of the window and at the clamp")
     top_a, top_v, top_hz = run_load(header, netlist, workdir, "top", record)
     clamp_a, clamp_v, clamp_hz = run_load(header, netlist, workdir, "clamp", record)
     check_start_load(start_a, top_a)
-    load_max = max(top_a, clamp_a)
-    if not load_max > 0:
-        raise MeasurementError("the ring draws no current from VREG")
 
-    values, vreg = run_regulation(header, netlist, workdir, load_max)
+    stage("pushing and the ring's conductance")
+    (f_band0, push_band0, g_ring), band, (f_band, push_band, _) = pushing(header, netlist,
+                                                                          workdir)
+
+    # vreg_cap and the ring's capacitance are sums of the netlist's capacitors at the corner's
+    # cvar, not measurements. The devices' own capacitance on VREG is not counted.
+    params = header_params(header)
+    on_vreg = {cell: capacitance_on(netlist, cell, "VREG", params)
+               for cell in ("ldo", "ring", "vco_gm")}
+    ring_cap = on_vreg["ring"] + on_vreg["vco_gm"]
+
+    # the ring's equivalent at its largest load, with band 0's conductance at the pushing VCTRL
+    ring = largest_load([(top_a, top_v), (clamp_a, clamp_v)], g_ring, ring_cap)
+
+    stage("regulation, rejection and loop gain with the ring's equivalent")
+    values, vreg = run_regulation(header, netlist, workdir, ring)
     every = numpy.concatenate([vreg, [top_v, clamp_v]])
     found["vreg_err_pct"] = float(numpy.abs(every - VREG_DESIGN).max() / VREG_DESIGN * 100)
     found["vreg_noload_v"] = vreg[0]
@@ -726,8 +817,8 @@ def figures(header, netlist, workdir):
     found["supply_noload_mw"] = values["pdd_w"] * 1e3
 
     rejection = {}
-    for label, load in (("noload", 0.0), ("ring", load_max)):
-        rejection[label], z10, zmax = run_psrr(header, netlist, workdir, load)
+    for label, share in (("noload", 0), ("ring", 1)):
+        rejection[label], z10, zmax = run_psrr(header, netlist, workdir, ring, label, share)
         found[f"psrr_{label}_db"] = rejection[label]
         if label == "ring":
             found["vreg_z10_ohm"] = z10
@@ -735,17 +826,15 @@ def figures(header, netlist, workdir):
     found["psrr_db"] = min(rejection.values())
 
     margins = {}
-    for label, load in (("noload", 0.0), ("half", load_max / 2), ("ring", load_max)):
-        margins[label] = run_loop(header, netlist, workdir, load)
+    for label, share in (("noload", 0), ("half", 0.5), ("ring", 1)):
+        margins[label] = run_loop(header, netlist, workdir, ring, label, share)
         found[f"pm_{label}_deg"] = margins[label]
     found["pm_deg"] = min(margins.values())
 
-    params = header_params(header)
-    bench = spice_value("{cw}", params)
-    cap = sum(capacitance_on(netlist, cell, "VREG", params) for cell in ("ldo", "ring", "vco_gm"))
-    found["vreg_cap_pf"] = (cap + bench) * 1e12
+    found["vreg_cap_pf"] = (sum(on_vreg.values()) + spice_value("{cw}", params)) * 1e12
+    found["ring_cap_pf"] = ring_cap * 1e12
+    found["ring_g_ms"] = g_ring * 1e3
 
-    (f_band0, push_band0), band, (f_band, push_band) = pushing(header, netlist, workdir)
     found["f_band0_ghz"] = f_band0 / 1e9
     found["pushing_band0_pct_per_v"] = push_band0
     found["band_5g75"] = band

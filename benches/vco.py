@@ -8,10 +8,9 @@ import numpy
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import measure, spicerun  # noqa: E402
+from benches import divider, measure, spicerun  # noqa: E402
 from benches.measure import MeasurementError  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 BANDS = 32
 F_REF = 250e6
 F_LOW = 4.0e9
@@ -21,9 +20,7 @@ VCTRL_HIGH = 0.50
 PRESET = 0.35
 KVCO_STEP = 0.05
 VREG = 0.55
-LDO_VREF = 0.37  # the ldo's divider makes VREG = 1.49 VREF
 VREG_TOLERANCE = 0.05  # the ldo_error row's; at ss, 125 C VREF and so VREG sit 3% low
-IREF = 10e-6
 SOURCE_OHM = 100
 VREG_OHM = 2
 VREG_CAP = 10e-12
@@ -43,13 +40,24 @@ F_BAND0_GUESS = 4e9
 TMAX_FREQUENCY = 8e9
 
 
+# what each block does for the oscillator on chip, for the error when a netlist lacks it
+ROLES = {"bias": "feeds IREF and VREF",
+         "ldo": "supplies VREG",
+         "vco_gm": "sets the ring's tail current",
+         "ring": "is the oscillator under test",
+         "cml2cmos": "buffers the ring to CLKOUT and the divider",
+         "prescaler": "loads the divider's buffer",
+         "refbuf": "buffers REF for the floor's switched capacitor"}
+CELLS = list(ROLES)
+WARM_CELLS = ["bias", "ldo", "vco_gm", "refbuf"]
+
+
+class MissingBlockError(spicerun.SimulationError):
+    pass
+
+
 def ring_cells():
-    cells = ["bias", "vco_gm", "ring", "cml2cmos", "refbuf"]
-    if (ROOT / "analog" / "ldo.sp").exists():
-        cells.append("ldo")
-    if (ROOT / "analog" / "prescaler.sp").exists():
-        cells.append("prescaler")
-    return cells
+    return list(CELLS)
 
 
 def vdd_of(header):
@@ -64,79 +72,76 @@ def has_cell(netlist, cell):
     return f".subckt {cell} " in netlist.lower()
 
 
+def require(netlist, cells=CELLS):
+    """Raises on the first named block that the netlist lacks, saying what it does on chip."""
+    for cell in cells:
+        if not has_cell(netlist, cell):
+            raise MissingBlockError(f"the netlist has no {cell}, which {ROLES[cell]} on chip")
+
+
 def bias_lines(netlist, enable="{vdd}"):
-    """IREF and VREF from the bias block when its subcircuit is there, else bench sources.
+    """IREF and VREF from the bias block, which shares its enable with the ldo.
 
     The other three reference outputs go into diodes like the blocks that take them on chip.
     """
-    if has_cell(netlist, "bias"):
-        return ["* bias and its enable, shared with the ldo",
-                f"ven ensrc 0 {enable}",
-                f"ren ensrc en {SOURCE_OHM}",
-                "xbias vdd 0 en iref iref1 iref2 iref3 vref vpre bias",
-                "nrx1 iref1 iref1 0 0 nmos_lvt nfin=2 l=20n",
-                "nrx2 iref2 iref2 0 0 nmos_lvt nfin=2 l=20n",
-                "nrx3 iref3 iref3 0 0 nmos_lvt nfin=2 l=20n",
-                "cvpre vpre 0 1f",
-                "cw_vref vref 0 {cw}",
-                "cw_vpre vpre 0 {cw}",
-                "cw_en en 0 {cw}"]
-    return ["* bench reference current and regulator reference",
-            f"iiref vdd iref {IREF:.6g}",
-            "riref vdd iref 10meg",
-            f"vvref vrefsrc 0 {LDO_VREF}",
-            "rvref vrefsrc vref 10k",
+    require(netlist, ["bias"])
+    return ["* bias and its enable, shared with the ldo",
             f"ven ensrc 0 {enable}",
             f"ren ensrc en {SOURCE_OHM}",
+            "xbias vdd 0 en iref iref1 iref2 iref3 vref vpre bias",
+            "nrx1 iref1 iref1 0 0 nmos_lvt nfin=2 l=20n",
+            "nrx2 iref2 iref2 0 0 nmos_lvt nfin=2 l=20n",
+            "nrx3 iref3 iref3 0 0 nmos_lvt nfin=2 l=20n",
+            "cvpre vpre 0 1f",
             "cw_vref vref 0 {cw}",
+            "cw_vpre vpre 0 {cw}",
             "cw_en en 0 {cw}"]
 
 
-def supply_lines(netlist):
-    """VREG from the ldo when its subcircuit is there, else a source behind a resistor."""
-    if has_cell(netlist, "ldo"):
-        return ["* ring supply",
-                "xldo vdd 0 en vref vreg ldo"]
-    return ["* ring supply, a source in place of the ldo",
-            f"vvreg vregsrc 0 {VREG}",
-            f"rvreg vregsrc vreg {VREG_OHM}",
-            f"cvreg vreg 0 {VREG_CAP:.6g}"]
+def supply_lines(netlist, source=None):
+    """VREG from the ldo, or from a source at the given voltage behind a resistor.
+
+    The source is only for runs that measure the ring's own response to its supply.
+    """
+    if source is not None:
+        return ["* ring supply from a source, for the ring's own pushing",
+                f"vvreg vregsrc 0 {source:.6g}",
+                f"rvreg vregsrc vreg {VREG_OHM}",
+                f"cvreg vreg 0 {VREG_CAP:.6g}"]
+    require(netlist, ["ldo"])
+    return ["* ring supply",
+            "xldo vdd 0 en vref vreg ldo"]
 
 
 def reference_lines(netlist):
-    """REF for the floor's switched capacitor, through refbuf when it is there."""
-    period = 1 / F_REF
-    waveform = spicerun.reference_pulse(REF_DELAY, period)
-    if has_cell(netlist, "refbuf"):
-        return ["* REF from the pad through its buffer",
-                *spicerun.reference_pad("refsrc", "refin", waveform),
-                "xrefbuf vdd 0 refin ref refbuf",
-                "cw_refin refin 0 {cw}",
-                "cw_ref ref 0 {cw}"]
-    return ["* REF from the pad",
-            *spicerun.reference_pad("refsrc", "ref", waveform),
+    """REF for the floor's switched capacitor, from the pad through refbuf."""
+    require(netlist, ["refbuf"])
+    waveform = spicerun.reference_pulse(REF_DELAY, 1 / F_REF)
+    return ["* REF from the pad through its buffer",
+            *spicerun.reference_pad("refsrc", "refin", waveform),
+            "xrefbuf vdd 0 refin ref refbuf",
+            "cw_refin refin 0 {cw}",
             "cw_ref ref 0 {cw}"]
 
 
-def divider_load_lines(netlist):
-    """The prescaler on the second buffer, or an inverter with its input capacitance."""
-    if has_cell(netlist, "prescaler"):
-        return ["* The prescaler's supply rises after the operating point, as in the divider",
-                "* bench, because its dynamic nodes have no defined DC state.",
-                "vpre vddpre 0 pwl(0 0 100p {vdd})",
-                "xpre vddpre 0 ckdiv mc cnten psout cntclk prescaler",
-                "vmc mcsrc 0 0",
-                f"rmc mcsrc mc {SOURCE_OHM}",
-                "vcnten cntensrc 0 pwl(0 0 100p {vdd})",
-                f"rcnten cntensrc cnten {SOURCE_OHM}",
-                "cpsout psout 0 1f",
-                "ccntclk cntclk 0 1f",
-                "cw_mc mc 0 {cw}",
-                "cw_cnten cnten 0 {cw}"]
-    return ["* stand-in for the prescaler's clock input",
-            "nlp ckload ckdiv vdd vdd pmos_lvt nfin=6 l=20n",
-            "nln ckload ckdiv 0 0 nmos_lvt nfin=6 l=20n",
-            "cckload ckload 0 1f"]
+def divider_load_lines(netlist, ramp="pwl(0 0 100p {vdd})"):
+    """The prescaler on the second buffer, its supply and CNTEN rising on ramp."""
+    require(netlist, ["prescaler"])
+    unpowered = [*spicerun.internal_nodes(netlist, "prescaler", "xpre"), "psout", "cntclk"]
+    return ["* The prescaler's supply rises after the operating point, as in the divider",
+            "* bench, because its dynamic nodes have no defined DC state. Its nodes start at",
+            "* 0 V with the supply, since at -40 C the operating point fails on them otherwise.",
+            ".ic " + " ".join(f"v({node})=0" for node in unpowered),
+            f"vpre vddpre 0 {ramp}",
+            "xpre vddpre 0 ckdiv mc cnten psout cntclk prescaler",
+            "vmc mcsrc 0 0",
+            f"rmc mcsrc mc {SOURCE_OHM}",
+            f"vcnten cntensrc 0 {ramp}",
+            f"rcnten cntensrc cnten {SOURCE_OHM}",
+            "cpsout psout 0 1f",
+            "ccntclk cntclk 0 1f",
+            "cw_mc mc 0 {cw}",
+            "cw_cnten cnten 0 {cw}"]
 
 
 def pwl(points, lengths):
@@ -156,16 +161,18 @@ def bits_of(band):
     return [(band >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
-def deck(header, netlist, band, vctrl_points, lengths, tmax, record, divider=False, start=()):
+def deck(header, netlist, band, vctrl_points, lengths, tmax, record, start=(), vreg_source=None):
     """VCTRL steps through its points, one segment each, at one band.
 
-    start holds .ic lines that put the floor's servo where a warm-up run left it.
+    start holds .ic lines that put the floor's servo where a warm-up run left it. With
+    vreg_source VREG comes from a source at that voltage instead of the ldo.
     """
+    require(netlist, ["vco_gm", "ring", "cml2cmos"])
     stop = sum(lengths)
     lines = ["* oscillator bench", header, netlist,
              "vvdd vdd 0 {vdd}",
              *bias_lines(netlist),
-             *supply_lines(netlist),
+             *supply_lines(netlist, vreg_source),
              *reference_lines(netlist),
              "",
              "* control voltage and band",
@@ -186,7 +193,7 @@ def deck(header, netlist, band, vctrl_points, lengths, tmax, record, divider=Fal
               "xbufout vddout 0 outp outn clkout cml2cmos",
               "xbufdiv vdddiv 0 outp outn ckdiv cml2cmos",
               f"cclkout clkout 0 {CLKOUT_LOAD:.6g}",
-              *divider_load_lines(netlist if divider else ""),
+              *divider_load_lines(netlist),
               "",
               "* wires between blocks",
               "cw_vctrl vctrl 0 {cw}",
@@ -358,6 +365,7 @@ def warm_deck(header, netlist, step=WARM_STEPS[0]):
     VDD and EN ramp together from zero, where the operating point is trivial. With VDD up and EN
     low the operating point often fails to converge at -40 C.
     """
+    require(netlist, WARM_CELLS)
     enable = "pwl(0 0 1n {vdd})"
     lines = ["* floor warm-up", header, netlist,
              f"vvdd vdd 0 {enable}",
@@ -448,6 +456,7 @@ def band_curves(corner_header, netlist, workdir, bands, vctrl_points, guess=None
     points = list(vctrl_points)
     if not bands or not points:
         raise ValueError("bands and vctrl_points must not be empty")
+    require(netlist)
     curves = {}
     for band in bands:
         if guess and band in guess:
@@ -536,18 +545,14 @@ POWER_SOURCES = {"ring": "vmring", "vco_gm": "vmgm", "vco_gm_vdd": "vmgmvdd",
 
 
 def duty_run(corner_header, netlist, workdir, band, vctrl, f_expected, name):
-    """CLKOUT duty error, frequency, each block's power in mW and VREG at one band and VCTRL.
-
-    The prescaler loads the second buffer.
-    """
+    """CLKOUT duty error, frequency, each block's power in mW and VREG at one band and VCTRL."""
     lengths, tmax = timing(0.9 * f_expected, 1.1 * f_expected, 1)
     lengths[0] += 6 / f_expected
     run = Path(workdir) / name
     record = ["v(clkout)", "v(outp)-v(outn)", "v(vreg)", "v(vdd)"]
     record += [f"i({source})" for source in POWER_SOURCES.values()]
     start = [floor_start(corner_header, netlist, workdir)]
-    simulate(deck(corner_header, netlist, band, [vctrl], lengths, tmax, record, divider=True,
-                  start=start),
+    simulate(deck(corner_header, netlist, band, [vctrl], lengths, tmax, record, start=start),
              run, name, tmax)
     columns = spicerun.read_table(run / f"band{band}.dat", len(record))
     t, clkout = columns[0], columns[1]
@@ -575,15 +580,6 @@ def average(t, values):
     if not numpy.all(numpy.isfinite(values)):
         raise MeasurementError("record not finite")
     return float(numpy.sum(0.5 * (values[1:] + values[:-1]) * numpy.diff(t)) / (t[-1] - t[0]))
-
-
-def divider_limit_ghz(header, workdir):
-    """The divider bench's highest working input, or None while that bench is missing."""
-    try:
-        from benches import divider
-    except ImportError:
-        return None
-    return divider.max_input_ghz(header, spicerun.cell_netlist(divider.CELLS), workdir)
 
 
 def figures(header, netlist, workdir):
@@ -671,10 +667,10 @@ def figures(header, netlist, workdir):
         worst = max(worst, error)
     found["duty_err_pct"] = worst
 
-    limit = divider_limit_ghz(header, workdir / "divider")
-    if limit is not None:
-        found["div_max_input_ghz"] = limit
-        found["div_headroom_pct"] = (limit / found["f_vctrl_vdd_ghz"] - 1) * 100
+    limit = divider.max_input_ghz(header, spicerun.cell_netlist(divider.CELLS),
+                                  workdir / "divider")
+    found["div_max_input_ghz"] = limit
+    found["div_headroom_pct"] = (limit / found["f_vctrl_vdd_ghz"] - 1) * 100
     return found
 
 
@@ -701,6 +697,7 @@ def with_mismatch(netlist, seed):
 
 def startup_deck(header, netlist, stop, band=16):
     """Cold start: VDD and the enables rise together at 0, REF runs, and the ring gets no kick."""
+    require(netlist)
     enable = "pwl(0 0 1n {vdd})"
     lines = ["* oscillator cold start", header, netlist,
              f"vvdd vdd 0 {enable}",
@@ -718,7 +715,7 @@ def startup_deck(header, netlist, stop, band=16):
               "xbufout vdd 0 outp outn clkout cml2cmos",
               "xbufdiv vdd 0 outp outn ckdiv cml2cmos",
               f"cclkout clkout 0 {CLKOUT_LOAD:.6g}",
-              *divider_load_lines(""),
+              *divider_load_lines(netlist, enable),
               "cw_itail itail 0 {cw*wring}",
               ".options method=trap",
               f".tran {TMAX:.4g} {stop:.6g} 0 {TMAX:.4g}",
@@ -764,10 +761,7 @@ def main(argv=None):
     def run():
         if args.startup:
             return startup_figures(header, netlist, workdir)
-        found = figures(header, netlist, workdir)
-        if "div_headroom_pct" not in found:
-            print("div_headroom_pct not printed: benches/divider.py is missing", file=sys.stderr)
-        return found
+        return figures(header, netlist, workdir)
 
     return spicerun.report("vco", run)
 

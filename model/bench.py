@@ -5,7 +5,6 @@ Every figure here comes from the behavioural model fitted at the corner, not fro
 """
 
 import argparse
-import os
 import resource
 import subprocess
 import sys
@@ -79,9 +78,9 @@ class ModelBenchError(spicerun.SimulationError):
 
 # ---------------------------------------------------------------- logic
 
-def compile_logic(workdir, source=None):
+def compile_logic(workdir, source=LOGIC):
     """Icarus image of the control logic for d_cosim; a timescale is supplied ahead of it."""
-    source = Path(source or os.environ.get("PLL_CTRL_SOURCE", LOGIC))
+    source = Path(source)
     if not source.exists():
         raise ModelBenchError(f"{source} is missing: the cold start needs the control logic")
     workdir = Path(workdir)
@@ -94,7 +93,7 @@ def compile_logic(workdir, source=None):
     if done.returncode != 0 or not image.exists():
         raise ModelBenchError("iverilog failed on the control logic:\n" + done.stdout
                               + done.stderr)
-    return image, source
+    return image
 
 
 # ---------------------------------------------------------------- cold-start deck
@@ -567,8 +566,7 @@ def model_figures(header, netlist, workdir, corner, params=None):
     corner_fit.stage(f"{corner}: step check")
     figures["step_check_gap_pct"] = step_check(workdir / "step", params, corner)
 
-    image, source = compile_logic(workdir / "logic")
-    figures["logic_is_stand_in"] = int(source.resolve() != LOGIC.resolve())
+    image = compile_logic(workdir / "logic")
     worst, low, high, locked = 0.0, None, None, 1
     starts = {}
     for n in COLD_RATIOS:

@@ -119,7 +119,7 @@ def band_curves(header, netlist, workdir):
     An inner anchor whose run fails is replaced by the nearest band on either side that runs,
     and the replacements are counted. The end bands have no replacement.
     """
-    cells = subset(netlist, present(netlist, vco_bench.ring_cells()))
+    cells = subset(netlist, vco_bench.ring_cells())
     coefficients, measured, replaced = {}, {}, 0
     for index, anchor in enumerate(ANCHORS):
         inner = 0 < index < len(ANCHORS) - 1
@@ -259,7 +259,7 @@ def pushing(header, netlist, workdir, coefficients):
     The ring is fed from a source behind a small resistor here instead of the ldo, since only
     the ring's own response to its supply is wanted.
     """
-    cells = subset(netlist, present(netlist, ["bias", "vco_gm", "ring", "cml2cmos", "refbuf"]))
+    cells = subset(netlist, ["bias", "vco_gm", "ring", "cml2cmos", "prescaler", "refbuf"])
     band = min(coefficients,
                key=lambda b: abs(fit.curve_value(coefficients[b], 0.35) - PUSH_TARGET))
     lengths, tmax = vco_bench.timing(3e9, 3e9, len(PUSH_POINTS), 7e9)
@@ -268,15 +268,12 @@ def pushing(header, netlist, workdir, coefficients):
     if hasattr(vco_bench, "floor_start"):
         # The floor's fast start needs VREG to rise after the bias, which a source at 0.55 V
         # never does, so the floor starts where the ldo-fed warm-up left it.
-        fed = subset(netlist, present(netlist, vco_bench.ring_cells()))
+        fed = subset(netlist, vco_bench.ring_cells())
         options["start"] = [vco_bench.floor_start(header, fed, Path(workdir) / "warm")]
     found = {}
     for label, vreg in (("low", vco_bench.VREG), ("high", vco_bench.VREG + PUSH_STEP)):
-        text = vco_bench.deck(header, cells, band, PUSH_POINTS, lengths, tmax, record, **options)
-        source = f"vvreg vregsrc 0 {vco_bench.VREG}"
-        if source not in text:
-            raise CornerFitError("pushing: the ring supply source was not found in the deck")
-        text = text.replace(source, f"vvreg vregsrc 0 {vreg}")
+        text = vco_bench.deck(header, cells, band, PUSH_POINTS, lengths, tmax, record,
+                              vreg_source=vreg, **options)
         run = Path(workdir) / f"push_{label}"
         vco_bench.simulate(text, run, f"push_{label}", tmax)
         t, swing, current = spicerun.read_table(run / f"band{band}.dat", 2)

@@ -175,8 +175,12 @@ def fake_band_curves(failing, guesses=None):
     return measure
 
 
-NETLIST = "".join(f".subckt {cell} A\nR1 A 0 1\n.ends {cell}\n"
-                  for cell in ("bias", "ldo", "vco_gm", "ring", "cml2cmos", "refbuf"))
+def stub(cells):
+    return "".join(f".subckt {cell} A\nR1 A 0 1\n.ends {cell}\n" for cell in cells)
+
+
+OSCILLATOR = ("bias", "ldo", "vco_gm", "ring", "cml2cmos", "prescaler", "refbuf")
+NETLIST = stub(OSCILLATOR)
 
 
 def test_a_failing_inner_band_is_replaced_by_its_neighbour(monkeypatch, tmp_path):
@@ -201,6 +205,48 @@ def test_each_band_is_sized_from_the_last_one_measured(monkeypatch, tmp_path):
     band, guess = guesses[1]
     assert band == 4
     assert guess == pytest.approx((0.85 * 0.7 * 6.05e9, 0.85 * 0.7 * 6.65e9))
+
+
+@pytest.mark.parametrize("cell", OSCILLATOR)
+def test_band_curves_without_a_block_fail_naming_it(monkeypatch, tmp_path, cell):
+    monkeypatch.setattr(corner_fit, "measure_band", fake_band_curves(set()))
+    with pytest.raises(CornerFitError, match=f"no subcircuit {cell}$"):
+        corner_fit.band_curves(HEADER, stub(c for c in OSCILLATOR if c != cell), tmp_path)
+
+
+class Captured(Exception):
+    pass
+
+
+def capture(decks):
+    def run(text, *args, **kwargs):
+        decks.append(text)
+        raise Captured
+    return run
+
+
+def test_band_run_loads_the_divider_buffer_with_the_prescaler(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(corner_fit.vco_bench, "floor_start", lambda *args, **kwargs: "* floor")
+    monkeypatch.setattr(corner_fit.spicerun, "run", capture(decks))
+    with pytest.raises(Captured):
+        corner_fit.measure_band(HEADER, NETLIST, tmp_path, 4, corner_fit.FIRST_GUESS)
+    assert "xpre vddpre 0 ckdiv mc cnten psout cntclk prescaler" in decks[0]
+    assert "xldo vdd 0 en vref vreg ldo" in decks[0]
+
+
+def test_pushing_runs_the_ring_from_a_source_with_the_prescaler(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(corner_fit.vco_bench, "floor_start", lambda *args, **kwargs: "* floor")
+    monkeypatch.setattr(corner_fit.vco_bench, "simulate", capture(decks))
+    coefficients = {0: [5e9, 1e9, 0, 0]}
+    with pytest.raises(Captured):
+        corner_fit.pushing(HEADER, NETLIST, tmp_path, coefficients)
+    assert "vvreg vregsrc 0 0.55" in decks[0] and "xldo" not in decks[0]
+    assert "xpre vddpre 0 ckdiv" in decks[0]
+    with pytest.raises(CornerFitError, match="no subcircuit prescaler"):
+        corner_fit.pushing(HEADER, stub(c for c in OSCILLATOR if c != "prescaler"), tmp_path,
+                           coefficients)
 
 
 def test_the_next_band_is_expected_from_the_period_of_the_last_two():

@@ -116,3 +116,20 @@ def test_figures_read_cold_and_hot_in_order(monkeypatch):
     assert found["drift_worst_band"] == 31
     assert found["lock_travel_band31_v"] == pytest.approx(0.2)
     assert found["lock_travel_max_v"] == pytest.approx(0.2)
+
+
+# blocks
+
+def test_cells_hold_the_prescaler_on_the_divider_buffer():
+    assert "prescaler" in drift.CELLS and "cml2cmos" in drift.CELLS
+
+
+def test_a_missing_block_fails_before_any_run(monkeypatch, tmp_path):
+    def run(*args, **kwargs):
+        raise AssertionError("simulated")
+
+    monkeypatch.setattr(drift.spicerun, "run", run)
+    netlist = "".join(f".subckt {cell} A\nR1 A 0 1\n.ends {cell}\n"
+                      for cell in drift.CELLS if cell != "prescaler")
+    with pytest.raises(drift.vco.MissingBlockError, match="no prescaler, which loads"):
+        drift.figures("* tt\n.temp 25\n", netlist, tmp_path)

@@ -104,6 +104,19 @@ def test_missing_logic_fails(tmp_path):
         bench.compile_logic(tmp_path, tmp_path / "absent.sv")
 
 
+def test_logic_is_the_product_by_default(monkeypatch, tmp_path):
+    commands = []
+
+    def run(command, **kwargs):
+        commands.append(command)
+        (tmp_path / "pll_ctrl.vvp").write_text("image")
+        return bench.subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(bench.subprocess, "run", run)
+    assert bench.compile_logic(tmp_path) == tmp_path / "pll_ctrl.vvp"
+    assert commands[0][-1] == str(bench.LOGIC)
+
+
 def module_ports(text, direction, band_bits=5):
     """Bit names of pll_ctrl's ports of one direction, in declaration order, msb first."""
     body = re.search(r"(?s)\)\s*\((.*?)\);", text.split("module pll_ctrl #", 1)[1]).group(1)

@@ -331,6 +331,37 @@ def test_reference_pins_must_sit_at_a_diode_voltage():
         pd.check_reference_pins("run", {})
 
 
+# blocks
+
+def stub(cells):
+    return "".join(f".subckt {cell} A\nR1 A 0 1\n.ends {cell}\n" for cell in cells)
+
+
+BLOCKS = stub(["pd", "pd_vi", "bias", "refbuf", "fd_cp", "lpf"])
+
+
+def test_leakage_deck_holds_the_pump_and_the_filter():
+    text = pd.leakage_deck("* header", BLOCKS, 0.2)
+    elements = {line.split()[0]: line.split() for line in text.splitlines()
+                if line and line[0] not in "*.+"}
+    assert elements["xcp"][1:] == ["vdd", "0", "0", "0", "irefcp", "vc1", "fd_cp"]
+    assert elements["xlpf"][1:] == ["vdd", "0", "vctrl", "vc1", "0", "vpre", "lpf"]
+    assert elements["xbias"][7] == "irefcp" and "nirefcp" not in elements
+    assert elements["vctrl"][3] == "0.2000" and elements["vc1"][3] == "0.2000"
+
+
+@pytest.mark.parametrize("cell", ["fd_cp", "lpf", "bias"])
+def test_leakage_without_a_block_fails_naming_it(cell, monkeypatch, tmp_path):
+    # judged from the netlist given, though the block's file is in analog/
+    def run(*args, **kwargs):
+        raise AssertionError("simulated")
+
+    monkeypatch.setattr(pd.spicerun, "run", run)
+    netlist = BLOCKS.replace(f".subckt {cell} ", f".subckt {cell}_other ")
+    with pytest.raises(pd.MissingBlockError, match=f"no {cell},"):
+        pd.leakage("* header", netlist, tmp_path, 0.35)
+
+
 # stimulus
 
 def test_clock_edges_cross_half_supply_at_their_times():
@@ -347,7 +378,7 @@ def test_clock_refuses_overlapping_edges():
 
 
 def test_deck_feeds_the_blocks_from_bias_and_refbuf():
-    text = pd.deck("* header", "* netlist", [0.0, 10.0], [0.5, 0.5], 0.35, pd.cells())
+    text = pd.deck("* header", BLOCKS, [0.0, 10.0], [0.5, 0.5], 0.35, pd.cells())
     elements = [line.split() for line in text.splitlines() if line and line[0] not in "*.+"]
     assert not [words for words in elements if words[0][0] in "iIgGeEfFhHbB"]
     by_name = {words[0]: words for words in elements}
@@ -362,14 +393,24 @@ def test_deck_feeds_the_blocks_from_bias_and_refbuf():
     tran = next(line.split() for line in text.splitlines() if line.startswith(".tran"))
     # two cycles from the first edge at 1 ns, then a short tail
     assert tran[2] == "9020.0p"
-    direct = pd.deck("* header", "* netlist", [0.0], [0.5], 0.35, pd.cells(buffered=False))
-    assert "refbuf" not in direct and "rref refsrc ref 100" in direct
-    assert "xbias" in direct
+
+
+@pytest.mark.parametrize("cell", pd.cells())
+def test_deck_without_a_block_fails_naming_it(cell):
+    netlist = stub([other for other in pd.cells() if other != cell])
+    with pytest.raises(pd.MissingBlockError, match=f"no {cell},"):
+        pd.deck("* header", netlist, [0.0], [0.5], 0.35, pd.cells())
+
+
+def test_filtered_deck_without_the_filter_fails():
+    with pytest.raises(pd.MissingBlockError, match="no lpf,"):
+        pd.deck("* header", stub(pd.cells()), [0.0], [0.5], 0.35, pd.cells() + ["lpf"],
+                filtered=True)
 
 
 def test_enable_deck_runs_the_bias_first_and_puts_the_filter_on_vctrl():
     names = pd.cells() + ["lpf"]
-    text = pd.deck("* header", "* netlist", [0.0] * 4, [0.5] * 4, 0.35, names, enable_ps=9100.0,
+    text = pd.deck("* header", BLOCKS, [0.0] * 4, [0.5] * 4, 0.35, names, enable_ps=9100.0,
                    filtered=True)
     elements = {line.split()[0]: line.split() for line in text.splitlines()
                 if line and line[0] not in "*.+"}
@@ -381,7 +422,7 @@ def test_enable_deck_runs_the_bias_first_and_puts_the_filter_on_vctrl():
     assert "vctrl" not in elements
     assert ".ic v(vctrl)=0.3500 v(vc1)=0.3500" in text
     assert "wrdata pd.dat v(vctrl) v(vdp)" in text
-    plain = pd.deck("* header", "* netlist", [0.0], [0.5], 0.35, pd.cells())
+    plain = pd.deck("* header", BLOCKS, [0.0], [0.5], 0.35, pd.cells())
     assert "enpd" not in plain and "xlpf" not in plain and "wrdata pd.dat i(vctrl)" in plain
 
 
@@ -407,7 +448,7 @@ def test_failed_operating_point_takes_a_stronger_shunt():
 
 
 def test_gmin_stepping_only_on_the_last_retry():
-    args = ("* header", "* netlist", [0.0], [0.5], 0.35, pd.cells())
+    args = ("* header", BLOCKS, [0.0], [0.5], 0.35, pd.cells())
     assert "noopiter gminsteps=0" in pd.deck(*args, retry=(100.0, 1e9))
     assert "noopiter gminsteps=0" not in pd.deck(*args, retry=(100.0, 1e9, True))
 
@@ -471,7 +512,7 @@ def test_missing_operating_point_fails(tmp_path):
 
 
 def test_guided_deck_sets_every_node_but_those_held_by_ic():
-    args = ("* header", "* netlist", [0.0], [0.5], 0.35, pd.cells())
+    args = ("* header", BLOCKS, [0.0], [0.5], 0.35, pd.cells())
     guide = {"vdp": 0.03, "xpd.sr": 0.665, "irefpd": 0.3012}
     text = pd.deck(*args, start_cm=0.03, nodeset=guide)
     assert ".nodeset v(irefpd)=0.3012" in text
@@ -483,7 +524,7 @@ def test_guided_deck_sets_every_node_but_those_held_by_ic():
 
 
 def test_snapshot_deck_stops_after_its_operating_point():
-    text = pd.deck("* header", "* netlist", [0.0] * 4, [0.5] * 4, 0.35, pd.cells(),
+    text = pd.deck("* header", BLOCKS, [0.0] * 4, [0.5] * 4, 0.35, pd.cells(),
                    snapshot="guide3.raw")
     assert ".tran 1p 2.0p 0 1p" in text and "write guide3.raw" in text
     assert "wrdata" not in text

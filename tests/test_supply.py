@@ -1,3 +1,4 @@
+import shutil
 import sys
 from pathlib import Path
 
@@ -206,6 +207,102 @@ def test_pushing_refuses_bad_input():
         supply.pushing_pct_per_volt(float("nan"), 5.05e9, 4.95e9, 0.56, 0.54)
 
 
+# the ring's conductance on VREG
+
+def test_cycle_mean_takes_whole_cycles():
+    t = numpy.linspace(0, 2 * NS, 200001)
+    phase = 2 * numpy.pi * 7.7e9 * t
+    ring = 0.2 * numpy.sin(phase)
+    current = 1.7e-3 + 0.3e-3 * numpy.cos(phase) + 0.1e-3 * numpy.sin(2 * phase)
+    # 0.8 ns holds 6.16 cycles, which a plain window mean would read about 5 uA off
+    assert supply.cycle_mean(t, current, ring, 1.2 * NS, 2 * NS) == pytest.approx(1.7e-3, abs=2e-8)
+
+
+def test_cycle_mean_needs_a_whole_cycle():
+    t = numpy.linspace(0, 2 * NS, 20001)
+    ring = 0.2 * numpy.sin(2 * numpy.pi * 1e9 * t)
+    with pytest.raises(MeasurementError):
+        supply.cycle_mean(t, numpy.full(t.size, 1.7e-3), ring, 1.2 * NS, 2 * NS)
+
+
+def test_conductance_of_a_known_slope():
+    # 48 uA more at 0.56 V than at 0.54 V is 2.4 mS
+    assert supply.conductance(1.781e-3, 1.733e-3, 0.56, 0.54) == pytest.approx(2.4e-3)
+    assert supply.conductance(1.733e-3, 1.781e-3, 0.56, 0.54) == pytest.approx(-2.4e-3)
+
+
+def test_conductance_of_a_flat_current_is_an_ideal_sink():
+    assert supply.conductance(1.75e-3, 1.75e-3, 0.56, 0.54) == 0.0
+
+
+def test_conductance_refuses_a_missing_or_negative_level():
+    with pytest.raises(MeasurementError):
+        supply.conductance(1.78e-3, None, 0.56, 0.54)
+    with pytest.raises(MeasurementError):
+        supply.conductance(1.78e-3, float("nan"), 0.56, 0.54)
+    with pytest.raises(MeasurementError):
+        supply.conductance(1.78e-3, 1.73e-3, 0.56, -0.54)
+    with pytest.raises(MeasurementError):
+        supply.conductance(1.78e-3, 1.73e-3, 0.54, 0.56)
+    with pytest.raises(MeasurementError):
+        supply.conductance(1.78e-3, 1.73e-3, 0.55, 0.55)
+    with pytest.raises(MeasurementError):
+        supply.conductance(1.78e-3, -1.73e-3, 0.56, 0.54)
+
+
+RING = supply.RingLoad(current=1.7e-3, vreg=0.55, conductance=2.4e-3, capacitance=100e-12)
+
+
+def test_push_run_reads_each_level_after_it_settles(monkeypatch, tmp_path):
+    # 2.4 mS about 1.7 mA, with a 30 uA kick after each step that dies away in 0.1 ns
+    levels = supply.PUSH_VREG
+    t = numpy.arange(0, 6 * NS + 0.1 * PS, 0.5 * PS)
+    index = numpy.minimum((t // supply.PUSH_SEGMENT).astype(int), len(levels) - 1)
+    since = t - index * supply.PUSH_SEGMENT
+    current = (1.7e-3 + 2.4e-3 * (numpy.array(levels)[index] - 0.55)
+               + 30e-6 * numpy.exp(-since / (0.1 * NS)))
+    ring = 0.2 * numpy.sin(2 * numpy.pi * 7.7e9 * t)
+
+    def run_with_retry(deck_for, steps, workdir, name):
+        Path(workdir).mkdir(parents=True, exist_ok=True)
+        numpy.savetxt(Path(workdir) / "push.dat", numpy.column_stack([t, ring, t, current]))
+
+    monkeypatch.setattr(supply, "run_with_retry", run_with_retry)
+    frequencies, currents = supply.run_push("", "", tmp_path, 0, ".ic", levels)
+    assert frequencies == pytest.approx([7.7e9] * 3, rel=1e-4)
+    assert currents == pytest.approx([1.7e-3, 1.724e-3, 1.676e-3], abs=1e-9)
+    centre, push, conductance = supply.run_pushing("", "", tmp_path, 0, ".ic")
+    assert conductance == pytest.approx(2.4e-3, rel=1e-4)
+
+
+def test_largest_load_in_both_orders():
+    top, clamp = (1.7751e-3, 0.5547), (1.7762e-3, 0.5546)
+    for loads in ([top, clamp], [clamp, top]):
+        ring = supply.largest_load(loads, 2.4e-3, 0.0)
+        assert (ring.current, ring.vreg) == clamp and ring.conductance == 2.4e-3
+    with pytest.raises(MeasurementError):
+        supply.largest_load([(0.0, 0.55), (-1e-3, 0.55)], 2.4e-3, 0.0)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_ring_equivalent_draws_its_current_and_slope(tmp_path):
+    # 10 mV above the operating point the full load draws 24 uA more, half of it half as much,
+    # and at 10 MHz the 100 pF add 6.28 mS in quadrature
+    for share in (1, 0.5, 0):
+        deck = "\n".join(["* ring equivalent", "vsupply vreg 0 dc 0.56 ac 1",
+                          supply.ring_equivalent(RING, share), ".control", "op",
+                          "let draw = -i(vsupply)", "print draw", "ac lin 1 10meg 10meg",
+                          "let admittance = -i(vsupply)",
+                          "let conductance = real(admittance)",
+                          "let susceptance = imag(admittance)",
+                          "print conductance susceptance", ".endc", ".end", ""])
+        log = spicerun.run(deck, tmp_path, name=f"ring{share}")
+        found = spicerun.results(log, ["draw", "conductance", "susceptance"])
+        assert found["draw"] == pytest.approx(share * (1.7e-3 + 24e-6), abs=1e-9)
+        assert found["conductance"] == pytest.approx(share * 2.4e-3, abs=1e-9)
+        assert found["susceptance"] == pytest.approx(2 * numpy.pi * 10e6 * 100e-12, rel=1e-6)
+
+
 # nearest_band
 
 def band_table(step=0.1e9):
@@ -395,18 +492,28 @@ def test_start_deck_runs_the_slowest_band_without_buffers():
     assert "xbufout" not in deck and "xbufdiv" not in deck
     assert all(f"vband{bit} band{bit}src 0 {{vdd}}" in deck for bit in range(5))
     assert all(f"v({node})" in deck for node in supply.SLOW_NODES)
+    assert ".options method=gear trtol=20" in deck
 
 
 def test_regulation_sweep_takes_the_ring_load_last():
     netlist = spicerun.cell_netlist(supply.CELLS)
-    for load in (1.71537e-3, 1.77667e-3, 1.67194e-3):
-        deck = supply.regulation_deck(HEADER, netlist, load)
-        words = next(line for line in deck.splitlines() if line.startswith("dc iload")).split()
-        stop, step = float(words[3]), float(words[4])
-        points = [0.0]
-        while points[-1] + step <= stop:
-            points.append(points[-1] + step)
-        assert len(points) == 9 and points[-1] == pytest.approx(load, rel=1e-5)
+    deck = supply.regulation_deck(HEADER, netlist, RING)
+    assert "vload share 0 0\n" in deck
+    assert "i = v(share) * (0.0017 + 0.0024 * (v(vreg) - 0.55))" in deck
+    words = next(line for line in deck.splitlines() if line.startswith("dc vload")).split()
+    stop, step = float(words[3]), float(words[4])
+    points = [0.0]
+    while points[-1] + step <= stop:
+        points.append(points[-1] + step)
+    assert len(points) == 9 and points[-1] == pytest.approx(1, rel=1e-9)
+
+
+def test_regulator_decks_carry_the_ring_equivalent():
+    netlist = spicerun.cell_netlist(supply.CELLS)
+    for deck in (supply.psrr_deck(HEADER, netlist, RING, 0.5),
+                 supply.loop_deck(HEADER, netlist, RING, 0.5)):
+        assert "vload share 0 0.5\n" in deck and "cring vreg 0 1e-10" in deck
+        assert "iload" not in deck
 
 
 def test_load_deck_runs_band_zero_with_buffers_from_the_state():
@@ -414,7 +521,8 @@ def test_load_deck_runs_band_zero_with_buffers_from_the_state():
     deck = supply.load_deck(HEADER, netlist, "top", ".ic v(vreg)=0.55", "5p")
     assert "xbufout vdd 0 outp outn clkout cml2cmos" in deck and ".ic v(vreg)=0.55" in deck
     assert all(f"vband{bit} band{bit}src 0 0" in deck for bit in range(5))
-    assert ".tran 5p 1e-08 0 5p" in deck and "vvctrl vctrlsrc 0 0.5" in deck
+    assert ".tran 5p 6e-09 0 5p" in deck and "vvctrl vctrlsrc 0 0.5" in deck
+    assert "trtol" not in deck
     clamp = supply.load_deck(HEADER, netlist, "clamp", ".ic v(vreg)=0.55", "5p")
     assert "vvctrl vctrlsrc 0 {vdd}" in clamp
 
@@ -429,13 +537,18 @@ def test_pushing_searches_on_the_centre_supply_alone(monkeypatch, tmp_path):
     def run_push(header, netlist, workdir, band, floor_ic, levels=supply.PUSH_VREG):
         runs.append((band, len(levels)))
         centre = table[band]
-        return [centre * (1 + 0.01 * (level - 0.55) / 0.01) for level in levels]
+        # 2 mS at band 0, 1 mS at the others
+        slope = 2e-3 if band == 0 else 1e-3
+        return ([centre * (1 + 0.01 * (level - 0.55) / 0.01) for level in levels],
+                [1.7e-3 + slope * (level - 0.55) for level in levels])
 
     monkeypatch.setattr(supply, "run_push", run_push)
     monkeypatch.setattr(vco, "floor_start", lambda header, netlist, workdir: ".ic")
-    (f_band0, push_band0), band, (f_band, push_band) = supply.pushing("", "", tmp_path)
+    (f_band0, push_band0, g_band0), band, (f_band, push_band, g_band) = supply.pushing(
+        "", "", tmp_path)
     # 5.75 GHz lies 0.03 GHz from band 6 and 0.09 GHz from band 7
     assert band == 6 and f_band == pytest.approx(5.78e9) and f_band0 == pytest.approx(6.5e9)
     assert push_band == pytest.approx(100) and push_band0 == pytest.approx(100)
+    assert g_band0 == pytest.approx(2e-3) and g_band == pytest.approx(1e-3)
     assert runs[0] == (0, 3) and runs[-1] == (6, 3)
     assert all(levels == 1 for _, levels in runs[1:-1]) and len(runs) > 3

@@ -228,6 +228,92 @@ def test_serving_span_without_a_serving_band_fails():
         vco.serving_span({})
 
 
+# blocks in the decks
+
+def stub(cells):
+    return "".join(f".subckt {cell} A\nR1 A 0 1\n.ends {cell}\n" for cell in cells)
+
+
+BLOCKS = stub(vco.CELLS)
+
+
+def elements(text):
+    return {line.split()[0]: line.split() for line in text.splitlines()
+            if line and line[0] not in "*.+"}
+
+
+def band_deck(netlist=BLOCKS, **options):
+    return vco.deck("* header", netlist, 3, [0.2, 0.5], [1e-9, 1e-9], 3e-12, ["v(outp)"],
+                    **options)
+
+
+def test_band_deck_loads_the_divider_buffer_with_the_prescaler():
+    found = elements(band_deck())
+    assert found["xbufdiv"][1:] == ["vdddiv", "0", "outp", "outn", "ckdiv", "cml2cmos"]
+    assert found["xpre"][1:] == ["vddpre", "0", "ckdiv", "mc", "cnten", "psout", "cntclk",
+                                 "prescaler"]
+    loads = [words[0] for words in found.values() if "ckdiv" in words[1:-1]]
+    assert sorted(loads) == ["cw_ckdiv", "xbufdiv", "xpre"]
+
+
+def test_prescaler_nodes_start_unpowered():
+    prescaler = (".subckt prescaler VDD VSS CK MC CNTEN OUT CNTCLK\n"
+                 "N1 Y CK VSS VSS nmos_lvt nfin=2 l=20n\nN2 OUT Y VSS VSS nmos_lvt nfin=2 l=20n\n"
+                 ".ends prescaler\n")
+    text = band_deck(stub([cell for cell in vco.CELLS if cell != "prescaler"]) + prescaler)
+    assert ".ic v(xpre.y)=0 v(psout)=0 v(cntclk)=0" in text.splitlines()
+    assert elements(text)["vpre"][3:] == ["pwl(0", "0", "100p", "{vdd})"]
+
+
+def test_band_deck_feeds_the_blocks_as_on_chip():
+    found = elements(band_deck())
+    assert found["xbias"][-1] == "bias" and found["xldo"][-1] == "ldo"
+    assert found["xrefbuf"][1:] == ["vdd", "0", "refin", "ref", "refbuf"]
+    assert found["xgm"][6:9] == ["vref", "ref", "itail"]
+    assert not [name for name in found if name[0] in "iI" and name != "ikick"]
+    assert "vvreg" not in found and "vvref" not in found
+
+
+@pytest.mark.parametrize("cell", vco.CELLS)
+def test_band_deck_without_a_block_fails_naming_it(cell):
+    netlist = stub([other for other in vco.CELLS if other != cell])
+    with pytest.raises(vco.MissingBlockError, match=f"no {cell},"):
+        band_deck(netlist)
+
+
+def test_band_curves_fail_on_a_missing_block_before_any_run(monkeypatch, tmp_path):
+    def run(*args, **kwargs):
+        raise AssertionError("simulated")
+
+    monkeypatch.setattr(vco.spicerun, "run", run)
+    netlist = stub([cell for cell in vco.CELLS if cell != "prescaler"])
+    with pytest.raises(vco.MissingBlockError, match="no prescaler, which loads the divider"):
+        vco.band_curves("* header", netlist, tmp_path, [0], [0.35])
+
+
+def test_supply_source_only_where_asked_for():
+    found = elements(band_deck(stub([cell for cell in vco.CELLS if cell != "ldo"]),
+                               vreg_source=0.57))
+    assert found["vvreg"][1:] == ["vregsrc", "0", "0.57"]
+    assert "xldo" not in found and "xpre" in found
+
+
+def test_warm_up_needs_its_own_blocks_only():
+    text = vco.warm_deck("* header", stub(vco.WARM_CELLS))
+    assert "xldo vdd 0 en vref vreg ldo" in text and "xrefbuf" in text
+    for cell in vco.WARM_CELLS:
+        with pytest.raises(vco.MissingBlockError, match=f"no {cell},"):
+            vco.warm_deck("* header", stub([other for other in vco.WARM_CELLS if other != cell]))
+
+
+def test_cold_start_loads_the_divider_buffer_with_the_prescaler():
+    found = elements(vco.startup_deck("* header", BLOCKS, 100e-9))
+    assert found["xpre"][3] == "ckdiv" and found["xpre"][-1] == "prescaler"
+    assert found["vpre"][3:] == found["vvdd"][3:]
+    with pytest.raises(vco.MissingBlockError, match="no bias,"):
+        vco.startup_deck("* header", stub(vco.CELLS[1:]), 100e-9)
+
+
 # average
 
 def test_average_of_an_unevenly_sampled_record():

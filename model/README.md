@@ -58,9 +58,6 @@ The open-loop gain is a continuous-time expression with the sampling terms writt
 exp(sT). The step check runs both the ngspice model and a per-cycle Python loop, so a sign or a
 factor of two in the gain expression shows up as a gap of tens of percent.
 
-The logic is compiled from `logic/pll_ctrl.sv` unless `PLL_CTRL_SOURCE` names another file, and
-the bench prints `logic_is_stand_in = 1` when it does.
-
 `loop_model.step_response` and `matched_step` take a `fit_corner` dict as `fitted`, so the model
 compared with the settling run uses the fitted detector, converter, pump and filter. The oscillator
 stays the one that the loop bench fitted for its own run.
