@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from benches import divider as divider_bench  # noqa: E402
 from benches import loop as loop_bench  # noqa: E402
 from benches import measure, spicerun  # noqa: E402
 from benches import pd as pd_bench  # noqa: E402
@@ -23,8 +24,11 @@ F_REF = 250e6
 RATIOS = (16, 20, 24)
 BAND = (1e6, 100e6)
 BOLTZMANN = 1.380649e-23
-GROUPS = ("ring", "tail", "regulator", "detector", "filter")
-LEFT_OUT = "the dividers' and buffers' noise (prescaler, swallow, both cml2cmos, refbuf)"
+GROUPS = ("ring", "tail", "regulator", "replica", "detector", "filter", "refbuf", "prescaler",
+          "swallow", "cml2cmos")
+LEFT_OUT = "the ring's common-mode noise"
+FLICKER = ("flicker noise comes from BSIM-CMG's default noise parameters, since the kit's model "
+           "cards carry none")
 POWER_COVERS = ("bias, ldo, vco_gm, ring, both cml2cmos, refbuf and pd_vi; prescaler, swallow, "
                 "pd, fd and fd_cp are left out")
 
@@ -38,6 +42,7 @@ KICK_RISE = 1e-12
 STAGE_KICKS = 5
 TAIL_KICKS = 4
 VREG_KICKS = 2
+VBP_KICKS = 2
 # Just after each crossing a stage's cross-coupled loads regenerate, and there a kick of 1 fC
 # read half of what 0.25 fC read, and 0.125 fC still 15 to 30% less than 0.0625 fC. Outside that
 # window 0.125 fC is linear, so the half-kick check is made there.
@@ -48,6 +53,11 @@ TAIL_CHARGE = 0.5e-15
 # Its phase step is read against the area of that excursion, in rad per volt-second.
 VREG_CHARGE = 300e-15
 VREG_SETTLE = 2.4e-9
+# A VBP kick lifts VBP by about 4 mV, which the replica amplifier takes back within about
+# 0.6 ns. As for VREG, the phase step is read against the excursion's area.
+VBP_CHARGE = 0.1e-15
+VBP_SETTLE = 1.2e-9
+VBP_MATCH = 10e-3
 HALF_TWINS = (0, 2, 4)
 LINEARITY_LIMIT = 0.2
 GOLDEN = (math.sqrt(5) - 1) / 2
@@ -250,18 +260,18 @@ def read_spectrum(path):
 
 def settle_cycles(target, period):
     """Cycles left out after a kick: the swing recovers within KICK_SKIP cycles, ITAIL's node
-    takes about 0.25 ns to pass a kick on to the tails, and VREG about 2 ns to recover."""
-    if target == "itail":
-        return max(KICK_SKIP, math.ceil(SLOW_SETTLE / period))
-    if target == "vreg":
-        return max(KICK_SKIP, math.ceil(VREG_SETTLE / period))
+    takes about 0.25 ns to pass a kick on to the tails, VBP about 1 ns and VREG about 2 ns to
+    recover."""
+    settle = {"itail": SLOW_SETTLE, "vbp": VBP_SETTLE, "vreg": VREG_SETTLE}
+    if target in settle:
+        return max(KICK_SKIP, math.ceil(settle[target] / period))
     return KICK_SKIP
 
 
 def kick_plan(period):
     """(time, target, charge) of every kick: the three stages' outputs in turn with ITAIL, a
-    half-size twin right after two of the stage-3 kicks, then VREG last, since its recovery is
-    slow. Each kick waits for the one before it to settle and be read."""
+    half-size twin right after three of the stage-3 kicks, then VBP, then VREG last, since its
+    recovery is slowest. Each kick waits for the one before it to settle and be read."""
     order = []
     for index in range(STAGE_KICKS):
         order += [("stage0", STAGE_CHARGE), ("stage1", STAGE_CHARGE), ("stage2", STAGE_CHARGE)]
@@ -269,7 +279,7 @@ def kick_plan(period):
             order.append(("stage2", STAGE_CHARGE / 2))
         if index < TAIL_KICKS:
             order.append(("itail", TAIL_CHARGE))
-    order += [("vreg", VREG_CHARGE)] * VREG_KICKS
+    order += [("vbp", VBP_CHARGE)] * VBP_KICKS + [("vreg", VREG_CHARGE)] * VREG_KICKS
 
     plan = []
     earliest = KICK_START
@@ -298,47 +308,79 @@ def kick_source(name, plus, minus, kicks):
 
 
 KICK_NODES = {"stage0": ("xring.b1", "xring.a1"), "stage1": ("xring.b2", "xring.a2"),
-              "stage2": ("outn", "outp"), "itail": ("0", "itail"), "vreg": ("0", "vregring")}
+              "stage2": ("outn", "outp"), "itail": ("0", "itail"), "vbp": ("0", "xring.vbp"),
+              "vreg": ("0", "vregring")}
 RECORD = ["v(outp)-v(outn)", "v(xring.a1)-v(xring.b1)", "v(xring.a2)-v(xring.b2)",
           "v(vregring)", "v(xring.a2)", "v(xring.b2)", "v(outp)", "v(outn)", "v(xring.vbp)",
           "v(itail)", "i(vmring)", "i(vmgm)", "i(vvdd)"]
 
 
-def kick_deck(header, cells, band, vctrl, period, floor):
+def kick_deck(header, cells, band, vctrl, period, floor, n):
+    """The oscillator deck with every kick source, the divider chain for N and a record of the
+    ring and of every node that the edge noise deck holds; (text, plan, tmax, record, blocks)."""
     plan = kick_plan(period)
     stop = plan[-1][0] + (settle_cycles(plan[-1][1], period) + KICK_AFTER + 2) * period
     tmax = period / STEPS_PER_CYCLE
-    text = vco_bench.deck(header, cells, band, [vctrl], [stop], tmax, RECORD, start=[floor])
+    blocks = edge_blocks(with_swallow(vco_bench.deck(header, cells, band, [vctrl], [stop], tmax,
+                                                     RECORD, start=[floor]), n), cells)
+    record = RECORD + [f"v({node})" for node in held_nodes(blocks) if f"v({node})" not in RECORD]
+    text = with_swallow(vco_bench.deck(header, cells, band, [vctrl], [stop], tmax, record,
+                                       start=[floor]), n)
     sources = []
     for target, (plus, minus) in KICK_NODES.items():
         kicks = [(time, charge) for time, name, charge in plan if name == target]
         sources.append(kick_source(f"ik{target}", plus, minus, kicks))
+    text = before_options(text, ["* charge kicks", *sources])
+    return text, plan, tmax, record, blocks
+
+
+def before_options(text, lines):
     marker = ".options method=trap"
     if text.count(marker) != 1:
         raise NoiseError("the oscillator deck has no single .options line")
-    text = text.replace(marker, "* charge kicks\n" + "\n".join(sources) + "\n" + marker)
-    return text, plan, tmax
+    return text.replace(marker, "\n".join(lines) + "\n" + marker)
 
 
-def ring_sensitivity(header, cells, workdir, band, vctrl, period, floor):
-    """Impulse sensitivity of the ring from one transient of kicks at the lock point, and the
-    cycle's bias points and currents."""
-    text, plan, tmax = kick_deck(header, cells, band, vctrl, period, floor)
+def with_swallow(text, n):
+    """The oscillator deck's prescaler with the swallow counter for N behind it in place of the
+    bench's fixed MC, and DIV and REF loaded by the detectors' inputs."""
+    fixed = re.compile(r"(?im)^(vmc|rmc|cpsout)\s.*\n")
+    if len(fixed.findall(text)) != 3 or text.count("\nxpre vddpre 0 ckdiv mc ") != 1:
+        raise NoiseError("the oscillator deck's prescaler is not as expected")
+    text = fixed.sub("", text)
+    lines = ["* swallow counter for N, on the prescaler's ramped supply since its nodes are",
+             "* dynamic too",
+             "xswallow vddpre 0 psout s3 s2 s1 s0 mc div swallow"]
+    for name, bit in zip(("s3", "s2", "s1", "s0"), divider_bench.swallow_bits(n)):
+        lines.append(f"v{name} {name} 0 {'{vdd}' if bit else 0}")
+    lines += ["* the detectors' inputs on their own supply, out of the power estimate",
+              "vloads vddloads 0 {vdd}",
+              "xdivload vddloads 0 div divider_detector_load",
+              "xrefload vddloads 0 ref divider_detector_load",
+              "cw_psout psout 0 {cw}", "cw_div div 0 {cw}", divider_bench.LOADS]
+    return before_options(text, lines)
+
+
+def ring_sensitivity(header, cells, workdir, band, vctrl, period, floor, n):
+    """Impulse sensitivity of the ring from one transient of kicks at the lock point, the
+    cycle's bias points and currents, and the record of the divider chain and buffers."""
+    text, plan, tmax, names, blocks = kick_deck(header, cells, band, vctrl, period, floor, n)
     vco_bench.simulate(text, workdir, "kicks", tmax)
-    columns = spicerun.read_table(Path(workdir) / f"band{band}.dat", len(RECORD))
-    time, record = columns[0], dict(zip(RECORD, columns[1:]))
+    columns = spicerun.read_table(Path(workdir) / f"band{band}.dat", len(names))
+    time, record = columns[0], dict(zip(names, columns[1:]))
     stage_edges = [single_edges(measure.edge_times(time, record[f"v({plus})-v({minus})"], 0.0),
                                 period) for plus, minus in STAGES]
     reference = stage_edges[2]
 
     samples = {"stage": ([], []), "itail": ([], [])}
-    vreg_gain, pairs = [], []
+    supply_gain, pairs = {"vreg": [], "vbp": []}, []
+    supply_node = {"vreg": "v(vregring)", "vbp": "v(xring.vbp)"}
     for time_k, target, charge in plan:
         skip = settle_cycles(target, period)
         delay, length = kick_response(reference, time_k, skip=skip)
-        if target == "vreg":
-            area = excursion_area(time, record["v(vregring)"], reference, time_k, skip)
-            vreg_gain.append(-2 * math.pi * delay / (length * area))
+        if target in supply_node:
+            area = excursion_area(time, record[supply_node[target]], reference, time_k, skip)
+            supply_gain[target].append(-2 * math.pi * delay / (length * area))
             continue
         sensitivity = -2 * math.pi * delay / (length * charge)
         if target == "itail":
@@ -369,9 +411,11 @@ def ring_sensitivity(header, cells, workdir, band, vctrl, period, floor):
             "stage_weights": phase_weights(samples["stage"][0]),
             "tail_isf": numpy.array(samples["itail"][1]), "tail_weights": tail_weights,
             "tail_gain": float(tail_weights @ numpy.array(samples["itail"][1])),
-            "vreg_gain": float(numpy.mean(vreg_gain)), "linearity": float(linearity),
+            "vreg_gain": float(numpy.mean(supply_gain["vreg"])),
+            "vbp_gain": float(numpy.mean(supply_gain["vbp"])), "linearity": float(linearity),
             "frequency": 1 / float(numpy.mean(numpy.diff(reference[-20:]))),
-            "phases": phases, "points": points, "means": means}
+            "phases": phases, "points": points, "means": means,
+            "time": time, "record": record, "blocks": blocks}
 
 
 def excursion_area(time, values, edges, kick_time, skip):
@@ -379,7 +423,7 @@ def excursion_area(time, values, edges, kick_time, skip):
     kick, from the kick to the first edge read after it."""
     first_after = int(numpy.searchsorted(edges, kick_time))
     if first_after < KICK_BEFORE or first_after + skip >= len(edges):
-        raise NoiseError("no whole cycles around the VREG kick")
+        raise NoiseError("no whole cycles around a VREG or VBP kick")
     keep = (time >= edges[first_after - KICK_BEFORE]) & (time <= edges[first_after - 1])
     base = vco_bench.average(time[keep], values[keep])
     keep = (time >= kick_time - 2 * KICK_RISE) & (time <= edges[first_after + skip])
@@ -387,7 +431,7 @@ def excursion_area(time, values, edges, kick_time, skip):
     area = float(numpy.sum(0.5 * (values[keep][1:] + values[keep][:-1] - 2 * base)
                            * numpy.diff(span)))
     if area == 0:
-        raise NoiseError("VREG did not move at its kick")
+        raise NoiseError("the kicked node did not move")
     return area
 
 
@@ -416,6 +460,293 @@ def cell_noise_deck(header, netlist, bias, names):
                              ("voutp", "v(outp)"), ("voutn", "v(outn)")):
             lines.append(f"alter {source} dc = {points[name][index]:.6g}")
         lines += noise_lines("v(sense)", names[index])
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+# ---------------------------------------------------------------- dividers and buffers
+
+# Each path runs from the edge that matters back to the node that the ring drives: DIV's and
+# REF's rising edges, which the detector compares, and CLKOUT's rising edge. The two buffers are
+# cml2cmos instances. Every stage's edge is caused by the latest crossing of the node after it
+# in the list.
+EDGE_INSTANCES = {"xrefbuf": "refbuf", "xpre": "prescaler", "xswallow": "swallow",
+                  "xbufdiv": "cml2cmos", "xbufout": "cml2cmos"}
+EDGE_PATHS = {
+    "reference": (("ref", "refbuf"), ("xrefbuf.outb", "refbuf"), ("xrefbuf.ry", "refbuf"),
+                  ("xrefbuf.rb", "refbuf")),
+    "divider": (("div", "swallow"), ("xswallow.divb", "swallow"), ("xswallow.yr", "swallow"),
+                ("xswallow.xr.b", "swallow"), ("psout", "prescaler"),
+                ("xpre.outb", "prescaler"), ("xpre.ya", "prescaler"),
+                ("xpre.ba", "prescaler"), ("ckdiv", "cml2cmos"), ("xbufdiv.y", "cml2cmos"),
+                ("xbufdiv.xn", "cml2cmos"), ("xbufdiv.gn", "cml2cmos")),
+    "output": (("clkout", "cml2cmos"), ("xbufout.y", "cml2cmos"), ("xbufout.xn", "cml2cmos"),
+               ("xbufout.gn", "cml2cmos")),
+}
+# how each path's time error reaches the output: at the detector, or on CLKOUT itself
+PATH_KIND = {"reference": "time", "divider": "time", "output": "output"}
+LOGIC_SWING = 0.7
+ADMITTANCE_FREQUENCY = 1e9
+
+
+def subcircuits(netlist):
+    """{name: (ports, element lines as word lists)}, comments and continuations resolved."""
+    text = re.sub(r"\n\+", " ", netlist)
+    found = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends\b", text):
+        lines = []
+        for line in match.group(3).splitlines():
+            words = line.split("$")[0].split()
+            if words and not words[0].startswith("*"):
+                lines.append([word.lower() for word in words])
+        found[match.group(1).lower()] = ([word.lower() for word in match.group(2).split()],
+                                         lines)
+    return found
+
+
+def block_nodes(cells, cell, instance, ports, found=None):
+    """Nodes of one instance after ngspice flattens it, {name: True where it drives a gate}.
+    Ports keep the deck's names and inner nodes become instance.node."""
+    if cell not in cells:
+        raise NoiseError(f"netlist has no subcircuit {cell}")
+    pins, lines = cells[cell]
+    if len(pins) != len(ports):
+        raise NoiseError(f"{instance}: {len(ports)} nodes for the {len(pins)} ports of {cell}")
+    names = dict(zip(pins, ports))
+    found = {} if found is None else found
+
+    def node(name):
+        return names.get(name, f"{instance}.{name}")
+
+    for words in lines:
+        kind = words[0][0]
+        if kind == "n" and len(words) >= 6:
+            for position, name in enumerate(words[1:5]):
+                found[node(name)] = found.get(node(name), False) or position == 1
+        elif kind in "rc" and len(words) >= 4:
+            for name in words[1:3]:
+                found.setdefault(node(name), False)
+        elif kind == "x" and len(words) >= 3:
+            child = [node(name) for name in words[1:-1]]
+            block_nodes(cells, words[-1], f"{instance}.{words[0]}", child, found)
+        else:
+            raise NoiseError(f"{cell}: cannot read the line {' '.join(words)}")
+    found.pop("0", None)
+    return found
+
+
+def edge_blocks(text, netlist):
+    """{instance: (cell, ports, nodes)} for the divider chain's and buffers' instances in a
+    deck."""
+    cells = subcircuits(netlist)
+    blocks = {}
+    for instance, cell in EDGE_INSTANCES.items():
+        lines = re.findall(rf"(?im)^{instance}\s+(.*)$", text)
+        if len(lines) != 1 or lines[0].split()[-1].lower() != cell:
+            raise NoiseError(f"the deck has no single {instance} {cell}")
+        ports = [word.lower() for word in lines[0].split()[:-1]]
+        blocks[instance] = (cell, ports, block_nodes(cells, cell, instance, ports))
+    return blocks
+
+
+def held_nodes(blocks):
+    """Every port and every gate node of the blocks, ground left out. Nodes inside a stack
+    stay free, so that a lower device's noise reaches the stage's output as it does on chip."""
+    held = []
+    for _, ports, nodes in blocks.values():
+        for name, gate in nodes.items():
+            if (gate or name in ports) and name not in held:
+                held.append(name)
+    return held
+
+
+def edge_stages(time, record, vdd, end):
+    """Each path's stages at the crossings that make the path's last edge before end:
+    {path: [(node, group, instant, level, slope, swing)]}."""
+    found = {}
+    for path, stages in EDGE_PATHS.items():
+        rows, later = [], end
+        for index, (node, group) in enumerate(stages):
+            values = record.get(f"v({node})")
+            if values is None:
+                raise NoiseError(f"the kick run did not record {node}")
+            keep = (time > later - 2 / F_REF) & (time <= later)
+            if keep.sum() < 10:
+                raise NoiseError(f"{node}: too few samples before its edge")
+            low, high = float(values[keep].min()), float(values[keep].max())
+            level = 0.5 * (low + high)
+            crossings = []
+            for rising in (True, False) if index else (True,):
+                try:
+                    edges = measure.edge_times(time[keep], values[keep], level, rising)
+                except MeasurementError:
+                    continue
+                crossings += list(edges[edges < later])
+            if not crossings:
+                raise NoiseError(f"{node} does not cross {level:.3f} V before its next stage")
+            instant = max(crossings)
+            rows.append((node, group, instant, level,
+                         crossing_slope(time, values, instant, level, high - low), high - low))
+            later = instant
+        found[path] = rows
+    if not all(0.2 * vdd < row[3] < 0.8 * vdd for rows in found.values() for row in rows):
+        raise NoiseError("a stage crosses outside the middle of the supply")
+    return found
+
+
+def crossing_slope(time, values, instant, level, swing, share=0.25):
+    """|dV/dt| at a crossing, from a line through the two samples either side of it and the
+    samples next to them that lie within share of the swing of the level. An edge takes only
+    two or three of the kick run's samples."""
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    nearest = int(numpy.searchsorted(time, instant))
+    # a crossing that lands on a sample may be rounded to either side of it
+    straddles = [at for at in (nearest, nearest + 1, nearest - 1) if 0 < at < time.size
+                 and values[at] != values[at - 1]
+                 and (values[at] - level) * (values[at - 1] - level) <= 0]
+    if not straddles:
+        raise NoiseError(f"no samples either side of the crossing at {instant * 1e9:.3f} ns")
+    at = straddles[0]
+    inside = numpy.abs(values - level) <= share * swing
+    first, last = at - 1, at
+    while first > 0 and inside[first - 1]:
+        first -= 1
+    while last < time.size - 1 and inside[last + 1]:
+        last += 1
+    span = slice(first, last + 1)
+    if numpy.ptp(time[span]) <= 0:
+        raise NoiseError(f"no time between the samples at {instant * 1e9:.3f} ns")
+    slope = abs(float(numpy.polyfit(time[span] - instant, values[span], 1)[0]))
+    if not slope > 0:
+        raise NoiseError(f"no slope at the crossing at {instant * 1e9:.3f} ns")
+    return slope
+
+
+def edge_time_density(frequencies, spectrum, current, admittance, slope, swing, vdd, rate):
+    """Time PSD (s^2/Hz) of one stage's crossing, from the noise current into its node held at
+    the crossing (every gate node around it held too), the node's DC current there and its
+    admittance (G, C).
+
+    This is the usual estimate, the node's noise voltage over its slope at the crossing. A
+    rail-to-rail node gathers noise charge from the start of its ramp, (swing/2)/slope before
+    the crossing, or over its own time constant C/G where that is shorter, and the charge moves
+    the crossing by q/(C slope). C slope is the current that charges the node, which the held
+    node's DC current gives with the loads outside the block included. The white part is drawn
+    afresh at each edge (rate). A node that swings little about its own bias (cml2cmos's
+    AC-coupled input) carries the noise voltage S_i/|G + j w C|^2 all the time, and each
+    crossing reads it over the slope.
+    """
+    source_f, density = spectrum
+    conductance, capacitance = admittance
+    frequencies = numpy.asarray(frequencies, dtype=float)
+    if not (slope > 0 and swing > 0 and vdd > 0 and rate > 0):
+        raise NoiseError("an edge needs a positive slope, swing, supply and rate")
+    noise_current = numpy.interp(frequencies, source_f, density)
+    if swing < LOGIC_SWING * vdd:
+        if not (capacitance > 0 and conductance > 0):
+            raise NoiseError("a small-swing node needs a positive capacitance and conductance")
+        if conductance / (2 * math.pi * capacitance) > rate / 2:
+            raise NoiseError("a small-swing node settles faster than the edges that read it")
+        voltage = noise_current / (conductance ** 2
+                                   + (2 * math.pi * frequencies * capacitance) ** 2)
+        return voltage / slope ** 2
+    charging = abs(current)
+    if not charging > 0:
+        raise NoiseError("a rail-to-rail node has no current at its crossing")
+    ramp = 0.5 * swing / slope
+    constant = charging / (slope * conductance) if conductance > 0 else math.inf
+    white = white_level(source_f, density)
+    variance = white / 2 * min(ramp, constant / 2) / charging ** 2
+    slow = numpy.clip(noise_current - white, 0.0, None) * (min(ramp, constant) / charging) ** 2
+    return sampled_time_density(variance, frequencies, rate) + slow
+
+
+def edge_noise_deck(header, netlist, blocks, values, stages, names):
+    """The divider chain and buffers with every held node at its value at each stage's
+    crossing: the noise current into the stage's node, its DC current and its admittance."""
+    held = held_nodes(blocks)
+    index = {node: k for k, node in enumerate(held)}
+    cells = corner_fit.subset(netlist, sorted({cell for cell, _, _ in blocks.values()}))
+    lines = ["* divider chain and buffers held at their crossings", header, cells]
+    lines += [f"{instance} {' '.join(ports)} {cell}"
+              for instance, (cell, ports, _) in blocks.items()]
+    lines += [f"vh{k} {node} 0 dc {values[0][node]:.6g}" for k, node in enumerate(held)]
+    for j, (node, *_) in enumerate(stages):
+        if node not in index:
+            raise NoiseError(f"{node} is not a held node")
+        lines.append(f"hsense{j} sense{j} 0 vh{index[node]} 1")
+    lines += [*NOISE_INPUT, spicerun.OPTIONS, ".control"]
+    for j, (node, *_) in enumerate(stages):
+        source = f"vh{index[node]}"
+        lines += [f"alter vh{k} dc = {values[j][name]:.6g}" for k, name in enumerate(held)]
+        lines += ["op", f"let current{j} = -i({source})", f"print current{j}", "destroy all"]
+        lines += noise_lines(f"v(sense{j})", names[j])
+        lines += [f"alter {source} acmag = 1",
+                  f"ac lin 1 {ADMITTANCE_FREQUENCY:g} {ADMITTANCE_FREQUENCY:g}",
+                  f"let conductance{j} = -real(i({source}))",
+                  f"let capacitance{j} = -imag(i({source}))/{2 * math.pi * ADMITTANCE_FREQUENCY:g}",
+                  f"print conductance{j} capacitance{j}", "destroy all",
+                  f"alter {source} acmag = 0"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def edge_noise(header, netlist, workdir, blocks, time, record, vdd, end, f_out):
+    """Time PSDs of every stage of the three paths against offset, by path and group."""
+    paths = edge_stages(time, record, vdd, end)
+    stages = [row for path in EDGE_PATHS for row in paths[path]]
+    held = held_nodes(blocks)
+    values = [{node: float(numpy.interp(row[2], time, record[f"v({node})"])) for node in held}
+              for row in stages]
+    names = [f"edge{j}.txt" for j in range(len(stages))]
+    log = spicerun.run(edge_noise_deck(header, netlist, blocks, values, stages, names), workdir,
+                       name="edges", allowed=("singular matrix",))
+    results = spicerun.results(log, [f"{kind}{j}" for j in range(len(stages))
+                                     for kind in ("current", "conductance", "capacitance")])
+    found, j = [], 0
+    for path in EDGE_PATHS:
+        for node, group, _, _, slope, swing in paths[path]:
+            found.append({"path": path, "node": node, "group": group, "slope": slope,
+                          "swing": swing, "spectrum": read_spectrum(Path(workdir) / names[j]),
+                          "current": results[f"current{j}"],
+                          "admittance": (results[f"conductance{j}"],
+                                         results[f"capacitance{j}"]),
+                          "rate": f_out if path == "output" else F_REF})
+            j += 1
+    return found
+
+
+def replica_cell(netlist):
+    """The ring without its stages and banks, VBP brought out: the swing reference, the
+    replica and its amplifier."""
+    match = re.search(r"(?ims)^\.subckt\s+ring\b([^\n]*)\n.*?^\.ends\b[^\n]*", netlist)
+    if not match:
+        raise NoiseError("netlist has no subcircuit ring")
+    body = match.group(0)
+    inner = re.compile(r"(?im)^X(\d+|B[AB]\d+)\s.*\n")
+    if len(inner.findall(body)) != 9 or not re.search(r"(?im)^\S+\s+VBP\s", body):
+        raise NoiseError("ring: three stages, six banks and a VBP node expected")
+    body = inner.sub("", body)
+    return re.sub(r"(?im)^\.subckt\s+ring\b([^\n]*)", r".subckt ring_replica\1 VBP", body,
+                  count=1)
+
+
+def replica_deck(header, netlist, bias, name):
+    """The replica amplifier's noise on VBP at the lock point. ITAIL and VREG are held at their
+    cycle means, since their own noise reaches VBP inside the ring's ITAIL and VREG kicks, and
+    the three cells hold their load gates on VBP at the cycle's mean levels."""
+    means, points = bias["means"], bias["points"]
+    level = {node: float(numpy.mean(points[f"v({node})"]))
+             for node in ("xring.a2", "xring.b2", "outp", "outn")}
+    lines = ["* ring's replica amplifier at the lock point", header,
+             corner_fit.subset(netlist, ["ring_cell"]), replica_cell(netlist),
+             f"vreg vreg 0 dc {means['v(vregring)']:.6g}",
+             f"vnb nb 0 dc {means['v(itail)']:.6g}",
+             "xrep vreg 0 nb 0 0 0 0 0 repp repn vbp ring_replica",
+             f"vinp inp 0 dc {level['xring.a2']:.6g}", f"vinn inn 0 dc {level['xring.b2']:.6g}",
+             f"voutp outp 0 dc {level['outp']:.6g}", f"voutn outn 0 dc {level['outn']:.6g}",
+             *[f"xcell{k} vreg 0 nb vbp inp inn outp outn ring_cell" for k in range(3)],
+             *NOISE_INPUT, spicerun.OPTIONS, ".control",
+             "op", "let vbp_v = v(vbp)", "print vbp_v", *noise_lines("v(vbp)", name)]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -594,8 +925,9 @@ def install(params, measured):
 def output_noise(params, n, kvco, frequencies, sources):
     """Phase PSD at the output from each source group, shaped by the loop.
 
-    sources holds oscillator-side phase PSDs (rad^2/Hz), current PSDs into VCTRL (A^2/Hz) and
-    detector time PSDs (s^2/Hz), by group.
+    sources holds oscillator-side phase PSDs (rad^2/Hz), current PSDs into VCTRL (A^2/Hz),
+    time PSDs at the detector's input (s^2/Hz) and time PSDs on the output after the loop
+    (s^2/Hz), by group.
     """
     f_out = n * F_REF
     found = {}
@@ -609,6 +941,8 @@ def output_noise(params, n, kvco, frequencies, sources):
                 shaped[k] = (2 * math.pi * f_out * abs(transfer["current"])) ** 2 * density[k]
             elif kind == "time":
                 shaped[k] = (2 * math.pi * f_out * abs(transfer["reference"])) ** 2 * density[k]
+            elif kind == "output":
+                shaped[k] = (2 * math.pi * f_out) ** 2 * density[k]
             else:
                 raise NoiseError(f"unknown source kind {kind}")
         found[group] = found.get(group, 0.0) + shaped
@@ -674,7 +1008,8 @@ def main():
     stage(f"{corner}: detector and converter fitted from block runs")
     params = corner_fit.fit_loop_parts(header, netlist, work / "fit", corner, acquisition=False)
     params["vpre"] = preset_voltage(header, netlist, work / "vpre")
-    cells = corner_fit.subset(netlist, corner_fit.present(netlist, vco_bench.ring_cells()))
+    cells = corner_fit.subset(netlist, vco_bench.ring_cells())
+    kick_cells = corner_fit.subset(netlist, vco_bench.ring_cells() + ["swallow"])
     bands = band_setting(header, cells, work / "bands", params)
 
     stage(f"{corner}: floor warm-up")
@@ -683,8 +1018,8 @@ def main():
     for n in RATIOS:
         vctrl, _ = loop_gain.lock_point(params, n, bands[n])
         stage(f"{corner}: N = {n}, ring kicks at band {bands[n]}, VCTRL {vctrl:.3f} V")
-        ring = ring_sensitivity(header, cells, work / f"kicks{n}", bands[n], vctrl,
-                                1 / (n * F_REF), floor)
+        ring = ring_sensitivity(header, kick_cells, work / f"kicks{n}", bands[n], vctrl,
+                                1 / (n * F_REF), floor, n)
         if abs(ring["linearity"] - 1) > LINEARITY_LIMIT:
             raise NoiseError(f"N = {n}: a half kick gave {ring['linearity']:.2f} of half the "
                              "full one, so the kicks are not small enough to be linear")
@@ -692,6 +1027,19 @@ def main():
         spicerun.run(cell_noise_deck(header, netlist, ring, names), work / f"cell{n}",
                      name="cell", allowed=("singular matrix",))
         ring["cell"] = [read_spectrum(work / f"cell{n}" / name) for name in names]
+
+        stage(f"{corner}: N = {n}, replica amplifier, dividers and buffers at their crossings")
+        log = spicerun.run(replica_deck(header, netlist, ring, "vbp.txt"), work / f"replica{n}",
+                           name="replica", allowed=("singular matrix",))
+        held = spicerun.results(log, ["vbp_v"])["vbp_v"]
+        if abs(held - ring["means"]["v(xring.vbp)"]) > VBP_MATCH:
+            raise NoiseError(f"N = {n}: the replica deck holds VBP at {held:.4f} V, the ring "
+                             f"runs at {ring['means']['v(xring.vbp)']:.4f} V")
+        ring["vbp"] = read_spectrum(work / f"replica{n}" / "vbp.txt")
+        time = ring.pop("time")
+        ring["edges"] = edge_noise(header, kick_cells, work / f"edges{n}", ring.pop("blocks"),
+                                   time, ring.pop("record"), values["vdd"],
+                                   time[-1] - 1 / F_REF, n * F_REF)
         rings[n] = ring
         means = ring["means"]
         states.append({"vctrl": vctrl, "vtail": means["v(itail)"], "vreg": means["v(vregring)"],
@@ -730,25 +1078,40 @@ def main():
 
         tail_rate = tail_noise_rate(ring["tail_isf"], ring["tail_weights"], offsets,
                                     *entry["tail"])
+        # the tail path's white floor alone, printed beside the group
+        tail_f = entry["tail"][0]
+        tail_white = tail_noise_rate(ring["tail_isf"], ring["tail_weights"], offsets, tail_f,
+                                     numpy.full(tail_f.size, white_level(*entry["tail"])))
         vreg_rate = ring["vreg_gain"] ** 2 * numpy.interp(offsets, *entry["vreg"])
+        vbp_rate = ring["vbp_gain"] ** 2 * numpy.interp(offsets, *ring["vbp"])
 
         sources = [
             ("ring", "oscillator", phase_density(ring_rate, offsets)),
             ("tail", "oscillator", phase_density(tail_rate, offsets)),
             ("regulator", "oscillator", phase_density(vreg_rate, offsets)),
+            ("replica", "oscillator", phase_density(vbp_rate, offsets)),
             ("detector", "current", numpy.interp(offsets, *entry["converter"])),
             ("detector", "time", detector_time_density(charge, charge_current, capacitor,
                                                        temperature, offsets)),
             ("filter", "current", numpy.interp(offsets, *entry["filter"])),
         ]
+        sources += [(edge["group"], PATH_KIND[edge["path"]],
+                     edge_time_density(offsets, edge["spectrum"], edge["current"],
+                                       edge["admittance"], edge["slope"], edge["swing"], vdd,
+                                       edge["rate"]))
+                    for edge in ring["edges"]]
         shaped = output_noise(params, n, kvco, offsets, sources)
         total = sum(shaped.values())
         jitter = {group: integrated_jitter(offsets, shaped[group], n * F_REF) for group in GROUPS}
         jitter["total"] = integrated_jitter(offsets, total, n * F_REF)
+        white_only = output_noise(params, n, kvco, offsets,
+                                  [("tail", "oscillator", phase_density(tail_white, offsets))])
+        jitter["tail_white"] = integrated_jitter(offsets, white_only["tail"], n * F_REF)
         power = -ring["means"]["i(vvdd)"] * vdd + converter_current * vdd
         figures[n] = {"jitter": jitter, "power": power, "kvco": kvco, "band": bands[n],
                       "linearity": ring["linearity"], "tail_gain": ring["tail_gain"],
-                      "vreg_gain": ring["vreg_gain"], "frequency": ring["frequency"],
+                      "vreg_gain": ring["vreg_gain"], "vbp_gain": ring["vbp_gain"],
+                      "frequency": ring["frequency"],
                       "bandwidth": loop_gain.crossover(params, n, kvco)[0]}
         curves[n] = (offsets, shaped, total)
 
@@ -777,7 +1140,7 @@ def print_figures(corner, figures, worst):
     jitter_s = chosen["jitter"]["total"]
     power = chosen["power"]
     lines = {"jitter_ps": jitter_s * 1e12, "worst_n": worst}
-    for group in GROUPS:
+    for group in GROUPS + ("tail_white",):
         lines[f"{group}_ps"] = chosen["jitter"][group] * 1e12
     for n in RATIOS:
         lines[f"jitter_n{n}_ps"] = figures[n]["jitter"]["total"] * 1e12
@@ -788,16 +1151,21 @@ def print_figures(corner, figures, worst):
         "kick_linearity": chosen["linearity"],
         "tail_gain_ghz_per_ma": chosen["tail_gain"] / (2 * math.pi) * 1e-12,
         "vreg_gain_ghz_per_v": chosen["vreg_gain"] / (2 * math.pi) * 1e-9,
+        "vbp_gain_ghz_per_v": chosen["vbp_gain"] / (2 * math.pi) * 1e-9,
         "power_mw": power * 1e3,
         "fom_db": 10 * math.log10(jitter_s ** 2 * power / 1e-3),
         "cpu_s": spicerun.cpu_seconds(own=True),
     })
     print(f"# {corner}: random jitter estimate over 1 to 100 MHz (schematic blocks, .noise and the "
           "ring's impulse sensitivity shaped by the loop model); no noiseless transient is used")
+    print(f"# {FLICKER}")
     print(f"# the jitter estimate leaves out {LEFT_OUT}")
     print(f"# power_mw is an estimate at N = {worst}'s lock point covering {POWER_COVERS}")
     print("# group estimates in ps: ring (its own devices), tail (vco_gm and bias into ITAIL), "
-          "regulator (ldo and VREF on VREG), detector (pd and pd_vi), filter (lpf)")
+          "regulator (ldo and VREF on VREG), replica (the ring's replica amplifier on VBP), "
+          "detector (pd and pd_vi), filter (lpf), refbuf, prescaler and swallow (edge jitter "
+          "at the detector), cml2cmos (the divider's buffer at the detector and the output "
+          "buffer on CLKOUT); tail_white is the tail path's white floor alone")
     for name, value in lines.items():
         print(f"{name} = {value:.6g}")
 

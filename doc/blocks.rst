@@ -66,7 +66,7 @@ Loop numbers
 The loop is type II and third order. The detector holds about 1 mV per ps of phase error on its
 sampling capacitors and is linear over at least 80 ps each way. The converter turns that into a
 current held for a whole reference cycle, with a transconductance of about 0.2 mS, so the
-equivalent pump current is
+equivalent pump current is ::
 
     I_eq = Gm * (dV/dt) * T_ref = 0.2 mS * 1 mV/ps * 4 ns = 0.8 mA.
 
@@ -74,16 +74,16 @@ With Kvco/f = 0.5 /V at the 250 MHz comparison rate, a 10 MHz crossover needs
 I_eq * R1 = 2 pi fc / ((Kvco/f) f_ref) = 0.50 V, so R1 = 630 ohm. The zero sits at fc/5
 (C1 = 127 pF) and the extra pole near 6 fc (C2 = 4 pF).
 
-==========  ===================  ============================================
-Quantity    Value                Note
-==========  ===================  ============================================
-VCTRL       0.20 to 0.50 V       preset 0.35 V
-Kvco/f      0.4 to 0.6 /V        flat within 12% over the window
-bands       32, 5 bits           step at most 25% of a band's width
-I_eq        0.8 mA               converter saturates at about 16 uA
+==========  ======================  ============================================
+Quantity    Value                   Note
+==========  ======================  ============================================
+VCTRL       0.20 to 0.50 V          preset 0.35 V
+Kvco/f      0.4 to 0.6 /V           flat within 12% over the window
+bands       32, 5 bits              step at most 25% of a band's width
+I_eq        0.8 mA                  converter saturates at about 16 uA
 R1, C1, C2  630 ohm, 127 pF, 4 pF
-FD pump     about 2.4 mA         into C1 alone
-==========  ===================  ============================================
+FD pump     about 2.4 mA            into C1 alone
+==========  ======================  ============================================
 
 Noise budget
 ------------
@@ -92,7 +92,8 @@ Random jitter is an estimate, because ngspice has no periodic noise analysis and
 silent in a transient. The noise bench (``benches/noise.py``) builds the estimate from the blocks'
 own noise at their locked bias and from the ring's impulse sensitivity. It shapes every source by
 the loop model fitted at the same corner and integrates the output phase noise from 1 to 100 MHz,
-at N = 16, 20 and 24. The worst of the three is ``jitter_ps``.
+at N = 16, 20 and 24. The worst of the three is ``jitter_ps``. The kit's model cards carry no
+noise parameters, so the flicker noise in every figure below comes from BSIM-CMG's defaults.
 
 For each N the band is the one that the search picks at VPRE, on band curves measured under the
 loop's own bias (both end bands and each band that the search asks for). VCTRL is the lock point
@@ -100,14 +101,16 @@ on that band's curve. The detector's transfer curve and memory come from the sam
 the model bench uses, so the loop gain G is the model's.
 
 The ring's sensitivity comes from one transient per N, with the ring on the ldo, vco_gm on the
-bias and REF running. Small charge kicks land in turn on the three stage outputs (0.125 fC,
-differential), on ITAIL (0.5 fC) and on VREG (300 fC), 24 in all. Each kick's phase step is read
-from straight lines fitted to the output's rising crossings before and after it. ITAIL and VREG
-kicks are read 1.2 and 2.4 ns later, since ITAIL's node takes about 0.25 ns to pass a kick on to
-the tails and the regulator about 2 ns to pull VREG back. A VREG kick's step is divided by the
-area of VREG's excursion, which gives the sensitivity to VREG in rad per volt-second. Three of the
-stage kicks are followed by a twin of half the charge at the same phase, and the bench fails if
-the twin's sensitivity is off by more than 20%.
+bias, REF coming through refbuf and the divider (cml2cmos, prescaler and the swallow counter set
+for N) on the ring's outputs. Small charge kicks land in turn on the three stage outputs
+(0.125 fC, differential), on ITAIL (0.5 fC), on VBP (0.1 fC) and on VREG (300 fC), 26 in all.
+Each kick's phase step is read from straight lines fitted to the output's rising crossings before
+and after it. ITAIL and VBP kicks are read 1.2 ns later and VREG kicks 2.4 ns later, since ITAIL's
+node takes about 0.25 ns to pass a kick on to the tails, the replica amplifier about 0.6 ns to
+pull VBP back and the regulator about 2 ns to pull VREG back. A VBP or VREG kick's step is divided
+by the area of the node's excursion, which gives the sensitivity in rad per volt-second. Three of
+the stage kicks are followed by a twin of half the charge at the same phase, and the bench fails
+if the twin's sensitivity is off by more than 20%.
 
 =========  ==================================================================  ====================
 Group      What is simulated                                                   Enters the loop as
@@ -117,55 +120,109 @@ ring       .noise of one delay cell held at 12 points of its cycle, outputs    o
 tail       .noise of bias and vco_gm into the ring's input diode, ITAIL held   oscillator phase
            at its locked voltage
 regulator  .noise of VREG from bias and ldo, loaded by the ring's current      oscillator phase
+replica    .noise of VBP from the ring's swing reference, replica and          oscillator phase
+           amplifier, with ITAIL and VREG held and the cells' loads on VBP
 detector   .noise of pd_vi's output current, and of the pd's charging          current into VCTRL,
            sources over the charge window with kT/C of the capacitors          time error at input
 filter     .noise of lpf into VCTRL held at its lock point (R1 mainly)         current into VCTRL
+refbuf     edge jitter of each of its stages on REF's rising path              time error at input
+prescaler  edge jitter of each of its stages on DIV's rising path              time error at input
+swallow    edge jitter of each of its stages on DIV's rising path              time error at input
+cml2cmos   the same for the divider's buffer, and for the output buffer on     time error at input,
+           CLKOUT's rising path                                                on CLKOUT
 =========  ==================================================================  ====================
 
-The white part of a noise current folds down through the mean square of the sensitivity, and its
-slow part (flicker) through the sensitivity's mean, each averaged over the cycle. The three stages
-add in power. A source on the oscillator's side is shaped by 1/(1 + G), a current into VCTRL by
-Z(s) Kvco / (N f_ref s (1 + G)) and the detector's time noise by G/(1 + G), where Z is the
-filter's impedance. The output phase is 2 pi N f_ref times DIV's time error.
+The dividers and buffers switch, so they have no operating point to run .noise at. Their jitter is
+the usual estimate, each stage's noise at its crossing over its slope there. The kick run records
+every node of refbuf, the prescaler, the swallow counter and both cml2cmos, and the bench follows
+the rising edges of REF, DIV and CLKOUT back stage by stage to the pad or the ring. For DIV these
+are the swallow counter's output stage and retiming flop, the prescaler's output stage and modulus
+flop, and the buffer's output chain and input inverter. A .noise run then holds every gate node at
+its value at each stage's crossing and reads the noise current into the stage's output, its DC
+current and its admittance. A rail-to-rail node gathers noise charge over the half swing before
+its crossing, and the crossing moves by that charge over the charging current. cml2cmos's
+AC-coupled input swings about a third of the supply around its own bias, so its noise voltage
+(mostly the 200 kohm feedback resistor) is read over the ring's slope instead. The stages add in
+power, and their white part is drawn afresh at every edge that they drive.
 
-The estimates below come from the noise bench in the clean-clone CI run of 81f6330 (``signoff
-run signoff/pll.toml``) on the schematic. Every figure is an estimate from the noise bench, not a
-measurement of a noisy transient.
+The white part of a noise current in the ring folds down through the mean square of the
+sensitivity, and its slow part (flicker) through the sensitivity's mean, each averaged over the
+cycle. The three stages add in power. A source on the oscillator's side is shaped by 1/(1 + G), a
+current into VCTRL by Z(s) Kvco / (N f_ref s (1 + G)) and a time error at the detector's input by
+G/(1 + G), where Z is the filter's impedance. The output buffer comes after the loop, so its time
+error reaches CLKOUT unshaped. The output phase is 2 pi N f_ref times DIV's time error.
 
-=====================================  =========  =========  =========
-Figure (estimate)                      tt         ss         ff
-=====================================  =========  =========  =========
-jitter, worst N, 1 to 100 MHz          8.54 ps    13.3 ps    7.39 ps
-worst N                                16         16         24
-ring devices                           2.46 ps    7.05 ps    1.85 ps
-tail path (vco_gm, bias)               7.84 ps    11.1 ps    6.80 ps
-regulator (ldo, VREF)                  2.30 ps    1.84 ps    2.21 ps
-detector and converter                 0.14 ps    0.15 ps    0.16 ps
-filter                                 0.13 ps    0.17 ps    0.11 ps
-loop bandwidth (model, worst N)        10.3 MHz   2.7 MHz    23.0 MHz
-power (bias, ldo, vco_gm, ring,        1.97 mW    1.68 mW    2.20 mW
+Below the filter's zero (1/(2 pi R1 C1) = 2.0 MHz) G falls as 1/f^2, so 1/(1 + G) rises 40 dB a
+decade. A source on the oscillator's side that falls as 1/f^2 as a current, such as the floor's
+current after its 100 kHz filter, gives a phase that falls as 1/f^4, and after the loop it comes
+out flat below the zero. The tail path's flat stretch from 100 kHz to 2 MHz in the plot is this,
+and not a shaping error. Between the zero and the crossover 1/(1 + G) rises 20 dB a decade, so a
+white source such as the noise on VBP or VREG rises below the zero and is flat from there to the
+crossover.
+
+The figures below come from one ``signoff sim signoff/pll.toml noise --corner tt`` run of this
+revision on the schematic (noise bench, tt, estimate). ss and ff have not been run with this
+budget yet.
+
+=====================================  ========================  =========
+Figure (estimate, tt)                  default ring wire loads   doubled
+=====================================  ========================  =========
+jitter, worst N, 1 to 100 MHz          12.6 ps                   12.8 ps
+worst N                                20                        20
+ring devices                           2.38 ps                   2.65 ps
+tail path (vco_gm, bias)               7.87 ps                   7.88 ps
+tail path, its white floor alone       7.09 ps                   7.09 ps
+regulator (ldo, VREF)                  2.15 ps                   2.20 ps
+replica amplifier (VBP)                9.36 ps                   9.46 ps
+detector and converter                 0.14 ps                   0.14 ps
+filter                                 0.13 ps                   0.13 ps
+refbuf                                 0.05 ps                   0.05 ps
+prescaler                              0.04 ps                   0.04 ps
+swallow counter                        0.05 ps                   0.05 ps
+cml2cmos (divider and output buffers)  0.15 ps                   0.15 ps
+loop bandwidth (model, worst N)        10.2 MHz                  9.9 MHz
+power (bias, ldo, vco_gm, ring,        1.99 mW                   1.99 mW
 both cml2cmos, refbuf, pd_vi)
-=====================================  =========  =========  =========
+=====================================  ========================  =========
 
-The tail path sets the jitter at every corner. At 10 MHz about 64% of ITAIL's noise comes from the
-floor's output mirrors (Nfloor, Nfd, Nfo), which sit after the floor's 100 kHz filter, 13% from
-the ring's input diode and 12% from the transconductor's PMOS diode. The ring multiplies ITAIL by
-12 into its three tails, so this noise reaches the ring at full weight. The noise is thermal over
-most of the band, so longer devices alone do not remove it. At ss the loop's bandwidth falls to
-2.7 MHz (see the loop gain spread in the open items), and more of the oscillator's noise passes.
+The replica amplifier's noise on VBP is the largest group. The ring's frequency moves by
+-20.7 GHz/V with VBP (kicks at N = 20). As a check we ran the bench's N = 20 kick deck once more
+with a 0.2 uA step into VBP in place of the kicks, which gave -20.1 GHz/V. A .noise breakdown of
+the bench's replica deck at N = 20 puts VBP at 30 nV/rtHz from 1 to 100 MHz, about half of it from
+the swing reference's divider (RTOP and RBOT, 12.4 kohm together), a quarter from the amplifier's
+input pair and most of the rest from its mirror. This noise is white, so after the loop it is flat
+from the zero to the crossover, and from 3 MHz up it lies about 2 dB above the tail path.
 
-The figure leaves out the dividers' and buffers' noise, the replica amplifier's noise on VBP and
-the ring's common-mode noise. For .noise the switched capacitor of the floor is replaced by the
-resistor 1/(f_ref C) that it stands for, and that resistor's thermal noise stands for its sampled
-noise. VREF's noise reaches both VREG and the floor, and the two paths are added in power. Just
-after each crossing a stage's cross-coupled loads regenerate, and there a 0.125 fC kick reads 15
-to 30% less than 0.0625 fC does, so the ring group may read somewhat low.
+The tail path comes next. In the same breakdown of the bench's tail deck the floor filter's own
+resistor (RFILT, 1.6 Mohm) gives 94% of ITAIL's noise current at 100 kHz and 82% at 1 MHz, so it is
+the main source inside the bandwidth. The filter sits before the floor's current gains (1:5, 1:2
+and the ring's 1:4), which carry its noise to the tails at full weight. Near the crossover the
+mirrors' white floor takes over. At 10 MHz 64% of ITAIL's noise comes from the floor's output
+mirrors (Nfloor, Nfd, Nfo), 13% from the ring's input diode and 12% from the transconductor's PMOS
+diode. The tail path's white floor alone gives 7.09 of its 7.87 ps, so it is the main part of the
+tail's jitter. The noise is thermal over most of the band, so longer devices alone do not remove
+it.
 
-The known-answer test in ``tests/test_noise.py`` injects white current noise on ITAIL of a ring
-fed by a bench current. The jitter from the kicks' sensitivity agrees within 20% with the one
-from the ring's measured df/dITAIL (Kvco arithmetic) through the same loop.
+The dividers and buffers add 0.17 ps together, so they do not matter at this level. The figure
+leaves out the ring's common-mode noise. For .noise the switched capacitor of the floor is
+replaced by the resistor 1/(f_ref C) that it stands for, and that resistor's thermal noise stands
+for its sampled noise. VREF's noise reaches both VREG and the floor, and the two paths are added in
+power. Just after each crossing a stage's cross-coupled loads regenerate, and there a 0.125 fC
+kick reads 15 to 30% less than 0.0625 fC does, so the ring group may read somewhat low.
+
+The shaping has known-answer tests in ``tests/test_noise.py``. The bench's 1/(1 + G) matches the
+written-out third-order closed form within 1% from 10 kHz to 1 GHz, rises 40 dB a decade below
+the zero at a level worked out by hand, and rises 20 dB a decade between the zero and the
+crossover on a loop whose zero is moved to 20 kHz. A white current through a 100 kHz pole into the
+tail gives a plateau of (K_t sqrt(S_0) f_L / (f_u f_z))^2 below the zero, where K_t is df/dITAIL,
+S_0 the current's level, f_L its pole, f_z the filter's zero and f_u the frequency at which G's
+1/f asymptote crosses unity. The bench's shaping meets that plateau within 13% from 300 to 800 kHz.
+The edge jitter and the search along each path have known answers of their own. One test runs the
+ring alone in ngspice with kicks on ITAIL and compares the free-running phase noise from their
+sensitivity with the ring's measured df/dITAIL (within 40% in power).
 
 .. figure:: plots/phase_noise_tt.png
 
-   Phase noise estimate by source from the noise bench at tt, worst N, with the 1 to 100 MHz band
-   shaded (drawn by ``doc/plots/phase_noise.py`` from the bench's ``phase_noise.txt``).
+   Phase noise estimate by source from the noise bench at tt, worst N (N = 20), from the
+   ``signoff sim`` run above (schematic), with the 1 to 100 MHz band shaded. Drawn by
+   ``doc/plots/phase_noise.py`` from the bench's ``phase_noise.txt``.

@@ -14,8 +14,10 @@ import numpy  # noqa: E402
 OUTPUT = Path(__file__).resolve().parent / "phase_noise_tt.png"
 BAND = (1e6, 100e6)
 LABELS = {"ring": "ring devices", "tail": "tail path (vco_gm, bias)",
-          "regulator": "regulator (ldo, VREF)", "detector": "detector and converter",
-          "filter": "filter", "total": "total"}
+          "regulator": "regulator (ldo, VREF)", "replica": "replica amplifier (VBP)",
+          "detector": "detector and converter", "filter": "filter", "refbuf": "refbuf",
+          "prescaler": "prescaler", "swallow": "swallow counter",
+          "cml2cmos": "cml2cmos (divider and output)", "total": "total"}
 
 
 def load(path):
@@ -33,7 +35,7 @@ def load(path):
 
 def draw(path, output=OUTPUT):
     corner, n, frequency, curves = load(path)
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, axes = plt.subplots(figsize=(8.4, 4.0), dpi=100)
     for name, values in curves.items():
         level = 10 * numpy.log10(numpy.maximum(values / 2, 1e-30))
         style = {"color": "black", "linewidth": 2} if name == "total" else {"linewidth": 1}
@@ -45,7 +47,7 @@ def draw(path, output=OUTPUT):
     total = 10 * numpy.log10(curves["total"] / 2)
     axes.set_ylim(numpy.floor(total.max() / 10) * 10 - 60, numpy.ceil(total.max() / 10) * 10 + 5)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, loc="lower left")
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1.0))
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
