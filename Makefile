@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CORNER ?= tt
 WRING ?= 1
 
-.PHONY: all setup test unit signoff loop loop-full vco pd logic noise drift crossings tuning clean
+.PHONY: all setup test unit signoff loop loop-full loop-start vco pd logic noise drift crossings tuning clean
 
 all: model
 
@@ -35,6 +35,10 @@ vco pd logic noise drift: all
 
 loop-full: all
 	$(PYTHON) benches/loop_full.py --corner $(CORNER) --wring $(WRING)
+
+# run 2's free run at ff with VCTRL moved, run 1 at tt at three REF duties; writes doc/loop_start.rst
+loop-start: all
+	$(PYTHON) benches/loop_start.py
 
 crossings: all
 	$(PYTHON) benches/crossings.py -j $(JOBS)

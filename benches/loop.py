@@ -58,10 +58,16 @@ ZERO_CYCLES = 6
 ZERO_SETTLED = 2
 STEP_CYCLES = 2
 CORE_TMAX = 3e-12
-# The ring's period creeps up by about 0.3% over its first 8 ns after the kick, so the free run
-# reads the frequency only from then on.
-FREE_STOP = 12e-9
-FREE_SETTLED = 8e-9
+# The free run reads the ring over its last 4 ns, one REF cycle, so that the floor's ripple
+# averages out. Started from the oscillator run's end, the ring is steady from 2 ns at tt and ff,
+# but at ss it slowed by 0.14% from 2 to 20 ns with VCTRL, VREG and vco_gm steady. So a run whose
+# last two 2 ns halves differ by more than FREE_DRIFT is carried on from its end, one REF cycle
+# at a time.
+FREE_STOP = 6e-9
+FREE_WINDOW = 4e-9
+FREE_MORE = 4e-9
+FREE_LONGEST = 18e-9
+FREE_DRIFT = 2e-4
 RETRIM_ERROR = 0.3e-2
 FIRST_REF_MIN = 0.1e-9
 GM_ERRORS_PS = (-20.0, 20.0)
@@ -70,7 +76,8 @@ GM_ERRORS_PS = (-20.0, 20.0)
 # 100 Gohm. At ss the loop also needs the bank switches, the buffers and the idle converter
 # shunted, and at ff the detectors' latches. These cells' inside nodes alone get 1 Gohm, since a
 # deck-wide 1 Gohm pulls vco_gm's filter node and moved the ring by 1.5%. The held nodes VDP and
-# VDN lie between cells and stay unshunted.
+# VDN lie between cells and stay unshunted. Run 2 holds every node through its operating point
+# and keeps the shunts all the same, since the runs that it starts from had them.
 NODE_SHUNT = 1e9
 SHUNTED_CELLS = ("prescaler", "swallow", "cml2cmos", "ring", "pd_vi", "pd", "fd")
 
@@ -80,8 +87,8 @@ CORE_OPTIONS = spicerun.OPTIONS + " klu"
 
 # Plain Newton and gmin stepping fail on the oscillator decks and took half of a short run's CPU,
 # so their operating point goes straight to source stepping. A deck where that fails is run again
-# with every method, and the decks with detectors, where it fails at ss and ff, start with every
-# method.
+# from a guess (with_nodeset) and then with every method, and the decks with detectors, where it
+# fails at ss and ff, start with every method.
 OPTIONS = CORE_OPTIONS + " noopiter gminsteps=0"
 
 ALL_CELLS = ["bias", "ldo", "vco_gm", "ring", "cml2cmos", "prescaler", "swallow", "refbuf",
@@ -202,13 +209,28 @@ def node_shunts(netlist, deck_text, prefix="", cells=SHUNTED_CELLS):
     return spicerun.node_shunts(nodes, NODE_SHUNT)
 
 
+def with_nodeset(deck, work, name, **options):
+    """The deck with a .nodeset of every node from its own operating point with node shunts a
+    hundred times lower, which converges where the deck's own does not."""
+    found = re.search(r"rshunt=([0-9.eE+]+)", deck)
+    if not found:
+        raise spicerun.SimulationError(f"{name}: no rshunt in the deck to lower")
+    lower = f"rshunt={float(found.group(1)) / 100:g}"
+    shunted = re.sub(r"(?ms)^\.tran .*?^\.endc", f".control\nop\nwrnodev {name}_op.ic\n.endc",
+                     deck.replace(found.group(0), lower))
+    spicerun.run(shunted, work, name=f"{name}_op", allowed=("singular matrix",), **options)
+    state = read_state(Path(work) / f"{name}_op.ic")
+    nodeset = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in state.items())
+    return re.sub(r"(?m)^\.options", lambda match: f"{nodeset}\n.options", deck, count=1)
+
+
 def simulate(deck, work, name, tmax, used=None, **options):
-    """Runs a deck whose .tran ends in its maximum step. A failed operating point is tried once
-    more with the other set of methods, and a run that stops on a too-small step is repeated
-    with the maximum step a sixth shorter each time, down to 1 ps. A singular-matrix warning is
-    let through, since the stepping methods then find the operating point. The maximum step
-    that got through goes into used["tmax"]."""
-    switched = False
+    """Runs a deck whose .tran ends in its maximum step. A failed operating point is tried again
+    from with_nodeset's guess and then with the other set of methods, and a run that stops on a
+    too-small step is repeated with the maximum step a sixth shorter each time, down to 1 ps. A
+    singular-matrix warning is let through, since the stepping methods then find the operating
+    point. The maximum step that got through goes into used["tmax"]."""
+    switched = guessed = False
     while True:
         try:
             log = spicerun.run(deck, work, name=name, allowed=("singular matrix",), **options)
@@ -218,6 +240,13 @@ def simulate(deck, work, name, tmax, used=None, **options):
         except spicerun.SimulationError as err:
             log = (Path(work) / f"{name}.log").read_text(errors="replace").lower()
             if "transient op failed" in log:
+                # At ff the band search's decks and the reference path's failed here after
+                # REFIN's source went from 100 to 50 ohm, and converged at 51 ohm.
+                if not guessed:
+                    print(f"loop: {name} rerun from its operating point with lower shunts",
+                          file=sys.stderr)
+                    deck, guessed = with_nodeset(deck, work, name, **options), True
+                    continue
                 if switched:
                     raise
                 switched = True
@@ -301,6 +330,7 @@ Ikick OUTP 0 PULSE(0 100u 10p 10p 10p 50p 1)
 save v(OUTP) v(OUTN) v(VCTRL) v(VPRE)
 run
 wrdata ring.txt v(OUTP)-v(OUTN) v(VCTRL) v(VPRE)
+wrnodev ring.ic
 .endc
 .end
 """
@@ -360,7 +390,8 @@ def oscillator_fit(header, netlist, work):
             f"(GHz at {list(points)} V: {[round(f / 1e9, 4) for f in curve]})")
     return {"band": band, "vctrl": float(numpy.interp(target, values, fine)),
             "coefficients": coefficients, "curve": curve, "vpre": vpre,
-            "vctrl_search": vctrl_search, "f_search": f_search}
+            "vctrl_search": vctrl_search, "f_search": f_search,
+            "state": read_state(work / "search" / f"band{band}" / "ring.ic")}
 
 
 def fit_oscillator(header, netlist, work):
@@ -419,7 +450,7 @@ def settling_cycles(work, corner, coefficients, f_max, vctrl0, path_delay, fitte
     return min(max(cycles, SETTLE_SHORTEST), SETTLE_LONGEST), model
 
 
-def settling_deck(header, netlist, coefficients, f_max, t_start, t_ref0, stop, start):
+def settling_deck(header, netlist, coefficients, f_max, t_start, t_ref0, stop, start, duty=0.5):
     c0, c1, c2, c3 = coefficients
     return f"""* Oranis-Ring loop, settling run: fitted oscillator and divider, rest on transistors
 {header}
@@ -428,7 +459,7 @@ def settling_deck(header, netlist, coefficients, f_max, t_start, t_ref0, stop, s
 + c0={c0:.8e} c1={c1:.8e} c2={c2:.8e} c3={c3:.8e} f_max={f_max:.6e} f_min=1e9
 
 VDD VDD 0 {{vdd}}
-{periodic_reference(1e-9)}
+{periodic_reference(1e-9, duty)}
 {controls([("EN", 1), ("PRE", 0)])}
 
 * bias, with vco_gm's input diode on IREF0
@@ -467,14 +498,26 @@ wrnodev settle.ic
 """
 
 
+STATE_LINE = re.compile(r"\.ic\s+v\(([^)\s]+)\)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)",
+                        re.IGNORECASE)
+
+
 def read_state(path):
     """Node voltages that ngspice's wrnodev wrote, by lower-case name; device-internal nodes
-    are left out."""
+    are left out. Any line that is neither a comment nor a node voltage fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise spicerun.SimulationError(f"{path}: no state file")
     values = {}
-    text = Path(path).read_text(errors="replace")
-    for name, value in re.findall(r"(?im)^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", text):
-        if "#" not in name:
-            values[name.lower()] = float(value)
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = STATE_LINE.fullmatch(line)
+        if not match:
+            raise spicerun.SimulationError(f"{path}, line {number}: not a node voltage: {line}")
+        if "#" not in match.group(1):
+            values[match.group(1).lower()] = float(match.group(2))
     if not values:
         raise spicerun.SimulationError(f"{path}: no node voltages")
     return values
@@ -484,7 +527,8 @@ def state_ic(values):
     return "\n".join(f".ic v({name})={value:.9g}" for name, value in values.items())
 
 
-def settling_run(header, netlist, work, coefficients, f_max, vctrl0, path_delay, cycles):
+def settling_run(header, netlist, work, coefficients, f_max, vctrl0, path_delay, cycles,
+                 duty=0.5):
     """Detector, converter, pumps, filter and bias on transistors; oscillator and divider fitted.
     A run without a settled hold is carried on from its last state up to SETTLE_LONGEST."""
     osdi = loop_model.compile_models()
@@ -494,7 +538,7 @@ def settling_run(header, netlist, work, coefficients, f_max, vctrl0, path_delay,
     t_start, done, length, columns, piece = START_ERROR, 0, cycles, None, work
     while True:
         deck = settling_deck(header, netlist, coefficients, f_max, t_start,
-                             t_ref0 - done * T_REF, length * T_REF, start)
+                             t_ref0 - done * T_REF, length * T_REF, start, duty)
         simulate(deck, piece, "settle", SETTLE_TMAX, osdi=osdi)
         table = spicerun.read_table(piece / "settle.txt", 9)
         table[0] = table[0] + done * T_REF
@@ -525,7 +569,7 @@ def settling_run(header, netlist, work, coefficients, f_max, vctrl0, path_delay,
 
 def settled_record(header, columns, t_ref0):
     """Run 1's figures from its record: the hold, the static error and the state at its end."""
-    time, ref, div, vctrl, vc1, vdp, vdn, up, down, _ = columns
+    time, ref, div, vctrl, vc1, _, _, up, down, _ = columns
     vdd = vdd_of(header)
     ref_edges = measure.edge_times(time, ref, vdd / 2)
 
@@ -551,15 +595,9 @@ def settled_record(header, columns, t_ref0):
         start = None
     hold_from = cycle_times[start] if start is not None else cycle_times[-HOLD_MIN // 3]
     in_hold = time >= hold_from
-
-    # held voltages just ahead of the last REF edge, for a closed run that cannot take every
-    # node of run 1's end
-    before = ref_edges[-1] - 0.3e-9
     found.update({
         "vctrl": float(numpy.mean(vctrl[in_hold])),
         "vc1": float(numpy.mean(vc1[in_hold])),
-        "vdp": float(numpy.interp(before, time, vdp)),
-        "vdn": float(numpy.interp(before, time, vdn)),
         "vctrl_ripple_v": measure.tone_amplitude(time[in_hold], vctrl[in_hold], F_REF),
     })
     if start is not None:
@@ -592,16 +630,6 @@ def fd_pulses(time, up, down, vdd):
 
 # ---------------------------------------------------------------- run 2: every transistor
 
-def detector_ic(netlist, state):
-    """Run 1's held detector voltages, and the latches idle, where the netlist has those nodes."""
-    lines = [f".ic v(VCTRL)={state['vctrl']:.6f} v(VC1)={state['vc1']:.6f}",
-             ".ic v(xcore.outp)=0.5 v(xcore.outn)=0.2"]
-    if "vdp" in state:
-        lines.append(f".ic v(xcore.vdp)={state['vdp']:.6f} v(xcore.vdn)={state['vdn']:.6f}")
-    lines.append(latch_ic(netlist, "xcore.xpd"))
-    return "\n".join(lines)
-
-
 def latch_ic(netlist, instance):
     """The detector's latches idle (SR and SF high), where pd has those nodes: at -40 C the
     operating point can leave them half way up."""
@@ -610,13 +638,121 @@ def latch_ic(netlist, instance):
     return ".ic " + " ".join(f"v({node})={{vdd}}" for node in latches) if latches else ""
 
 
-def core_deck(header, netlist, band, state, rises, stop, closed, floor="", tmax=CORE_TMAX):
-    """pll_core with the bias, regulator and detectors at their operating point. Open, the
-    detectors are off and REF runs at 250 MHz for vco_gm's switched-capacitor floor, if it has
-    one; closed, REF follows rises and the detector is on from the start."""
-    names = ([("EN", 1), ("PRE", 0), ("ENPD", int(closed)), ("ENFD", 0), ("CNTEN", 0)]
-             + code_controls(band))
-    ref_lines = reference(rises) if closed else periodic_reference(1e-9)
+# Run 2 starts from two converged transients at the corner: run 1's end for these parts of
+# pll_core, and the searched band's oscillator run for all the others. Both decks name their
+# instances and nets as pll_core does.
+SETTLING_PARTS = ("xref", "xpd", "xvi", "xfd", "xcp", "xlpf", "refin", "ref", "vdp", "vdn", "up",
+                  "dn", "iref1", "iref2", "iref3", "vctrl", "vc1")
+DETECTOR_CYCLES = 4
+
+CORE_NETS = ("VDD 0 REFIN EN EN PRE ENPD ENFD CNTEN B4 B3 B2 B1 B0 S3 S2 S1 S0",
+             "CLKOUT CNTCLK VCTRL VC1 REF DIV VREG")
+
+
+def core_controls(band, closed):
+    return ([("EN", 1), ("PRE", 0), ("ENPD", int(closed)), ("ENFD", 0), ("CNTEN", 0)]
+            + code_controls(band))
+
+
+def core_nodes(netlist, band):
+    """The core deck's top-level nets, the bench's own source nodes among them, and every node
+    of the deck, by lower-case name."""
+    top = {net.lower() for net in " ".join(CORE_NETS).split() if net != "0"}
+    top |= {"refsrc"} | {f"{name.lower()}_src" for name, _ in core_controls(band, True)}
+    core = (ROOT / "analog" / "pll_core.sp").read_text()
+    return top, top | set(spicerun.internal_nodes(netlist + core, "pll_core", "xcore"))
+
+
+def merged_state(oscillator, settling, top, nodes):
+    """Run 1's end state for SETTLING_PARTS and the oscillator run's for the rest, each node
+    renamed as the core deck names it; nodes that the core deck lacks are left out."""
+    merged = {}
+    for state, from_settling in ((oscillator, False), (settling, True)):
+        for name, value in state.items():
+            if (name.split(".")[0] in SETTLING_PARTS) != from_settling:
+                continue
+            renamed = name if name in top else f"xcore.{name}"
+            if renamed in nodes:
+                merged[renamed] = value
+    return merged
+
+
+def core_start(netlist, band, closed, vdd, oscillator, settling, vctrl, vc1, start_nodes=None):
+    """Every node's start for a core deck: the merged end states, VCTRL and VC1 at the trim,
+    the bench's sources at their values at time zero, then start_nodes over all of them."""
+    top, nodes = core_nodes(netlist, band)
+    start = merged_state(oscillator, settling, top, nodes)
+    start.update(vctrl=vctrl, vc1=vc1)
+
+    # EN_PD low holds VDP and VDN at ground in the open runs
+    if not closed:
+        start.update({"xcore.vdp": 0.0, "xcore.vdn": 0.0})
+
+    # the bench's own sources at time zero
+    start.update(vdd=vdd, refsrc=0.0)
+    for name, high in core_controls(band, closed):
+        start[name.lower()] = start[f"{name.lower()}_src"] = vdd if high else 0.0
+
+    given = {name.lower(): float(value) for name, value in (start_nodes or {}).items()}
+    unknown = sorted(set(given) - nodes)
+    if unknown:
+        raise spicerun.SimulationError(f"start_nodes names nodes that pll_core lacks: {unknown}")
+    start.update(given)
+    missing = sorted(nodes - set(start))
+    if missing:
+        raise spicerun.SimulationError(
+            f"run 2's start lacks {len(missing)} nodes, among them {missing[:6]}")
+    return start
+
+
+def ring_state(header, netlist, work, band):
+    """End state of an oscillator run at band with VCTRL precharged, as the band search runs it."""
+    target = N * F_REF
+    oscillator_run(header, netlist, work, "ring", band, None, (0.5 * target, 1.3 * target))
+    return read_state(Path(work) / "ring" / "ring.ic")
+
+
+def detector_state(header, netlist, work, coefficients, vctrl, path_delay):
+    """End state of run 1's deck over DETECTOR_CYCLES cycles at zero error from vctrl, for a
+    run 2 without a run 1. A few cycles give the detector's sampled voltages and the converter's
+    and filter's nodes at the corner, which no operating point can."""
+    f_max = 1.3 * float(fit.curve_value(coefficients, VCTRL_HIGH))
+    start = f".ic v(VCTRL)={vctrl:.6f} v(VC1)={vctrl:.6f}\n{latch_ic(netlist, 'xpd')}"
+    deck = settling_deck(header, netlist, coefficients, f_max, 0.0, 1e-9 + path_delay,
+                         DETECTOR_CYCLES * T_REF, start)
+    simulate(deck, work, "settle", SETTLE_TMAX, osdi=loop_model.compile_models())
+    return read_state(Path(work) / "settle.ic")
+
+
+def reference_from(offset, stop, duty=0.5):
+    """The open runs' REF, rising at 1 ns and every 4 ns after, from offset on in a carried-on
+    piece's own time, starting at the level that it has at offset."""
+    ramp = spicerun.PAD_EDGE / 2
+    first = int(numpy.floor((offset - 1e-9) / T_REF))
+    edges = []
+    for cycle in range(first, first + int(numpy.ceil(stop / T_REF)) + 2):
+        rise = 1e-9 + cycle * T_REF
+        edges += [(rise, "0", "{vdd}"), (rise + duty * T_REF, "{vdd}", "0")]
+    if any(abs(centre - offset) <= ramp for centre, _, _ in edges):
+        raise ValueError(f"a piece may not start on one of REF's ramps ({offset:.4e} s)")
+    before = [high for centre, _, high in edges if centre < offset]
+    points = [f"0 {before[-1] if before else '0'}"]
+    for centre, low, high in edges:
+        if offset < centre - ramp and centre + ramp - offset <= stop + T_REF:
+            points.append(f"{centre - ramp - offset:.6e} {low}")
+            points.append(f"{centre + ramp - offset:.6e} {high}")
+    lines = spicerun.reference_pad("refsrc", "REFIN", f"PWL({' '.join(points)})")
+    return "\n".join(lines + ["Cwrefin REFIN 0 {cw}"])
+
+
+def core_deck(header, netlist, band, start, rises, stop, closed, tmax=CORE_TMAX, offset=0.0):
+    """pll_core started from start, which gives every node. Open, the detectors are off and REF
+    runs at 250 MHz for vco_gm's switched-capacitor floor, shown from offset on for a piece that
+    carries a run on; closed, REF follows rises and the detector is on from the start."""
+    if closed:
+        ref_lines = reference(rises)
+    else:
+        ref_lines = reference_from(offset, stop) if offset else periodic_reference(1e-9)
     core = (ROOT / "analog" / "pll_core.sp").read_text()
     tmax = f"{tmax * 1e12:g}p"
     return f"""* Oranis-Ring loop on every transistor, started in lock
@@ -625,64 +761,72 @@ def core_deck(header, netlist, band, state, rises, stop, closed, floor="", tmax=
 {core}
 VDD VDD 0 {{vdd}}
 {ref_lines}
-{controls(names)}
-Xcore VDD 0 REFIN EN EN PRE ENPD ENFD CNTEN B4 B3 B2 B1 B0 S3 S2 S1 S0
-+ CLKOUT CNTCLK VCTRL VC1 REF DIV VREG pll_core
+{controls(core_controls(band, closed))}
+Xcore {CORE_NETS[0]}
++ {CORE_NETS[1]} pll_core
 Cload CLKOUT 0 20f
 {node_shunts(netlist, core, "xcore.")}
 
-{detector_ic(netlist, state)}
-{floor}
+* Every node is held at its start through the operating point, which leaves only the transistors'
+* internal nodes to solve. Under uic ngspice 45 starts each capacitor from the .ic values but the
+* kit's OSDI transistors from zero charge, and that kick moved VREG by 5 mV and VCTRL by 1.7 mV.
+{state_ic(start)}
 {CORE_OPTIONS}
 .tran 1p {stop:.6e} 0 {tmax}
 .control
 save v(REF) v(DIV) v(VCTRL) v(CLKOUT) i(VDD) v(VREG)
 run
 wrdata core.txt v(REF) v(DIV) v(VCTRL) v(CLKOUT) i(VDD) v(VREG)
+wrnodev core.ic
 .endc
 .end
 """
 
 
-def transient_op_failed(work, name):
-    """Whether the run's log says that its transient's operating point failed."""
-    log = Path(work) / f"{name}.log"
-    return log.exists() and "transient op failed" in log.read_text(errors="replace").lower()
+def window_frequency(edges, begin, end):
+    """Frequency of a clock from its rising edges inside [begin, end)."""
+    inside = numpy.asarray(edges, dtype=float)
+    inside = inside[(inside >= begin) & (inside < end)]
+    if inside.size < 3:
+        raise measure.MeasurementError(
+            f"free run: {inside.size} clock edges from {begin * 1e9:.2f} to {end * 1e9:.2f} ns")
+    return (inside.size - 1) / (inside[-1] - inside[0])
 
 
-def held_starts(state):
-    """The held detector voltages to start from, in turn: run 1's, none, and the detector's
-    locked common mode."""
-    bare = {key: value for key, value in state.items() if key not in ("vdp", "vdn")}
-    starts = [state] if "vdp" in state else []
-    return starts + [bare, dict(bare, vdp=HELD_COMMON, vdn=HELD_COMMON)]
+def free_drift(edges, stop):
+    """Relative change of the ring's frequency from the first to the second half of the last
+    FREE_WINDOW before stop."""
+    middle = stop - FREE_WINDOW / 2
+    early = window_frequency(edges, stop - FREE_WINDOW, middle)
+    return (window_frequency(edges, middle, stop) - early) / early
 
 
-def free_run(header, netlist, work, band, state):
-    """Loop open: the ring's frequency and the divider's edges from the start, and the maximum
-    step that the run got through."""
-    used = {}
+def free_run(header, netlist, work, band, start):
+    """Loop open: the ring's frequency over the last FREE_WINDOW, the divider's edges from the
+    start, and the maximum step that the run got through."""
+    work = Path(work)
+    used = {"tmax": CORE_TMAX}
     vdd = vdd_of(header)
-    floor = floor_ic(header, netlist, work, "xcore.xgm")
-    # With the detector and converter off, VDP and VDN are left at their operating point, or
-    # held at the detector's locked common mode, when run 1's values stop the operating point.
-    # At ff which start converges moves with VCTRL's last digits.
-    for count, start in enumerate(held_starts(state)):
-        try:
-            simulate(core_deck(header, netlist, band, start, [], FREE_STOP, False, floor), work,
-                     "free", CORE_TMAX, used)
+    done, piece, length, columns = 0.0, work, FREE_STOP, None
+    while True:
+        simulate(core_deck(header, netlist, band, start, [], length, False, used["tmax"], done),
+                 piece, "free", used["tmax"], used)
+        table = spicerun.read_table(piece / "core.txt", 6)
+        table[0] = table[0] + done
+        columns = table if columns is None else [
+            numpy.concatenate([old, new[1:]]) for old, new in zip(columns, table)]
+        done += length
+        out_edges = measure.edge_times(columns[0], columns[4], vdd / 2)
+        drift = free_drift(out_edges, done)
+        if abs(drift) <= FREE_DRIFT or done >= FREE_LONGEST:
             break
-        except spicerun.SimulationError:
-            if count == len(held_starts(state)) - 1 or not transient_op_failed(work, "free"):
-                raise
-            stage("free run from other held detector voltages, since its operating point failed")
-    time, _, div, _, clkout, _, _ = spicerun.read_table(work / "core.txt", 6)
-    div_edges = measure.edge_times(time, div, vdd / 2)
-    out_edges = measure.edge_times(time, clkout, vdd / 2)
-    late = out_edges[out_edges > FREE_SETTLED]
-    if late.size < 10:
-        raise measure.MeasurementError("free run: the ring did not run")
-    return (late.size - 1) / (late[-1] - late[0]), div_edges, used["tmax"]
+        stage(f"free run: the ring's frequency moved {drift * 100:+.3f}% within "
+              f"{FREE_WINDOW * 1e9:g} ns, carried on")
+        start = read_state(piece / "core.ic")
+        piece = work / f"more{round(done * 1e9)}"
+        length = FREE_MORE
+    div_edges = measure.edge_times(columns[0], columns[2], vdd / 2)
+    return window_frequency(out_edges, done - FREE_WINDOW, done), div_edges, used["tmax"]
 
 
 def closed_plan(steps=True):
@@ -694,14 +838,33 @@ def closed_plan(steps=True):
 
 
 def transistor_run(header, netlist, work, band, vctrl, vc1, coefficients, path_delay,
-                   target_error=None, cycles=None, state=None, plan=None):
+                   target_error=None, cycles=None, state=None, plan=None, oscillator_state=None,
+                   start_nodes=None):
     """A free run measures the ring at run 1's VCTRL and finds the divider's phase; VCTRL is
     trimmed onto N x 250 MHz, and the closed run follows plan, REF's lead on DIV in each cycle.
     target_error and cycles give a plan of one constant lead, whose spur and power are taken
-    over its second half."""
+    over its second half.
+
+    Every run starts from run 1's end state (state) and the searched band's oscillator run's
+    (oscillator_state), as read_state gives them, with every node held there through the
+    operating point. Either one that is not given is made here. start_nodes, pll_core's node
+    names to volts (xcore.xgm.nf), is put over the merged start.
+    """
+    work = Path(work)
     vdd = vdd_of(header)
     target = N * F_REF
-    state = dict(state or {}, vctrl=vctrl, vc1=vc1)
+    if oscillator_state is None:
+        stage("oscillator run at the band for run 2's start")
+        oscillator_state = ring_state(header, netlist, work / "ring_start", band)
+    if state is None:
+        stage(f"{DETECTOR_CYCLES} cycles of run 1's deck for the detector's start")
+        state = detector_state(header, netlist, work / "detector", coefficients, vctrl,
+                               path_delay)
+
+    def start(vctrl_start, vc1_start, closed):
+        return core_start(netlist, band, closed, vdd, oscillator_state, state, vctrl_start,
+                          vc1_start, start_nodes)
+
     settled = (ZERO_SETTLED, ZERO_CYCLES)
     if plan is None and target_error is not None:
         plan, settled = [target_error] * cycles, (cycles // 2, cycles)
@@ -709,30 +872,31 @@ def transistor_run(header, netlist, work, band, vctrl, vc1, coefficients, path_d
     slope = numpy.polynomial.polynomial.polyval(
         vctrl, numpy.polynomial.polynomial.polyder(coefficients))
 
-    frequency, div_edges, tmax = free_run(header, netlist, work / "free", band, state)
+    frequency, div_edges, tmax = free_run(header, netlist, work / "free", band,
+                                          start(vctrl, vc1, False))
     start_error = (frequency - target) / target
     shift = (target - frequency) / slope
 
     # A large trim is checked by a second free run, and the secant of the two gives the final
     # one, since the ring can follow VCTRL more steeply in pll_core than on its fitted curve.
     if abs(start_error) > RETRIM_ERROR:
-        trial = dict(state, vctrl=vctrl + shift, vc1=vc1 + shift)
-        second, second_edges, tmax = free_run(header, netlist, work / "free2", band, trial)
+        second, second_edges, tmax = free_run(header, netlist, work / "free2", band,
+                                              start(vctrl + shift, vc1 + shift, False))
         secant = (second - frequency) / shift
         if secant <= 0:
             raise measure.MeasurementError("the ring did not speed up with VCTRL in its free runs")
         shift += (target - second) / secant
         frequency, div_edges = second, second_edges
 
-    state["vctrl"], state["vc1"] = vctrl + shift, vc1 + shift
-    if not VCTRL_LOW <= state["vctrl"] <= VCTRL_HIGH:
+    trimmed = (vctrl + shift, vc1 + shift)
+    if not VCTRL_LOW <= trimmed[0] <= VCTRL_HIGH:
         raise measure.MeasurementError(
-            f"the trimmed VCTRL of {state['vctrl']:.4f} V lies outside the control window")
+            f"the trimmed VCTRL of {trimmed[0]:.4f} V lies outside the control window")
 
-    # DIV's edges at the trimmed frequency: the ring's phase grows from its kick at time zero,
+    # DIV's edges at the trimmed frequency: the ring runs on from the same start in both runs,
     # so each edge time scales with the period. REF follows DIV from DIV's first edge, which
-    # comes early because the counter starts from its operating point. A DIV edge with no REF
-    # edge near it would charge one sampling capacitor for a whole cycle.
+    # comes wherever the oscillator run left the counter. A DIV edge with no REF edge near it
+    # would charge one sampling capacitor for a whole cycle.
     edges = list(div_edges * frequency / target)
     while len(edges) < len(plan) + 1:
         edges.append(edges[-1] + T_REF)
@@ -743,20 +907,11 @@ def transistor_run(header, netlist, work, band, vctrl, vc1, coefficients, path_d
             f"DIV's first edge at {edges[0] * 1e9:.3f} ns leaves no room for REF ahead of it")
     stop = rises[-1] + path_delay + 0.3e-9
 
-    floor = floor_ic(header, netlist, work, "xcore.xgm")
     # The closed run starts at the free run's step, since the trim holds only at the step that
     # measured the ring. At ff the ring ran 0.04% slower at 2.5 ps than at 1.5 ps, about 1.7 ps
     # of phase a reference cycle.
-    starts = held_starts(state)
-    for count, start in enumerate(starts):
-        try:
-            simulate(core_deck(header, netlist, band, start, rises, stop, True, floor, tmax),
-                     work / "closed", "closed", tmax)
-            break
-        except spicerun.SimulationError:
-            if count == len(starts) - 1 or not transient_op_failed(work / "closed", "closed"):
-                raise
-            stage("closed run from other held detector voltages, since its operating point failed")
+    simulate(core_deck(header, netlist, band, start(*trimmed, True), rises, stop, True, tmax),
+             work / "closed", "closed", tmax)
     time, ref, div, vctrl_wave, clkout, idd, vreg = spicerun.read_table(
         work / "closed" / "core.txt", 6)
     ref_edges = measure.edge_times(time, ref, vdd / 2)
@@ -768,8 +923,8 @@ def transistor_run(header, netlist, work, band, vctrl, vc1, coefficients, path_d
                                        f"edges against {len(rises)} planned")
 
     # DIV edges within the output record, since the run can stop between a DIV edge and the
-    # next output edge. The first interval is left out: the counter starts from its operating
-    # point.
+    # next output edge. The first interval is left out: the counter starts mid-count from the
+    # oscillator run's state.
     inside = (div_edges > ref_edges[0] - T_REF / 2) & (div_edges < out_edges[-1])
     counts = measure.cycles_between(out_edges, div_edges[inside])[1:]
     count_ok = int(counts.size >= len(plan) - 2 and numpy.all(counts == N))
@@ -786,7 +941,7 @@ def transistor_run(header, netlist, work, band, vctrl, vc1, coefficients, path_d
         "errors": errors,
         "start_freq_error_pct": 100 * start_error,
         "vctrl_trim_mv": shift * 1e3,
-        "vctrl_start_v": state["vctrl"],
+        "vctrl_start_v": trimmed[0],
         "zero_error_ps": float(numpy.mean(errors[first:zero])) * 1e12,
         "power_mw": power * 1e3,
         "ref_spur_dbc": measure.ref_spur_dbc(settled, F_REF),
@@ -816,6 +971,13 @@ def converter_gain(header, netlist, work, vctrl):
     return float((currents[-1] - currents[0]) / ((GM_ERRORS_PS[-1] - GM_ERRORS_PS[0]) * 1e-12))
 
 
+def vctrl_spur_dbc(coefficients, settle):
+    """Run 1's reference spur from its VCTRL ripple through the fitted gain."""
+    gain = fit.kvco_over_f(coefficients, settle["vctrl"])
+    beta = gain * N * F_REF * settle["vctrl_ripple_v"] / F_REF
+    return 20 * numpy.log10(max(beta / 2, 1e-15))
+
+
 def print_figures(figures):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     self_usage = resource.getrusage(resource.RUSAGE_SELF)
@@ -826,22 +988,13 @@ def print_figures(figures):
 
 def spur_only(header, netlist, work, oscillator):
     """With the ring's wire loads changed only the spur is held: the all-transistor run starts
-    from the fitted VCTRL and makes the zero-error case alone."""
+    from the fitted VCTRL and makes the zero-error case alone. With no run 1, its detector side
+    starts from a short run of run 1's deck."""
     delay = refbuf_delay(header, netlist, work / "path")
     vctrl = oscillator["vctrl"]
-
-    # With no run 1 to give the held voltages, the operating point is found without them at tt
-    # and ss but not at ff with doubled loads, where they are started at the detector's locked
-    # common mode instead; at tt that start fails in turn, so the two are tried in this order.
-    try:
-        full = transistor_run(header, netlist, work / "core", oscillator["band"], vctrl, vctrl,
-                              oscillator["coefficients"], delay, plan=closed_plan(steps=False))
-    except spicerun.SimulationError as err:
-        stage(f"no operating point from a free start ({err}); held voltages at the common mode")
-        held = {"vdp": HELD_COMMON, "vdn": HELD_COMMON}
-        full = transistor_run(header, netlist, work / "core_held", oscillator["band"], vctrl,
-                              vctrl, oscillator["coefficients"], delay, state=held,
-                              plan=closed_plan(steps=False))
+    full = transistor_run(header, netlist, work / "core", oscillator["band"], vctrl, vctrl,
+                          oscillator["coefficients"], delay, plan=closed_plan(steps=False),
+                          oscillator_state=oscillator["state"])
     print_figures({
         "count_ok": full["count_ok"],
         "start_freq_error_pct": full["start_freq_error_pct"],
@@ -916,8 +1069,7 @@ def main(argv=None):
                           oscillator["vctrl"], delay, cycles)
 
     gain = fit.kvco_over_f(coefficients, settle["vctrl"])
-    beta = gain * N * F_REF * settle["vctrl_ripple_v"] / F_REF
-    spur_vctrl = 20 * numpy.log10(max(beta / 2, 1e-15))
+    spur_vctrl = vctrl_spur_dbc(coefficients, settle)
 
     mismatch_pct, _ = loop_model.matched_step(
         work / "model", corner, settle["cycle_times"], settle["errors"], t_start=START_ERROR,
@@ -925,8 +1077,8 @@ def main(argv=None):
 
     stage(f"{corner}: run 2, ten reference cycles on every transistor")
     full = transistor_run(header, netlist, work / "core", oscillator["band"], settle["vctrl"],
-                          settle["vc1"], coefficients, delay,
-                          state={"vdp": settle["vdp"], "vdn": settle["vdn"]})
+                          settle["vc1"], coefficients, delay, state=settle["state"],
+                          oscillator_state=oscillator["state"])
 
     gm = converter_gain(header, netlist, work / "gm", settle["vctrl"])
     r1 = filter_resistor(header, netlist)

@@ -482,6 +482,57 @@ Free run's operating point at ff after the slope rule
    instead of 0.5 and 0.2 V got through the operating point, as did leaving the latches' .ic out,
    but neither has been tried in the bench. The rows stay open at ff.
 
+Run 2 started from an operating point at ff
+   Run 2 found its operating point from .ic values on nodes with no DC path (VCTRL, VC1, the
+   ring's outputs, vco_gm's floor nodes) and on VDP and VDN, which EN_PD = 0 holds at ground, so
+   whether Newton converged moved with VCTRL's last digits. REFIN was also driven through 100 ohm
+   into about 1 fF, a 0.1 ps node. REF now comes from a 50 ohm source into the pad's 200 fF, and
+   run 2 starts from the end states of two converged transients at the corner, the searched
+   band's oscillator run and run 1, merged node by node. VCTRL and VC1 are set to the trim, and
+   VDP and VDN start at ground in the free run. Every node is held at its start through the
+   operating point, which leaves Newton only the transistors' internal nodes.
+
+   The first version started with uic instead. In ngspice 45 the kit's OSDI transistors then
+   start from zero charge whatever the .ic values say, and the kick at ff moved VREG up by 5 mV
+   and VCTRL down by 1.7 mV. The ring started 0.68% slow and crept up 0.25% over the 12 ns free
+   run, a second free run was needed, and the bench took 756 s of CPU, although it locked
+   (0.37 ps in run 1, -62.5 dBc in run 2). Held at its start, the ring at ff runs 0.07% from 5.75 GHz
+   and is steady from 2 ns, so the free run now lasts 6 ns.
+
+   At ss the ring from the band search's end slowed by 0.14% from 2 to 20 ns, most of it by
+   14 ns. VCTRL, VREG and vco_gm's nodes stayed within 0.1 mV meanwhile, so the drift lies in the
+   ring itself, which was not traced further. The trim read over 2 to 6 ns left the zero case
+   ramping 4 ps a cycle. The behind move then had the wrong sign and the loop read as not
+   locked. A free run whose frequency still moves by more than 0.02% between the two halves of
+   its last 4 ns is now carried on from its end, one REF cycle at a time, which at ss stops at
+   14 ns and leaves the zero case within 0.6 ps.
+
+   The loop bench (``signoff sim``, one corner at a time) then locks at every corner. The spur
+   comes from run 2 (schematic), the static error and the model mismatch from run 1 with the
+   fitted oscillator and dividers. The same figures came out of two runs at tt and three at ff,
+   whose CPU times differed by up to 17% from run to run, so at ff the 10 minutes were held in
+   one run of three.
+
+   ======  ==================  ===========  ============  =============
+   Corner  Static error (ps)   Spur (dBc)   Mismatch (%)  CPU (s)
+   ======  ==================  ===========  ============  =============
+   tt      0.33                -70.6        0.8           515, 560
+   ss      2.10                -79.5        4.9           598
+   ff      0.37                -61.0        4.4           579, 631, 678
+   ======  ==================  ===========  ============  =============
+
+   At ss the run is the one made after the free run was carried on. With doubled ring loads the
+   spur is -66.8 dBc at tt, -77.7 dBc at ss and -60.3 dBc at ff. The free run at ff with VCTRL
+   moved 0.5 mV each way is recorded in Start of the loop bench's runs, and there run 1 at tt
+   with REF at 40% duty put 6.1 dB more ripple on VCTRL than at 50% (-82.1 against -88.2 dBc
+   through the fitted gain), outside the project's 3 dB bound. This has not been traced yet.
+
+Band search's operating point at ff with the pad
+   With REFIN's source at 50 ohm, the operating point of every band-search deck at ff and of the
+   reference path's deck failed under both sets of methods. The same decks converged with 51 and
+   100 ohm. A failed operating point is now found again from a .nodeset of the same deck's
+   operating point with node shunts a hundred times lower, which converged at every band.
+
 Control logic
 -------------
 
