@@ -38,8 +38,13 @@ and its key stands in ``signoff/pending``.
      - A bias current with a high temperature coefficient moves the ring out of its window as the
        chip warms.
      - breaks the product
-     - Low temperature coefficient for the tail reference, drift target 4% over -40 to 125 C.
-     - not built yet (``make drift``)
+     - The floor current is referenced to a capacitor switched by REF, so the ring no longer
+       follows the bias current. It still drifts 8.1% (tt), 5.0% (ss) and 17.9% (ff) from -40 to
+       125 C at a fixed band and VCTRL, so pll_ctrl tracks the band while locked and steps it when
+       VCTRL nears an edge of its window.
+     - drift bench (stretch row ``drift``, listed as ``drift``); the model's track run (rows
+       ``track_lock_held``, ``track_no_restart``, ``track_steps``, ``track_phase``) and the logic
+       bench's tracking cases
    * - R5
      - Counter flops on CNTCLK get no clock during reset, and the REF side can wait forever.
      - breaks logic rows
@@ -74,12 +79,12 @@ and its key stands in ``signoff/pending``.
      - The tail reference's noise frequency-modulates the ring.
      - breaks jitter
      - Floor current filtered below 100 kHz, tail reference at a higher current.
-     - not built yet (noise bench)
+     - noise bench (rows ``jitter``, ``jitter_2x``, unmet and listed); its tail group
    * - R11
      - A detector linear over only 40 to 85 ps makes acquisition slow.
      - breaks lock_time
      - t_lin at least 80 ps, measured transfer curve in the model.
-     - pd bench ``t_lin_ps``; model lock time not built yet
+     - pd bench ``t_lin_ps``; model bench ``lock_time_us`` (cold start with the logic)
    * - R12
      - A weak VPRE takes microseconds to charge C1.
      - breaks lock_time
@@ -96,8 +101,9 @@ and its key stands in ``signoff/pending``.
      - breaks lock_time
      - vco_gm has a fast-start switch across its filter resistor, held on by an RC from VREG for
        the first part of start-up.
-     - a vco_gm and ring run with bench sources for IREF and VREG (tail within 2% at 67 ns); the
-       start-up run with the real bias and regulator is not built yet
+     - a vco_gm and ring run with bench sources for IREF and VREG (tail within 2% at 67 ns);
+       ``vco.py --startup`` with the real bias and regulator settles in 113 ns (tt) and 173 ns
+       (ss, -40 C) against 100 ns, outside the sign-off and listed as ``startup``
    * - S2
      - In lock, DIV and REF edges coincide, so jitter alone makes a count window read one off and
        restarts the loop.
@@ -108,7 +114,8 @@ and its key stands in ``signoff/pending``.
      - Temperature drift and band steps together need more than the control window.
      - breaks the product
      - Band step at most 25% of a band's width, drift at most 2%.
-     - row ``band_step`` of the vco bench (unmet, listed); drift not built yet (``make drift``)
+     - row ``band_step`` of the vco bench (unmet, listed); drift bench (stretch row, listed as
+       ``drift``) and band tracking in pll_ctrl
    * - S4
      - The search counts only at the preset, so it can reject 4.0 or 6.0 GHz although the range
        rows pass.
@@ -240,11 +247,14 @@ passed, and P1 to P5 came from a second reading of the revised plan.
    * - P5
      - A lock point up to 0.47 V plus 4% of drift reaches vco_gm's clamp.
      - loses lock over temperature
-     - Drift at most 2% with 25% band steps, or band tracking.
-     - not built yet (drift and band tracking belong to the doubled-load work)
+     - Drift at most 2% with 25% band steps, or band tracking. The drift stays at 5 to 18%, so
+       pll_ctrl tracks the band.
+     - the model's track run (rows ``track_lock_held``, ``track_phase``; at ss it slips three
+       cycles, listed as ``pll:spec:track_phase``); the VCTRL comparators are listed as
+       ``vctrl_comparators``
 
-Review of the control logic
----------------------------
+Findings in the control logic
+-----------------------------
 
 Found while the logic and its testbench were written. Each fix was checked by running the testbench
 without it.
@@ -284,8 +294,8 @@ without it.
      - The choice of c or c+1 sets CAL_FAIL when the count is more than 10% off.
      - logic bench: CAL_FAIL within 1.2 us of reset at 12% beyond band 0 and beyond band 31
 
-Review of this round's changes
-------------------------------
+Findings while repairing the first loop
+---------------------------------------
 
 Found while the first loop's faults were repaired.
 
@@ -433,3 +443,135 @@ from the run's logs and data. None breaks a row as it stands.
      - Open. Fit up and down as tables over VC1 and hold the pump's ratio to I_eq over corners.
      - fd_lpf bench ``cp_up_ua``, ``cp_dn_ua``, ``cp_min_ua``; model bench at ss ``vctrl_min_v``,
        ``vctrl_max_v``; listed as ``fd_pump_model``
+
+Review of the corners, the logic, the model and the noise budget
+----------------------------------------------------------------
+
+Held once the logic, the fitted model, the loop at ss and ff and the noise bench had landed. The
+netlists, benches and figures were read, the noise bench was rerun at tt with its loop gain and
+shaping rebuilt by hand, the stock flow was run on pll_ctrl, and loop cases that no bench makes
+were run. Lock at tt and ss, the ends of the N range at ss, the model's cold start at ss and the
+noise bench's arithmetic held. Rows E1 to E12 are the faults behind the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Run 2's free run at ff found no operating point. It started from .ic values on nodes with
+       no DC path (VCTRL, VC1, the ring's outputs, vco_gm's floor) and on VDP and VDN, which
+       EN_PD = 0 clamps to ground, so Newton's outcome moved with VCTRL's last digits. The four
+       rows met at ff earlier were then moved into the pending list.
+     - a met row parked
+     - @E1FIX@
+     - @E1COV@
+   * - E2
+     - REFIN was driven through 100 ohm into about 1 fF, a 0.1 ps node. The ff free run, run 1
+       at 40% and 60% REF duty and a pull-in with the frequency detector acting all stopped with
+       too small a time step there.
+     - breaks a bench's numerics
+     - REF comes from a pad: a 50 ohm source with 10 ps ramps into 200 fF, which gives 23.6 ps
+       edges (10 to 90%) at REFIN at tt, ss and ff. Every bench that drives REFIN uses it, and the
+       pd bench gives FB's buffer the same input edge so that the sources add no offset.
+     - @E2COV@
+   * - E3
+     - The loop gain spreads 16 to 1 over the corners. pd_vi's pair sits in weak inversion, so
+       its gm follows the bias current, the charging current follows the bias resistor and loses
+       59 to 84 mV in the source-side switch, and Kvco/f follows 1/(RC). The model gives
+       2.3 MHz at ss and 23 MHz with 37 degrees at ff.
+     - breaks bw and pm at corners
+     - Open. The converter's G R1 becomes a ratio, the charging current is referenced to a
+       capacitor switched by REF, and the slope's gain is servoed against the capacitor
+       reference (architecture, Frequency plan and loop).
+     - stretch rows ``bw_corners`` and ``pm_corners``; listed as ``loop_gain_spread``
+   * - E4
+     - The bank adds equal capacitance at every code, so a step is 6.3% of the frequency at band 0
+       and 2.1% at band 31 (ss, 125 C, doubled loads), 66% of a fast band's width. The switch's
+       on-resistance gives 6 to 10 ps of RC against a stage delay of 30 ps.
+     - breaks band_step
+     - Open. Six bits over a range trimmed to 4 to 6 GHz at every corner plus about 4% at each
+       end, three-fin switches.
+     - row ``band_step`` at every corner, both temperatures and both loads (unmet, listed)
+   * - E5
+     - The tail's noise was 7.84 of the 8.54 ps. The 100 kHz filter sits before every current gain,
+       its own resistor is 94% of ITAIL's noise at 100 kHz, and the mirrors' white floor near the
+       crossover gives 7.1 ps alone. The open noise_shaping item blamed the shaping, which is
+       right: a 1/f^2 source under a type-II loop is flat below the filter's zero.
+     - breaks jitter
+     - The shaping item is closed with that explanation, which the noise tests check against
+       the closed form. Open: the tail split with its filter at each cell's tail gate and 1:1
+       mirrors after it.
+     - noise bench ``jitter_tail_ps`` and ``tail_white_ps``; rows ``jitter`` and ``jitter_2x``
+       (unmet, listed)
+   * - E6
+     - The budget left out the dividers, cml2cmos and refbuf, the replica amplifier's noise on
+       VBP and the ring's common mode, did not say that flicker comes from BSIM-CMG's default
+       parameters, and its known-answer test sent result and expectation through the same
+       transfer function.
+     - the estimate is a lower bound
+     - The dividers and buffers enter as a time error shaped by G/(1 + G) (the output buffer
+       unshaped), VBP is kicked with ITAIL and VREG and the replica amplifier's noise enters
+       through that sensitivity, and the flicker source is printed beside the figure. The
+       estimate rose from 8.54 to 12.6 ps at tt, 9.36 ps of it from VBP. The ring's common-mode
+       noise is still left out, and the bench says so.
+     - ``tests/test_noise.py``: 1/(1 + G) against its closed form (+40 dB a decade below the
+       zero, +20 between zero and crossover) and a 100 kHz Lorentzian's in-band plateau worked
+       by hand; noise bench at tt
+   * - E7
+     - make loop-full read 11.1 ps and still moved, against -0.4 ps for run 1. VCTRL ramps
+       16 mV/us because vco_gm's floor filter creeps from a start about 1 mV off its settled
+       value, and a type-II loop under that ramp holds (C1 + C2) dV/dt T / I_eq.
+     - static error not measured on the transistor loop
+     - The whole-loop record prints the error with the ramp's term removed beside the raw
+       figure, and starts the floor's filter node at its settled value, fitted from a 3 us
+       warm-up with the filter's own time constant. Open: the circuit's cure (the fast start
+       released by pll_ctrl, the floor precharged while EN is low).
+     - @E7COV@
+   * - E8
+     - doc/wire_loads.py wrote its own met and unmet verdicts and called lock_time unmet, and
+       benches/crossings.py parsed signoff's table, whose copy a test kept.
+     - a judge beside the sign-off
+     - The wire-load table prints values and margins at both loads and takes each row's status
+       from report.json. The crossings record lists values and signoff's exit status, and points
+       to each run's log for the verdict. The copy of signoff's table and the tests that parsed it
+       are gone.
+     - ``tests/test_wire_loads.py`` (margins only), ``tests/test_crossings.py``
+   * - E9
+     - benches/vco.py replaced a missing bias, VREF, VREG, REF or prescaler by an ideal source or
+       an inverter, pd.py set the leakage to 0 when fd_cp or lpf was missing, every band-curve run
+       loaded the divider's buffer with an inverter, the supply bench loaded VREG with an ideal
+       current sink, and model/bench.py read an environment switch that ran the model rows on
+       another pll_ctrl.
+     - stand-ins not disclosed
+     - A missing block stops its bench with an error naming it. Band curves load the buffer with
+       the prescaler (frequencies moved by under 0.003% at tt). The regulator decks load VREG
+       with the ring's equivalent (its current, its conductance from two VREG levels in the push
+       run, 2.39 mS at tt, and its netlist capacitance, which is none). The switch is gone.
+       vreg_cap and floor_spur say that they are a sum of netlist capacitors and an estimate.
+     - the vco, pd, supply and drift bench figures; the unit tests of each bench's decks
+   * - E10
+     - A pull-in at tt from a ring 1% slow locks in 1.48 us, but VCTRL swings from 0.044 to
+       0.635 V and the loop slips about 22 cycles, because the frequency detector's pump drives C1
+       alone.
+     - slow, cycle-slipping acquisition
+     - Open. A proportional share of the pump into VCTRL, or a pump sized so that one pulse moves
+       the frequency by a small part of the error, chosen in the model first.
+     - listed as ``fd_damping``
+   * - E11
+     - The swing is 0.55 VREG, so the ring follows 1/VREG (-4.9 GHz/V), and a 150 pF regulator
+       cannot reach 5 ohm at the crossover. The regulator's share of the jitter is 2.2 to 3.0 ps.
+     - supply pushing
+     - Open. The swing referenced to VREF through a VREF/R current into the load's replica.
+     - supply bench pushing; listed as ``vreg_impedance`` and ``swing_on_vref``
+   * - E12
+     - Every gate in the kit's cells is 20 nm, and devices at l = 40 to 200 nm lie outside the
+       model card's fit.
+     - device lengths
+     - Open. State it in the block notes and compare two stacked 20 nm gates with one l = 40n
+       device in a short DC and .noise run.
+     - listed as ``device_lengths``
