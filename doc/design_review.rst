@@ -468,8 +468,15 @@ noise bench's arithmetic held. Rows E1 to E12 are the faults behind the figures.
        EN_PD = 0 clamps to ground, so Newton's outcome moved with VCTRL's last digits. The four
        rows met at ff earlier were then moved into the pending list.
      - a met row parked
-     - @E1FIX@
-     - @E1COV@
+     - Run 2 starts from the end states of two converged transients at the corner, the searched
+       band's oscillator run and run 1, merged node by node onto pll_core, with VCTRL and VC1 at
+       the trim and VDP and VDN at ground in the free run. Every node is held at its start
+       through the operating point. uic was tried first and left out, because the kit's OSDI
+       transistors then start from zero charge and kicked VREG by 5 mV. The four rows left the
+       pending list.
+     - loop bench at ff (locked, 0.37 ps, -61.0 dBc, 4.4%); ``make loop-start``: the ff free
+       run with VCTRL moved 0.5 mV each way reaches its end with the ring running (Start of the
+       loop bench's runs)
    * - E2
      - REFIN was driven through 100 ohm into about 1 fF, a 0.1 ps node. The ff free run, run 1
        at 40% and 60% REF duty and a pull-in with the frequency detector acting all stopped with
@@ -478,7 +485,9 @@ noise bench's arithmetic held. Rows E1 to E12 are the faults behind the figures.
      - REF comes from a pad: a 50 ohm source with 10 ps ramps into 200 fF, which gives 23.6 ps
        edges (10 to 90%) at REFIN at tt, ss and ff. Every bench that drives REFIN uses it, and the
        pd bench gives FB's buffer the same input edge so that the sources add no offset.
-     - @E2COV@
+     - ``make loop-start``: run 1 at tt with REF at 40% and 60% duty runs through, static error
+       within 0.05 ps of 50%; the spur at 40% is 6.1 dB off against 3 dB, listed as
+       ``ref_duty_spur``
    * - E3
      - The loop gain spreads 16 to 1 over the corners. pd_vi's pair sits in weak inversion, so
        its gm follows the bias current, the charging current follows the bias resistor and loses
@@ -531,7 +540,8 @@ noise bench's arithmetic held. Rows E1 to E12 are the faults behind the figures.
        figure, and starts the floor's filter node at its settled value, fitted from a 3 us
        warm-up with the filter's own time constant. Open: the circuit's cure (the fast start
        released by pll_ctrl, the floor precharged while EN is low).
-     - @E7COV@
+     - ``make loop-full`` at tt (Whole transistor loop); ``tests/test_loop_full.py`` (the ramp's
+       term on a known answer, both signs); the circuit's cure listed as ``loop_full``
    * - E8
      - doc/wire_loads.py wrote its own met and unmet verdicts and called lock_time unmet, and
        benches/crossings.py parsed signoff's table, whose copy a test kept.

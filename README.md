@@ -77,10 +77,21 @@ VPRE and the VCTRL that the curve predicts, with a 50 ps phase error. The model 
 compared with takes the detector, converter and filter from block runs at the corner and leaves
 the frequency detector and the precharge out, since run 1 starts well inside the frequency
 detector's threshold; the bench fails if UP or DN pulse during run 1. Run 2 is ten reference cycles
-with every block on transistors, started in lock from run 1's state with EN high: six at zero error
-(count, spur and power), then two with REF 20 ps ahead and two with it 20 ps behind, whose VCTRL
-moves must have opposite signs and sizes within a factor of two of the converter's gain times R1
-times the error.
+with every block on transistors, started in lock with EN high. Every node of pll_core starts from
+the end of a converged transient at the corner (the detector, converter, pumps, filter and
+reference buffer from run 1, everything else from the searched band's oscillator run), with VCTRL
+and VC1 trimmed onto N x 250 MHz by a free run with the loop open, and every node is held at its
+start through the operating point. Run 2 makes six cycles at zero error (count, spur and power),
+then two with REF 20 ps ahead and two with it 20 ps behind, whose VCTRL moves must have opposite
+signs and sizes within a factor of two of the converter's gain times R1 times the error.
+
+REF reaches every bench as it reaches the chip, from a 50 ohm source through the pad's 200 fF
+(23.6 ps edges at REFIN). Each block is fed by the block that feeds it on chip, and a bench whose
+block is missing stops with an error naming it. The divider's buffer is loaded by the prescaler in
+every band-curve run, and the regulator's rejection, margin and regulation decks load VREG with
+the ring's equivalent: its current, its conductance from two VREG levels of the pushing run
+(2.39 mS at tt) and its netlist capacitance, which is none. The detector bench loads REF and FB
+with the frequency detector's input gates.
 
 The project's own rows add band 0 reaching 6.0 GHz and band 31 reaching 4.0 GHz at the preset
 (worst 6.58 and 3.42 GHz), the current that the oscillator draws from VREG staying within 100 uA
