@@ -160,9 +160,10 @@ and not a shaping error. Between the zero and the crossover 1/(1 + G) rises 20 d
 white source such as the noise on VBP or VREG rises below the zero and is flat from there to the
 crossover.
 
-The figures below come from one ``signoff sim signoff/pll.toml noise --corner tt`` run of this
-revision on the schematic (noise bench, tt, estimate). ss and ff have not been run with this
-budget yet.
+The figures below come from the noise bench at tt in the clean-clone CI runs of 50fc0e8 and 699d345
+(``signoff run signoff/pll.toml``, schematic, estimate), which gave the same figures as a
+``signoff sim`` run of the bench before it. In the same run the estimate is 25.4 ps at ss and
+9.73 ps at ff (stretch row jitter_corners).
 
 =====================================  ========================  =========
 Figure (estimate, tt)                  default ring wire loads   doubled

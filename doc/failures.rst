@@ -446,6 +446,15 @@ Floor filter started off its settled value
    so the change was taken back. The floor's start is open, and the 10-cycle run 2 sees under
    0.1 mV of the creep.
 
+   Run 2 now starts with every node held at the merged end states, and ``make loop-full`` starts
+   NF at its settled value, 323.422 mV at tt, fitted from a 3 us warm-up with the filter's own
+   time constant (1.03 mV below the 400 ns warm-up's value). The rerun at tt went through the band
+   search, run 1 and the whole loop's 112 cycles on every transistor, about an hour of one core,
+   and then stopped in the measurement with "time: not monotonic". ngspice's wrdata writes seven
+   significant digits, so at 327 ns two samples a fraction of a 0.1 ps step apart came out in the
+   wrong order. The record keeps its earlier page until the time column is written with more
+   digits and the run is made again.
+
 Frequency detector threshold run at ff
    The model fit's threshold run with the latch options stopped at ff on a small step at 5 and
    2 ps and then on its operating point, so the fit at ff failed. It is now made once more as the
