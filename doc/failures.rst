@@ -450,10 +450,11 @@ Floor filter started off its settled value
    NF at its settled value, 323.422 mV at tt, fitted from a 3 us warm-up with the filter's own
    time constant (1.03 mV below the 400 ns warm-up's value). The rerun at tt went through the band
    search, run 1 and the whole loop's 112 cycles on every transistor, about an hour of one core,
-   and then stopped in the measurement with "time: not monotonic". ngspice's wrdata writes seven
-   significant digits, so at 327 ns two samples a fraction of a 0.1 ps step apart came out in the
-   wrong order. The record keeps its earlier page until the time column is written with more
-   digits and the run is made again.
+   and then stopped in the measurement with "time: not monotonic". At a breakpoint near 327 ns the
+   step control placed three samples within a femtosecond of each other, and wrdata's nine
+   significant digits wrote them with the same time, which a measurement that needs strictly
+   increasing time refuses. The page keeps its earlier record until the whole loop's reading
+   merges such samples and the run is made again.
 
 Frequency detector threshold run at ff
    The model fit's threshold run with the latch options stopped at ff on a small step at 5 and
