@@ -783,6 +783,16 @@ wrnodev core.ic
 """
 
 
+def distinct_times(columns):
+    """A record without the samples that repeat the time before them. At a breakpoint the step
+    control can place samples within a femtosecond of each other, and wrdata's nine digits then
+    write them with one time (the whole loop's closed run, near 327 ns). A time that falls is
+    kept, so that the measurement refuses it."""
+    time = numpy.asarray(columns[0], dtype=float)
+    keep = numpy.concatenate([[True], numpy.diff(time) != 0])
+    return [numpy.asarray(column)[keep] for column in columns]
+
+
 def window_frequency(edges, begin, end):
     """Frequency of a clock from its rising edges inside [begin, end)."""
     inside = numpy.asarray(edges, dtype=float)
@@ -912,8 +922,8 @@ def transistor_run(header, netlist, work, band, vctrl, vc1, coefficients, path_d
     # of phase a reference cycle.
     simulate(core_deck(header, netlist, band, start(*trimmed, True), rises, stop, True, tmax),
              work / "closed", "closed", tmax)
-    time, ref, div, vctrl_wave, clkout, idd, vreg = spicerun.read_table(
-        work / "closed" / "core.txt", 6)
+    time, ref, div, vctrl_wave, clkout, idd, vreg = distinct_times(spicerun.read_table(
+        work / "closed" / "core.txt", 6))
     ref_edges = measure.edge_times(time, ref, vdd / 2)
     div_edges = measure.edge_times(time, div, vdd / 2)
     out_edges = measure.edge_times(time, clkout, vdd / 2)

@@ -453,8 +453,10 @@ Floor filter started off its settled value
    and then stopped in the measurement with "time: not monotonic". At a breakpoint near 327 ns the
    step control placed three samples within a femtosecond of each other, and wrdata's nine
    significant digits wrote them with the same time, which a measurement that needs strictly
-   increasing time refuses. The page keeps its earlier record until the whole loop's reading
-   merges such samples and the run is made again.
+   increasing time refuses. Run 2's reading now drops a sample that repeats the time before it,
+   which leaves every record of the clean-clone CI run of 699d345 as it was (none holds a
+   repeated time) and reads the whole loop's record without the stop. The hour-long run has not
+   been made again, so the page keeps its earlier record.
 
 Frequency detector threshold run at ff
    The model fit's threshold run with the latch options stopped at ff on a small step at 5 and

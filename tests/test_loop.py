@@ -268,3 +268,16 @@ def test_free_run_is_carried_on_while_the_ring_drifts(tmp_path, monkeypatch):
     assert frequency == pytest.approx(5.76e9 * 0.999, rel=2e-6)
     assert tmax == loop.CORE_TMAX
     assert 6e-9 < div_edges[-1] < 10e-9
+
+
+def test_distinct_times_drops_repeated_samples_only():
+    time = numpy.array([0.0, 1e-12, 1e-12, 1e-12, 2e-12])
+    value = numpy.array([0.0, 1.0, 1.1, 1.2, 2.0])
+    kept_time, kept_value = loop.distinct_times([time, value])
+    assert list(kept_time) == [0.0, 1e-12, 2e-12]
+    assert list(kept_value) == [0.0, 1.0, 2.0]
+    # a falling time stays in, so that the measurement refuses the record
+    falling, _ = loop.distinct_times([numpy.array([0.0, 2e-12, 1e-12]), numpy.zeros(3)])
+    assert list(falling) == [0.0, 2e-12, 1e-12]
+    with pytest.raises(measure.MeasurementError):
+        measure.tone_amplitude(falling, numpy.zeros(3), 250e6)

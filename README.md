@@ -160,7 +160,8 @@ and lists a run that failed as failed, with its time where it has one.
 error with the ramp's term (C1 + C2) dV/dt T / I_eq removed beside the raw figure. Its rerun at tt
 at this revision went through the hour-long whole-loop simulation and then stopped in the
 measurement, because three samples that ngspice placed within a femtosecond of each other near
-327 ns were written with the same time (Design failures). Whole transistor loop therefore still holds the
+327 ns were written with the same time (Design failures). Run 2's reading now drops such a
+repeated sample, and the hour-long run has not been made again. Whole transistor loop therefore still holds the
 earlier revision's record, which locks and counts N = 23 in every cycle at both wire loads but
 reads 11.1 ps over its last 30 cycles, still moving, while run 1 from the same start reads
 -0.4 ps. `make crossings` (recorded in Crossings of the ranges, before REF came from a pad) found
