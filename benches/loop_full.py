@@ -610,9 +610,9 @@ def document_text(corner, records):
               the same VCTRL the ring in pll_core runs a little off that frequency, so a free run
               with the loop open measures it and VCTRL is trimmed onto N x 250 MHz before the loop
               is closed. When the ring is off by more than {loop.RETRIM_ERROR * 100:g}%, a second
-              free run checks the trim. As in run 2 of the loop bench, these runs find no
-              operating point. Their nodes start from the end states of the searched band's
-              oscillator run and of run 1, with VCTRL and VC1 at the trim."""),
+              free run checks the trim. As in run 2 of the loop bench, every node of these runs
+              starts from the end states of the searched band's oscillator run and of run 1, with
+              VCTRL and VC1 at the trim, and is held there through the operating point."""),
         prose(f"""The free run also gives DIV's edges. DIV's first edge comes wherever the
               counter's start state puts it, and REF's first edge is placed {lead} ahead of it.
               Every later REF edge is placed {lead} ahead of DIV's edge as the free run predicts

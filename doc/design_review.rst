@@ -540,10 +540,9 @@ noise bench's arithmetic held. Rows E1 to E12 are the faults behind the figures.
        figure, and starts the floor's filter node at its settled value, fitted from a 3 us
        warm-up with the filter's own time constant. Open: the circuit's cure (the fast start
        released by pll_ctrl, the floor precharged while EN is low).
-     - ``tests/test_loop_full.py`` (the ramp's term on a known answer, both signs, and the settled
-       value fitted to a known exponential); the rerun of ``make loop-full`` at tt at this
-       revision stopped in its measurement after the simulation, and the run and the circuit's
-       cure are listed as ``loop_full``
+     - ``make loop-full`` at tt (Whole transistor loop, written from the rerun's saved runs):
+       0.94 ps over the hold and 0.15 ps with the ramp's term removed, against run 1's 0.33 ps;
+       ``tests/test_loop_full.py``; the circuit's cure listed as ``loop_full``
    * - E8
      - doc/wire_loads.py wrote its own met and unmet verdicts and called lock_time unmet, and
        benches/crossings.py parsed signoff's table, whose copy a test kept.

@@ -455,8 +455,14 @@ Floor filter started off its settled value
    significant digits wrote them with the same time, which a measurement that needs strictly
    increasing time refuses. Run 2's reading now drops a sample that repeats the time before it,
    which leaves every record of the clean-clone CI run of 699d345 as it was (none holds a
-   repeated time) and reads the whole loop's record without the stop. The hour-long run has not
-   been made again, so the page keeps its earlier record.
+   repeated time) and reads the whole loop's record without the stop. Whole transistor loop was
+   then written from the rerun's own saved ngspice runs: each of its 24 decks, unchanged, was
+   read back from its saved log and output instead of being simulated again, and only the
+   reading after it is new. The page's CPU figures are those runs' wall times from their files'
+   times, an upper bound, since the rerun shared the machine with a CI run. The whole loop reads
+   0.94 ps over its 79-cycle hold and 0.15 ps with the ramp's term removed (0.80 ps, VCTRL still
+   rising 1.07 mV/us), against run 1's 0.33 ps from the same start. The doubled-load case was not
+   rerun.
 
 Frequency detector threshold run at ff
    The model fit's threshold run with the latch options stopped at ff on a small step at 5 and

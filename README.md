@@ -160,11 +160,11 @@ and lists a run that failed as failed, with its time where it has one.
 error with the ramp's term (C1 + C2) dV/dt T / I_eq removed beside the raw figure. Its rerun at tt
 at this revision went through the hour-long whole-loop simulation and then stopped in the
 measurement, because three samples that ngspice placed within a femtosecond of each other near
-327 ns were written with the same time (Design failures). Run 2's reading now drops such a
-repeated sample, and the hour-long run has not been made again. Whole transistor loop therefore still holds the
-earlier revision's record, which locks and counts N = 23 in every cycle at both wire loads but
-reads 11.1 ps over its last 30 cycles, still moving, while run 1 from the same start reads
--0.4 ps. `make crossings` (recorded in Crossings of the ranges, before REF came from a pad) found
+327 ns were written with the same time. Run 2's reading now drops such a repeated sample, and
+Whole transistor loop was written from that rerun's own saved ngspice runs read back through it
+(Design failures). The whole loop locks, counts N = 23 in every cycle and reads 0.94 ps over its
+hold, 0.15 ps with the ramp's term removed, against run 1's 0.33 ps. VCTRL still rises 1.07 mV/us,
+and the doubled-load case was not rerun. `make crossings` (recorded in Crossings of the ranges, before REF came from a pad) found
 the detector's offset at 11.6 to 12.4 ps there, VREG following the resistors (0.49 to 0.59 V), a
 6.4 mV standing precharge error at ss with low R and C, and no operating point for the supply
 bench's rejection deck at ss and -40 C. The logic's flow, the four planted faults and the datasheet
