@@ -124,6 +124,9 @@ and buffers add 0.17 ps. A source on the oscillator's side that falls as 1/f^2 c
 the loop filter's zero, which the phase noise by source shows and the noise tests check against the
 closed form. The noise budget is in Blocks and their interfaces. Splitting the tail with its filter
 at each cell's tail gate, and referencing the swing to VREF, are the oscillator's next revision.
+For .noise the regulator deck still loads VREG with the ring's current as an ideal sink, feeds
+vco_gm from a quiet copy of VREG with its switched capacitor replaced by a static copy, and holds
+ITAIL with a source, since a running ring has no small-signal operating point.
 
 The largest band step is 24.5 to 65.6% of a band's width against the project's 25%. With Kvco/f at
 0.29 /V at ss, five bits give 31 steps where about 36 are needed, so no bank holds 25% (Frequency
@@ -138,8 +141,9 @@ logic bench drive those inputs behaviourally.
 The loop's gain still spreads about ten to one over the corners, which the stretch rows bw_corners
 (2.30 MHz at ss, 23.0 MHz at ff) and pm_corners (36.6 degrees at ff) show. The detector's offset at
 ss reads 15.1 ps in the stretch row pd_offset_corners (6.30 ps at ff). With the model fitted at
-doubled ring loads the cold start now locks within 1.70 us at tt. The earlier miss there, with the
-divider's buffer loaded by an inverter in the band fits, was not analysed.
+doubled ring loads the cold start now locks within 1.70 us at tt. The earlier miss there was not
+analysed, and which change of this revision cured it (the pad source or the prescaler on the
+divider's buffer in the band fits) was not traced.
 
 Run 2 at ss still does not start quite still (the behind move reads 53% of its expected size
 against a floor of 50%), and run 1 at tt with REF at 40% duty puts 6.1 dB more ripple on VCTRL than
@@ -164,8 +168,10 @@ measurement, because three samples that ngspice placed within a femtosecond of e
 Whole transistor loop was written from that rerun's own saved ngspice runs read back through it
 (Design failures). The whole loop locks, counts N = 23 in every cycle and reads 0.94 ps over its
 hold, 0.15 ps with the ramp's term removed, against run 1's 0.33 ps. VCTRL still rises 1.07 mV/us,
-and the doubled-load case was not rerun. `make crossings` (recorded in Crossings of the ranges, before REF came from a pad) found
-the detector's offset at 11.6 to 12.4 ps there, VREG following the resistors (0.49 to 0.59 V), a
+and the doubled-load case was not rerun.
+
+`make crossings` (recorded in Crossings of the ranges, before REF came from a pad) found the
+detector's offset at 11.6 to 12.4 ps there, VREG following the resistors (0.49 to 0.59 V), a
 6.4 mV standing precharge error at ss with low R and C, and no operating point for the supply
 bench's rejection deck at ss and -40 C. The logic's flow, the four planted faults and the datasheet
 are not built yet. All of these are listed in `signoff/pending`.
