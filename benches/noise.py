@@ -489,18 +489,9 @@ ADMITTANCE_FREQUENCY = 1e9
 
 
 def subcircuits(netlist):
-    """{name: (ports, element lines as word lists)}, comments and continuations resolved."""
-    text = re.sub(r"\n\+", " ", netlist)
-    found = {}
-    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends\b", text):
-        lines = []
-        for line in match.group(3).splitlines():
-            words = line.split("$")[0].split()
-            if words and not words[0].startswith("*"):
-                lines.append([word.lower() for word in words])
-        found[match.group(1).lower()] = ([word.lower() for word in match.group(2).split()],
-                                         lines)
-    return found
+    """{name: (ports, element lines as lower-case word lists)}, from spicerun's parser."""
+    return {name: (ports, [line.lower().split() for line in lines])
+            for name, (ports, lines) in spicerun.subcircuits(netlist).items()}
 
 
 def block_nodes(cells, cell, instance, ports, found=None):
