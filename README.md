@@ -153,11 +153,13 @@ converter lag is 1.3 to 1.5 times the pd bench's, and the model's frequency-dete
 measured only at VC1 = 0.35 V (Design review, N11 to N14). A pull-in from a ring 1% slow slips about
 22 cycles, because the frequency detector's pump drives C1 alone (Design review, E10).
 
-In the clean-clone CI run of 699d345 the sign-off took 228 core-minutes and about 37 minutes on
-8 cores, against the 30 minutes aimed for. A loop bench run took 607 s (tt), 694 s (ss) and 675 s
-(ff) of one core against 600. The noise bench took 555 to 741 s a run, with the dividers in its
-kick run, the vco bench 233 to 482 s, with the prescaler on the divider's buffer, and the model
-bench 443 to 600 s. `benches/cpu_report.py` prints the CPU time of every bench run after sign-off
+In the clean-clone CI run of 699d345, made while the whole-loop rerun shared the machine, the
+sign-off took 228 core-minutes and about 37 minutes on 8 cores, and a loop bench run took 607 s
+(tt), 694 s (ss) and 675 s (ff) of one core against 600. In the clean-clone CI run of afbf7d1,
+with the machine to itself and the same figures, it took 183 core-minutes and about 32 minutes,
+against the 30 minutes aimed for, and a loop bench run took 467 s (tt), 562 s (ss) and 526 s (ff).
+There the noise bench took 466 to 609 s a run, with the dividers in its kick run, the vco bench
+188 to 378 s, with the prescaler on the divider's buffer, and the model bench 352 to 487 s. `benches/cpu_report.py` prints the CPU time of every bench run after sign-off
 and lists a run that failed as failed, with its time where it has one.
 
 `make loop-full` now starts vco_gm's floor filter node at its settled value and prints the static
