@@ -16,6 +16,7 @@ from benches import divider as divider_bench  # noqa: E402
 from benches import loop as loop_bench  # noqa: E402
 from benches import measure, spicerun  # noqa: E402
 from benches import pd as pd_bench  # noqa: E402
+from benches import supply as supply_bench  # noqa: E402
 from benches import vco as vco_bench  # noqa: E402
 from benches.measure import MeasurementError  # noqa: E402
 from model import corner_fit, fit, loop_gain  # noqa: E402
@@ -27,6 +28,17 @@ BOLTZMANN = 1.380649e-23
 GROUPS = ("ring", "tail", "regulator", "replica", "detector", "filter", "refbuf", "prescaler",
           "swallow", "cml2cmos")
 LEFT_OUT = "the ring's common-mode noise"
+# A running ring and a switched capacitor have no small-signal operating point, so the .noise
+# decks stand these in at each lock point, and the bench prints them beside its figures.
+SET_UPS = ("VREG loaded with the ring's equivalent (its and vco_gm's current, their conductance "
+           "from two VREG levels, the netlist's capacitors on VREG); vco_gm fed from a quiet copy "
+           "of VREG, since VREG's noise reaches ITAIL through vco_gm inside the ring's VREG kicks; "
+           "the floor's switched capacitor replaced by the resistor it makes at REF's rate; ITAIL "
+           "held by a source whose current is the tail path's noise, read through the ring's ITAIL "
+           "kicks; the ring's cell held at twelve bias points of its cycle; the replica amplifier "
+           "with ITAIL, VREG and its cells' inputs at their cycle means; the detector's "
+           "converter and filter with VCTRL, VDP and VDN held at the lock point; the dividers "
+           "and buffers with every node held at its value at each stage's crossing")
 FLICKER = ("flicker noise comes from BSIM-CMG's default noise parameters, since the kit's model "
            "cards carry none")
 POWER_COVERS = ("bias, ldo, vco_gm, ring, both cml2cmos, refbuf and pd_vi; prescaler, swallow, "
@@ -770,12 +782,30 @@ def tail_diode(netlist):
     return f"ndiode itail itail 0 0 {match.group(1)} {match.group(2).split('$')[0].strip()}"
 
 
+def ring_conductance(header, cells, workdir, band, vctrl, floor):
+    """The ring's and vco_gm's conductance on VREG at a lock point, from the supply bench's
+    pushing run at two VREG levels with the lock point's band and VCTRL."""
+    levels = supply_bench.PUSH_VREG[1:]
+    _, currents = supply_bench.run_push(header, cells, workdir, band, floor, levels, vctrl=vctrl)
+    return supply_bench.conductance(*currents, *levels)
+
+
+def ring_capacitance(netlist, params):
+    """The netlist's capacitors on VREG in the ring and vco_gm, as the supply bench sums them."""
+    return sum(supply_bench.capacitance_on(netlist, cell, "VREG", params)
+               for cell in ("ring", "vco_gm"))
+
+
 def supply_deck(header, netlist, states, names):
     """Bias, regulator and transconductor at each lock point: ITAIL's noise current into the
     ring's diode, VREG's noise voltage and VREG's impedance.
 
-    vco_gm runs from a quiet copy of VREG here, because VREG's own noise reaches ITAIL through
-    vco_gm inside the ring's measured VREG sensitivity already.
+    The running ring has no small-signal operating point, so VREG carries the ring's equivalent
+    at each lock point: the current it and vco_gm draw (iload), their conductance from the
+    pushing run (gring, noiseless, since the ring's own noise is counted by its kicks) and the
+    netlist's capacitors on VREG. vco_gm runs from a quiet copy of VREG here, because VREG's own
+    noise reaches ITAIL through vco_gm inside the ring's measured VREG sensitivity already; izin
+    injects the current for VREG's impedance.
     """
     cells = corner_fit.subset(netlist, ["bias", "ldo"]) + static_vco_gm(netlist)
     first = states[0]
@@ -783,7 +813,11 @@ def supply_deck(header, netlist, states, names):
              "vvdd vdd 0 {vdd}",
              *vco_bench.bias_lines(netlist),
              "xldo vdd 0 en vref vreg ldo",
-             f"iload vreg 0 dc {first['load']:.6g} ac 1",
+             "* the ring's equivalent on VREG: load + g (VREG - VREG at the lock point)",
+             f"iload vreg 0 dc {first['load'] - first['g'] * first['vreg']:.6g}",
+             f"gring vreg 0 vreg 0 {first['g']:.6g}",
+             f"cring vreg 0 {first['cap']:.6g}",
+             "izin vreg 0 dc 0 ac 1",
              f"vgmreg vreggm 0 dc {first['vreg']:.6g}",
              "vrefclk ref 0 0",
              f"vvctrl vctrl 0 dc {first['vctrl']:.6g}",
@@ -797,7 +831,8 @@ def supply_deck(header, netlist, states, names):
         lines += [f"alter vvctrl dc = {state['vctrl']:.6g}",
                   f"alter vitail dc = {state['vtail']:.6g}",
                   f"alter vgmreg dc = {state['vreg']:.6g}",
-                  f"alter iload dc = {state['load']:.6g}",
+                  f"alter iload dc = {state['load'] - state['g'] * state['vreg']:.6g}",
+                  f"alter gring gain = {state['g']:.6g}",
                   *noise_lines("v(sitail)", names[index][0]),
                   *noise_lines("v(vreg)", names[index][1])]
         for point, frequency in enumerate(VREG_FREQUENCIES):
@@ -1005,6 +1040,7 @@ def main():
 
     stage(f"{corner}: floor warm-up")
     floor = vco_bench.floor_start(header, cells, work / "warm")
+    on_vreg = ring_capacitance(netlist, supply_bench.header_params(header))
     rings, states = {}, []
     for n in RATIOS:
         vctrl, _ = loop_gain.lock_point(params, n, bands[n])
@@ -1032,9 +1068,14 @@ def main():
                                    time, ring.pop("record"), values["vdd"],
                                    time[-1] - 1 / F_REF, n * F_REF)
         rings[n] = ring
+        stage(f"{corner}: N = {n}, the ring's conductance on VREG from two VREG levels")
         means = ring["means"]
         states.append({"vctrl": vctrl, "vtail": means["v(itail)"], "vreg": means["v(vregring)"],
-                       "load": means["i(vmring)"] + means["i(vmgm)"]})
+                       "load": means["i(vmring)"] + means["i(vmgm)"],
+                       "g": ring_conductance(header, cells, work / f"push{n}", bands[n], vctrl,
+                                             floor),
+                       "cap": on_vreg})
+        ring["g_ring"] = states[-1]["g"]
 
     stage(f"{corner}: block noise at the lock points")
     spectra, charge, charge_current, converter_current = block_noise(header, netlist, work,
@@ -1102,7 +1143,7 @@ def main():
         figures[n] = {"jitter": jitter, "power": power, "kvco": kvco, "band": bands[n],
                       "linearity": ring["linearity"], "tail_gain": ring["tail_gain"],
                       "vreg_gain": ring["vreg_gain"], "vbp_gain": ring["vbp_gain"],
-                      "frequency": ring["frequency"],
+                      "frequency": ring["frequency"], "g_ring": ring["g_ring"],
                       "bandwidth": loop_gain.crossover(params, n, kvco)[0]}
         curves[n] = (offsets, shaped, total)
 
@@ -1143,6 +1184,7 @@ def print_figures(corner, figures, worst):
         "tail_gain_ghz_per_ma": chosen["tail_gain"] / (2 * math.pi) * 1e-12,
         "vreg_gain_ghz_per_v": chosen["vreg_gain"] / (2 * math.pi) * 1e-9,
         "vbp_gain_ghz_per_v": chosen["vbp_gain"] / (2 * math.pi) * 1e-9,
+        "ring_g_ms": chosen["g_ring"] * 1e3,
         "power_mw": power * 1e3,
         "fom_db": 10 * math.log10(jitter_s ** 2 * power / 1e-3),
         "cpu_s": spicerun.cpu_seconds(own=True),
@@ -1151,6 +1193,7 @@ def print_figures(corner, figures, worst):
           "ring's impulse sensitivity shaped by the loop model); no noiseless transient is used")
     print(f"# {FLICKER}")
     print(f"# the jitter estimate leaves out {LEFT_OUT}")
+    print(f"# small-signal set-ups of the .noise decks: {SET_UPS}")
     print(f"# power_mw is an estimate at N = {worst}'s lock point covering {POWER_COVERS}")
     print("# group estimates in ps: ring (its own devices), tail (vco_gm and bias into ITAIL), "
           "regulator (ldo and VREF on VREG), replica (the ring's replica amplifier on VBP), "

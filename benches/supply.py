@@ -598,7 +598,7 @@ wrdata loop.dat loopmag loopph
 """
 
 
-def push_deck(header, netlist, band, floor_ic, levels=PUSH_VREG):
+def push_deck(header, netlist, band, floor_ic, levels=PUSH_VREG, vctrl=PUSH_VCTRL):
     # VREG comes from a source here: this run measures the ring's own sensitivity to its supply,
     # in frequency and in current.
     points = []
@@ -612,7 +612,7 @@ def push_deck(header, netlist, band, floor_ic, levels=PUSH_VREG):
 {netlist}
 {bias_lines("{vdd}", iref0_load=False)}
 vvreg vreg 0 pwl({' '.join(points)})
-{ring_lines(netlist, PUSH_VCTRL, band=band, vreg="vreg")}
+{ring_lines(netlist, vctrl, band=band, vreg="vreg")}
 {kick_source([10e-12])}
 {floor_ic}
 {spicerun.OPTIONS}
@@ -728,11 +728,11 @@ def run_loop(header, netlist, workdir, ring, label, share):
     return phase_margin(freq, magnitude, phase)
 
 
-def run_push(header, netlist, workdir, band, floor_ic, levels=PUSH_VREG):
+def run_push(header, netlist, workdir, band, floor_ic, levels=PUSH_VREG, vctrl=PUSH_VCTRL):
     """Ring frequency and the current it draws from VREG at each supply level in turn, at one
-    band."""
+    band and VCTRL."""
     run = Path(workdir) / f"push{band}"
-    run_with_retry(lambda step: push_deck(header, netlist, band, floor_ic, levels).replace(
+    run_with_retry(lambda step: push_deck(header, netlist, band, floor_ic, levels, vctrl).replace(
         f".tran {PUSH_STEP} ", f".tran {step} ").replace(f" 0 {PUSH_STEP}\n", f" 0 {step}\n"),
         (PUSH_STEP, "1p"), run, "push")
     t, ring, current = spicerun.read_table(run / "push.dat", 2)

@@ -119,7 +119,8 @@ ring       .noise of one delay cell held at 12 points of its cycle, outputs    o
            shorted to read the differential noise current
 tail       .noise of bias and vco_gm into the ring's input diode, ITAIL held   oscillator phase
            at its locked voltage
-regulator  .noise of VREG from bias and ldo, loaded by the ring's current      oscillator phase
+regulator  .noise of VREG from bias and ldo, loaded by the ring's equivalent   oscillator phase
+           (current, conductance from two VREG levels, netlist capacitors)
 replica    .noise of VBP from the ring's swing reference, replica and          oscillator phase
            amplifier, with ITAIL and VREG held and the cells' loads on VBP
 detector   .noise of pd_vi's output current, and of the pd's charging          current into VCTRL,

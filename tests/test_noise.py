@@ -672,3 +672,43 @@ def test_white_tail_noise_gives_the_kvco_answer(tmp_path):
     found = noise.phase_density(rate, offsets)
     expected = (k_tail * NOISE) ** 2 / offsets ** 2
     assert found == pytest.approx(expected, rel=0.4)
+
+
+# regulator deck
+def regulator_states():
+    return [{"vctrl": 0.34, "vtail": 0.30, "vreg": 0.551, "load": 1.80e-3, "g": 2.4e-3,
+             "cap": 1.5e-12},
+            {"vctrl": 0.35, "vtail": 0.31, "vreg": 0.549, "load": 1.70e-3, "g": -0.5e-3,
+             "cap": 1.5e-12}]
+
+
+def test_regulator_deck_loads_vreg_with_the_ring_equivalent():
+    netlist = spicerun.cell_netlist(["bias", "ldo", "vco_gm", "ring"])
+    states = regulator_states()
+    deck = noise.supply_deck("* header", netlist, states, [("t0", "v0"), ("t1", "v1")])
+    lines = deck.lower().splitlines()
+    sink = [line for line in lines if line.startswith("iload ")]
+    conductance = [line for line in lines if line.startswith("gring ")]
+    assert len(sink) == 1 and len(conductance) == 1
+    # at the lock point's VREG the equivalent draws the ring's load, and g more per volt
+    dc = float(sink[0].split()[-1])
+    gain = float(conductance[0].split()[-1])
+    assert conductance[0].split()[1:5] == ["vreg", "0", "vreg", "0"]
+    assert dc + gain * states[0]["vreg"] == pytest.approx(states[0]["load"], rel=1e-5)
+    assert gain == pytest.approx(states[0]["g"])
+    # each later lock point alters both, a negative conductance as it is
+    alters = [line for line in lines if line.startswith("alter ")]
+    second = {line.split()[1]: float(line.split()[-1]) for line in alters[-6:]}
+    assert second["gring"] == pytest.approx(-0.5e-3)
+    assert second["iload"] + second["gring"] * 0.549 == pytest.approx(1.70e-3, rel=1e-5)
+    assert any(line.startswith("cring vreg 0 1.5e-12") for line in lines)
+    # the impedance's injection is a source of its own, not the load
+    assert "izin vreg 0 dc 0 ac 1" in lines and "ac 1" not in sink[0]
+
+
+def test_regulator_deck_needs_the_conductance():
+    netlist = spicerun.cell_netlist(["bias", "ldo", "vco_gm", "ring"])
+    states = regulator_states()
+    del states[0]["g"]
+    with pytest.raises(KeyError):
+        noise.supply_deck("* header", netlist, states, [("t0", "v0"), ("t1", "v1")])

@@ -62,7 +62,7 @@ value over the runs that hold the row.
 | model_agreement | at most 20% | 4.9% (ss) | 0.8% | loop bench, run 1 against the model fitted at the corner | model and schematic |
 | power_analog (tt) | at most 11 mW | 2.04 mW | 2.04 mW | loop bench, run 2 | schematic |
 | logic_pass, logic_reset | 0 | 0 | 0 | logic bench (Icarus), no corner | RTL |
-| jitter (tt) | at most 5 ps | 12.6 ps, unmet (25.4 ps at ss, 9.73 ps at ff) | 12.6 ps | noise bench, worst of N = 16, 20, 24, 1 to 100 MHz; flicker from BSIM-CMG's default parameters | estimate |
+| jitter (tt) | at most 5 ps | 12.6 ps, unmet (25.4 ps at ss, 9.73 ps at ff) | 12.6 ps | noise bench, worst of N = 16, 20, 24, 1 to 100 MHz; flicker from BSIM-CMG's default parameters; .noise set-ups printed by the bench (Known misses) | estimate |
 | loop_locked_2x, static_phase_error_2x (tt) | 1; at most 10 ps | 1; 0.34 ps | 0.34 ps | loop bench at doubled ring loads, runs 1 and 2 | as loop_locked |
 | power_2x (tt) | at most 11 mW | 2.04 mW | 2.04 mW | loop bench at doubled ring loads, run 2 | schematic |
 | lock_time_2x (tt) | at most 2 us | 1.70 us | 1.70 us | model bench fitted at doubled ring loads | model |
@@ -124,9 +124,14 @@ and buffers add 0.17 ps. A source on the oscillator's side that falls as 1/f^2 c
 the loop filter's zero, which the phase noise by source shows and the noise tests check against the
 closed form. The noise budget is in Blocks and their interfaces. Splitting the tail with its filter
 at each cell's tail gate, and referencing the swing to VREF, are the oscillator's next revision.
-For .noise the regulator deck still loads VREG with the ring's current as an ideal sink, feeds
-vco_gm from a quiet copy of VREG with its switched capacitor replaced by a static copy, and holds
-ITAIL with a source, since a running ring has no small-signal operating point.
+A running ring and a switched capacitor have no small-signal operating point, so the bench's
+.noise decks use set-ups that it prints beside its figures: VREG loaded with the ring's equivalent
+(its and vco_gm's current, their conductance from two VREG levels at the lock point's band and
+VCTRL, 2.39 mS at tt, and the netlist's capacitors on VREG), vco_gm fed from a quiet copy of VREG
+(VREG's noise reaches ITAIL through vco_gm inside the ring's VREG kicks), the floor's switched
+capacitor replaced by the resistor it makes at REF's rate, ITAIL held by a source whose current is
+the tail path's noise, and the ring's cell, the replica amplifier, the detector's converter and
+filter and the dividers held at their bias points.
 
 The largest band step is 24.5 to 65.6% of a band's width against the project's 25%. With Kvco/f at
 0.29 /V at ss, five bits give 31 steps where about 36 are needed, so no bank holds 25% (Frequency
