@@ -204,8 +204,7 @@ and the tests (unit tests of the measurement code, then `signoff run` on every b
 transistor for most of an hour and writes `doc/loop_full.rst`, `make loop-start`, which repeats
 run 2's free run at ff with VCTRL moved and run 1 at tt at 40, 50 and 60% REF duty and writes
 `doc/loop_start.rst`, `make tuning`, which draws every band's tuning curve at tt into
-`doc/plots/tuning_tt.png` (last drawn with an inverter in place of the prescaler on the divider's
-buffer, which moves the curves by under 0.003% at tt), and `make crossings`, which runs each
+`doc/plots/tuning_tt.png` (schematic, with the prescaler on the divider's buffer), and `make crossings`, which runs each
 block's shortest bench at the crossings of the ranges and writes `doc/crossings.rst`.
 `python3 doc/wire_loads.py build/signoff/pll` rewrites `doc/wire_loads.rst` from a whole sign-off
 run.
