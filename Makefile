@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CORNER ?= tt
 WRING ?= 1
 
-.PHONY: all setup test unit signoff loop loop-full loop-start vco pd logic noise drift crossings tuning clean
+.PHONY: all setup test unit signoff loop loop-full loop-start vco pd logic noise drift crossings tuning datasheet clean
 
 all: model
 
@@ -46,6 +46,10 @@ crossings: all
 # about 64 oscillator runs; writes doc/plots/tuning_tt.png
 tuning: all
 	$(PYTHON) doc/plots/tuning.py
+
+# rewrites doc/datasheet.rst and README.md's results table from the last sign-off run
+datasheet:
+	$(PYTHON) doc/datasheet.py build/signoff/pll
 
 clean:
 	rm -rf build

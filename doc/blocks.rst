@@ -161,10 +161,10 @@ and not a shaping error. Between the zero and the crossover 1/(1 + G) rises 20 d
 white source such as the noise on VBP or VREG rises below the zero and is flat from there to the
 crossover.
 
-The figures below come from the noise bench at tt in the clean-clone CI runs of 50fc0e8 and 699d345
-(``signoff run signoff/pll.toml``, schematic, estimate), which gave the same figures as a
-``signoff sim`` run of the bench before it. In the same run the estimate is 25.4 ps at ss and
-9.73 ps at ff (stretch row jitter_corners).
+The figures below come from the noise bench at tt in the clean-clone CI run of 5c87f1e
+(``signoff run signoff/pll.toml``, schematic, estimate), the first with the ring's equivalent on
+VREG in the regulator deck (2.39 mS at tt), which moved the regulator group from 2.15 to 2.13 ps.
+In the same run the estimate is 25.4 ps at ss and 9.73 ps at ff (stretch row jitter_corners).
 
 =====================================  ========================  =========
 Figure (estimate, tt)                  default ring wire loads   doubled
@@ -174,7 +174,7 @@ worst N                                20                        20
 ring devices                           2.38 ps                   2.65 ps
 tail path (vco_gm, bias)               7.87 ps                   7.88 ps
 tail path, its white floor alone       7.09 ps                   7.09 ps
-regulator (ldo, VREF)                  2.15 ps                   2.20 ps
+regulator (ldo, VREF)                  2.13 ps                   2.19 ps
 replica amplifier (VBP)                9.36 ps                   9.46 ps
 detector and converter                 0.14 ps                   0.14 ps
 filter                                 0.13 ps                   0.13 ps

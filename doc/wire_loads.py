@@ -5,8 +5,10 @@ import argparse
 import csv
 import json
 import math
+import os
 import re
 import shlex
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -148,6 +150,19 @@ def table(values, report, limits):
     return lines, unmeasured
 
 
+def shown_run(run):
+    """The run's folder as the page names it: relative to its own checkout, so that no path of
+    the machine that made it goes into the page."""
+    if not Path(run).is_absolute():
+        return str(run)
+    try:
+        top = subprocess.run(["git", "-C", str(run), "rev-parse", "--show-toplevel"],
+                             capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        raise WireLoadError(f"{run} is not inside a git checkout; name it by a relative path")
+    return os.path.relpath(run, top)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", default="build/signoff/pll",
@@ -156,9 +171,9 @@ def main(argv=None):
                         help="which run it was, for the text")
     parser.add_argument("--out", type=Path, default=DOC)
     args = parser.parse_args(argv)
-    command = shlex.join(["python3", "doc/wire_loads.py", *(sys.argv[1:] if argv is None else argv)])
 
     try:
+        command = shlex.join(["python3", "doc/wire_loads.py", shown_run(args.run), args.label])
         report = read_report(args.run)
         lines, unmeasured = table(read_values(Path(args.run) / "spec" / "values.csv"), report,
                                   read_limits())

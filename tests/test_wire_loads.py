@@ -61,3 +61,11 @@ def test_limits_come_from_the_configuration(tmp_path):
         wire_loads.read_limits(("b.toml",), tmp_path)
     with pytest.raises(wire_loads.WireLoadError):
         wire_loads.read_limits(("absent.toml",), tmp_path)
+
+
+def test_page_names_the_run_relative_to_its_checkout(tmp_path):
+    root = Path(__file__).resolve().parent.parent
+    assert wire_loads.shown_run(str(root / "doc" / "plots")) == "doc/plots"
+    assert wire_loads.shown_run("build/signoff/pll") == "build/signoff/pll"
+    with pytest.raises(wire_loads.WireLoadError):
+        wire_loads.shown_run(str(tmp_path))
