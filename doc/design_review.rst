@@ -376,7 +376,9 @@ Found while the first loop's faults were repaired.
        uses (its UP and DN pulses are counted and must be none). The
        supply bench's start-up runs the ring at band 31, which draws the same current at a
        longer step, and the load is read from two short runs started from its state.
-     - ``benches/cpu_report.py`` at the end of ``make test``; listed as ``cpu_budget``
+     - ``benches/cpu_report.py`` at the end of ``make test``. In the clean-clone CI run of
+       5c87f1e the whole CI took 24.8 minutes and the sign-off 174 core-minutes, with loop
+       bench runs of 473 to 557 s
 
 Review of the loop at every corner
 ----------------------------------
@@ -564,7 +566,9 @@ noise bench's arithmetic held. Rows E1 to E12 are the faults behind the figures.
        with the ring's equivalent (its current, its conductance from two VREG levels in the push
        run, 2.39 mS at tt, and its netlist capacitance, which is none). The switch is gone.
        vreg_cap and floor_spur say that they are a sum of netlist capacitors and an estimate.
-     - the vco, pd, supply and drift bench figures; the unit tests of each bench's decks
+       The noise bench's regulator deck carries the same equivalent at each lock point, and the
+       bench prints the small-signal set-ups of its .noise decks beside the jitter figure.
+     - the vco, pd, supply, drift and noise bench figures; the unit tests of each bench's decks
    * - E10
      - A pull-in at tt from a ring 1% slow locks in 1.48 us, but VCTRL swings from 0.044 to
        0.635 V and the loop slips about 22 cycles, because the frequency detector's pump drives C1
