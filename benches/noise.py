@@ -906,11 +906,14 @@ def detector_deck(header, netlist, states, names):
 def band_setting(header, cells, workdir, params, tries=3):
     """Band curves at both end bands, then at the band that the search picks for each N,
     searching again with every newly measured band until the pick stays put."""
-    measured = {}
-    for band in (0, 31):
-        stage(f"band {band} curve")
-        measured[band] = corner_fit.band_run(header, cells, Path(workdir), band,
-                                             corner_fit.expected(measured, band))
+    stage("band 0 curve")
+    measured = {0: corner_fit.band_run(header, cells, Path(workdir), 0)}
+
+    # Band 31 runs at a third of band 0's frequency, far below what the step from band 0 to
+    # the next expects, so it takes the broad guess that band_run would fall back to.
+    stage("band 31 curve")
+    measured[31] = corner_fit.measure_band(header, cells, Path(workdir), 31,
+                                           corner_fit.BAND_GUESS)
     chosen = {}
     for n in RATIOS:
         for _ in range(tries):

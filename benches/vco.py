@@ -56,6 +56,11 @@ class MissingBlockError(spicerun.SimulationError):
     pass
 
 
+def stage(text):
+    print(f"vco: {text} (cpu {spicerun.cpu_seconds(own=True):.0f} s)", file=sys.stderr,
+          flush=True)
+
+
 def ring_cells():
     return list(CELLS)
 
@@ -334,23 +339,82 @@ def timing(f_slowest, f_fastest, count, f_top=None):
     return lengths, min(1 / (STEPS_PER_CYCLE * (f_top or f_fastest)), TMAX)
 
 
-def simulate(text, run, name, tmax):
+def simulate(text, run, name, tmax, circuit=None):
     """Runs a deck; a run that stops on a too-small step is repeated at each shorter RETRY_STEPS.
 
     At ff and -40 C band 0 stopped at 3 ps and ran clean at 2 ps in a quarter of the time that
-    1 ps takes.
+    1 ps takes. Runs of one circuit (circuit names it) start at the step that an earlier one
+    needed, and from its operating point as a .nodeset, which saves the two seconds of gmin
+    stepping that each operating point takes here.
     """
+    known = _circuits.setdefault(circuit, {}) if circuit is not None else {}
     steps = [tmax] + [step for step in RETRY_STEPS if step < tmax]
+    if "step" in known:
+        steps = [step for step in steps if step <= known["step"]] or steps[-1:]
     for step, shorter in zip(steps, steps[1:] + [None]):
+        deck = text.replace(f"{tmax:.4g}", f"{step:.4g}")
         try:
-            return spicerun.run(text.replace(f"{tmax:.4g}", f"{step:.4g}"), run, name=name,
-                                allowed=("singular matrix",))
+            log = run_near(deck, run, name, known.get("nodes"))
         except spicerun.SimulationError:
             log = Path(run) / f"{name}.log"
             stopped = log.exists() and "timestep too small" in log.read_text().lower()
             if not stopped or shorter is None:
                 raise
+            continue
+        if circuit is not None:
+            if step < tmax:
+                known["step"] = min(step, known.get("step", step))
+            known["nodes"] = initial_solution(log) or known.get("nodes")
+        return log
     raise AssertionError("unreachable")
+
+
+# ---------------------------------------------------------------- operating points
+
+_circuits = {}
+
+
+def initial_solution(log):
+    """Node voltages of the initial transient solution that ngspice prints in batch mode, or an
+    empty dict when the log holds none."""
+    _, found, rest = log.partition("Initial Transient Solution")
+    voltages = {}
+    if not found:
+        return voltages
+    for line in rest.splitlines():
+        words = line.split()
+        if len(words) != 2 or words[0].endswith("#branch"):
+            if voltages:
+                break
+            continue
+        try:
+            voltages[words[0]] = float(words[1])
+        except ValueError:
+            continue
+    return voltages
+
+
+def with_nodeset(text, voltages):
+    """The deck with a .nodeset of the given node voltages ahead of its .options line."""
+    marker = "\n.options "
+    if not voltages or text.count(marker) != 1:
+        raise ValueError("no voltages, or not exactly one .options line to put them before")
+    lines = [f".nodeset v({node})={value:.9g}" for node, value in voltages.items()]
+    return text.replace(marker, "\n" + "\n".join(lines) + marker)
+
+
+def run_near(text, run, name, nodes=None):
+    """One run, from nodes as a .nodeset when given. Where the operating point fails from
+    there, the deck runs again as it is."""
+    if nodes:
+        try:
+            return spicerun.run(with_nodeset(text, nodes), run, name=name,
+                                allowed=("singular matrix",))
+        except spicerun.SimulationError:
+            log = Path(run) / f"{name}.log"
+            if log.exists() and "Initial Transient Solution" in log.read_text():
+                raise
+    return spicerun.run(text, run, name=name, allowed=("singular matrix",))
 
 
 FLOOR_NODES = ("x", "g", "nf")
@@ -446,6 +510,11 @@ def floor_start(header, netlist, workdir, instance="xgm"):
     return ".ic " + " ".join(f"v({instance}.{node})={values[node]:.6g}" for node in FLOOR_NODES)
 
 
+def ring_circuit(header, netlist):
+    """Name under which simulate keeps the operating point and step of deck()'s circuit."""
+    return ("ring", header, netlist)
+
+
 def band_curves(corner_header, netlist, workdir, bands, vctrl_points, guess=None, name="band"):
     """Measured frequency in Hz of each band at each VCTRL point, as {band: [f, ...]}.
 
@@ -467,7 +536,7 @@ def band_curves(corner_header, netlist, workdir, bands, vctrl_points, guess=None
         start = [floor_start(corner_header, netlist, workdir)]
         simulate(deck(corner_header, netlist, band, points, lengths, tmax, ["v(outp)-v(outn)"],
                       start=start),
-                 run, f"{name}{band}", tmax)
+                 run, f"{name}{band}", tmax, circuit=ring_circuit(corner_header, netlist))
         columns = spicerun.read_table(run / f"band{band}.dat", 1)
         curves[band] = segment_frequencies(columns[0], columns[1], lengths)
     return curves
@@ -499,7 +568,7 @@ def kvco_run(header, netlist, workdir, band, points, expected):
     record = ["v(outp)-v(outn)", "i(vmgm)+i(vmring)"]
     start = [floor_start(header, netlist, workdir)]
     simulate(deck(header, netlist, band, points, lengths, tmax, record, start=start),
-             run, "kvco", tmax)
+             run, "kvco", tmax, circuit=ring_circuit(header, netlist))
     columns = spicerun.read_table(run / f"band{band}.dat", len(record))
     return (segment_frequencies(columns[0], columns[1], lengths),
             segment_averages(columns[0], columns[2], lengths))
@@ -553,7 +622,7 @@ def duty_run(corner_header, netlist, workdir, band, vctrl, f_expected, name):
     record += [f"i({source})" for source in POWER_SOURCES.values()]
     start = [floor_start(corner_header, netlist, workdir)]
     simulate(deck(corner_header, netlist, band, [vctrl], lengths, tmax, record, start=start),
-             run, name, tmax)
+             run, name, tmax, circuit=ring_circuit(corner_header, netlist))
     columns = spicerun.read_table(run / f"band{band}.dat", len(record))
     t, clkout = columns[0], columns[1]
     keep = t >= START + SETTLE
@@ -587,7 +656,11 @@ def figures(header, netlist, workdir):
     vdd = vdd_of(header)
     window = [VCTRL_LOW, VCTRL_HIGH]
 
+    stage("floor warm-up")
+    warm_state(header, netlist, workdir)
+
     # end bands first, to size every other band's run
+    stage(f"bands 0 and {BANDS - 1} at {VCTRL_LOW}, {PRESET} and {VCTRL_HIGH} V")
     ends = band_curves(header, netlist, workdir, [0, BANDS - 1], [VCTRL_LOW, PRESET, VCTRL_HIGH],
                        {0: (F_BAND0_GUESS, F_BAND0_GUESS), BANDS - 1: (F_GUESS, F_GUESS)})
     guess = guess_between([(ends[0][0], ends[0][-1]), (ends[BANDS - 1][0], ends[BANDS - 1][-1])],
@@ -600,6 +673,8 @@ def figures(header, netlist, workdir):
     while True:
         missing = [band for band in range(first, last + 1) if band not in curves]
         if missing:
+            stage(f"band{'s' if len(missing) > 1 else ''} "
+                  f"{', '.join(str(band) for band in missing)} at {VCTRL_LOW} and {VCTRL_HIGH} V")
             curves.update(band_curves(header, netlist, workdir, missing, window, guess))
         if first > 0 and curves[first][0] <= F_HIGH:
             first -= 1
@@ -623,6 +698,7 @@ def figures(header, netlist, workdir):
     found["step_max_pct"] = 100 * max(steps)
 
     # band 0 from rail to rail
+    stage("band 0 at 0 V and VDD")
     rails = band_curves(header, netlist, workdir, [0], [0.0, vdd],
                         {0: (0.8 * curves[0][0], curves[0][1])},
                         name="rails")[0]
@@ -633,6 +709,7 @@ def figures(header, netlist, workdir):
     midpoints = {band: [math.sqrt(curves[band][0] * curves[band][1])] for band in swept}
     band_23 = band_nearest(midpoints, 23 * F_REF, 0)
     points = [VCTRL_LOW, PRESET - KVCO_STEP, PRESET, PRESET + KVCO_STEP, VCTRL_HIGH]
+    stage(f"gain and VREG load at band {band_23}")
     f, load = kvco_run(header, netlist, workdir, band_23, points, guess[band_23])
     found["band_n23"] = band_23
     for label, index in (("0v20", 0), ("0v35", 2), ("0v50", 4)):
@@ -657,6 +734,7 @@ def figures(header, netlist, workdir):
     worst = 0.0
     for label, target in (("4g0", F_LOW), ("6g0", F_HIGH)):
         band, vctrl = setting_for({band: curves[band] for band in swept}, window, target)
+        stage(f"duty cycle at {target / 1e9:.1f} GHz, band {band}")
         error, frequency, power, vreg = duty_run(header, netlist, workdir, band, vctrl, target,
                                                  f"duty_{label}")
         found[f"duty_err_{label}_pct"] = error
@@ -667,10 +745,12 @@ def figures(header, netlist, workdir):
         worst = max(worst, error)
     found["duty_err_pct"] = worst
 
+    stage("divider's highest input frequency")
     limit = divider.max_input_ghz(header, spicerun.cell_netlist(divider.CELLS),
                                   workdir / "divider")
     found["div_max_input_ghz"] = limit
     found["div_headroom_pct"] = (limit / found["f_vctrl_vdd_ghz"] - 1) * 100
+    stage("done")
     return found
 
 

@@ -401,7 +401,9 @@ def cold_start(workdir, params, n, image):
     run = cold_run(Path(workdir) / f"n{n}", params, n, image, theta0, COLD_STOP, TMAX, "lock")
     release, error = release_error(run, vdd)
     found = lock_time(run["time"], run["ref"], run["div"], run["lock"], release, vdd)
-    if not (found["locked"] and found["phase_s"] <= found["lock_s"]):
+    # A run that LOCK did not stop went on to COLD_STOP already, as the long run would.
+    stopped = run["time"][-1] < COLD_STOP * (1 - 1e-9)
+    if stopped and not (found["locked"] and found["phase_s"] <= found["lock_s"]):
         run = cold_run(Path(workdir) / f"n{n}_long", params, n, image, theta0, COLD_STOP)
         release, error = release_error(run, vdd)
         found = lock_time(run["time"], run["ref"], run["div"], run["lock"], release, vdd)

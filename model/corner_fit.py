@@ -185,20 +185,56 @@ def measure_band(header, cells, workdir, band, guess):
     lengths, _ = vco_bench.timing(*guess, len(BAND_POINTS))
     start = [vco_bench.floor_start(header, cells, workdir)]
     run, name = Path(workdir) / f"band{band}", f"band{band}"
-    for step in BAND_STEPS:
+    # later bands start from this one's operating point and at the step it needed
+    key = (header, cells)
+    known = _band_starts.setdefault(key, {})
+    steps = [step for step in BAND_STEPS if step <= known.get("step", BAND_STEPS[0])]
+    for step in steps:
         text = vco_bench.deck(header, cells, band, BAND_POINTS, lengths, step,
                               ["v(outp)-v(outn)"], start=start)
         try:
-            log = spicerun.run(source_stepping(text), run, name=name,
-                               allowed=("singular matrix",))
+            log = band_deck_run(text, run, name, known.get("nodes"))
             break
         except spicerun.SimulationError:
             text = (run / f"{name}.log").read_text(errors="replace").lower()
-            if "timestep too small" not in text or step == BAND_STEPS[-1]:
+            if "timestep too small" not in text or step == steps[-1]:
                 raise
     supply_check(log, name)
+    known["step"] = step
+    known["nodes"] = vco_bench.initial_solution(log) or known.get("nodes")
     t, swing = spicerun.read_table(run / f"band{band}.dat", 1)
     return vco_bench.segment_frequencies(t, swing, lengths)
+
+
+_band_starts = {}
+
+
+def band_deck_run(text, run, name, nodes=None):
+    """A band deck from nodes, the operating point of an earlier band, as a .nodeset, where
+    Newton's method needs a few iterations instead of the two seconds of stepping. An operating
+    point that fails from there, or that supply_check refuses, is found again by source
+    stepping."""
+    if nodes:
+        try:
+            log = spicerun.run(vco_bench.with_nodeset(text, nodes), run, name=name,
+                               allowed=("singular matrix",))
+        except spicerun.SimulationError:
+            log = (Path(run) / f"{name}.log").read_text(errors="replace")
+            if sound_start(log, name):
+                raise
+        else:
+            if sound_start(log, name):
+                return log
+    return spicerun.run(source_stepping(text), run, name=name, allowed=("singular matrix",))
+
+
+def sound_start(log, name):
+    """True when the log holds a starting point that supply_check takes."""
+    try:
+        supply_check(log, name)
+    except CornerFitError:
+        return False
+    return True
 
 
 def source_stepping(text):

@@ -316,3 +316,74 @@ def test_latch_options_extend_the_detector_deck_once():
     assert options == [".options method=trap chgtol=1e-17 noopiter gminsteps=0"]
     with pytest.raises(CornerFitError):
         corner_fit.latch_options(deck + ".options method=trap\n")
+
+
+START = ("Initial Transient Solution\n\nNode  Voltage\n----  -------\nvdd  0.7\nvctrl  0.35\n"
+         "vvdd#branch                        -0.00309243\n")
+
+
+def ngspice(logs, decks):
+    """spicerun.run that gives each deck the next log, raising where the log has "stop"."""
+    def run(text, run, name, allowed):
+        decks.append(text)
+        log = logs.pop(0)
+        (Path(run) / f"{name}.log").write_text(log)
+        if "stop" in log:
+            raise corner_fit.spicerun.SimulationError(log)
+        return log
+    return run
+
+
+def test_a_band_deck_starts_from_the_nodeset_and_falls_back_to_source_stepping(
+        monkeypatch, tmp_path):
+    deck = "* t\n.options method=trap\n.tran 3p 2n\n"
+    nodes = {"vdd": 0.7}
+    false_root = START.replace("-0.00309243", "-1.96119e+07")
+    for logs, stepping in (([START], [False]),
+                           ([false_root, START], [False, True]),
+                           (["op stop", START], [False, True]),
+                           (["initial timepoint stop", START], [False, True])):
+        decks = []
+        monkeypatch.setattr(corner_fit.spicerun, "run", ngspice(list(logs), decks))
+        assert corner_fit.band_deck_run(deck, tmp_path, "band4", nodes) == START
+        assert [".nodeset v(vdd)=0.7" in text for text in decks] == [not s for s in stepping]
+        assert ["noopiter gminsteps=0" in text for text in decks] == stepping
+
+    # without a nodeset the deck runs as before
+    decks = []
+    monkeypatch.setattr(corner_fit.spicerun, "run", ngspice([START], decks))
+    corner_fit.band_deck_run(deck, tmp_path, "band0")
+    assert len(decks) == 1 and "noopiter" in decks[0] and ".nodeset" not in decks[0]
+
+    # a transient that stops after a sound start is not run again here
+    decks = []
+    monkeypatch.setattr(corner_fit.spicerun, "run",
+                        ngspice([START + "Timestep too small stop"], decks))
+    with pytest.raises(corner_fit.spicerun.SimulationError):
+        corner_fit.band_deck_run(deck, tmp_path, "band4", nodes)
+    assert len(decks) == 1
+
+
+def test_later_bands_start_at_the_step_that_an_earlier_band_needed(monkeypatch, tmp_path):
+    steps = []
+
+    def run(text, run, name, nodes=None):
+        step = float(text.split(".tran ")[1].split()[0])
+        steps.append((step, nodes is not None))
+        if step > 2.5e-12:
+            (Path(run) / f"{name}.log").write_text("Timestep too small")
+            raise corner_fit.spicerun.SimulationError("stopped")
+        (Path(run) / f"{name}.log").write_text(START)
+        return START
+
+    monkeypatch.setattr(corner_fit, "_band_starts", {})
+    monkeypatch.setattr(corner_fit.vco_bench, "floor_start", lambda *args, **kwargs: "* floor")
+    monkeypatch.setattr(corner_fit, "band_deck_run", run)
+    monkeypatch.setattr(corner_fit.spicerun, "read_table",
+                        lambda *args: (numpy.zeros(2), numpy.zeros(2)))
+    monkeypatch.setattr(corner_fit.vco_bench, "segment_frequencies",
+                        lambda *args: [1e9] * len(corner_fit.BAND_POINTS))
+    for band in (0, 4):
+        (tmp_path / f"band{band}").mkdir()
+        corner_fit.measure_band(HEADER, NETLIST, tmp_path, band, corner_fit.FIRST_GUESS)
+    assert steps == [(3e-12, False), (2e-12, False), (2e-12, True)]

@@ -261,3 +261,34 @@ def test_track_steps_ignore_the_glide_dither():
     found = bench.track_figures(*records_, vdd=VDD, tail=100e-9)
     assert found["track_steps"] == 1
     assert (found["track_band_start"], found["track_band_end"]) == (9, 10)
+
+
+@pytest.mark.parametrize("end, settles, runs", [
+    (bench.COLD_STOP, False, ["n16_probe", "n16"]),
+    (2.2e-6, False, ["n16_probe", "n16", "n16_long"]),
+    (2.2e-6, True, ["n16_probe", "n16"]),
+])
+def test_the_long_cold_start_runs_only_where_lock_stopped_the_run(monkeypatch, tmp_path, end,
+                                                                   settles, runs):
+    made = []
+
+    def cold_run(workdir, params, n, image, theta0, tstop, tmax=bench.TMAX, stop=None):
+        made.append(Path(workdir).name)
+        stopped = end if stop == "lock" else tstop
+        time = numpy.linspace(0, stopped if stop != "release" else 1e-6, 50)
+        flat = numpy.zeros(time.size)
+        return {"time": time, "ref": flat, "div": flat, "lock": flat,
+                "vctrl": numpy.full(time.size, 0.35), "band": 9}
+
+    def lock_time(time, *args):
+        lock = min(2.1e-6, time[-1])
+        return {"lock_s": lock, "phase_s": lock if settles else time[-1], "time_s": time[-1],
+                "locked": int(settles)}
+
+    monkeypatch.setattr(bench, "cold_run", cold_run)
+    monkeypatch.setattr(bench, "precharge_error", lambda *args: 0.001)
+    monkeypatch.setattr(bench, "release_error", lambda *args: (0.8e-6, 1e-12))
+    monkeypatch.setattr(bench, "lock_time", lock_time)
+    found = bench.cold_start(tmp_path, {"vdd": VDD, "vpre": 0.35}, 16, tmp_path / "image")
+    assert made == runs
+    assert found["time_s"] == pytest.approx(bench.COLD_STOP if not settles else end)

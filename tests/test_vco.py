@@ -448,3 +448,101 @@ def test_a_stopped_run_is_repeated_at_each_shorter_step(tmp_path, monkeypatch):
     with pytest.raises(vco.spicerun.SimulationError):
         vco.simulate(f".tran {1.2e-12:.4g} 2n", tmp_path, "band0", 1.2e-12)
     assert tried == [1.2e-12, 1e-12]
+
+
+# operating points
+
+LOG = """Note: Starting dynamic gmin stepping
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+xgm.nf                                0.336473
+xpre.cntb                                    0
+outp                               4.02e-01
+vmring#branch                       0.00113225
+vvdd#branch                        -0.00283139
+
+"""
+
+
+def test_initial_solution_reads_node_voltages_only():
+    found = vco.initial_solution(LOG)
+    assert found == {"vdd": 0.7, "xgm.nf": 0.336473, "xpre.cntb": 0.0, "outp": 0.402}
+    assert vco.initial_solution("doAnalyses: TRAN:  Timestep too small\n") == {}
+    assert vco.initial_solution(LOG.replace("4.02e-01", "n/a")) == {
+        "vdd": 0.7, "xgm.nf": 0.336473, "xpre.cntb": 0.0}
+
+
+def test_nodeset_goes_before_the_one_options_line():
+    deck = "* t\nr1 a 0 1\n.options method=trap\n.tran 1p 1n\n"
+    found = vco.with_nodeset(deck, {"a": 0.25, "xgm.nf": 0.3364731})
+    assert found == ("* t\nr1 a 0 1\n.nodeset v(a)=0.25\n.nodeset v(xgm.nf)=0.3364731\n"
+                     ".options method=trap\n.tran 1p 1n\n")
+    with pytest.raises(ValueError):
+        vco.with_nodeset(deck, {})
+    with pytest.raises(ValueError):
+        vco.with_nodeset(deck + ".options gmin=1e-15\n", {"a": 0.25})
+
+
+def fake_ngspice(tmp_path, tried, stops_above=None, op_fails_from_nodeset=False):
+    """spicerun.run for simulate: the log holds an initial solution unless the operating point
+    fails, and a step above stops_above stops the transient."""
+    def run(text, run, name, allowed):
+        step = float(text.split(".tran ")[1].split()[0])
+        nodeset = ".nodeset" in text
+        tried.append((step, nodeset))
+        log = Path(run) / f"{name}.log"
+        if nodeset and op_fails_from_nodeset:
+            log.write_text("Error: Transient op failed, timestep too small\n")
+            raise vco.spicerun.SimulationError("op")
+        if stops_above is not None and step > stops_above:
+            log.write_text(LOG + "doAnalyses: TRAN:  Timestep too small\n")
+            raise vco.spicerun.SimulationError("stopped")
+        log.write_text(LOG)
+        return LOG
+    return run
+
+
+def test_runs_of_one_circuit_start_from_the_last_operating_point(tmp_path, monkeypatch):
+    tried = []
+    monkeypatch.setattr(vco, "_circuits", {})
+    monkeypatch.setattr(vco.spicerun, "run", fake_ngspice(tmp_path, tried))
+    deck = f"* t\n.options method=trap\n.tran {3e-12:.4g} 2n 0 {3e-12:.4g}\n"
+    vco.simulate(deck, tmp_path, "band0", 3e-12, circuit="ring")
+    vco.simulate(deck, tmp_path, "band1", 3e-12, circuit="ring")
+    vco.simulate(deck, tmp_path, "band2", 3e-12, circuit="other")
+    vco.simulate(deck, tmp_path, "band3", 3e-12)
+    assert tried == [(3e-12, False), (3e-12, True), (3e-12, False), (3e-12, False)]
+
+
+def test_a_failed_operating_point_from_the_nodeset_runs_again_without(tmp_path, monkeypatch):
+    tried = []
+    monkeypatch.setattr(vco, "_circuits", {"ring": {"nodes": {"vdd": 0.7}}})
+    monkeypatch.setattr(vco.spicerun, "run",
+                        fake_ngspice(tmp_path, tried, op_fails_from_nodeset=True))
+    deck = f"* t\n.options method=trap\n.tran {3e-12:.4g} 2n 0 {3e-12:.4g}\n"
+    assert vco.simulate(deck, tmp_path, "band1", 3e-12, circuit="ring") == LOG
+    assert tried == [(3e-12, True), (3e-12, False)]
+
+
+def test_later_runs_of_a_circuit_start_at_the_step_that_it_needed(tmp_path, monkeypatch):
+    tried = []
+    monkeypatch.setattr(vco, "_circuits", {})
+    monkeypatch.setattr(vco.spicerun, "run", fake_ngspice(tmp_path, tried, stops_above=2.5e-12))
+    deck = f"* t\n.options method=trap\n.tran {3e-12:.4g} 2n 0 {3e-12:.4g}\n"
+    vco.simulate(deck, tmp_path, "band0", 3e-12, circuit="ring")
+    short = f"* t\n.options method=trap\n.tran {1.5e-12:.4g} 2n 0 {1.5e-12:.4g}\n"
+    vco.simulate(short, tmp_path, "band1", 1.5e-12, circuit="ring")
+    vco.simulate(deck, tmp_path, "band2", 3e-12, circuit="ring")
+    assert [step for step, _ in tried] == [3e-12, 2e-12, 1.5e-12, 2e-12]
+
+    # a run that stops at every step still fails
+    tried.clear()
+    monkeypatch.setattr(vco.spicerun, "run", fake_ngspice(tmp_path, tried, stops_above=0.5e-12))
+    with pytest.raises(vco.spicerun.SimulationError):
+        vco.simulate(deck, tmp_path, "band3", 3e-12, circuit="ring")
+    assert [step for step, _ in tried] == [2e-12, 1e-12]
