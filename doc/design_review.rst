@@ -590,3 +590,53 @@ noise bench's arithmetic held. Rows E1 to E12 are the faults behind the figures.
      - Open. State it in the block notes and compare two stacked 20 nm gates with one l = 40n
        device in a short DC and .noise run.
      - listed as ``device_lengths``
+
+Planted faults
+--------------
+
+Each planted fault is a slip that a designer could make, kept as a patch under ``tests/faults/``
+and applied by signoff to a copy of the project. Every entry names the row that must fail on its
+printed figure. The figures below come from ``signoff sim`` of the row's bench on a patched copy,
+beside the same command on the unpatched project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 14 12 16 16
+
+   * - Fault
+     - Slip
+     - Caught by
+     - Clean
+     - With the fault
+     - Run
+   * - ``lpf_r1_swapped_digits``
+     - R1 of the loop filter entered as 360 ohm, its digits swapped from 630 ohm.
+     - ``bw_min``
+     - 9.67 MHz
+     - 6.28 MHz (``pm`` 49.8 against 57.1 degrees)
+     - model bench at tt, model fitted to the schematic
+   * - ``fd_cp_lvt_switches``
+     - The pump's output switches drawn as lvt devices in place of rvt.
+     - ``pump_idle``
+     - 8388 at ss (1.33e6 at tt, 4.09e6 at ff)
+     - 1774 at ss (1.89e5 at tt, 2.11e6 at ff)
+     - fd_lpf bench at tt, ss and ff, schematic
+   * - ``pll_ctrl_farther_band``
+     - The compare that keeps the nearer of the last two bands counted written the wrong way
+       round, so the search keeps the farther one.
+     - ``logic_pass``
+     - 0
+     - 13 failed checks
+     - logic bench in Icarus, RTL
+
+The loop gain of the clean fit at tt with R1 alone set to 360 ohm gave the same 6.28 MHz and 49.8
+degrees before the bench was run, and the cold start still locks within 1.71 us. The lvt switches
+leak 718 nA at ss against 138 nA, so only ss fails. The farther-band fault fails the cases 2% and
+8% beyond band 0, the case 0.9 of a step below band c, one NDIV write during the search and the
+lock before the band-0 tracking case.
+
+Other slips in pll_ctrl were run through the logic bench on copies and pass it: the debounce one
+cycle longer, the release timeout one cycle later, the 10% end limit or the too-fast compare
+taken with equality, a tie between the two bands resolved the other way, and a synchroniser cut
+to one stage. The first five move a boundary by one cycle or count, or break a tie. The last
+would show only as metastability on silicon, which no RTL simulation models.
