@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CORNER ?= tt
 WRING ?= 1
 
-.PHONY: all setup test unit signoff loop loop-full loop-start vco pd logic noise drift crossings tuning datasheet clean
+.PHONY: all setup test unit signoff loop loop-full loop-start vco pd logic noise drift crossings tuning datasheet flow logic-layout clean
 
 all: model
 
@@ -46,6 +46,14 @@ crossings: all
 # about 64 oscillator runs; writes doc/plots/tuning_tt.png
 tuning: all
 	$(PYTHON) doc/plots/tuning.py
+
+# the logic through the stock ORFS flow into build/flow/, then its slack, routing and power
+flow:
+	$(PYTHON) benches/flow.py
+
+# draws doc/plots/logic_layout.png from the last flow run's GDS, with KLayout's Python
+logic-layout:
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} doc/plots/logic_layout.py
 
 # rewrites doc/datasheet.rst and README.md's results table from the last sign-off run
 datasheet:

@@ -16,7 +16,7 @@ Port                        Dir    Meaning
 ==========================  =====  ========================================================
 ``ref_clk``                 in     REF, 250 MHz
 ``rst_n``                   in     asynchronous reset, active low
-``cntclk``                  in     CNTCLK, up to about 2 GHz
+``cntclk``                  in     CNTCLK, up to about 2.2 GHz
 ``div``                     in     DIV from the swallow counter
 ``fd_up``, ``fd_dn``        in     frequency-detector pulses, any width
 ``reg_write``               in     register write strobe, sampled on REF's rising edge
@@ -160,7 +160,7 @@ count reads 0, which ends in CAL_FAIL.
 ``vctrl_hi`` and ``vctrl_lo`` come from comparators with no clock and pass two flip-flops on
 REF. The flow treats them as asynchronous inputs.
 
-The flow must declare REF (4 ns), CNTCLK (0.5 ns), DIV, ``fd_up`` and ``fd_dn`` as clocks that are
+The flow must declare REF (4 ns), CNTCLK (0.45 ns), DIV, ``fd_up`` and ``fd_dn`` as clocks that are
 asynchronous to each other. REF and DIV are also sampled as data on CNTCLK. The window flags are
 launched on REF's falling edge, which is a half-cycle path of 2 ns.
 
@@ -224,6 +224,112 @@ then with them running. It watches every output bit from 1 ns after the reset fa
 cycles after release, and reads all four registers every cycle. Note that RTL simulation resolves
 an unknown ``if`` condition as false, so the test shows unknowns that reach an output but cannot
 prove every internal flip-flop known.
+
+Layout
+------
+
+The logic goes through the stock OpenROAD flow (ORFS) for asap7 as it is installed under
+``$FLOW_HOME``. ``flow/run.sh`` runs ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk``
+from the project's root with every result under ``build/flow/``, and starts from an empty folder
+each time. ``flow/config.mk`` and ``flow/constraint.sdc`` are the flow's own files. ``make flow``
+runs the flow bench, which calls the script and then reads the routed block.
+
+Settings
+~~~~~~~~
+
+======================  ========================  ==================================================
+Variable                Value                     Why
+======================  ========================  ==================================================
+SYNTH_HDL_FRONTEND      slang                     Yosys reads the SystemVerilog as Icarus does
+CORNER                  WC                        synthesis maps at the slow corner, since the
+                                                  platform's default is the fast one
+CORNERS                 slow fast                 the flow repairs setup and hold at both
+SLOW_LIB_FILES          $(WC_NLDM_LIB_FILES)      named files, because a glob of the NLDM folder
+FAST_LIB_FILES          $(BC_NLDM_LIB_FILES)      picks up two fast libraries with the same name
+CORE_UTILIZATION        45                        ends at 51% after repair and the clock trees
+PLACE_DENSITY           0.60
+HOLD_SLACK_MARGIN       20 (ps)                   the flow times both corners in one session,
+                                                  which reads hold differently from one corner
+                                                  at a time
+NUM_CORES               2
+======================  ========================  ==================================================
+
+Clocks and exceptions
+~~~~~~~~~~~~~~~~~~~~~
+
+The SDC is in ps and fF, as the asap7 libraries are. Each clock is declared at its highest rate.
+
+=========  ===========  ==========  =======================================================
+Clock      Port         Period      Reason
+=========  ===========  ==========  =======================================================
+REF        ``ref_clk``  4000 ps     250 MHz
+CNTCLK     ``cntclk``   450 ps      the ring divided by 4, up to 8.9 GHz (band 0 at the
+                                    preset reaches 8.5 GHz at ff, -40 C)
+DIV        ``div``      2000 ps     the same ring divided by N = 16
+FD_UP      ``fd_up``    4000 ps     about one pulse a reference cycle
+FD_DN      ``fd_dn``    4000 ps     about one pulse a reference cycle
+=========  ===========  ==========  =======================================================
+
+The five clocks are one asynchronous clock group each. Every crossing between them passes a
+two-stage synchroniser (the window flags, the acknowledges, the pulse catchers, and REF and DIV
+sampled on CNTCLK) or is a count that REF takes only after its synchronised acknowledge, when the
+count is held still. Every register is still timed against its own clock. The catchers' data
+input is tied high, their flag passes a synchroniser on REF, and their clear comes from REF
+asynchronously by design.
+
+``rst_n``, ``vctrl_hi`` and ``vctrl_lo`` are false paths. The reset reaches only the reset
+synchronisers and the catchers' clear, and the comparators pass two flip-flops on REF. The two
+unconstrained endpoints that OpenSTA lists are those synchronisers' first stages. The register
+port's inputs and every output get 800 ps (a fifth of REF) outside the block. A derate of 5% is
+set with ``set_timing_derate -early 0.95`` and ``-late 1.05``, which derate cell and wire
+delays alike.
+
+Flow bench
+~~~~~~~~~~
+
+``benches/flow.py`` runs the script, then opens the routed block (``6_final.odb``, ``6_final.sdc``
+and ``6_final.spef``) in an OpenROAD session for each corner with that corner's Liberty only, the
+way sign-off reads a block. Setup and hold slack are the worst of the slow and fast sessions. The
+route count is the detailed router's last count in its log, which must complete and must agree
+with its DRC report. Power comes from a third session with the typical libraries
+(``$(TC_NLDM_LIB_FILES)``, 0.70 V). There every clock toggles at its SDC period, so REF runs at
+250 MHz and CNTCLK at 2.2 GHz, its highest rate. The data inputs are set to 0.1 transitions a REF
+cycle (``set_power_activity -input``), and OpenSTA propagates activity through the logic and the
+registers from there. The bench prints a line on stderr at each flow stage and fails when a step
+fails or a figure cannot be read.
+
+Results
+~~~~~~~
+
+Figures from ``signoff sim signoff/pll.toml flow`` (flow bench, routed netlist with extracted
+wire capacitance), with CNTCLK at 450 ps; at 500 ps an earlier run read 22.4 ps of setup slack
+and 0.429 mW:
+
+======================  ============  =========================================================
+Figure                  Value         Where
+======================  ============  =========================================================
+``setup_slack_ns``      0.0197 ns     slow corner, CNTCLK's window counter
+``hold_slack_ns``       0.0235 ns     fast corner
+``route_violations``    0             clean after the detailed router's iterations
+``power_mw``            0.439 mW      typical corner
+======================  ============  =========================================================
+
+The rows are ``flow_setup`` and ``flow_hold`` (at least 0 ns), ``flow_routed`` (at most 0) and
+``power_logic`` (at most 1 mW). The block holds 229 flip-flops and 1935 cells on a die of
+23.3 um by 23.3 um (229 um2 of cells, 51% of the core). The run took about 5 minutes of wall time and
+396 s of CPU on two cores.
+
+.. image:: plots/logic_layout.png
+
+``make logic-layout`` draws the picture above from the last run's GDS with KLayout (M2 to M9 and
+their vias). The worst setup path is CNTCLK's 8-bit count, with 20 ps to spare at 450 ps, so a
+faster ring would need that counter pipelined.
+
+The fault ``flow_cntclk_in_ns`` writes CNTCLK's period as 0.45 in the SDC, as if it were in ns.
+The flow then times CNTCLK at 0.45 ps. With the patch applied to a copy of the project,
+``signoff sim signoff/pll.toml flow`` read a setup slack of -0.406 ns, which fails ``flow_setup``,
+and 74 mW of power, since CNTCLK then toggles at 2 THz (that run wrote the period as 0.5 against
+the 500 ps of the time).
 
 Timing budget
 -------------
