@@ -205,13 +205,23 @@ and the doubled-load case was not rerun.
 `make crossings` (recorded in Crossings of the ranges, before REF came from a pad) found the
 detector's offset at 11.6 to 12.4 ps there, VREG following the resistors (0.49 to 0.59 V), a
 6.4 mV standing precharge error at ss with low R and C, and no operating point for the supply
-bench's rejection deck at ss and -40 C. The logic's flow and the four planted faults are not built
-yet. All of these are listed in `signoff/pending`.
+bench's rejection deck at ss and -40 C. All of these are listed in `signoff/pending`.
+
+The logic goes through the stock ORFS flow for asap7 (`flow/`, flow bench, Layout in Control
+logic). Its CNTCLK counter has about 20 ps of setup slack at the slow corner with CNTCLK at 450 ps
+(band 0 at the preset reaches 8.5 GHz at ff, -40 C), so a faster ring would need that counter
+pipelined. Four planted faults, each a patch in `tests/faults/` applied by signoff to a copy,
+must each fail a row: CNTCLK's period written in ns (flow_setup), R1 with its digits swapped
+(bw_min, model), the frequency detector's pump switches drawn as lvt (pump_idle at ss) and the band
+search keeping the farther band (logic_pass); Design review, Planted faults, gives their figures.
+The logic bench does not catch several one-cycle slips at boundaries (logic_boundaries), and
+pll_core brings out no pin for the frequency detector's UP and DN, which pll_ctrl takes (fd_pins).
 
 ## Running it
 
 The project needs the ASAP7 kit under `$PDK_ROOT`, ngspice 45 with OSDI and XSPICE's d_cosim,
-OpenVAF, Icarus Verilog 13, Yosys with read_slang, and the sign-off command `signoff`, which judges every figure against the locked limits in `signoff/pll.limits.toml`.
+OpenVAF, Icarus Verilog 13, Yosys with read_slang, OpenROAD and the stock ORFS flow under
+`$FLOW_HOME`, KLayout's Python as `$PYTHON_EXE` for the layout picture, and the sign-off command `signoff`, which judges every figure against the locked limits in `signoff/pll.limits.toml`.
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that every
 failure is on the pending list.
 
@@ -225,6 +235,7 @@ and the tests (unit tests of the measurement code, then `signoff run` on every b
 
 `.ci/run` calls `make test`. Other targets: `make vco`, `make pd`, `make logic` (one bench at
 `CORNER`, default tt), `make noise` and `make drift` (the same for the noise and drift benches),
+`make flow` (the logic's flow and its figures), `make logic-layout` (its picture),
 `make loop-full` (with `WRING=2` for doubled ring loads), which runs the whole loop on every
 transistor for most of an hour and writes `doc/loop_full.rst`, `make loop-start`, which repeats
 run 2's free run at ff with VCTRL moved and run 1 at tt at 40, 50 and 60% REF duty and writes
@@ -246,4 +257,5 @@ run.
 | `model/` | Verilog-A and XSPICE behavioural blocks, the fit at each corner and the model bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere |
-| `doc/` | block interfaces, design review, failures, the whole-loop record and plots |
+| `flow/` | the logic's stock ORFS flow: config.mk, constraint.sdc and the script that runs it |
+| `doc/` | datasheet, block interfaces, design review, failures, the whole-loop record and plots |
