@@ -342,6 +342,17 @@ def goal_unit(goal):
     return goal.get("unit") or UNITS.get(goal["figure"].rsplit("_", 1)[-1], "")
 
 
+def goal_values(report):
+    """Each goal's computed figure from report.json, which keeps it as {"value": number, ...}."""
+    found = {}
+    for name, entry in report["checks"].get("goals", {}).get("figures", {}).items():
+        value = entry.get("value") if isinstance(entry, dict) else None
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise DatasheetError(f"goal {name} has no numeric value in report.json")
+        found[name] = float(value)
+    return found
+
+
 def goal_table(goals, goal_statuses, figures, digits=4):
     lines = [".. list-table::", "   :header-rows: 1", "",
              cells("Goal", "Limit", "Made of", "Figure", "Status")]
@@ -491,8 +502,7 @@ def render(run_text, label, command, configuration, run, root=ROOT, plots=None):
             "Stretch rows and goals", "----------------------", "",
             *paragraph("A stretch row is printed and gates nothing. A goal combines rows."),
             *result_table(stretch, found, statuses, corners), "",
-            *goal_table(goals, goal_statuses,
-                        report["checks"].get("goals", {}).get("figures", {})), "",
+            *goal_table(goals, goal_statuses, goal_values(report)), "",
             "What each row measures", "----------------------", "",
             *meaning_table(rows), "",
             ".. include:: wire_loads.rst", "",
@@ -572,7 +582,7 @@ def main(argv=None):
         readme = replace_summary(args.readme.read_text(),
                                  summary(configuration[0], found, run[1], configuration[1],
                                          label, configuration[3], run[2],
-                                         run[3]["checks"].get("goals", {}).get("figures", {})))
+                                         goal_values(run[3])))
     except (DatasheetError, OSError, KeyError, TypeError) as err:
         print(f"datasheet: {err}", file=sys.stderr)
         return 1

@@ -586,6 +586,13 @@ Band stepping back at ss
    After a step the loop overshot past the other comparator and the logic stepped straight back.
    Each comparator must now be seen low after a step before it can step again.
 
+CNTCLK constrained below the ring's rate
+   The logic's first flow set CNTCLK at 500 ps, from the 2 GHz that Ports gives. Band 0 at the
+   preset reaches 8.5 GHz at ff and -40 C (vco bench, schematic, CI run of 5c87f1e), so CNTCLK
+   runs at 2.1 GHz during the band search and the counter's paths were timed too slow. CNTCLK
+   is now declared at 450 ps. The flow bench then read 19.7 ps of setup slack at the slow corner
+   (``signoff sim`` of the flow bench, routed netlist), against 22.4 ps at 500 ps.
+
 Model
 -----
 

@@ -252,3 +252,12 @@ def test_pins_must_match_pll_core():
         datasheet.pin_table(pins[:-1])
     with pytest.raises(datasheet.DatasheetError):
         datasheet.pin_table(pins[1:] + pins[:1])
+
+
+def test_goal_values_read_report_entries():
+    report = {"checks": {"goals": {"figures": {"total_power_mw": {"value": 2.47, "recorded": True}}}}}
+    assert datasheet.goal_values(report) == {"total_power_mw": 2.47}
+    assert datasheet.goal_values({"checks": {}}) == {}
+    for bad in ({"recorded": True}, {"value": "2.47"}, 2.47):
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.goal_values({"checks": {"goals": {"figures": {"total_power_mw": bad}}}})
