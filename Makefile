@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 CORNER ?= tt
 WRING ?= 1
 
-.PHONY: all setup test unit signoff loop loop-full loop-start vco pd logic noise drift crossings tuning datasheet flow logic-layout clean
+.PHONY: all setup test unit signoff loop loop-full loop-start vco pd logic noise drift crossings lengths tuning datasheet flow logic-layout clean
 
 all: model
 
@@ -42,6 +42,10 @@ loop-start: all
 
 crossings: all
 	$(PYTHON) benches/crossings.py -j $(JOBS)
+
+# one long device beside the stacked 20 nm gates it stands for; recorded in doc/blocks.rst
+lengths:
+	$(PYTHON) benches/lengths.py
 
 # about 64 oscillator runs; writes doc/plots/tuning_tt.png
 tuning: all

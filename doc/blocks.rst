@@ -228,3 +228,37 @@ sensitivity with the ring's measured df/dITAIL (within 40% in power).
    Phase noise estimate by source from the noise bench at tt, worst N (N = 20), from the
    ``signoff sim`` run above (schematic), with the 1 to 100 MHz band shaded. Drawn by
    ``doc/plots/phase_noise.py`` from the bench's ``phase_noise.txt``.
+
+Device lengths
+--------------
+
+Every gate in the kit's cells is 20 nm, and the model card is fitted there. Our devices at
+``l = 40n`` and longer (40, 60, 80, 200 and 500 nm) stand for 20 nm gates stacked in series in a
+layout. ``make lengths`` runs ``benches/lengths.py``, which puts each long device beside the stack
+of 20 nm gates it stands for, four fins each, at the same gate-source voltage (0.30 and 0.40 V) and
+0.30 V across the device. It compares the current, gm, gds and the drain-current noise relative to
+the current at 1 kHz, 100 kHz and 10 MHz, for the lvt, rvt and slvt devices of both types at tt,
+ss and ff. The table gives the range of the stack over the long device (schematic, ``make
+lengths`` at this revision).
+
+=========================  ============  ============  ============  ============  ============
+Stacked over long          40n, 2 gates  60n, 3 gates  80n, 4 gates  200n, 10      500n, 25
+=========================  ============  ============  ============  ============  ============
+current                    0.68 to 0.94  0.57 to 0.89  0.51 to 0.85  0.42 to 0.77  0.39 to 0.74
+gm                         0.66 to 0.92  0.54 to 0.86  0.47 to 0.83  0.36 to 0.75  0.33 to 0.72
+gds                        0.44 to 1.31  0.27 to 1.26  0.20 to 1.02  0.10 to 0.50  0.05 to 0.54
+noise / current, 1 kHz     0.94 to 1.01  0.92 to 1.03  0.91 to 1.06  0.91 to 1.17  0.94 to 1.20
+noise / current, 100 kHz   0.96 to 1.12  0.96 to 1.18  0.98 to 1.23  1.06 to 1.36  1.08 to 1.44
+noise / current, 10 MHz    1.01 to 1.19  1.03 to 1.29  1.05 to 1.35  1.07 to 1.47  1.08 to 1.51
+=========================  ============  ============  ============  ============  ============
+
+A stack of two gates carries 6 to 32% less current than the l = 40n device at the same gate
+voltage, and its white noise relative to its current is up to 19% higher at 10 MHz. The gap grows
+with the length: at 500 nm the stack carries 0.39 to 0.74 of the current and its noise relative to
+the current is up to 51% higher. Flicker noise relative to the current agrees within 6% for two
+gates and within 20% for 25. Mirrors whose two sides have the same length keep their ratio,
+because both sides move together, and the stacks' gds is mostly lower. A figure that rests on the
+absolute current of a long device (a tail current, a transconductor's gain or a bias read from its
+own size), or on its white noise, is uncertain by those amounts. The jitter estimate's groups that
+come from devices of 40 to 80 nm (the tail and the replica amplifier) may read up to about 20% low
+for that reason, and no margin smaller than that rests on them.

@@ -587,9 +587,11 @@ noise bench's arithmetic held. Rows E1 to E12 are the faults behind the figures.
      - Every gate in the kit's cells is 20 nm, and devices at l = 40 to 200 nm lie outside the
        model card's fit.
      - device lengths
-     - Open. State it in the block notes and compare two stacked 20 nm gates with one l = 40n
-       device in a short DC and .noise run.
-     - listed as ``device_lengths``
+     - Stated in Blocks and their interfaces (Device lengths). ``make lengths`` compares each long
+       device with its stack of 20 nm gates in DC and .noise at tt, ss and ff: a stack carries
+       0.39 to 0.94 of the current, and its white noise relative to the current is up to 51%
+       higher. No margin smaller than that rests on a long device's current or noise.
+     - ``make lengths`` (recorded in Blocks and their interfaces)
 
 Planted faults
 --------------
