@@ -1,7 +1,7 @@
 * Oranis-Ring core: every analog block of the loop, connected
 
 .subckt pll_core VDD VSS REFIN EN_BIAS EN_REG PRE EN_PD EN_FD CNTEN
-+ BAND4 BAND3 BAND2 BAND1 BAND0 S3 S2 S1 S0 CLKOUT CNTCLK VCTRL VC1 REF DIV VREG
++ BAND4 BAND3 BAND2 BAND1 BAND0 S3 S2 S1 S0 CLKOUT CNTCLK VCTRL VC1 REF DIV VREG UP DN
 
 * bias and ring supply
 Xbias VDD VSS EN_BIAS IREF0 IREF1 IREF2 IREF3 VREF VPRE bias

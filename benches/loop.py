@@ -646,7 +646,7 @@ SETTLING_PARTS = ("xref", "xpd", "xvi", "xfd", "xcp", "xlpf", "refin", "ref", "v
 DETECTOR_CYCLES = 4
 
 CORE_NETS = ("VDD 0 REFIN EN EN PRE ENPD ENFD CNTEN B4 B3 B2 B1 B0 S3 S2 S1 S0",
-             "CLKOUT CNTCLK VCTRL VC1 REF DIV VREG")
+             "CLKOUT CNTCLK VCTRL VC1 REF DIV VREG UP DN")
 
 
 def core_controls(band, closed):

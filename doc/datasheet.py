@@ -97,6 +97,7 @@ PINS = [
     (("REF",), "out", "buffered reference (ref_clk)"),
     (("DIV",), "out", "divided clock (div)"),
     (("VREG",), "analog", "regulated ring supply, 0.55 V"),
+    (("UP", "DN"), "out", "frequency detector's pulses (fd_up, fd_dn)"),
 ]
 
 PLOTS = [

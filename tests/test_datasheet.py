@@ -246,7 +246,7 @@ def test_place_text():
 
 def test_pins_must_match_pll_core():
     pins = datasheet.pll_core_pins()
-    assert pins[:3] == ["VDD", "VSS", "REFIN"] and pins[-1] == "VREG"
+    assert pins[:3] == ["VDD", "VSS", "REFIN"] and pins[-3:] == ["VREG", "UP", "DN"]
     assert datasheet.pin_table(pins)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.pin_table(pins[:-1])

@@ -125,7 +125,7 @@ def test_core_deck_holds_every_node_at_its_start():
     assert float(given["vctrl"]) == 0.34 and float(given["xcore.vdp"]) == 0.2
     assert ".nodeset" not in deck
     assert re.search(r"(?m)^Xcore VDD 0 REFIN EN EN PRE ENPD ENFD CNTEN B4 B3 B2 B1 B0 S3 S2 S1 S0\n"
-                     r"\+ CLKOUT CNTCLK VCTRL VC1 REF DIV VREG pll_core$", deck)
+                     r"\+ CLKOUT CNTCLK VCTRL VC1 REF DIV VREG UP DN pll_core$", deck)
 
 
 def test_oscillator_deck_writes_its_end_state():
