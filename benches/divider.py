@@ -300,14 +300,17 @@ def max_input_ghz(header, netlist, workdir):
     """Highest CK frequency, in GHz, at which N = 16 and N = 24 both divide right.
 
     CNTCLK must keep to CK/4 as well. The search stops at SEARCH_HIGH, so a result equal to it
-    is a floor, not the limit.
+    is a floor, not the limit. Only the lower of the two limits matters, so N = 16 is searched
+    below N = 24's limit alone, and one run there settles it when N = 16 divides right at it.
     """
-    limits = []
-    for n in (16, 24):
-        def passes(f_ck, n=n):
-            return ratio_run(header, netlist, workdir, f_ck, n, name=f"max_n{n}")
-        limits.append(search_limit(passes, SEARCH_LOW, SEARCH_HIGH, RESOLUTION))
-    return worst_limit(limits) / 1e9
+    def passes(f_ck, n):
+        return ratio_run(header, netlist, workdir, f_ck, n, name=f"max_n{n}")
+
+    limit_24 = search_limit(lambda f_ck: passes(f_ck, 24), SEARCH_LOW, SEARCH_HIGH, RESOLUTION)
+    if passes(limit_24, 16):
+        return worst_limit([limit_24]) / 1e9
+    limit_16 = search_limit(lambda f_ck: passes(f_ck, 16), SEARCH_LOW, limit_24, RESOLUTION)
+    return worst_limit([limit_16, limit_24]) / 1e9
 
 
 def worst_limit(limits):

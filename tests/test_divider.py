@@ -165,6 +165,18 @@ def test_max_input_takes_worst(monkeypatch, limits):
     assert 8.85 <= result <= 9.1
 
 
+def test_max_input_searches_n16_below_n24_only(monkeypatch):
+    runs = []
+
+    def fake_run(header, netlist, workdir, f_ck, n, name=None):
+        runs.append((n, f_ck))
+        return f_ck <= {16: 12.6e9, 24: 9.1e9}[n]
+    monkeypatch.setattr(divider, "ratio_run", fake_run)
+    assert 8.85 <= divider.max_input_ghz("", "", "unused") <= 9.1
+    assert [f_ck for n, f_ck in runs if n == 16] == [max(f for m, f in runs if m == 24 and
+                                                         f <= 9.1e9)]
+
+
 @pytest.mark.parametrize("limits", [[], [9e9, math.nan], [0.0, 9e9]])
 def test_worst_limit_refuses(limits):
     with pytest.raises(MeasurementError):
