@@ -628,17 +628,23 @@ beside the same command on the unpatched project.
        round, so the search keeps the farther one.
      - ``logic_pass``
      - 0
-     - 13 failed checks
+     - 18 failed checks (13 of the loop testbench, 5 of the boundary testbench)
      - logic bench in Icarus, RTL
 
 The loop gain of the clean fit at tt with R1 alone set to 360 ohm gave the same 6.28 MHz and 49.8
 degrees before the bench was run, and the cold start still locks within 1.71 us. The lvt switches
-leak 718 nA at ss against 138 nA, so only ss fails. The farther-band fault fails the cases 2% and
-8% beyond band 0, the case 0.9 of a step below band c, one NDIV write during the search and the
-lock before the band-0 tracking case.
+leak 718 nA at ss against 138 nA, so only ss fails. In the loop testbench the farther-band fault
+fails the cases 2% and 8% beyond band 0, the case 0.9 of a step below band c, one NDIV write
+during the search and the lock before the band-0 tracking case. In the boundary testbench it
+fails both too-fast cases and both band-0 end cases. The 18 checks are from ``signoff sim
+signoff/pll.toml logic`` on a patched copy of the project.
 
-Other slips in pll_ctrl were run through the logic bench on copies and pass it: the debounce one
-cycle longer, the release timeout one cycle later, the 10% end limit or the too-fast compare
-taken with equality, a tie between the two bands resolved the other way, and a synchroniser cut
-to one stage. The first five move a boundary by one cycle or count, or break a tie. The last
-would show only as metastability on silicon, which no RTL simulation models.
+Six smaller slips in pll_ctrl used to pass the logic bench: the debounce one cycle longer, the
+release timeout one cycle later, the 10% end limit or the too-fast compare taken with equality,
+a tie between the two bands resolved the other way, and a synchroniser cut to one stage. The
+first five move a boundary by one cycle or count, or break a tie, and the boundary testbench now
+drives each boundary from one count or cycle on either side. The last would show only as
+metastability on silicon, which no RTL simulation models, so the bench counts the stages of each
+crossing in the Yosys netlist (row ``logic_sync``). Each slip is kept as a patch under
+``tests/cases/``, and the logic bench's unit tests apply it to a copy and check that it fails.
+Control logic, Slips on a copy, gives the figure each one fails.

@@ -586,6 +586,18 @@ Band stepping back at ss
    After a step the loop overshot past the other comparator and the logic stepped straight back.
    Each comparator must now be seen low after a step before it can step again.
 
+Release-timeout case left to the previous case's DIV
+   The first DIV periods for the release-timeout cases of the boundary testbench were chosen while
+   a free-running DIV kept its phase from one case to the next, because two stopped cycles were
+   shorter than its half period. Run in another order, the third window no longer ended at 249
+   cycles. DIV is now stopped for 10 cycles before every case, and the periods (19.7 and 20.8 ns)
+   were chosen again. A sweep run forwards and backwards gave the same window ends.
+
+Step delayed by a lock window's end
+   The second 16-cycle comparator pulse stepped the band one cycle late, because a lock window
+   ended in the step's cycle and the window's result takes priority. Each pair of pulses now
+   starts 10 cycles after LOCK rises or a hold ends, which puts the step between two windows' ends.
+
 CNTCLK constrained below the ring's rate
    The logic's first flow set CNTCLK at 500 ps, from the 2 GHz that Ports gives. Band 0 at the
    preset reaches 8.5 GHz at ff and -40 C (vco bench, schematic, CI run of 5c87f1e), so CNTCLK

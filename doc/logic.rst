@@ -167,21 +167,26 @@ launched on REF's falling edge, which is a half-cycle path of 2 ns.
 Verification
 ------------
 
-``python3 benches/logic.py`` compiles both testbenches with Icarus (``iverilog -g2012``), runs
-them, and maps the design with ``yosys -p "read_slang logic/pll_ctrl.sv; synth -top pll_ctrl"``.
-It prints the figures below and exits non-zero if a tool is missing or a run fails.
+``python3 benches/logic.py`` compiles the three testbenches with Icarus (``iverilog -g2012``),
+runs them, and maps the design with ``yosys -p "read_slang logic/pll_ctrl.sv; synth -flatten -top
+pll_ctrl"``, which also writes the netlist as JSON. It prints the figures below and exits non-zero
+if a tool is missing, a run fails or the netlist cannot be read.
 
-===================  =======================================================  =======
-Figure               Meaning                                                  Result
-===================  =======================================================  =======
-``failures``         failed checks of ``logic/tb_pll_ctrl.sv``                0
-``reset_unknowns``   output bits seen x or z after the reset fell             0
-``latches``          latch cells in the Yosys mapping                         0
-===================  =======================================================  =======
+=====================  =====================================================  =======
+Figure                 Meaning                                                Result
+=====================  =====================================================  =======
+``failures``           failed checks of ``logic/tb_pll_ctrl.sv`` and          0
+                       ``logic/tb_pll_ctrl_boundaries.sv`` together
+``reset_unknowns``     output bits seen x or z after the reset fell           0
+``latches``            latch cells in the Yosys mapping                       0
+``sync_stages_min``    fewest flip-flop stages on any listed crossing in      2
+                       the netlist
+=====================  =====================================================  =======
 
-These figures are RTL simulation, which no corner bears on. The signoff rows are
-``logic_pass`` (``logic.failures`` at most 0) and ``logic_reset`` (``logic.reset_unknowns`` at
-most 0).
+The results are from ``signoff sim signoff/pll.toml logic`` (RTL and the Yosys netlist, which no
+corner bears on). The signoff rows are ``logic_pass`` (``logic.failures`` at most 0),
+``logic_reset`` (``logic.reset_unknowns`` at most 0) and ``logic_sync``
+(``logic.sync_stages_min`` at least 2).
 
 The self-checking testbench closes the logic's loops around a behavioural model of the analog side.
 The ring runs at 6.3 GHz / (1 + 0.028 b) at the preset, scaled per case, with a relative gain of
@@ -218,6 +223,117 @@ track high and low    a drift that takes VCTRL from its lock point toward 0.48 V
 track at band 0, 31   the same drift takes no step past the end band
 stuck comparator      ``vctrl_hi`` stuck high steps the band once in 20 us, with LOCK held
 ====================  ==========================================================================
+
+Boundary cases
+~~~~~~~~~~~~~~
+
+The loop testbench shows that the logic works, but its ring model rarely lands a count or a
+cycle exactly on a limit. The directed testbench ``logic/tb_pll_ctrl_boundaries.sv`` does, so
+that a limit moved by one count or one cycle fails. It drives CNTCLK and DIV as ideal clocks
+instead of closing the loop. On band b, CNTCLK has exactly ``first - slope * b`` rising edges in
+every 16 reference cycles, with each edge placed on a whole femtosecond so that no rounding adds
+or loses one. DIV either rises 10 ps after every REF edge (a locked loop) or runs free at a set
+period. The comparator inputs are driven directly. All cases run at N = 20 (target 80), the only
+N at which 10% is a whole count.
+
+The search cases check the whole sequence of band codes shown during the search, not only the
+band kept. For example, with ``first = 96`` and ``slope = 1`` band 16 counts exactly 80, so its
+bit is dropped and the next trial is band 8. A compare taken with equality would keep it and try
+band 24 instead, and the search would still end on band 16.
+
+=======================  ===================================================  ==================
+Case                     Stimulus                                             Checked
+=======================  ===================================================  ==================
+too_fast_equal_first     96 - b: band 16 counts 80, band 15 counts 81         bands 16 8 12 14
+                                                                              15 16
+too_fast_equal_last      95 - b: band 16 counts 79, band 15 counts 80         bands 16 8 12 14
+                                                                              15 14 15
+tie_c_counted_first      99 - 2b: band 9 counts 81, band 10 counts 79         bands 16 8 12 10 9
+                                                                              10 9, band 9 kept
+tie_c_counted_last       97 - 2b: band 8 counts 81, band 9 counts 79          bands 16 8 12 10 9
+                                                                              8, band 8 kept
+end_band31_8_counts      119 - b: band 31 counts 88 (10% off)                 no CAL_FAIL
+end_band31_9_counts      120 - b: band 31 counts 89                           CAL_FAIL
+end_band0_8_counts       72 - b: band 0 counts 72 (10% off)                   no CAL_FAIL
+end_band0_9_counts       71 - b: band 0 counts 71                             CAL_FAIL
+release_timeout_250      DIV free at 19.7 ns, third window ends 250 cycles    CAL_FAIL 251
+                         after release                                        cycles after
+                                                                              CAL_DONE
+release_timeout_249      DIV free at 20.8 ns, third window ends at 249        CAL_FAIL only at
+                                                                              the fourth, 334
+                                                                              cycles after
+debounce_hi_15, _lo_15   in lock, ``vctrl_hi`` (``vctrl_lo``) high for 15     no step, LOCK held
+                         cycles
+debounce_hi_16, _lo_16   the same for 16 cycles                               one step, on EN_FD
+                                                                              19.5 cycles after
+                                                                              the rise, LOCK
+                                                                              held
+=======================  ===================================================  ==================
+
+Two cases hang on the measurement's own timing, so a change to the window handshake will make
+them fail until their stimulus is chosen again. The release cases need a window that ends
+exactly 249 or 250 cycles after release. We found the two DIV periods by printing the release
+timer at each window's end for periods from 4.1 to 30 ns. The debounce cases start each pair of
+pulses 10 cycles after LOCK rises or a step's hold ends, so that no lock window ends in the
+step's cycle, which would delay the step by one. DIV is stopped for 10 cycles before every case,
+so a free-running DIV always starts on the same REF edge whatever ran before.
+
+The step's timing also counts the comparator's synchroniser, since 19.5 cycles is two
+synchroniser stages, 16 cycles of debounce, and the state and output registers. A synchroniser
+elsewhere cut to one stage shows in no simulation, because RTL has no metastability. The
+synchroniser check below finds it in the netlist instead.
+
+Synchroniser check
+~~~~~~~~~~~~~~~~~~
+
+The bench reads the flattened Yosys netlist and, for every crossing in the table, finds the
+flip-flops on the destination clock whose data or enable input the source reaches through gates
+alone. From each it counts the flip-flops in a row on that clock, each feeding only the next
+one's data input. The fewest over all crossings is ``sync_stages_min``, and the count of each
+crossing is written to ``sync_stages.txt`` in the run folder. For the reset, the first stage is
+the flip-flop with a constant data input whose asynchronous reset is ``rst_n``. A flip-flop
+clocked by anything other than the five clock ports, a source missing from the netlist, or a
+crossing with no flip-flop on its clock makes the bench fail.
+
+=====================================  ===========  ===========================================
+Source                                 Clock        Synchroniser
+=====================================  ===========  ===========================================
+``rst_n`` (release)                    REF          ``ref_reset``
+``rst_n`` (release)                    CNTCLK, DIV  each counter's ``reset_release``
+``window_cnt``, ``window_div``         CNTCLK, DIV  each counter's ``window_stage``
+``cnt_ack``, ``div_ack``               REF          ``cnt_ack_sync``, ``div_ack_sync``
+``up_seen``, ``dn_seen``               REF          ``fd_sync`` (after their OR)
+``ref_clk``, ``div`` (as data)         CNTCLK       ``phase.ref_stage``, ``phase.div_stage``
+``vctrl_hi``, ``vctrl_lo``             REF          ``hi_sync``, ``lo_sync``
+=====================================  ===========  ===========================================
+
+The counts and ``phase_miss`` cross to REF without a synchroniser, since REF takes them only
+after the synchronised acknowledge, when they are held still. They are not in the table.
+
+Slips on a copy
+~~~~~~~~~~~~~~~
+
+Six slips are kept as patches in ``tests/cases/pll_ctrl_*.patch``, each headed as a deliberate
+test bug. ``tests/test_logic.py`` applies each one to a copy of ``logic/`` and runs the bench on
+it with ``--no-loop``, which leaves out the loop testbench (the slips pass it). Each patch must
+fail exactly the figure in the table, and the unpatched copy must pass. The seven runs take about
+11 s. The figures below come from the full bench (``python3 benches/logic.py --logic`` on each
+patched copy).
+
+==============================  =============================================  ===================
+Patch                           Slip                                           With the slip
+==============================  =============================================  ===================
+pll_ctrl_debounce_longer        ``DEBOUNCE_CYCLES`` 17                         ``failures`` 4
+pll_ctrl_release_later          ``RELEASE_TIMEOUT`` 251                        ``failures`` 1
+pll_ctrl_end_limit_equal        10% end limit taken with equality              ``failures`` 2
+pll_ctrl_too_fast_equal         too-fast compare taken with equality           ``failures`` 2
+pll_ctrl_tie_to_next            a tie keeps band c + 1                         ``failures`` 2
+pll_ctrl_fd_sync_one_stage      ``fd_sync`` replaced by one flip-flop          ``sync_stages_min``
+                                                                               1
+==============================  =============================================  ===================
+
+Reset test
+~~~~~~~~~~
 
 The reset test (``logic/tb_pll_ctrl_reset.sv``) runs twice, first with CNTCLK and DIV held low and
 then with them running. It watches every output bit from 1 ns after the reset falls until 2000

@@ -214,8 +214,9 @@ pipelined. Four planted faults, each a patch in `tests/faults/` applied by signo
 must each fail a row: CNTCLK's period written in ns (flow_setup), R1 with its digits swapped
 (bw_min, model), the frequency detector's pump switches drawn as lvt (pump_idle at ss) and the band
 search keeping the farther band (logic_pass); Design review, Planted faults, gives their figures.
-The logic bench does not catch several one-cycle slips at boundaries (logic_boundaries), and
-pll_core brings out no pin for the frequency detector's UP and DN, which pll_ctrl takes (fd_pins).
+The logic bench drives the search's, the release timeout's and the debounce's limits one count
+or cycle each side and counts the synchronisers' stages in the netlist (logic_sync). pll_core
+brings out no pin for the frequency detector's UP and DN, which pll_ctrl takes (fd_pins).
 
 ## Running it
 
