@@ -180,6 +180,15 @@ def test_sync_stages_clock_not_a_port():
         logic.synchroniser_stages(text, [("a", "ref_clk")])
 
 
+def test_synthesis_without_a_design_fails(tmp_path):
+    if shutil.which("yosys") is None:
+        pytest.fail("yosys is not installed")
+    with pytest.raises(LogicError):
+        logic.synthesise(tmp_path, tmp_path / "missing")
+    assert logic.main(["--workdir", str(tmp_path / "run"), "--logic", str(tmp_path / "missing"),
+                       "--no-loop"]) == 1
+
+
 # planted slips: each patch on a copy of logic/ must fail the bench, the copy without one passes
 
 SLIPS = {
