@@ -767,10 +767,14 @@ def with_mismatch(netlist, seed):
     for line in netlist.splitlines():
         words = line.split()
         if words and words[0][0] in "Nn" and not line.lstrip().startswith("*"):
-            sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            # the draw goes before a trailing $ comment, or ngspice reads it as part of the comment
+            device, _, comment = line.partition("$")
+            sizes = dict(word.lower().split("=", 1) for word in device.split() if "=" in word)
             length = float(sizes["l"].rstrip("n")) * 1e-9
             sigma = A_VT / math.sqrt(int(sizes["nfin"]) * FIN_WIDTH * length)
-            line = f"{line} delvtrand={generator.normal(0, sigma):.5g}"
+            line = f"{device.rstrip()} delvtrand={generator.normal(0, sigma):.5g}"
+            if comment:
+                line += f" ${comment}"
         lines.append(line)
     return "\n".join(lines) + "\n"
 

@@ -333,6 +333,20 @@ Tail noise from the floor mirrors
    -40 C with doubled loads, on a band deck that changed with small edits, and is not in the
    design. A nodeset on the filtered gate, or a 1 Tohm shunt, found that deck's operating point.
 
+Split tail and swing on VREF, held back by the cold start
+   A revision with each cell's tail split (a floor device filtered at the ring's tail gates, 1:1
+   with vco_gm's reference diode, and a small tuning device), the swing referenced to VREF through
+   a VREF/R converter and a compensated divider, and the transconductor into a 1:1 mirror took the
+   jitter estimate from 12.6 to 6.25 ps at tt (replica 5.02, ring 2.56, tail 2.37, regulator
+   1.27 ps) and met every vco, supply and loop row at tt, ss and ff (signoff sim of each bench).
+   Its clean-clone CI run failed lock_time: the model's cold start at tt took 2.29 to 2.86 us
+   against 2 us, with VCTRL swinging from 0.03 to 0.69 V while the frequency detector pulled in,
+   and the revision without the 1:1 mirror was as slow at N = 20 and 24. Its model fit also
+   found no operating point for band 0 at ff, -40 C by source stepping alone. The revision is
+   kept out of the design until the slow acquisition is traced. A slope servoed to the
+   switched-capacitor reference, tried with it, reached Kvco/f 0.31 to 0.62 /V against 0.45 to
+   0.55 /V and needed microseconds to settle after power-up.
+
 Operating point of the segmented bank
    The inner nodes of the switch stacks sit behind off devices. The operating point failed at ss,
    -40 C with doubled loads, and with 10 Mohm bleed resistors it still failed at tt, -40 C. The

@@ -546,3 +546,15 @@ def test_later_runs_of_a_circuit_start_at_the_step_that_it_needed(tmp_path, monk
     with pytest.raises(vco.spicerun.SimulationError):
         vco.simulate(deck, tmp_path, "band3", 3e-12, circuit="ring")
     assert [step for step, _ in tried] == [2e-12, 1e-12]
+
+
+def test_mismatch_draw_lands_before_a_comment():
+    netlist = ("Na OUT IN VSS VSS nmos_slvt nfin=4 l=40n $ long for flicker noise\n"
+               "Nb OUT IN VSS VSS nmos_slvt nfin=4 l=40n\n* Nc in a comment\n")
+    lines = vco.with_mismatch(netlist, 3).splitlines()
+    first, second = (line.partition("$")[0].split() for line in lines[:2])
+    assert first[-1].startswith("delvtrand=") and second[-1].startswith("delvtrand=")
+    assert lines[0].endswith("$ long for flicker noise")
+    assert lines[2] == "* Nc in a comment"
+    # equal devices draw from one stream, so their offsets differ
+    assert first[-1] != second[-1]
