@@ -8,7 +8,7 @@ import numpy
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import divider, measure, spicerun  # noqa: E402
+from benches import divider, measure, pd, spicerun  # noqa: E402
 from benches.measure import MeasurementError  # noqa: E402
 
 BANDS = 32
@@ -756,10 +756,6 @@ def figures(header, netlist, workdir):
 
 # ---------------------------------------------------------------- start-up
 
-A_VT = 1.2e-9
-FIN_WIDTH = 70.5e-9
-
-
 def with_mismatch(netlist, seed):
     """The netlist with a threshold offset drawn for every device line, from one seed."""
     generator = numpy.random.default_rng(seed)
@@ -769,9 +765,7 @@ def with_mismatch(netlist, seed):
         if words and words[0][0] in "Nn" and not line.lstrip().startswith("*"):
             # the draw goes before a trailing $ comment, or ngspice reads it as part of the comment
             device, _, comment = line.partition("$")
-            sizes = dict(word.lower().split("=", 1) for word in device.split() if "=" in word)
-            length = float(sizes["l"].rstrip("n")) * 1e-9
-            sigma = A_VT / math.sqrt(int(sizes["nfin"]) * FIN_WIDTH * length)
+            sigma = pd.device_sigma_v(device)
             line = f"{device.rstrip()} delvtrand={generator.normal(0, sigma):.5g}"
             if comment:
                 line += f" ${comment}"

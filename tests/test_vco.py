@@ -340,7 +340,7 @@ def test_mismatch_goes_on_device_lines_only():
     lines = vco.with_mismatch(netlist, 1).splitlines()
     assert "delvtrand" not in lines[0] and "delvtrand" not in lines[2]
     offset = float(lines[1].split("delvtrand=")[1])
-    sigma = vco.A_VT / math.sqrt(4 * vco.FIN_WIDTH * 40e-9)
+    sigma = 1.2e-3 / math.sqrt(4 * 0.0705 * 0.040)  # A_VT = 1.2 mV.um, 70.5 nm a fin
     assert 0 < abs(offset) < 4 * sigma
     assert vco.with_mismatch(netlist, 1) == vco.with_mismatch(netlist, 1)
     assert vco.with_mismatch(netlist, 1) != vco.with_mismatch(netlist, 2)
