@@ -1029,7 +1029,8 @@ def model_bench(corner):
     work = Path(spicerun.default_workdir("model", corner))
     header = spicerun.header_for(corner)
     netlist = spicerun.cell_netlist(ALL_CELLS)
-    print_figures(model_figures_bench.model_figures(header, netlist, work, corner))
+    print_figures(model_figures_bench.model_figures(header, netlist, work, corner,
+                                                    jobs=model_figures_bench.default_jobs()))
     return 0
 
 

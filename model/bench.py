@@ -5,6 +5,8 @@ Every figure here comes from the behavioural model fitted at the corner, not fro
 """
 
 import argparse
+import concurrent.futures
+import os
 import resource
 import subprocess
 import sys
@@ -24,10 +26,15 @@ T_REF = 1 / F_REF
 EDGE = 25e-12
 T_REF0 = 2e-9
 LOCK_WINDOW_PS = 20.0
-COLD_RATIOS = (16, 20, 24)
+COLD_RATIOS = tuple(range(16, 25))
 COLD_STOP = 3.0e-6
 PROBE_STOP = 1.2e-6
-TMAX = 5e-12
+# The cold start runs at 20 ps steps, with 2 ps steps near DIV's rising edges so that the
+# XSPICE bridges pass those edges to the detectors and the logic within 2 ps. CNTCLK is drawn
+# with edges of about 70 ps, which its count never notices and which spare the step control.
+TMAX = 20e-12
+EDGE_STEP = 2e-12
+COUNT_EDGE = 4
 PROBE_TMAX = 20e-12
 PROBE_MARGIN = 2 * T_REF
 HOLD_CYCLES = 32
@@ -54,9 +61,14 @@ TRACK_END = TRACK_TAIL + 0.2e-6
 COMPARE_HIGH = 0.45
 COMPARE_LOW = 0.25
 
-# A release exactly half a period off is ambiguous to both detectors, so the release is set just
-# short of it, DIV late.
-RELEASE_ERROR = T_REF / 2 - 10e-12
+# DIV's error at the release (DIV late positive). Half a period off is ambiguous to both
+# detectors, so the largest release stops 100 ps short of it.
+RELEASE_ERRORS = tuple(sign * error for error in (0.5e-9, 1.0e-9, 1.5e-9, 1.75e-9, 1.9e-9)
+                       for sign in (-1, 1))
+
+# At doubled ring loads the cold starts run at N = 16, 20 and 24 only, the ratios that
+# lock_time_2x is taken over, which keeps CI's CPU in its budget.
+COLD_RATIOS_2X = (16, 20, 24)
 
 LOGIC = ROOT / "logic" / "pll_ctrl.sv"
 NDIV_ADDRESS = 1
@@ -135,6 +147,14 @@ def track_stop_lines(delay):
     return lines
 
 
+def pump_words(params):
+    """fd_pump's parameters: each polarity's cubic against VCTRL and the span it was fitted on."""
+    words = [f"up{k}={value:.6e}" for k, value in enumerate(params["fd_up"])]
+    words += [f"dn{k}={value:.6e}" for k, value in enumerate(params["fd_dn"])]
+    low, high = params["fd_span"]
+    return words + [f"v_low={low:g}", f"v_high={high:g}"]
+
+
 def comparator_lines():
     """VCTRL comparators at 0.45 and 0.25 V, standing in for the ones the analog side provides."""
     return ["* VCTRL comparators",
@@ -171,7 +191,9 @@ def cold_deck(params, n, image, theta0, tstop, tmax=TMAX, stop=None, track=None)
     ending, saved = [], ["v(ref)", "v(div)", "v(vctrl)", "v(alock)", "v(aen_pd)"]
     saved += [f"v(aband{k})" for k in range(5)]
     heat, record = [], []
+    bound = [f"+ t_edge_step={EDGE_STEP:g} k_count={COUNT_EDGE:g}"]
     if track is not None:
+        bound = []
         heat = [f"+ drift={track['drift']:.6g} t_drift={track['start']:.6e} "
                 f"t_ramp={track['ramp']:.6e}"]
         ending = track_stop_lines(TRACK_END)
@@ -236,6 +258,7 @@ def cold_deck(params, n, image, theta0, tstop, tmax=TMAX, stop=None, track=None)
         f"v_low={corner_fit.control_span(params)[0]:g} v_high={corner_fit.control_span(params)[1]:g}",
         f"+ k_push={params['k_push']:.6g} vreg0={params['vreg0']:.6g}",
         *heat,
+        *bound,
         "Cdiv div 0 5f",
         "Ccnt cntclk 0 5f",
         "",
@@ -275,8 +298,8 @@ def cold_deck(params, n, image, theta0, tstop, tmax=TMAX, stop=None, track=None)
         "Aupfd [up updly] dfd_up and_logic",
         "Adnfd [dn dndly] dfd_dn and_logic",
         "Afddac [dfd_up dfd_dn] [upa dna] dac_pd",
-        "Npump upa dna vc1 vdd 0 pump_fit",
-        f".model pump_fit fd_pump i_pump={params['i_fd']:.6g}",
+        "Npump upa dna vctrl vdd 0 pump_fit",
+        ".model pump_fit fd_pump " + " ".join(pump_words(params)),
         "",
         "* filter and its precharge buffer",
         f"R1 vctrl vc1 {{rvar*{params['r_zero']:.6g}}}",
@@ -360,10 +383,16 @@ def release_error(run, vdd):
 
 
 def lock_time(time, ref, div, lock, release, vdd, window_ps=LOCK_WINDOW_PS):
-    """The later of LOCK's rise and the entry into the phase window for good; the run's length
-    stands for either when it never happens."""
-    stop = float(time[-1])
-    t_lock = first_rise(time, lock, vdd / 2)
+    """The later of LOCK's last rise and the entry into the phase window for good.
+
+    LOCK counts only where it is still high at the end of the record, and the phase only where
+    it stays inside the window to the end. Where either never happens its time and time_s are
+    None and locked is 0; the run's length never stands for a lock time.
+    """
+    t_lock = None
+    if float(lock[-1]) > vdd / 2:
+        rises = crossings(time, lock, vdd / 2, rising=True)
+        t_lock = float(rises[-1]) if rises.size else float(time[0])
     t_phase = None
     if release is not None:
         ref_edges = measure.edge_times(time, ref, vdd / 2)
@@ -375,45 +404,112 @@ def lock_time(time, ref, div, lock, release, vdd, window_ps=LOCK_WINDOW_PS):
                 t_phase = float(times[measure.entry_index(errors, window_ps)])
             except measure.MeasurementError:
                 t_phase = None
-    return {"lock_s": stop if t_lock is None else t_lock,
-            "phase_s": stop if t_phase is None else t_phase,
-            "time_s": max(stop if t_lock is None else t_lock,
-                          stop if t_phase is None else t_phase),
-            "locked": int(t_lock is not None and t_phase is not None)}
+    locked = t_lock is not None and t_phase is not None
+    return {"lock_s": t_lock, "phase_s": t_phase,
+            "time_s": max(t_lock, t_phase) if locked else None,
+            "locked": int(locked)}
 
 
-def cold_start(workdir, params, n, image):
-    """Two runs: one finds the DIV phase at release, the second releases half a period off.
+def release_name(error):
+    """Run folder suffix of a release, for example late1900 or early500 (ps)."""
+    return f"{'late' if error > 0 else 'early'}{abs(error) * 1e12:.0f}"
 
-    The probe runs at PROBE_TMAX, since the detectors are idle until the release, and ends just
-    after it. The second run ends HOLD_CYCLES after LOCK, and runs again to COLD_STOP when the
-    phase has not entered its window for good by LOCK.
-    """
+
+def probe(workdir, params, n, image):
+    """DIV's phase at the release and VCTRL's precharge error, from one run that ends just after
+    EN_PD rises; the detectors are idle until then."""
     vdd = params["vdd"]
-    probe = cold_run(Path(workdir) / f"n{n}_probe", params, n, image, 0.0, PROBE_STOP,
-                     PROBE_TMAX, "release")
-    precharge = precharge_error(probe, params["vpre"], vdd)
-    release, error = release_error(probe, vdd)
+    run = cold_run(Path(workdir) / f"n{n}_probe", params, n, image, 0.0, PROBE_STOP,
+                   PROBE_TMAX, "release")
+    release, error = release_error(run, vdd)
     if release is None:
         raise ModelBenchError(f"N = {n}: the logic did not release the loop within "
                               f"{PROBE_STOP * 1e6:g} us")
-    theta0 = float(numpy.mod(-(RELEASE_ERROR - error) * F_REF, 1.0))
-    run = cold_run(Path(workdir) / f"n{n}", params, n, image, theta0, COLD_STOP, TMAX, "lock")
+    return {"release_s": release, "error_s": error, "band": run["band"],
+            "precharge_error_v": precharge_error(run, params["vpre"], vdd)}
+
+
+def cold_start(workdir, params, n, image, found_probe, target):
+    """A cold start released with DIV off by target (s, late positive).
+
+    The oscillator's start phase is moved from the probe's so that DIV is target off at the
+    release. The run ends HOLD_CYCLES after LOCK, and runs again to COLD_STOP where the phase
+    has not entered its window for good by then or LOCK has fallen.
+    """
+    vdd = params["vdd"]
+    name = f"n{n}_{release_name(target)}"
+    theta0 = float(numpy.mod(-(target - found_probe["error_s"]) * F_REF, 1.0))
+    run = cold_run(Path(workdir) / name, params, n, image, theta0, COLD_STOP, TMAX, "lock")
     release, error = release_error(run, vdd)
     found = lock_time(run["time"], run["ref"], run["div"], run["lock"], release, vdd)
     # A run that LOCK did not stop went on to COLD_STOP already, as the long run would.
     stopped = run["time"][-1] < COLD_STOP * (1 - 1e-9)
     if stopped and not (found["locked"] and found["phase_s"] <= found["lock_s"]):
-        run = cold_run(Path(workdir) / f"n{n}_long", params, n, image, theta0, COLD_STOP)
+        run = cold_run(Path(workdir) / f"{name}_long", params, n, image, theta0, COLD_STOP)
         release, error = release_error(run, vdd)
         found = lock_time(run["time"], run["ref"], run["div"], run["lock"], release, vdd)
     after = run["time"] >= (release if release is not None else run["time"][-1])
-    found.update({"theta0": theta0, "release_s": release, "release_error_s": error,
-                  "band": run["band"],
-                  "precharge_error_v": precharge,
+    found.update({"n": n, "target_s": target, "theta0": theta0, "release_s": release,
+                  "release_error_s": error, "band": run["band"], "stop_s": float(run["time"][-1]),
                   "vctrl_min": float(run["vctrl"][after].min()),
                   "vctrl_max": float(run["vctrl"][after].max())})
     return found
+
+
+def case_text(case):
+    """One line on a cold start: its release and its lock, or that it never locked."""
+    error = case["release_error_s"]
+    release = ("no release" if error is None else
+               f"DIV {abs(error) * 1e9:.2f} ns {'late' if error > 0 else 'early'}")
+    if case["locked"]:
+        return f"N = {case['n']}, {release}: lock at {case['time_s'] * 1e6:.3f} us"
+    return f"N = {case['n']}, {release}: no lock within {case['stop_s'] * 1e6:g} us"
+
+
+def cold_starts(workdir, params, image, corner, ratios, errors=RELEASE_ERRORS, jobs=1):
+    """Every cold start of ratios and errors, jobs at a time; the probes first, then the cases in
+    the order given, each in its own folder."""
+    workdir = Path(workdir)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        probes = dict(zip(ratios, pool.map(lambda n: probe(workdir, params, n, image), ratios)))
+        plan = [(n, target) for n in ratios for target in errors]
+        futures = [pool.submit(cold_start, workdir, params, n, image, probes[n], target)
+                   for n, target in plan]
+        cases = []
+        for count, future in enumerate(futures, 1):
+            cases.append(future.result())
+            corner_fit.stage(f"{corner}: cold start {count} of {len(plan)}, "
+                             + case_text(cases[-1]))
+    return probes, cases
+
+
+def cold_figures(probes, cases):
+    """Worst lock time over every case and each ratio's own, with the cases that never locked.
+
+    lock_time_us and a ratio's lock_time_n*_us are left out where a case never locked, so
+    that no run's length stands for a lock time; cold_locked is then 0.
+    """
+    if not cases:
+        raise ModelBenchError("no cold start was run")
+    figures = {"cold_cases": len(cases),
+               "cold_misses": sum(1 for case in cases if not case["locked"])}
+    figures["cold_locked"] = int(figures["cold_misses"] == 0)
+    if figures["cold_locked"]:
+        figures["lock_time_us"] = max(case["time_s"] for case in cases) * 1e6
+    for n in sorted({case["n"] for case in cases}):
+        own = [case for case in cases if case["n"] == n]
+        misses = [case for case in own if not case["locked"]]
+        figures[f"cold_locked_n{n}"] = int(not misses)
+        if not misses:
+            worst = max(own, key=lambda case: case["time_s"])
+            figures[f"lock_time_n{n}_us"] = worst["time_s"] * 1e6
+            figures[f"lock_worst_release_n{n}_ps"] = worst["release_error_s"] * 1e12
+        figures[f"release_n{n}_us"] = probes[n]["release_s"] * 1e6
+        figures[f"precharge_error_n{n}_mv"] = probes[n]["precharge_error_v"] * 1e3
+        figures[f"cold_band_n{n}"] = probes[n]["band"]
+    figures["vctrl_min_v"] = min(case["vctrl_min"] for case in cases)
+    figures["vctrl_max_v"] = max(case["vctrl_max"] for case in cases)
+    return figures
 
 
 # ---------------------------------------------------------------- band tracking
@@ -538,15 +634,17 @@ def step_check(workdir, params, corner, n=STEP_N):
 
 # ---------------------------------------------------------------- figures
 
-def model_figures(header, netlist, workdir, corner, params=None):
+def model_figures(header, netlist, workdir, corner, params=None, jobs=1):
     """The model bench's figures at one corner; every one comes from the fitted model.
 
-    lock_time_us is the worst cold start over N = 16, 20 and 24, bw_min_mhz, bw_max_mhz and
-    pm_min_deg come from the open-loop gain over N = 16 to 24 at the band each locks in, and
-    vctrl_min_v and vctrl_max_v span VCTRL from the release to the end of every cold start.
-    params is a fit_corner dict; without it the blocks are measured here first.
+    lock_time_us is the worst cold start over N = 16 to 24 (16, 20 and 24 at doubled ring
+    loads), each released with DIV early and late by every error of RELEASE_ERRORS, bw_min_mhz,
+    bw_max_mhz and pm_min_deg come from the open-loop gain over N = 16 to 24 at the band each
+    locks in, and vctrl_min_v and vctrl_max_v span VCTRL from the release to the end of every
+    cold start. params is a fit_corner dict; without it the blocks are measured here first.
     """
     workdir = Path(workdir)
+    wring = corner_fit.header_params(header).get("wring", 1.0)
     if params is None:
         params = corner_fit.fit_corner(header, netlist, workdir / "fit", corner)
         corner_fit.save(params, workdir / "fit" / "params.json")
@@ -569,30 +667,15 @@ def model_figures(header, netlist, workdir, corner, params=None):
     figures["step_check_gap_pct"] = step_check(workdir / "step", params, corner)
 
     image = compile_logic(workdir / "logic")
-    worst, low, high, locked = 0.0, None, None, 1
-    starts = {}
-    for n in COLD_RATIOS:
-        corner_fit.stage(f"{corner}: cold start at N = {n}")
-        found = cold_start(workdir / "cold", params, n, image)
-        starts[n] = found
-        figures[f"lock_time_n{n}_us"] = found["time_s"] * 1e6
-        figures[f"lock_assert_n{n}_us"] = found["lock_s"] * 1e6
-        figures[f"phase_settle_n{n}_us"] = found["phase_s"] * 1e6
-        figures[f"release_n{n}_us"] = found["release_s"] * 1e6
-        figures[f"release_error_n{n}_ps"] = found["release_error_s"] * 1e12
-        figures[f"cold_band_n{n}"] = found["band"]
-        figures[f"precharge_error_n{n}_mv"] = found["precharge_error_v"] * 1e3
-        worst = max(worst, found["time_s"])
-        low = found["vctrl_min"] if low is None else min(low, found["vctrl_min"])
-        high = found["vctrl_max"] if high is None else max(high, found["vctrl_max"])
-        locked &= found["locked"]
-    figures["lock_time_us"] = worst * 1e6
-    figures["cold_locked"] = locked
-    figures["vctrl_min_v"] = low
-    figures["vctrl_max_v"] = high
+    ratios = COLD_RATIOS if wring == 1 else COLD_RATIOS_2X
+    corner_fit.stage(f"{corner}: {len(ratios) * len(RELEASE_ERRORS)} cold starts at N = "
+                     f"{ratios[0]} to {ratios[-1]}, {jobs} at a time")
+    probes, cases = cold_starts(workdir / "cold", params, image, corner, ratios, jobs=jobs)
+    figures.update(cold_figures(probes, cases))
 
     corner_fit.stage(f"{corner}: band tracking over a temperature ramp")
-    start = starts[TRACK_N]
+    start = [case for case in cases
+             if case["n"] == TRACK_N and case["target_s"] == max(RELEASE_ERRORS)][0]
     if not start["locked"]:
         raise ModelBenchError(f"no band tracking run: the cold start at N = {TRACK_N} "
                               "did not lock")
@@ -603,16 +686,28 @@ def model_figures(header, netlist, workdir, corner, params=None):
     return figures
 
 
+def default_jobs():
+    """Cold starts run at a time: MODEL_JOBS, or half the machine's cores up to four."""
+    text = os.environ.get("MODEL_JOBS")
+    if text is not None:
+        if not text.isdigit() or int(text) < 1:
+            raise ModelBenchError(f"MODEL_JOBS={text!r} is not a positive count")
+        return int(text)
+    return max(1, min(4, (os.cpu_count() or 2) // 2))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=spicerun.corner_from_env())
     parser.add_argument("--workdir")
+    parser.add_argument("--jobs", type=int, help="cold starts run at a time")
     args = parser.parse_args(argv)
     workdir = Path(args.workdir or spicerun.default_workdir("model", args.corner))
     header = spicerun.header_for(args.corner)
     netlist = spicerun.cell_netlist(ALL_CELLS)
     try:
-        figures = model_figures(header, netlist, workdir, args.corner)
+        figures = model_figures(header, netlist, workdir, args.corner,
+                                jobs=args.jobs or default_jobs())
     except (spicerun.SimulationError, measure.MeasurementError, fit.FitError,
             loop_gain.LoopError, ModelBenchError, OSError, KeyError, ValueError) as err:
         print(f"model bench: {err}", file=sys.stderr)

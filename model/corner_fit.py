@@ -41,6 +41,7 @@ PUSH_POINTS = (0.30, 0.40)
 PUSH_STEP = 0.02
 PUSH_TARGET = 5.0e9
 VREG_FREQUENCIES = (1e6, 3e6, 10e6, 30e6)
+PUMP_FIT_TOLERANCE = 0.05
 
 
 class CornerFitError(MeasurementError):
@@ -481,6 +482,35 @@ def fd_threshold(header, netlist, workdir):
     return max(fd_lpf.threshold(errors, widths["up"]), fd_lpf.threshold(errors, widths["dn"]))
 
 
+def pump_fit(levels, up, dn, preset=0.35):
+    """Each polarity's pulse current as a cubic in VCTRL (A, ascending powers), the span it was
+    measured over, and the mean of the two at the preset as i_fd.
+
+    A cubic that misses a measured point by more than PUMP_FIT_TOLERANCE of that side's largest
+    current is an error, since the cold start drives VCTRL over the whole span.
+    """
+    levels = numpy.asarray(levels, dtype=float)
+    found = {"fd_span": (float(levels[0]), float(levels[-1]))}
+    if levels.size < 5 or numpy.any(numpy.diff(levels) <= 0):
+        raise CornerFitError(f"pump curve over {levels.size} levels, not rising: too few to fit")
+    for name, currents in (("fd_up", up), ("fd_dn", dn)):
+        currents = numpy.asarray(currents, dtype=float)
+        if currents.shape != levels.shape or not numpy.all(numpy.isfinite(currents)):
+            raise CornerFitError(f"{name}: pump curve missing or garbled")
+        if numpy.any(currents <= 0):
+            raise CornerFitError(f"{name}: pump current not positive over the span")
+        coefficients = numpy.polynomial.polynomial.polyfit(levels, currents, 3)
+        miss = numpy.max(numpy.abs(numpy.polynomial.polynomial.polyval(levels, coefficients)
+                                   - currents))
+        if miss > PUMP_FIT_TOLERANCE * currents.max():
+            raise CornerFitError(f"{name}: a cubic misses the pump curve by "
+                                 f"{1e6 * miss:.1f} uA")
+        found[name] = [float(value) for value in coefficients]
+        found[f"{name}_miss"] = float(miss)
+    found["i_fd"] = 0.5 * float(numpy.interp(preset, levels, up) + numpy.interp(preset, levels, dn))
+    return found
+
+
 def latch_options(text):
     """The deck with the charge tolerance of spicerun.OPTIONS and source stepping.
 
@@ -560,9 +590,9 @@ def fit_loop_parts(header, netlist, workdir, corner, acquisition=True):
     stage(f"{corner}: frequency detector threshold")
     params["t_fd"] = fd_threshold(header, netlist, workdir / "fd")
     stage(f"{corner}: frequency detector pump")
-    pump = fd_lpf.run_pump(header, subset(netlist, present(netlist, ["bias", "fd_cp"])),
-                           workdir / "fd")
-    params["i_fd"] = 0.5 * (pump["cp_up_ua"] + pump["cp_dn_ua"]) * 1e-6
+    levels, up, dn = fd_lpf.pump_curves(
+        header, subset(netlist, present(netlist, ["bias", "fd_cp"])), workdir / "fd")
+    params.update(pump_fit(levels, up, dn))
 
     stage(f"{corner}: filter precharge")
     preset = preset_run(header, subset(netlist, ["bias", "lpf"]), workdir / "preset")
@@ -627,6 +657,8 @@ SUMMARY = [
     ("fit_tau_vi_ps", "tau_vi", 1e12),
     ("fit_t_fd_ns", "t_fd", 1e9),
     ("fit_i_fd_ma", "i_fd", 1e3),
+    ("fit_pump_up_miss_ua", "fd_up_miss", 1e6),
+    ("fit_pump_dn_miss_ua", "fd_dn_miss", 1e6),
     ("fit_vpre_v", "vpre", 1),
     ("fit_t_precharge_ns", "t_precharge", 1e9),
     ("fit_k_push_per_v", "k_push", 1),
@@ -644,7 +676,7 @@ def summary(params):
     """
     optional = {"bands_replaced", "k_push", "g_ring", "r_vreg"}
     if params.get("acquisition") is False:
-        optional |= {"t_fd", "i_fd", "vpre", "t_precharge"}
+        optional |= {"t_fd", "i_fd", "fd_up_miss", "fd_dn_miss", "vpre", "t_precharge"}
     found = {}
     for name, key, scale in SUMMARY:
         if key in params:

@@ -15,7 +15,7 @@
 
 * detector, converter and frequency detector
 .param memory=0.2 gm=0.2m i_sat=16u tau_vi=0
-.param i_fd=2.4m t_fd=0.5n
+.param i_fd=0.3m t_fd=0.5n
 
 * filter
 .param r_zero=630 c_zero=127p c_pole=4p
@@ -70,8 +70,8 @@ Adnfd [dn dndly] dnfd and_fd
 .model and_fd d_and(rise_delay=1p fall_delay=1p)
 Adac [upfd dnfd] [upa dna] dac_fd
 .model dac_fd dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
-Npump upa dna vc1 vdd 0 pump_seed
-.model pump_seed fd_pump i_pump={i_fd}
+Npump upa dna vctrl vdd 0 pump_seed
+.model pump_seed fd_pump up0={i_fd} dn0={i_fd}
 
 * filter, preset to vctrl0 and vc1_0
 R1 vctrl vc1 {rvar*r_zero}

@@ -78,9 +78,14 @@ module vco_bank(VCTRL, VREG, B4, B3, B2, B1, B0, S3, S2, S1, S0, DIV, CNTCLK, VD
 
   parameter real v_gate = 0.02 from (0:inf);
   parameter real k_edge = 56 from (0:inf);
+  parameter real k_count = 56 from (0:inf);
   parameter real r_out = 100 from (0:inf);
 
-  real vdd, v, band, s, n, f, weight, period, supply, heat, theta, psi;
+  // time-step bound within t_edge_window of DIV's rising edges (0 leaves the step free)
+  parameter real t_edge_step = 0 from [0:inf);
+  parameter real t_edge_window = 30e-12 from (0:inf);
+
+  real vdd, v, band, s, n, f, weight, period, supply, heat, theta, psi, phase, to_edge;
 
   analog function real bit;
     input level, vdd, v_gate;
@@ -145,9 +150,19 @@ module vco_bank(VCTRL, VREG, B4, B3, B2, B1, B0, S3, S2, S1, S0, DIV, CNTCLK, VD
     // states stay small
     theta = theta0 + idt(f / n - f_ref, 0);
     psi = idt(f / 4 - 0.25 * n0 * f_ref, 0);
-    I(DIV, VSS) <+ (V(DIV, VSS) - 0.5 * vdd * (1 + tanh(k_edge
-                    * sin(`M_TWO_PI * (f_ref * ($abstime - t_ref0) + theta))))) / r_out;
-    I(CNTCLK, VSS) <+ (V(CNTCLK, VSS) - 0.5 * vdd * (1 + tanh(k_edge
+    phase = f_ref * ($abstime - t_ref0) + theta;
+    I(DIV, VSS) <+ (V(DIV, VSS) - 0.5 * vdd * (1 + tanh(k_edge * sin(`M_TWO_PI * phase))))
+                   / r_out;
+
+    // DIV rises where its phase passes a whole cycle. Fine steps there keep the XSPICE bridges'
+    // sampling delay on DIV's edge small, while the rest of the cycle runs at the deck's step.
+    if (t_edge_step > 0) begin
+      to_edge = phase - floor(phase);
+      to_edge = min(to_edge, 1 - to_edge) / f_ref;
+      if (to_edge < t_edge_window)
+        $bound_step(t_edge_step);
+    end
+    I(CNTCLK, VSS) <+ (V(CNTCLK, VSS) - 0.5 * vdd * (1 + tanh(k_count
                        * sin(`M_TWO_PI * (0.25 * n0 * f_ref * $abstime + psi))))) / r_out;
   end
 endmodule

@@ -387,3 +387,50 @@ def test_later_bands_start_at_the_step_that_an_earlier_band_needed(monkeypatch, 
         (tmp_path / f"band{band}").mkdir()
         corner_fit.measure_band(HEADER, NETLIST, tmp_path, band, corner_fit.FIRST_GUESS)
     assert steps == [(3e-12, False), (2e-12, False), (2e-12, True)]
+
+
+# frequency-detector pump curves
+
+PUMP_LEVELS = numpy.arange(0.05, 0.651, 0.05)
+
+
+def test_pump_fit_recovers_each_side_cubic():
+    up = 3.2e-4 - 1e-4 * PUMP_LEVELS - 2e-4 * PUMP_LEVELS ** 3
+    dn = 1.5e-4 + 4e-4 * PUMP_LEVELS - 1e-4 * PUMP_LEVELS ** 2
+    found = corner_fit.pump_fit(PUMP_LEVELS, up, dn)
+    assert found["fd_up"] == pytest.approx([3.2e-4, -1e-4, 0, -2e-4], abs=1e-9)
+    assert found["fd_dn"] == pytest.approx([1.5e-4, 4e-4, -1e-4, 0], abs=1e-9)
+    assert found["fd_span"] == pytest.approx((0.05, 0.65))
+    middle = 0.5 * (3.2e-4 - 1e-4 * 0.35 - 2e-4 * 0.35 ** 3
+                    + 1.5e-4 + 4e-4 * 0.35 - 1e-4 * 0.35 ** 2)
+    assert found["i_fd"] == pytest.approx(middle, rel=1e-3)
+
+
+def test_pump_fit_keeps_the_sides_apart():
+    up = numpy.full(PUMP_LEVELS.size, 3e-4)
+    dn = numpy.full(PUMP_LEVELS.size, 1e-4)
+    found = corner_fit.pump_fit(PUMP_LEVELS, up, dn)
+    assert found["fd_up"][0] == pytest.approx(3e-4) and found["fd_dn"][0] == pytest.approx(1e-4)
+
+
+def test_pump_curve_a_cubic_cannot_follow_fails():
+    up = numpy.where(PUMP_LEVELS < 0.4, 3e-4, 0.3e-4)
+    with pytest.raises(corner_fit.CornerFitError):
+        corner_fit.pump_fit(PUMP_LEVELS, up, numpy.full(PUMP_LEVELS.size, 3e-4))
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "negative", "falling"])
+def test_pump_curve_missing_or_garbled_fails(change):
+    levels = PUMP_LEVELS.copy()
+    up = numpy.full(levels.size, 3e-4)
+    dn = numpy.full(levels.size, 3e-4)
+    if change == "short":
+        up = up[:-1]
+    elif change == "nan":
+        dn[3] = numpy.nan
+    elif change == "negative":
+        up[-1] = -1e-6
+    else:
+        levels = levels[::-1]
+    with pytest.raises(corner_fit.CornerFitError):
+        corner_fit.pump_fit(levels, up, dn)

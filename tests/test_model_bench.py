@@ -50,20 +50,36 @@ def test_lock_time_is_the_later_event(entry, lock_at, expected):
     assert found["locked"] == 1
 
 
-def test_lock_time_is_the_run_when_lock_never_asserts():
+def test_no_lock_time_when_lock_never_asserts():
     time, ref, div, lock = records(decaying(20), None)
     found = bench.lock_time(time, ref, div, lock, release=1e-9, vdd=VDD)
-    assert found["time_s"] == pytest.approx(time[-1])
+    assert found["time_s"] is None and found["lock_s"] is None
     assert found["locked"] == 0
 
 
-def test_lock_time_is_the_run_when_the_phase_leaves_the_window_at_the_end():
+def test_no_lock_time_when_the_phase_leaves_the_window_at_the_end():
     errors = decaying(20)
     errors[-1] = -30e-12
     time, ref, div, lock = records(errors, 100e-9)
     found = bench.lock_time(time, ref, div, lock, release=1e-9, vdd=VDD)
-    assert found["time_s"] == pytest.approx(time[-1])
+    assert found["time_s"] is None and found["phase_s"] is None
     assert found["lock_s"] == pytest.approx(100e-9, abs=1e-12)
+    assert found["locked"] == 0
+
+
+def test_lock_that_falls_again_is_no_lock():
+    time, ref, div, lock = records(decaying(20), 100e-9)
+    lock[time > 150e-9] = 0.0
+    found = bench.lock_time(time, ref, div, lock, release=1e-9, vdd=VDD)
+    assert found["lock_s"] is None and found["locked"] == 0
+
+
+def test_lock_time_takes_the_last_rise_of_lock():
+    time, ref, div, lock = records(decaying(20), 100e-9)
+    lock[(time > 150e-9) & (time < 180e-9)] = 0.0
+    found = bench.lock_time(time, ref, div, lock, release=1e-9, vdd=VDD)
+    assert found["lock_s"] == pytest.approx(180e-9, abs=1e-12)
+    assert found["time_s"] == pytest.approx(180e-9, abs=1e-12)
 
 
 def test_lock_time_ignores_edges_before_the_release():
@@ -264,9 +280,9 @@ def test_track_steps_ignore_the_glide_dither():
 
 
 @pytest.mark.parametrize("end, settles, runs", [
-    (bench.COLD_STOP, False, ["n16_probe", "n16"]),
-    (2.2e-6, False, ["n16_probe", "n16", "n16_long"]),
-    (2.2e-6, True, ["n16_probe", "n16"]),
+    (bench.COLD_STOP, False, ["n16_late1900"]),
+    (2.2e-6, False, ["n16_late1900", "n16_late1900_long"]),
+    (2.2e-6, True, ["n16_late1900"]),
 ])
 def test_the_long_cold_start_runs_only_where_lock_stopped_the_run(monkeypatch, tmp_path, end,
                                                                    settles, runs):
@@ -275,20 +291,134 @@ def test_the_long_cold_start_runs_only_where_lock_stopped_the_run(monkeypatch, t
     def cold_run(workdir, params, n, image, theta0, tstop, tmax=bench.TMAX, stop=None):
         made.append(Path(workdir).name)
         stopped = end if stop == "lock" else tstop
-        time = numpy.linspace(0, stopped if stop != "release" else 1e-6, 50)
+        time = numpy.linspace(0, stopped, 50)
         flat = numpy.zeros(time.size)
         return {"time": time, "ref": flat, "div": flat, "lock": flat,
                 "vctrl": numpy.full(time.size, 0.35), "band": 9}
 
     def lock_time(time, *args):
         lock = min(2.1e-6, time[-1])
-        return {"lock_s": lock, "phase_s": lock if settles else time[-1], "time_s": time[-1],
-                "locked": int(settles)}
+        return {"lock_s": lock, "phase_s": lock if settles else None,
+                "time_s": lock if settles else None, "locked": int(settles)}
 
     monkeypatch.setattr(bench, "cold_run", cold_run)
-    monkeypatch.setattr(bench, "precharge_error", lambda *args: 0.001)
-    monkeypatch.setattr(bench, "release_error", lambda *args: (0.8e-6, 1e-12))
+    monkeypatch.setattr(bench, "release_error", lambda *args: (0.8e-6, 1.9e-9))
     monkeypatch.setattr(bench, "lock_time", lock_time)
-    found = bench.cold_start(tmp_path, {"vdd": VDD, "vpre": 0.35}, 16, tmp_path / "image")
+    found = bench.cold_start(tmp_path, {"vdd": VDD, "vpre": 0.35}, 16, tmp_path / "image",
+                             {"error_s": 0.4e-9}, 1.9e-9)
     assert made == runs
-    assert found["time_s"] == pytest.approx(bench.COLD_STOP if not settles else end)
+    assert found["locked"] == int(settles)
+    assert found["stop_s"] == pytest.approx(end if len(runs) == 1 else bench.COLD_STOP)
+
+
+def test_start_phase_moves_div_by_the_release_asked_for(monkeypatch, tmp_path):
+    phases = []
+
+    def cold_run(workdir, params, n, image, theta0, tstop, tmax=bench.TMAX, stop=None):
+        phases.append(theta0)
+        time = numpy.linspace(0, 1e-6, 50)
+        flat = numpy.zeros(time.size)
+        return {"time": time, "ref": flat, "div": flat, "lock": flat, "vctrl": flat, "band": 9}
+
+    monkeypatch.setattr(bench, "cold_run", cold_run)
+    monkeypatch.setattr(bench, "release_error", lambda *args: (0.8e-6, 0.0))
+    monkeypatch.setattr(bench, "lock_time", lambda *args: {"lock_s": 1e-6, "phase_s": 0.9e-6,
+                                                           "time_s": 1e-6, "locked": 1})
+    probe = {"error_s": 0.5e-9}
+    for target in (1.5e-9, -0.5e-9):
+        bench.cold_start(tmp_path, {"vdd": VDD}, 20, tmp_path / "image", probe, target)
+    # DIV later by 1 ns is a quarter cycle less phase; earlier by 1 ns a quarter more
+    assert phases == pytest.approx([0.75, 0.25])
+
+
+def case(n, target, time_s, band=9, vctrl=(0.3, 0.4)):
+    return {"n": n, "target_s": target, "release_error_s": target, "locked": int(time_s is not None),
+            "time_s": time_s, "stop_s": 3e-6 if time_s is None else time_s + 0.1e-6,
+            "band": band, "vctrl_min": vctrl[0], "vctrl_max": vctrl[1]}
+
+
+PROBES = {n: {"release_s": 0.83e-6, "precharge_error_v": 1e-4, "band": 9} for n in (16, 17)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cold_figures_take_the_worst_case_in_either_order(order):
+    cases = [case(16, -1.9e-9, 1.40e-6, vctrl=(0.25, 0.40)), case(16, 1.9e-9, 1.55e-6),
+             case(17, -0.5e-9, 1.62e-6, vctrl=(0.30, 0.47)), case(17, 0.5e-9, 1.30e-6)][::order]
+    found = bench.cold_figures(PROBES, cases)
+    assert found["lock_time_us"] == pytest.approx(1.62)
+    assert found["lock_time_n16_us"] == pytest.approx(1.55)
+    assert found["lock_worst_release_n16_ps"] == pytest.approx(1900)
+    assert found["lock_worst_release_n17_ps"] == pytest.approx(-500)
+    assert (found["cold_locked"], found["cold_cases"], found["cold_misses"]) == (1, 4, 0)
+    assert (found["vctrl_min_v"], found["vctrl_max_v"]) == (0.25, 0.47)
+
+
+def test_a_case_that_never_locks_leaves_no_lock_time():
+    cases = [case(16, -1.9e-9, 1.40e-6), case(16, 1.9e-9, None), case(17, 0.5e-9, 1.30e-6)]
+    found = bench.cold_figures(PROBES, cases)
+    assert "lock_time_us" not in found and "lock_time_n16_us" not in found
+    assert found["lock_time_n17_us"] == pytest.approx(1.30)
+    assert (found["cold_locked"], found["cold_locked_n16"], found["cold_locked_n17"]) == (0, 0, 1)
+    assert found["cold_misses"] == 1
+
+
+def test_cold_figures_without_cases_fail():
+    with pytest.raises(bench.ModelBenchError):
+        bench.cold_figures(PROBES, [])
+
+
+def test_case_text_says_a_miss_in_words():
+    assert bench.case_text(case(16, -1.9e-9, 1.40e-6)) == \
+        "N = 16, DIV 1.90 ns early: lock at 1.400 us"
+    assert bench.case_text(case(24, 1.75e-9, None)) == \
+        "N = 24, DIV 1.75 ns late: no lock within 3 us"
+
+
+def test_release_grid_is_symmetric_and_short_of_half_a_period():
+    errors = sorted(bench.RELEASE_ERRORS)
+    assert errors == sorted(-error for error in errors)
+    assert max(errors) < T_REF / 2 and min(errors) > -T_REF / 2
+    assert [bench.release_name(error) for error in (1.75e-9, -0.5e-9)] == \
+        ["late1750", "early500"]
+
+
+@pytest.mark.parametrize("text", ["0", "-2", "two", ""])
+def test_a_garbled_job_count_fails(monkeypatch, text):
+    monkeypatch.setenv("MODEL_JOBS", text)
+    with pytest.raises(bench.ModelBenchError):
+        bench.default_jobs()
+
+
+def test_job_count_from_the_environment(monkeypatch):
+    monkeypatch.setenv("MODEL_JOBS", "3")
+    assert bench.default_jobs() == 3
+
+
+def deck_params():
+    bands = {band: [6e9 - 0.1e9 * band, 2.5e9, 0, 0] for band in (0, 4, 8, 12, 16, 20, 24, 28, 31)}
+    errors = numpy.linspace(-1.9e-9, 1.9e-9, 9)
+    return {"vdd": VDD, "rvar": 1.0, "cvar": 1.0, "bands": bands, "f_max": 9e9, "f_min": 1e9,
+            "pd_curve": (errors.tolist(), (errors * 1e5).tolist()), "memory": 0.1,
+            "tau_vi": 0.8e-9, "t_fd": 0.5e-9, "fd_up": [4e-4, -2e-4, 0, 0],
+            "fd_dn": [2e-4, 3e-4, 0, 0], "fd_span": (0.05, 0.65), "r_zero": 630,
+            "c_zero": 127e-12, "c_pole": 4e-12, "vpre": 0.35, "i_precharge": 1e-3,
+            "k_push": 0.1, "vreg0": 0.55, "r_vreg": 5.0, "c_vreg": 1e-12, "g_ring": 2e-3}
+
+
+def test_cold_deck_pumps_vctrl_on_each_side_curve():
+    deck = bench.cold_deck(deck_params(), 20, Path("pll_ctrl.vvp"), 0.25, 3e-6, stop="lock")
+    assert "Npump upa dna vctrl vdd 0 pump_fit" in deck
+    pump = [line for line in deck.splitlines() if line.startswith(".model pump_fit")][0]
+    assert "up0=4.000000e-04" in pump and "up1=-2.000000e-04" in pump
+    assert "dn0=2.000000e-04" in pump and "dn1=3.000000e-04" in pump
+    assert "v_low=0.05" in pump and "v_high=0.65" in pump
+    assert "+ t_edge_step=2e-12 k_count=4" in deck
+    assert f".tran 1p 3.000000e-06 0 {bench.TMAX:g}" in deck
+
+
+def test_track_deck_keeps_its_own_step():
+    track = {"drift": 0.08, "start": 1.5e-6, "ramp": 2e-6}
+    deck = bench.cold_deck(deck_params(), 20, Path("pll_ctrl.vvp"), 0.25, 5e-6,
+                           bench.TRACK_TMAX, track=track)
+    assert "t_edge_step" not in deck
+    assert f".tran 1p 5.000000e-06 0 {bench.TRACK_TMAX:g}" in deck
