@@ -24,7 +24,7 @@ core.
 | detector curve | pd bench's `transfer_curve`, -1.9 to +1.9 ns | mean converter current against DIV lateness |
 | memory, converter pole | one 40 ps cycle after lock, then four at zero | share of the held value kept each transfer, and the time constant that spreads the rest |
 | threshold | frequency detector at 0.2 to 1.1 ns each way | delay on both edges of UP and DN |
-| pump current | fd_lpf bench's `run_pump` | mean of UP and DN at 0.35 V |
+| pump currents | fd_lpf bench's `pump_curves`, output held at 0.05 to 0.65 V | a cubic for each polarity against VCTRL, taken to zero at its own rail |
 | VPRE, precharge time | fd_lpf bench's `run_preset` | buffer target and its slew limit |
 | pushing, ring current slope | the ring at VREG 0.55 and 0.57 V from a source | frequency and load change on VREG |
 | VREG impedance | ldo with the ring's current, small-signal | R and C in parallel at 1 and 10 MHz |
@@ -38,7 +38,9 @@ whose impedance rises toward the crossover is taken at its 10 MHz value.
 
 | Figure | How it is found |
 |---|---|
-| lock_time_us | worst cold start at N = 16, 20 and 24, taken as the later of LOCK's rise and the last entry of the phase error into 20 ps (the run's 3 us if either never happens) |
+| lock_time_us | worst cold start over N = 16 to 24 (16, 20 and 24 at doubled ring loads), each released with DIV 0.5, 1.0, 1.5, 1.75 and 1.9 ns early and late, taken as the later of LOCK's last rise and the last entry of the phase error into 20 ps; left out where any case never locks |
+| cold_locked, cold_locked_n*, cold_misses | 1 where every case (of that N) asserts LOCK, keeps it and holds the phase inside 20 ps to the end of its run; the count of cases that do not |
+| lock_time_n*_us, lock_worst_release_n*_ps | each N's worst case and the DIV error it was released with |
 | bw_min_mhz, bw_max_mhz | unity-gain frequency of the open-loop gain at N = 16 to 24, each at the band the search keeps and the VCTRL that locks it |
 | pm_min_deg | least margin there, with the hold, the memory, the converter pole, C2 and the pushing through VREG |
 | vctrl_min_v, vctrl_max_v | VCTRL from the release to the end of every cold start |
@@ -49,10 +51,18 @@ whose impedance rises toward the crossover is taken at its 10 MHz value.
 | track_phase_max_ps | largest phase error from LOCK's rise to the end of that run, with DIV and REF edges paired in turn so that a slip counts a whole period |
 | track_drift_pct, track_ramp_us, track_vctrl_min_v, track_vctrl_max_v | the drift applied, the time it is spread over, and VCTRL's extremes in that run |
 
-Each cold start is run twice. The first run finds DIV's phase when the logic raises EN_PD, and the
-second shifts DIV so that the loop is released with DIV late by half a period less 10 ps, which is
-the worst case for both detectors. For example, at tt the second run at N = 20 released at
-0.826 us with 1980 ps of error.
+For each N a probe run finds DIV's phase when the logic raises EN_PD. Each case then starts the
+oscillator at a phase moved so that the loop is released with the DIV error it asks for, and its
+real error at the release is printed beside its lock time. A run ends 32 reference cycles after
+LOCK rises. Where the phase has not entered its window for good by then, or LOCK has fallen, the
+case runs again to 3 us, and a case that still has not locked is printed as "no lock within
+3 us". The cases run four at a time (`MODEL_JOBS` sets the count), each in its own folder.
+
+The cold start runs at 20 ps steps, with 2 ps steps within 30 ps of DIV's rising edges (the
+oscillator's `t_edge_step`), because the XSPICE bridges pass an edge to the logic and the detectors
+at the first time point after it. CNTCLK is drawn with edges of about 70 ps (`k_count`), which its
+count never notices. Against 5 ps steps throughout, four releases at N = 20 at tt gave the same
+LOCK time and entered the phase window within two reference cycles of it, at a third of the CPU.
 
 The open-loop gain is a continuous-time expression with the sampling terms written in
 exp(sT). The step check runs both the ngspice model and a per-cycle Python loop, so a sign or a
