@@ -22,7 +22,7 @@ Xref VDD VSS REFIN REF refbuf
 Xpd VDD VSS REF DIV EN_PD IREF1 VDP VDN pd
 Xvi VDD VSS VDP VDN EN_PD IREF2 VCTRL pd_vi
 Xfd VDD VSS REF DIV EN_FD UP DN fd
-Xcp VDD VSS UP DN IREF3 VC1 fd_cp
+Xcp VDD VSS UP DN IREF3 VCTRL fd_cp
 Xlpf VDD VSS VCTRL VC1 PRE VPRE lpf
 
 * wire loads between blocks

@@ -15,8 +15,9 @@ PERIOD = 4e-9
 EDGE = 25e-12
 SOURCE_OHM = 100
 FIRST_EDGE = 2e-9
-VC1_HOLD = 0.35
+VCTRL_HOLD = 0.35
 WINDOW = (0.20, 0.35, 0.50)
+CURVE_LEVELS = tuple(round(0.05 * k, 2) for k in range(1, 14))
 LOCK_ERRORS = (0.0, 50e-12, -50e-12, 100e-12, -100e-12)
 SWEEP_ERRORS = (0.2e-9, 0.3e-9, 0.5e-9, 0.7e-9, 0.9e-9, 1.1e-9, 1.3e-9)
 MIN_WIDTH = 30e-12
@@ -145,7 +146,7 @@ def detector_deck(header, netlist, step, plan):
     stop = ref[-1] + PERIOD
     first_off = next(k for k, (_, side) in enumerate(plan) if side == "off")
     disable = ref[first_off] - PERIOD / 2
-    return f"""* Oranis-Ring frequency detector threshold, with its pump into a held VC1
+    return f"""* Oranis-Ring frequency detector threshold, with its pump into a held VCTRL
 {header}
 {netlist}
 vdd vdd 0 {{vdd}}
@@ -157,8 +158,8 @@ ven ensrc 0 pwl(0 {{vdd}} {disable:.5e} {{vdd}} {disable + EDGE:.5e} 0)
 ren ensrc en {SOURCE_OHM}
 {bias_lines()}
 xfd vdd 0 ref fb en up dn fd
-xcp vdd 0 up dn iref3 vc1 fd_cp
-vc1 vc1 0 {VC1_HOLD}
+xcp vdd 0 up dn iref3 vctrl fd_cp
+vctrl vctrl 0 {VCTRL_HOLD}
 cw1 ref 0 {{cw}}
 cw2 fb 0 {{cw}}
 cw3 up 0 {{cw}}
@@ -167,7 +168,7 @@ cw4 dn 0 {{cw}}
 .tran {step} {stop:.5e} 0 {step}
 .control
 run
-wrdata detector.dat v(up) v(dn) i(vc1) v(vdd)
+wrdata detector.dat v(up) v(dn) i(vctrl) v(vdd)
 .endc
 .end
 """
@@ -219,21 +220,21 @@ def run_detector(header, netlist, workdir):
     return found
 
 
-def pump_deck(header, netlist, up, dn):
-    return f"""* Oranis-Ring frequency-detector pump, output held across the control window
+def pump_deck(header, netlist, up, dn, levels=WINDOW):
+    return f"""* Oranis-Ring frequency-detector pump into a held VCTRL
 {header}
 {netlist}
 vdd vdd 0 {{vdd}}
 {bias_lines()}
 vup up 0 {{{up}*vdd}}
 vdn dn 0 {{{dn}*vdd}}
-vout out 0 {VC1_HOLD}
-xcp vdd 0 up dn iref3 out fd_cp
+vctrl vctrl 0 {VCTRL_HOLD}
+xcp vdd 0 up dn iref3 vctrl fd_cp
 .control
-foreach level {" ".join(f"{v:g}" for v in WINDOW)}
-alter vout dc = $level
+foreach level {" ".join(f"{v:g}" for v in levels)}
+alter vctrl dc = $level
 op
-let iout = i(vout)
+let iout = i(vctrl)
 let vpin = v(iref3)
 print iout vpin
 end
@@ -242,32 +243,68 @@ end
 """
 
 
-def run_pump(header, netlist, workdir):
-    currents = {}
-    for mode, up, dn in (("up", 1, 0), ("dn", 0, 1), ("idle", 0, 0)):
-        log = spicerun.run(pump_deck(header, netlist, up, dn), workdir, name=f"pump_{mode}",
-                           allowed=GMIN_WARNING)
-        values = [float(line.split("=")[1]) for line in log.splitlines()
-                  if line.strip().startswith("iout =")]
-        pins = [float(line.split("=")[1]) for line in log.splitlines()
-                if line.strip().startswith("vpin =")]
-        if len(values) != len(WINDOW) or len(pins) != len(WINDOW):
-            raise MeasurementError(f"pump {mode}: {len(values)} of {len(WINDOW)} points")
-        if min(pins) < IREF_PIN_V[0] or max(pins) > IREF_PIN_V[1]:
-            raise MeasurementError(f"pump {mode}: IREF3 at {min(pins):.3f} to {max(pins):.3f} V, "
-                                   "so the bias has not started")
-        currents[mode] = numpy.array(values)
-    # i(vout) is positive for current pushed into the held node
-    up, dn, idle = currents["up"], -currents["dn"], numpy.abs(currents["idle"])
+def printed(log, name):
+    """Every value that the log prints as "name = value", in order."""
+    values = []
+    for line in log.splitlines():
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip() == name:
+            try:
+                values.append(float(words[1]))
+            except ValueError as err:
+                raise MeasurementError(f"{name}: garbled value {words[1].strip()!r}") from err
+    return values
+
+
+def pump_points(header, netlist, workdir, mode, up, dn, levels):
+    """Current that the pump pushes into VCTRL held at each level, with UP and DN as given."""
+    log = spicerun.run(pump_deck(header, netlist, up, dn, levels), workdir, name=f"pump_{mode}",
+                       allowed=GMIN_WARNING)
+    values, pins = printed(log, "iout"), printed(log, "vpin")
+    if len(values) != len(levels) or len(pins) != len(levels):
+        raise MeasurementError(f"pump {mode}: {len(values)} of {len(levels)} points")
+    if not numpy.all(numpy.isfinite(values + pins)):
+        raise MeasurementError(f"pump {mode}: NaN or infinite values")
+    if min(pins) < IREF_PIN_V[0] or max(pins) > IREF_PIN_V[1]:
+        raise MeasurementError(f"pump {mode}: IREF3 at {min(pins):.3f} to {max(pins):.3f} V, "
+                               "so the bias has not started")
+    currents = numpy.array(values)
+    if numpy.abs(currents).max() > 0.1:
+        raise MeasurementError(f"pump {mode}: beyond 100 mA, so the operating point failed")
+    return currents
+
+
+def pulse_currents(header, netlist, workdir, levels, names=("up", "dn")):
+    """UP and DN pulse currents at each level, both positive."""
+    # i(vctrl) is positive for current pushed into the held node
+    up = pump_points(header, netlist, workdir, names[0], 1, 0, levels)
+    dn = -pump_points(header, netlist, workdir, names[1], 0, 1, levels)
     if numpy.any(up <= 0) or numpy.any(dn <= 0):
         raise MeasurementError("pump current has the wrong sign")
-    if max(up.max(), dn.max(), idle.max()) > 0.1:
-        raise MeasurementError("pump current beyond 100 mA: the operating point failed")
-    middle = WINDOW.index(VC1_HOLD)
+    return up, dn
+
+
+def run_pump(header, netlist, workdir):
+    up, dn = pulse_currents(header, netlist, workdir, WINDOW)
+    idle = numpy.abs(pump_points(header, netlist, workdir, "idle", 0, 0, WINDOW))
+    middle = WINDOW.index(VCTRL_HOLD)
     pulse_min = min(up.min(), dn.min())
     return {"cp_up_ua": up[middle] * 1e6, "cp_dn_ua": dn[middle] * 1e6,
             "cp_min_ua": pulse_min * 1e6, "cp_leak_na": idle.max() * 1e9,
             "cp_leak_ratio": pulse_min / max(idle.max(), 1e-15)}
+
+
+def pump_curves(header, netlist, workdir):
+    """(levels, up, dn): each side's pulse current over CURVE_LEVELS of the held VCTRL, in A."""
+    up, dn = pulse_currents(header, netlist, workdir, CURVE_LEVELS, ("curve_up", "curve_dn"))
+    return numpy.array(CURVE_LEVELS), up, dn
+
+
+def curve_ends(levels, up, dn):
+    """Each side's current at the end of the sweep where it fades: UP at the top, DN at the
+    bottom."""
+    return {f"cp_up_{levels[-1] * 100:03.0f}_ua": up[-1] * 1e6,
+            f"cp_dn_{levels[0] * 100:03.0f}_ua": dn[0] * 1e6}
 
 
 # ---------------------------------------------------------------- filter preset
@@ -313,8 +350,8 @@ nrx0 iref0 iref0 0 0 nmos_lvt nfin=2 l=20n
 nrx1 iref1 iref1 0 0 nmos_lvt nfin=2 l=20n
 nrx2 iref2 iref2 0 0 nmos_lvt nfin=2 l=20n
 nrx3 iref3 iref3 0 0 nmos_lvt nfin=2 l=20n
-vctrl vctrl 0 {VC1_HOLD}
-vc1 vc1 0 {VC1_HOLD}
+vctrl vctrl 0 {VCTRL_HOLD}
+vc1 vc1 0 {VCTRL_HOLD}
 xlpf vdd 0 vctrl vc1 pre vpre lpf
 .control
 foreach level {" ".join(f"{v:g}" for v in WINDOW)}
@@ -356,7 +393,9 @@ def main(argv=None):
 
     def run():
         found = run_detector(header, spicerun.cell_netlist(["fd", "fd_cp", "bias"]), workdir)
-        found.update(run_pump(header, spicerun.cell_netlist(["fd_cp", "bias"]), workdir))
+        pump_cells = spicerun.cell_netlist(["fd_cp", "bias"])
+        found.update(run_pump(header, pump_cells, workdir))
+        found.update(curve_ends(*pump_curves(header, pump_cells, workdir)))
         found.update(run_preset(header, spicerun.cell_netlist(["bias", "lpf"]), workdir))
         return found
 

@@ -716,7 +716,7 @@ def leakage_deck(header, netlist, vctrl):
                       "vdd vdd 0 {vdd}",
                       f"vctrl vctrl 0 {vctrl:.4f}", f"vc1 vc1 0 {vctrl:.4f}",
                       *bias_lines("vdd", ["irefcp"]),
-                      "xcp vdd 0 0 0 irefcp vc1 fd_cp",
+                      "xcp vdd 0 0 0 irefcp vctrl fd_cp",
                       "xlpf vdd 0 vctrl vc1 0 vpre lpf",
                       ".options rshunt=1e11", ".control", "op",
                       "let ileak = i(vctrl) + i(vc1)", "print ileak", ".endc", ".end", ""])

@@ -128,6 +128,16 @@ def test_core_deck_holds_every_node_at_its_start():
                      r"\+ CLKOUT CNTCLK VCTRL VC1 REF DIV VREG UP DN pll_core$", deck)
 
 
+def test_pump_drives_vctrl_in_the_core_and_settling_decks():
+    netlist = spicerun.cell_netlist(loop.ALL_CELLS)
+    oscillator, settling = full_states(netlist, 8)
+    start = loop.core_start(netlist, 8, True, 0.7, oscillator, settling, 0.34, 0.33)
+    core = loop.core_deck(HEADER, netlist, 8, start, [1e-9, 5e-9], 9e-9, True)
+    assert re.findall(r"(?m)^Xcp .*$", core) == ["Xcp VDD VSS UP DN IREF3 VCTRL fd_cp"]
+    settle = loop.settling_deck(HEADER, netlist, (0.0, 0.0, 0.0, 0.0), 7e9, 1e-9, 1e-9, 9e-9, "")
+    assert re.findall(r"(?m)^Xcp .*$", settle) == ["Xcp VDD 0 UP DN IREF3 VCTRL fd_cp"]
+
+
 def test_oscillator_deck_writes_its_end_state():
     netlist = spicerun.cell_netlist(loop.ALL_CELLS)
     deck = loop.oscillator_deck(HEADER, netlist, 8, None, [2e-9], 2e-12)

@@ -344,7 +344,7 @@ def test_leakage_deck_holds_the_pump_and_the_filter():
     text = pd.leakage_deck("* header", BLOCKS, 0.2)
     elements = {line.split()[0]: line.split() for line in text.splitlines()
                 if line and line[0] not in "*.+"}
-    assert elements["xcp"][1:] == ["vdd", "0", "0", "0", "irefcp", "vc1", "fd_cp"]
+    assert elements["xcp"][1:] == ["vdd", "0", "0", "0", "irefcp", "vctrl", "fd_cp"]
     assert elements["xlpf"][1:] == ["vdd", "0", "vctrl", "vc1", "0", "vpre", "lpf"]
     assert elements["xbias"][7] == "irefcp" and "nirefcp" not in elements
     assert elements["vctrl"][3] == "0.2000" and elements["vc1"][3] == "0.2000"
