@@ -51,7 +51,7 @@ refbuf     VDD VSS IN OUT                                              same outp
 pd         VDD VSS REF FB EN IREF VDP VDN                              held differential sample, about 1 mV/ps
 pd_vi      VDD VSS VDP VDN EN IREF OUT                                 current into VCTRL, sign: REF ahead pushes up
 fd         VDD VSS REF FB EN UP DN                                     UP when FB is slow by more than the threshold
-fd_cp      VDD VSS UP DN IREF OUT                                      about 2.4 mA into VC1, idle output disconnected
+fd_cp      VDD VSS UP DN IREF OUT                                      about 0.3 mA into VCTRL, idle output disconnected
 lpf        VDD VSS VCTRL VC1 PRE VPRE                                  PRE high holds VCTRL and VC1 at VPRE
 =========  ==========================================================  ===============================================
 
@@ -82,8 +82,34 @@ Kvco/f      0.4 to 0.6 /V           flat within 12% over the window
 bands       32, 5 bits              step at most 25% of a band's width
 I_eq        0.8 mA                  converter saturates at about 16 uA
 R1, C1, C2  630 ohm, 127 pF, 4 pF
-FD pump     about 2.4 mA            into C1 alone
+FD pump     about 0.3 mA            into VCTRL, damped by R1
 ==========  ======================  ============================================
+
+The frequency detector's pump drives VCTRL, so its charge passes R1 and the filter's zero damps
+acquisition (zeta = R1 C1 omega_n / 2 is about 0.7 at Kvco/f = 0.5 /V). A pulse lifts VCTRL by
+about I R1 = 0.19 V while it lasts, smoothed by R1 C2 = 2.5 ns. That does no harm, because the
+pump acts only on errors beyond the detector's threshold and is idle in lock. The pump mirrors
+IREF3 about 30 times, so its current spreads with the bias current, as R1 C1 does. When idle, both
+output switches are off and VCTRL sees only their leakage. Each switch's gate swings about 1 fC,
+which is at most 0.25 mV on C2 at the hand-off.
+
+During acquisition VCTRL can sit about 0.19 V either side of VC1, so the pump is measured into a
+held VCTRL from 0.05 to 0.65 V (fd_lpf bench), and the model carries both curves. Each side fades
+toward its own rail, UP toward VDD and DN toward ground.
+
+=========  ======  ======  ======  ======  ======  ======
+VCTRL      UP tt   DN tt   UP ss   DN ss   UP ff   DN ff
+=========  ======  ======  ======  ======  ======  ======
+0.05 V     316     156     266     112     355     196
+0.10 V     315     238     265     183     354     275
+0.20 V     313     285     262     235     353     315
+0.35 V     306     305     250     253     346     341
+0.50 V     277     309     199     256     321     347
+0.60 V     204     310     101     256     284     348
+0.65 V     120     310     26      257     234     348
+=========  ======  ======  ======  ======  ======  ======
+
+Currents are in uA. The ss corner is at 0.665 V and 125 C, the ff corner at 0.735 V and -40 C.
 
 Noise budget
 ------------

@@ -439,7 +439,7 @@ refbuf     reference buffer, a copy of the divider's retiming path
 pd         differential sampling phase detector, about 1 mV/ps
 pd_vi      the detector's voltage-to-current converter into VCTRL
 fd         complementary three-state frequency detector
-fd_cp      the frequency detector's pump into VC1, about 2.4 mA
+fd_cp      the frequency detector's pump into VCTRL, about 0.3 mA
 lpf        R1 = 630 ohm, C1 = 127 pF, C2 = 4 pF, with the precharge buffer
 pll_ctrl   control logic in SystemVerilog, clocked by REF
 =========  ======================================================================
