@@ -148,7 +148,7 @@ def track_stop_lines(delay):
 
 
 def pump_words(params):
-    """fd_pump's parameters: each polarity's cubic against VCTRL and the span it was fitted on."""
+    """fd_pump's parameters: each polarity's polynomial in VCTRL and the span it was fitted on."""
     words = [f"up{k}={value:.6e}" for k, value in enumerate(params["fd_up"])]
     words += [f"dn{k}={value:.6e}" for k, value in enumerate(params["fd_dn"])]
     low, high = params["fd_span"]

@@ -41,7 +41,8 @@ PUSH_POINTS = (0.30, 0.40)
 PUSH_STEP = 0.02
 PUSH_TARGET = 5.0e9
 VREG_FREQUENCIES = (1e6, 3e6, 10e6, 30e6)
-PUMP_FIT_TOLERANCE = 0.05
+PUMP_FIT_TOLERANCE = 0.03
+PUMP_FIT_DEGREE = 5
 
 
 class CornerFitError(MeasurementError):
@@ -483,15 +484,16 @@ def fd_threshold(header, netlist, workdir):
 
 
 def pump_fit(levels, up, dn, preset=0.35):
-    """Each polarity's pulse current as a cubic in VCTRL (A, ascending powers), the span it was
-    measured over, and the mean of the two at the preset as i_fd.
+    """Each polarity's pulse current as a polynomial in VCTRL (A, ascending powers), the span it
+    was measured over, and the mean of the two at the preset as i_fd.
 
-    A cubic that misses a measured point by more than PUMP_FIT_TOLERANCE of that side's largest
-    current is an error, since the cold start drives VCTRL over the whole span.
+    A fit that misses a measured point by more than PUMP_FIT_TOLERANCE of that side's largest
+    current is an error, since the cold start drives VCTRL over the whole span. A cubic missed
+    the DN side's knee near ground by 5% at tt, a quintic by under 2%.
     """
     levels = numpy.asarray(levels, dtype=float)
     found = {"fd_span": (float(levels[0]), float(levels[-1]))}
-    if levels.size < 5 or numpy.any(numpy.diff(levels) <= 0):
+    if levels.size < PUMP_FIT_DEGREE + 3 or numpy.any(numpy.diff(levels) <= 0):
         raise CornerFitError(f"pump curve over {levels.size} levels, not rising: too few to fit")
     for name, currents in (("fd_up", up), ("fd_dn", dn)):
         currents = numpy.asarray(currents, dtype=float)
@@ -499,11 +501,11 @@ def pump_fit(levels, up, dn, preset=0.35):
             raise CornerFitError(f"{name}: pump curve missing or garbled")
         if numpy.any(currents <= 0):
             raise CornerFitError(f"{name}: pump current not positive over the span")
-        coefficients = numpy.polynomial.polynomial.polyfit(levels, currents, 3)
+        coefficients = numpy.polynomial.polynomial.polyfit(levels, currents, PUMP_FIT_DEGREE)
         miss = numpy.max(numpy.abs(numpy.polynomial.polynomial.polyval(levels, coefficients)
                                    - currents))
         if miss > PUMP_FIT_TOLERANCE * currents.max():
-            raise CornerFitError(f"{name}: a cubic misses the pump curve by "
+            raise CornerFitError(f"{name}: the fit misses the pump curve by "
                                  f"{1e6 * miss:.1f} uA")
         found[name] = [float(value) for value in coefficients]
         found[f"{name}_miss"] = float(miss)

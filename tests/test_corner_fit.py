@@ -394,12 +394,12 @@ def test_later_bands_start_at_the_step_that_an_earlier_band_needed(monkeypatch, 
 PUMP_LEVELS = numpy.arange(0.05, 0.651, 0.05)
 
 
-def test_pump_fit_recovers_each_side_cubic():
+def test_pump_fit_recovers_each_side_polynomial():
     up = 3.2e-4 - 1e-4 * PUMP_LEVELS - 2e-4 * PUMP_LEVELS ** 3
     dn = 1.5e-4 + 4e-4 * PUMP_LEVELS - 1e-4 * PUMP_LEVELS ** 2
     found = corner_fit.pump_fit(PUMP_LEVELS, up, dn)
-    assert found["fd_up"] == pytest.approx([3.2e-4, -1e-4, 0, -2e-4], abs=1e-9)
-    assert found["fd_dn"] == pytest.approx([1.5e-4, 4e-4, -1e-4, 0], abs=1e-9)
+    assert found["fd_up"] == pytest.approx([3.2e-4, -1e-4, 0, -2e-4, 0, 0], abs=1e-9)
+    assert found["fd_dn"] == pytest.approx([1.5e-4, 4e-4, -1e-4, 0, 0, 0], abs=1e-9)
     assert found["fd_span"] == pytest.approx((0.05, 0.65))
     middle = 0.5 * (3.2e-4 - 1e-4 * 0.35 - 2e-4 * 0.35 ** 3
                     + 1.5e-4 + 4e-4 * 0.35 - 1e-4 * 0.35 ** 2)
@@ -413,7 +413,7 @@ def test_pump_fit_keeps_the_sides_apart():
     assert found["fd_up"][0] == pytest.approx(3e-4) and found["fd_dn"][0] == pytest.approx(1e-4)
 
 
-def test_pump_curve_a_cubic_cannot_follow_fails():
+def test_pump_curve_the_fit_cannot_follow_fails():
     up = numpy.where(PUMP_LEVELS < 0.4, 3e-4, 0.3e-4)
     with pytest.raises(corner_fit.CornerFitError):
         corner_fit.pump_fit(PUMP_LEVELS, up, numpy.full(PUMP_LEVELS.size, 3e-4))

@@ -399,8 +399,8 @@ def deck_params():
     errors = numpy.linspace(-1.9e-9, 1.9e-9, 9)
     return {"vdd": VDD, "rvar": 1.0, "cvar": 1.0, "bands": bands, "f_max": 9e9, "f_min": 1e9,
             "pd_curve": (errors.tolist(), (errors * 1e5).tolist()), "memory": 0.1,
-            "tau_vi": 0.8e-9, "t_fd": 0.5e-9, "fd_up": [4e-4, -2e-4, 0, 0],
-            "fd_dn": [2e-4, 3e-4, 0, 0], "fd_span": (0.05, 0.65), "r_zero": 630,
+            "tau_vi": 0.8e-9, "t_fd": 0.5e-9, "fd_up": [4e-4, -2e-4, 0, 0, 0, 0],
+            "fd_dn": [2e-4, 3e-4, 0, 0, 0, 0], "fd_span": (0.05, 0.65), "r_zero": 630,
             "c_zero": 127e-12, "c_pole": 4e-12, "vpre": 0.35, "i_precharge": 1e-3,
             "k_push": 0.1, "vreg0": 0.55, "r_vreg": 5.0, "c_vreg": 1e-12, "g_ring": 2e-3}
 
@@ -422,3 +422,37 @@ def test_track_deck_keeps_its_own_step():
                            bench.TRACK_TMAX, track=track)
     assert "t_edge_step" not in deck
     assert f".tran 1p 5.000000e-06 0 {bench.TRACK_TMAX:g}" in deck
+
+
+def pump_current(tmp_path, up, dn, vout):
+    """fd_pump's current out of a held output, in ngspice, with UP and DN at the given levels."""
+    from benches import spicerun
+    from model import loop_model
+    deck = f"""* fd_pump known answer
+vdd vdd 0 {VDD}
+vup up 0 {up * VDD}
+vdn dn 0 {dn * VDD}
+vout out 0 {vout}
+Npump up dn out vdd 0 pump_fit
+.model pump_fit fd_pump up0=3e-4 up1=-2e-4 up4=1e-4 dn0=1e-4 dn1=2e-4 dn5=1e-4
+.control
+op
+let iout = -i(vout)
+print iout
+.endc
+.end
+"""
+    log = spicerun.run(deck, tmp_path, name="pump", osdi=loop_model.compile_models())
+    return spicerun.results(log, ["iout"])["iout"]
+
+
+@pytest.mark.parametrize("up, dn, vout, expected", [
+    (1, 0, 0.3, -(3e-4 - 2e-4 * 0.3 + 1e-4 * 0.3 ** 4)),
+    (0, 1, 0.3, 1e-4 + 2e-4 * 0.3 + 1e-4 * 0.3 ** 5),
+    (0, 1, 0.69, 1e-4 + 2e-4 * 0.65 + 1e-4 * 0.65 ** 5),
+    (1, 0, 0.7, 0.0),
+    (0, 0, 0.3, 0.0),
+])
+def test_pump_model_known_answers(tmp_path, up, dn, vout, expected):
+    # current into the held output is negative where UP pushes charge into it
+    assert pump_current(tmp_path, up, dn, vout) == pytest.approx(expected, rel=2e-3, abs=1e-9)

@@ -24,7 +24,7 @@ core.
 | detector curve | pd bench's `transfer_curve`, -1.9 to +1.9 ns | mean converter current against DIV lateness |
 | memory, converter pole | one 40 ps cycle after lock, then four at zero | share of the held value kept each transfer, and the time constant that spreads the rest |
 | threshold | frequency detector at 0.2 to 1.1 ns each way | delay on both edges of UP and DN |
-| pump currents | fd_lpf bench's `pump_curves`, output held at 0.05 to 0.65 V | a cubic for each polarity against VCTRL, taken to zero at its own rail |
+| pump currents | fd_lpf bench's `pump_curves`, output held at 0.05 to 0.65 V | a quintic for each polarity in VCTRL, taken to zero at its own rail |
 | VPRE, precharge time | fd_lpf bench's `run_preset` | buffer target and its slew limit |
 | pushing, ring current slope | the ring at VREG 0.55 and 0.57 V from a source | frequency and load change on VREG |
 | VREG impedance | ldo with the ring's current, small-signal | R and C in parallel at 1 and 10 MHz |
