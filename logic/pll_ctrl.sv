@@ -4,7 +4,9 @@
 // precharges VCTRL and sets the band bits most significant first by counting CNTCLK against 16
 // reference cycles, then keeps whichever of the last band and the next slower one counts nearer
 // 4N. It releases the loop, asserts LOCK once a 64-cycle DIV window is exact, in phase and free of
-// frequency-detector pulses, and falls back or restarts when later windows count wrong.
+// frequency-detector pulses, and falls back or restarts when later windows count wrong. A pulse
+// ends the window it lands in and a new one starts, and an acquisition that times out is retried
+// once from the precharge before it ends in CAL_FAIL.
 // While locked it follows slow drift by stepping the band one code toward the middle of the
 // control window whenever a debounced comparator reports VCTRL near one of its edges, dithering
 // between the two bands with a rising share of the new one so that the loop sees a ramp.
@@ -17,6 +19,7 @@ module pll_ctrl #(
     parameter int LOCK_WINDOW      = 64,
     parameter int ACK_TIMEOUT      = 32,
     parameter int RELEASE_TIMEOUT  = 250,
+    parameter int RETRIES          = 1,
     parameter int END_LIMIT_PCT    = 10,
     parameter int N_RESET          = 20,
     parameter int DEBOUNCE_CYCLES  = 16,
@@ -42,6 +45,7 @@ module pll_ctrl #(
 
     localparam int COUNT_BITS = 8;
     localparam int BIT_INDEX_BITS = $clog2(BAND_BITS + 1);
+    localparam int RETRY_BITS = RETRIES > 0 ? $clog2(RETRIES + 1) : 1;
     localparam logic [BAND_BITS-1:0] BAND_LAST = '1;
 
     localparam logic [1:0] ADDR_CTRL = 2'd0;
@@ -160,6 +164,7 @@ module pll_ctrl #(
     measure_state_t        measure_state;
     logic                  measure_start, measure_done;
     logic [6:0]            measure_cycles, measure_timer;
+    logic                  pulse_ends_window, window_cut;
     logic                  cnt_ack_ref, div_ack_ref;
     logic                  cnt_ack_low, div_ack_low, cnt_got, div_got;
     logic [COUNT_BITS-1:0] cnt_result, div_result;
@@ -187,10 +192,12 @@ module pll_ctrl #(
             div_result <= '0;
             phase_miss_result <= 1'b0;
             fd_pulse_result <= 1'b0;
+            window_cut <= 1'b0;
         end else if (restart_request) begin
             measure_state <= MEASURE_IDLE;
             measure_done <= 1'b0;
             window_request <= 1'b0;
+            window_cut <= 1'b0;
         end else begin
             measure_done <= 1'b0;
             cnt_ack_low <= cnt_ack_low || !cnt_ack_ref;
@@ -199,7 +206,7 @@ module pll_ctrl #(
 
             case (measure_state)
                 MEASURE_IDLE:
-                    if (measure_start) begin
+                    if (measure_start || window_cut) begin
                         window_request <= 1'b1;
                         measure_timer <= measure_cycles - 1'b1;
                         cnt_ack_low <= 1'b0;
@@ -210,12 +217,16 @@ module pll_ctrl #(
                         div_result <= '0;
                         phase_miss_result <= use_cnt;
                         fd_pulse_result <= 1'b0;
+                        window_cut <= 1'b0;
                         measure_state <= MEASURE_WINDOW;
                     end
 
+                // A pulse while the loop pulls in closes the window at once, and once the
+                // handshake is over a new window starts without a result for the sequencer.
                 MEASURE_WINDOW:
-                    if (measure_timer == '0) begin
+                    if (measure_timer == '0 || (fd_seen && pulse_ends_window)) begin
                         window_request <= 1'b0;
+                        window_cut <= measure_timer != '0;
                         measure_timer <= 7'(ACK_TIMEOUT - 1);
                         measure_state <= MEASURE_WAIT;
                     end else begin
@@ -236,7 +247,7 @@ module pll_ctrl #(
                     end
                     if (((cnt_got || cnt_take) && (div_got || div_take))
                         || measure_timer == '0) begin
-                        measure_done <= 1'b1;
+                        measure_done <= !window_cut;
                         measure_state <= MEASURE_IDLE;
                     end else begin
                         measure_timer <= measure_timer - 1'b1;
@@ -266,6 +277,8 @@ module pll_ctrl #(
     state_t                    state;
     logic [7:0]                timer;
     logic [8:0]                release_timer;
+    logic [RETRY_BITS-1:0]     retries_left;
+    logic                      timed_out;
     logic [BIT_INDEX_BITS-1:0] search_bit;
     logic [BAND_BITS-1:0]      band_kept, band_trial, band_c;
     logic [COUNT_BITS-1:0]     count_c, count_next;
@@ -285,6 +298,11 @@ module pll_ctrl #(
     assign too_fast = cnt_result > target;
     assign on_target = div_result == COUNT_BITS'(LOCK_WINDOW);
     assign window_good = on_target && !phase_miss_result && !fd_pulse_result;
+    assign timed_out = release_timer >= 9'(RELEASE_TIMEOUT);
+
+    // Once the timeout has passed, windows run to their end again so that their count can be
+    // judged. A loop whose detector never stops firing would otherwise never fail.
+    assign pulse_ends_window = (state == ST_ACQUIRE || state == ST_RELOCK) && !timed_out;
 
     assign distance_c = count_c > target ? count_c - target : target - count_c;
     assign distance_next = count_next > target ? count_next - target : target - count_next;
@@ -313,6 +331,7 @@ module pll_ctrl #(
             state <= ST_OFF;
             timer <= '0;
             release_timer <= '0;
+            retries_left <= RETRY_BITS'(RETRIES);
             search_bit <= '0;
             band_kept <= '0;
             band_trial <= '0;
@@ -338,6 +357,7 @@ module pll_ctrl #(
         end else if (restart_request && state != ST_OFF && state != ST_BIAS) begin
             state <= ST_PRECHARGE;
             timer <= '0;
+            retries_left <= RETRY_BITS'(RETRIES);
             measure_start <= 1'b0;
             band_trial <= '0;
             los_flag <= 1'b0;
@@ -466,11 +486,21 @@ module pll_ctrl #(
                         if (state != ST_LOCKED && window_good) begin
                             los_flag <= 1'b0;
                             second_miss <= 1'b0;
+                            retries_left <= RETRY_BITS'(RETRIES);
                             state <= ST_LOCKED;
                         end else if (state == ST_ACQUIRE) begin
-                            if (!on_target && release_timer >= 9'(RELEASE_TIMEOUT)) begin
-                                fail_flag <= 1'b1;
-                                state <= ST_FAIL;
+                            // A slow acquisition can still lock from a fresh search, so a
+                            // timeout restarts the sequence while a retry is left.
+                            if (!on_target && timed_out) begin
+                                if (retries_left != '0) begin
+                                    retries_left <= retries_left - 1'b1;
+                                    timer <= '0;
+                                    band_trial <= '0;
+                                    state <= ST_PRECHARGE;
+                                end else begin
+                                    fail_flag <= 1'b1;
+                                    state <= ST_FAIL;
+                                end
                             end
                         end else if (!on_target && !window_spoiled) begin
                             los_flag <= 1'b1;
@@ -480,6 +510,8 @@ module pll_ctrl #(
                                 band_trial <= '0;
                                 state <= ST_PRECHARGE;
                             end else begin
+                                // relock gets its own timeout for windows cut by pulses
+                                release_timer <= '0;
                                 state <= ST_RELOCK;
                             end
                         end else begin
@@ -495,7 +527,7 @@ module pll_ctrl #(
                         track_timer <= 12'(TRACK_HOLD - 1);
                         window_spoiled <= 1'b1;
                     end else if (!measure_start && measure_state == MEASURE_IDLE
-                                 && track_timer == '0) begin
+                                 && !window_cut && track_timer == '0) begin
                         measure_start <= 1'b1;
                         measure_cycles <= 7'(LOCK_WINDOW);
                         use_cnt <= state != ST_LOCKED;
@@ -510,7 +542,7 @@ module pll_ctrl #(
         end
     end
 
-    // outputs, registered together so that the enables never glitch and the status agrees
+    // outputs, registered so that the analog enables never glitch and the status agrees
     logic calibrating, released;
 
     assign calibrating = state == ST_PRECHARGE || state == ST_SEARCH_SETTLE
@@ -525,8 +557,6 @@ module pll_ctrl #(
             en_reg <= 1'b0;
             pre <= 1'b0;
             cnten <= 1'b0;
-            en_pd <= 1'b0;
-            en_fd <= 1'b0;
             lock <= 1'b0;
             los <= 1'b0;
             cal_done <= 1'b0;
@@ -538,16 +568,27 @@ module pll_ctrl #(
             en_reg <= state != ST_OFF && state != ST_BIAS;
             pre <= calibrating;
             cnten <= calibrating || state == ST_ACQUIRE || state == ST_RELOCK;
-            en_pd <= released;
-            // The frequency detector is back on through a band step's hold, because a step
-            // of several percent saturates the sampling detector within a few cycles.
-            en_fd <= released && (state != ST_LOCKED || fd_force || track_timer != '0);
             lock <= state == ST_LOCKED;
             los <= los_flag;
             cal_done <= done_flag;
             cal_fail <= fail_flag;
             band <= band_override ? band_set : (glide_new ? band_trial : band_from);
             swallow <= 4'(ndiv - 5'd16);
+        end
+    end
+
+    // The detector enables change on REF's falling edge. Raised on the rising edge they would
+    // arrive just after it, and the frequency detector would pair DIV with the next REF edge and
+    // pump the wrong way until the phase slipped.
+    always_ff @(negedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            en_pd <= 1'b0;
+            en_fd <= 1'b0;
+        end else begin
+            en_pd <= released;
+            // The frequency detector is back on through a band step's hold, because a step
+            // of several percent saturates the sampling detector within a few cycles.
+            en_fd <= released && (state != ST_LOCKED || fd_force || track_timer != '0);
         end
     end
 

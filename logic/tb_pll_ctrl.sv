@@ -209,8 +209,9 @@ module tb_pll_ctrl;
             vctrl = v_int;
         end
 
-    // LOCK only with the loop released and calibration good
-    always @(posedge ref_clk)
+    // LOCK only with the loop released and calibration good. The enables change half a cycle
+    // ahead of the status, so both are sampled on the falling edge, where they agree.
+    always @(negedge ref_clk)
         if (lock === 1'b1)
             check(cal_fail === 1'b0 && pre === 1'b0 && en_pd === 1'b1 && cal_done === 1'b1,
                   "LOCK asserted while calibrating or failed");
@@ -338,7 +339,7 @@ module tb_pll_ctrl;
         wait_cycles(1000);
         check(lock_rises == 0 && lock === 1'b0, {name, ": LOCK never asserted"});
         check(cal_fail === 1'b1, {name, ": CAL_FAIL held"});
-        $display("case %s: CAL_FAIL %.2f us after reset, band %0d", name,
+        $display("case %s: CAL_FAIL %.2f us after the start, band %0d", name,
                  ($realtime - case_start - 1000 * T_REF) / 1000.0, band);
     endtask
 
@@ -507,12 +508,18 @@ module tb_pll_ctrl;
         wait_cycles(2);
         check(en_fd === 1'b1, "registers: fd_force keeps the frequency detector on in lock");
 
-        // band override skips the search
+        // Band override skips the search. Band 13 is far from N = 23's band, so the acquisition
+        // times out, is retried once and then ends in CAL_FAIL.
         write_register(2'd0, 8'b101);
+        case_start = $realtime;
+        pre_rises = 0;
+        lock_rises = 0;
         wait_cycles(3);
         check(band == 13 && pre === 1'b1, "band_override: BAND_SET drives BAND");
-        wait_cycles(400);
+        wait_cycles(60);
         check(band == 13 && cal_done === 1'b1, "band_override: no search");
+        expect_cal_fail("band_override", 2000);
+        check(pre_rises == 2 && band == 13, "band_override: one retry, still on band 13");
 
         // jitter around zero phase error, held in lock
         start_case(1.0, 60);

@@ -191,13 +191,18 @@ def test_synthesis_without_a_design_fails(tmp_path):
 
 # planted slips: each patch on a copy of logic/ must fail the bench, the copy without one passes
 
+# A one-stage fd_sync also shortens the pulse-to-LOCK delay by a cycle, so the testbench sees it too.
 SLIPS = {
-    "pll_ctrl_debounce_longer": "failures",
-    "pll_ctrl_release_later": "failures",
-    "pll_ctrl_end_limit_equal": "failures",
-    "pll_ctrl_too_fast_equal": "failures",
-    "pll_ctrl_tie_to_next": "failures",
-    "pll_ctrl_fd_sync_one_stage": "sync_stages_min",
+    "pll_ctrl_debounce_longer": ["failures"],
+    "pll_ctrl_release_later": ["failures"],
+    "pll_ctrl_end_limit_equal": ["failures"],
+    "pll_ctrl_too_fast_equal": ["failures"],
+    "pll_ctrl_tie_to_next": ["failures"],
+    "pll_ctrl_fd_sync_one_stage": ["failures", "sync_stages_min"],
+    "pll_ctrl_enables_on_rise": ["failures"],
+    "pll_ctrl_window_not_restarted": ["failures"],
+    "pll_ctrl_pulses_cut_after_timeout": ["failures"],
+    "pll_ctrl_retry_kept_at_restart": ["failures"],
 }
 PASS = {"failures": lambda value: value == 0, "reset_unknowns": lambda value: value == 0,
         "latches": lambda value: value == 0, "sync_stages_min": lambda value: value >= 2}
@@ -229,7 +234,7 @@ def test_slip_fails_the_bench(name, tmp_path, capsys):
     assert patch.read_text().startswith("Deliberate test bug, not part of the design")
     figures = run_bench_on_copy(tmp_path, capsys, patch)
     failing = sorted(figure for figure, good in PASS.items() if not good(figures[figure]))
-    assert failing == [SLIPS[name]], figures
+    assert failing == SLIPS[name], figures
 
 
 def test_unpatched_copy_passes(tmp_path, capsys):
