@@ -27,7 +27,8 @@ Port                        Dir    Meaning
 ``reg_rdata<8:0>``          out    read data of ``reg_addr``, combinational
 ``en_bias``, ``en_reg``     out    bias and regulator enables
 ``pre``                     out    precharge of VCTRL to VPRE
-``en_pd``, ``en_fd``        out    sampling detector and frequency detector enables
+``en_pd``, ``en_fd``        out    sampling detector and frequency detector enables,
+                                   changed on REF's falling edge
 ``cnten``                   out    CNTCLK enable of the prescaler
 ``band<4:0>``               out    band code, 0 is the fastest
 ``swallow<3:0>``            out    S = N - 16
@@ -50,17 +51,27 @@ State          en_bias   en_reg  pre    cnten   en_pd  en_fd   Leaves when
 bias           1         0       0      0       0      0       8 cycles (32 ns) have passed
 precharge      1         1       1      1       0      0       50 cycles (200 ns) have passed
 search         1         1       1      1       0      0       the last band bit and the pair count
-acquire        1         1       0      1       1      1       a good lock window, or CAL_FAIL
+acquire        1         1       0      1       1      1       a good lock window, or a timeout
 locked         1         1       0      0       1      0 (1)   a lock window counts wrong
 relock         1         1       0      1       1      1       a good window, or a second wrong one
 fail           1         1       0      0       1      1       a restart
 =============  ========  ======  =====  ======  =====  ======  ====================================
 
-In the locked state ``en_fd`` is 1 only during a band step's hold (see Band tracking).
+In the locked state ``en_fd`` is 1 only during a band step's hold (see Band tracking) or while
+CTRL fd_force is set.
 
-A restart (CTRL start, a legal NDIV write, or two wrong lock windows in a row) returns to the
-precharge state. Bias and regulator stay on, and ``cal_done``, ``cal_fail`` and ``los`` are
-cleared.
+A restart (CTRL start, a legal NDIV write, two wrong lock windows in a row, or the retry after a
+timeout) returns to the precharge state. Bias and regulator stay on, and ``cal_done``,
+``cal_fail`` and ``los`` are cleared.
+
+The state changes on REF's rising edge, and so does every output except ``en_pd`` and ``en_fd``.
+These two are registered on the falling edge that follows, half a cycle later, so the first edge
+either detector sees after an enable changes is REF's rising edge. An enable raised on the rising
+edge would arrive just after it. The three-state frequency detector would then see DIV first,
+pair it with the next REF edge and pump the wrong way every cycle until the phase slipped. The
+rule holds at release, at relock, when a band step's hold turns the frequency detector back on,
+and when fd_force is written. Note that ``en_fd`` therefore falls half a cycle before LOCK
+rises, and ``en_pd`` falls half a cycle before PRE rises at a restart.
 
 Band search
 ~~~~~~~~~~~
@@ -86,12 +97,47 @@ Lock and loss of lock
 Once released, the logic counts DIV edges in windows of 64 reference cycles. A window is good when
 it counts exactly 64, no frequency-detector pulse arrived during it, and the phase window held
 throughout. The first good window asserts LOCK, which turns the frequency detector off (unless
-CTRL fd_force is set) and stops CNTCLK.
+CTRL fd_force is set) and stops CNTCLK. A loop that is already in lock at release gets LOCK
+73.5 cycles (294 ns) after ``en_pd`` rises.
 
-If a window in acquisition ends off target more than 1 us (250 cycles) after release, CAL_FAIL is
-set and LOCK never asserts. In lock, a window that counts 63 or 65 or anything else sets LOS,
-drops LOCK and enables the frequency detector again. A good window after that clears LOS and
-asserts LOCK again, while a second wrong window in a row restarts the sequence.
+While the loop pulls in, a frequency-detector pulse ends the running window at once. The window
+closes as soon as the pulse has passed its two-stage synchroniser, the counters finish their
+handshake, and a new window starts on the next cycle. The cut window is never judged, so LOCK
+asserts one clean window after the last pulse instead of at a whole number of windows after
+release. A window cut within a cycle or two of its start can be too short for a slow DIV to
+see, and its handshake then ends at the 32-cycle acknowledge timeout. With DIV at REF's rate,
+LOCK rises 82 cycles (328 ns) after the REF edge that precedes the last pulse:
+
+=====================================  ======
+Step                                   Cycles
+=====================================  ======
+synchroniser, then the window closes   3
+handshake of the cut window            6
+start of the new window                1
+clean window                           64
+handshake                              6
+state and LOCK registers               2
+=====================================  ======
+
+If a window in acquisition ends off target 250 cycles (1 us) or more after release, the
+acquisition has timed out. A slow acquisition can still lock from a fresh start, so the first
+timeout restarts the sequence from the precharge with a new band search (``RETRIES`` = 1). A
+second timeout in a row sets CAL_FAIL, and LOCK never asserts. A good lock window and a register
+restart give the retry back. For example, with DIV free-running at 19.7 ns (13 counts a window)
+the third window ends 250 cycles after release and PRE rises again one cycle later. After the
+precharge and the search the second acquisition ends in CAL_FAIL 330 cycles after its release,
+about 3.1 us after the first release.
+
+Once the timeout has passed, a pulse no longer ends the window. The window runs its 64 cycles so
+that its count can be judged, because a loop whose frequency detector never stops firing would
+otherwise never time out. A full window that counts 64 but saw a pulse is neither good nor off
+target, and the next window decides.
+
+In lock, a window that counts 63 or 65 or anything else sets LOS, drops LOCK and enables the
+frequency detector again. A good window after that clears LOS and asserts LOCK again, while a
+second wrong window in a row restarts the sequence. In relock a pulse ends the window as in
+acquisition, for 250 cycles counted from the loss of lock, and a window ended by a pulse does not
+count as wrong.
 
 Windows open and close on REF's falling edge. In lock DIV rises together with REF, so every DIV
 edge is half a period away from the window's ends, and a few ps of jitter can never move one
@@ -161,8 +207,9 @@ count reads 0, which ends in CAL_FAIL.
 REF. The flow treats them as asynchronous inputs.
 
 The flow must declare REF (4 ns), CNTCLK (0.45 ns), DIV, ``fd_up`` and ``fd_dn`` as clocks that are
-asynchronous to each other. REF and DIV are also sampled as data on CNTCLK. The window flags are
-launched on REF's falling edge, which is a half-cycle path of 2 ns.
+asynchronous to each other. REF and DIV are also sampled as data on CNTCLK. The window flags and
+the detector enables are registered on REF's falling edge from state set on the rising edge,
+which makes half-cycle paths of 2 ns.
 
 Verification
 ------------
@@ -213,7 +260,9 @@ lost beyond range     the ring 15% slow restarts the sequence and locks on a fas
 NDIV at each step     written in precharge, each search step, the pair count, acquisition and
                       lock, it restarts and locks at the new N
 NDIV refused          15, 25, 0 and 255 leave N, swallow and LOCK alone
-registers             CTRL, BAND_SET and STATUS read back, band_override skips the search
+registers             CTRL, BAND_SET and STATUS read back
+band override         skips the search; band 13, far from the band of N = 23, times out, is
+                      retried once and ends in CAL_FAIL with LOCK never asserted
 jitter                8 ps around zero phase error for 20 us gives no LOS and no restart
 half a period         0.5 and 0.45 of a period with the frequency exact and both detectors idle
                       holds LOCK off for 3 us (N = 20 and 16), and zero error locks
@@ -233,55 +282,75 @@ that a limit moved by one count or one cycle fails. It drives CNTCLK and DIV as 
 instead of closing the loop. On band b, CNTCLK has exactly ``first - slope * b`` rising edges in
 every 16 reference cycles, with each edge placed on a whole femtosecond so that no rounding adds
 or loses one. DIV either rises 10 ps after every REF edge (a locked loop) or runs free at a set
-period. The comparator inputs are driven directly. All cases run at N = 20 (target 80), the only
-N at which 10% is a whole count.
+period. The comparator inputs and ``fd_up`` are driven directly. All cases run at N = 20
+(target 80), the only N at which 10% is a whole count.
 
 The search cases check the whole sequence of band codes shown during the search, not only the
 band kept. For example, with ``first = 96`` and ``slope = 1`` band 16 counts exactly 80, so its
 bit is dropped and the next trial is band 8. A compare taken with equality would keep it and try
 band 24 instead, and the search would still end on band 16.
 
-=======================  ===================================================  ==================
-Case                     Stimulus                                             Checked
-=======================  ===================================================  ==================
-too_fast_equal_first     96 - b: band 16 counts 80, band 15 counts 81         bands 16 8 12 14
-                                                                              15 16
-too_fast_equal_last      95 - b: band 16 counts 79, band 15 counts 80         bands 16 8 12 14
-                                                                              15 14 15
-tie_c_counted_first      99 - 2b: band 9 counts 81, band 10 counts 79         bands 16 8 12 10 9
-                                                                              10 9, band 9 kept
-tie_c_counted_last       97 - 2b: band 8 counts 81, band 9 counts 79          bands 16 8 12 10 9
-                                                                              8, band 8 kept
-end_band31_8_counts      119 - b: band 31 counts 88 (10% off)                 no CAL_FAIL
-end_band31_9_counts      120 - b: band 31 counts 89                           CAL_FAIL
-end_band0_8_counts       72 - b: band 0 counts 72 (10% off)                   no CAL_FAIL
-end_band0_9_counts       71 - b: band 0 counts 71                             CAL_FAIL
-release_timeout_250      DIV free at 19.7 ns, third window ends 250 cycles    CAL_FAIL 251
-                         after release                                        cycles after
-                                                                              CAL_DONE
-release_timeout_249      DIV free at 20.8 ns, third window ends at 249        CAL_FAIL only at
-                                                                              the fourth, 334
-                                                                              cycles after
-debounce_hi_15, _lo_15   in lock, ``vctrl_hi`` (``vctrl_lo``) high for 15     no step, LOCK held
-                         cycles
-debounce_hi_16, _lo_16   the same for 16 cycles                               one step, on EN_FD
-                                                                              19.5 cycles after
-                                                                              the rise, LOCK
-                                                                              held
-=======================  ===================================================  ==================
+=========================  ==========================================  ==================================
+Case                       Stimulus                                    Checked
+=========================  ==========================================  ==================================
+too_fast_equal_first       96 - b: band 16 counts 80, band 15 counts   bands 16 8 12 14 15 16
+                           81
+too_fast_equal_last        95 - b: band 16 counts 79, band 15 counts   bands 16 8 12 14 15 14 15
+                           80
+tie_c_counted_first        99 - 2b: band 9 counts 81, band 10 counts   bands 16 8 12 10 9 10 9, band 9
+                           79                                          kept
+tie_c_counted_last         97 - 2b: band 8 counts 81, band 9 counts    bands 16 8 12 10 9 8, band 8 kept
+                           79
+end_band31_8_counts        119 - b: band 31 counts 88 (10% off)        no CAL_FAIL
+end_band31_9_counts        120 - b: band 31 counts 89                  CAL_FAIL
+end_band0_8_counts         72 - b: band 0 counts 72 (10% off)          no CAL_FAIL
+end_band0_9_counts         71 - b: band 0 counts 71                    CAL_FAIL
+release_timeout_250        DIV free at 19.7 ns, third window ends 250  retry (PRE rises) 251 cycles
+                           cycles after release                        after CAL_DONE
+retry_then_fail            the same, after the retry                   bands 16 8 12 10 9 10 9 again,
+                                                                       then CAL_FAIL, no second retry
+                                                                       and no LOCK
+release_timeout_249        DIV free at 20.8 ns, third window ends at   retry only at the fourth, 334
+                           249                                         cycles after CAL_DONE
+retry_restored_by_restart  after a retry, CTRL start in the second     the next timeout retries again
+                           acquisition
+retry_restored_by_lock     after a retry, DIV locked until LOCK, then  the same
+                           free again, whose two wrong windows
+                           restart the sequence
+release_timeout_pulsing    DIV free at 19.7 ns, ``fd_up`` pulsing      retry after a full window past
+                           every cycle                                 the timeout (more than 314 cycles
+                                                                       after CAL_DONE)
+enables_on_falling_edge    DIV locked, then fd_force written in lock   EN_PD and EN_FD rise together on
+                                                                       a falling REF edge, EN_FD falls
+                                                                       on one at LOCK and rises on the
+                                                                       first one after the write
+window_pulse_30, _31       DIV locked, a pulse 30 (31) cycles after    LOCK 82 cycles after the pulse's
+                           EN_PD rose                                  REF edge in both
+window_pulse_twice         pulses 20 and 60 cycles after EN_PD rose    LOCK 82 cycles after the second
+relock_pulse               in lock DIV skips three edges, then a       LOCK 82 cycles after the pulse,
+                           pulse 30 cycles after LOS                   no restart
+debounce_hi_15, _lo_15     in lock, ``vctrl_hi`` (``vctrl_lo``) high   no step, LOCK held
+                           for 15 cycles
+debounce_hi_16, _lo_16     the same for 16 cycles                      one step, on EN_FD 19 cycles
+                                                                       after the rise, LOCK held
+every case                 every change of EN_PD and EN_FD out of      on a falling REF edge
+                           reset
+=========================  ==========================================  ==================================
 
-Two cases hang on the measurement's own timing, so a change to the window handshake will make
-them fail until their stimulus is chosen again. The release cases need a window that ends
-exactly 249 or 250 cycles after release. We found the two DIV periods by printing the release
+Three groups of cases hang on the measurement's own timing, so a change to the window handshake
+will make them fail until their stimulus or figure is chosen again. The release cases need a
+window that ends exactly 249 or 250 cycles after release, and the pulse cases count the
+handshake's cycles in their 82. We found the two DIV periods by printing the release
 timer at each window's end for periods from 4.1 to 30 ns. The debounce cases start each pair of
 pulses 10 cycles after LOCK rises or a step's hold ends, so that no lock window ends in the
 step's cycle, which would delay the step by one. DIV is stopped for 10 cycles before every case,
 so a free-running DIV always starts on the same REF edge whatever ran before.
 
-The step's timing also counts the comparator's synchroniser, since 19.5 cycles is two
-synchroniser stages, 16 cycles of debounce, and the state and output registers. A synchroniser
-elsewhere cut to one stage shows in no simulation, because RTL has no metastability. The
-synchroniser check below finds it in the netlist instead.
+The step's timing also counts the comparator's synchroniser, since 19 cycles is two
+synchroniser stages, 16 cycles of debounce, the state register and EN_FD's register on the
+falling edge. In the same way the pulse cases count ``fd_sync``. A synchroniser that no case
+times to the cycle can be cut to one stage without any simulation showing it, because RTL has no
+metastability. The synchroniser check below finds it in the netlist instead.
 
 Synchroniser check
 ~~~~~~~~~~~~~~~~~~
@@ -313,24 +382,32 @@ after the synchronised acknowledge, when they are held still. They are not in th
 Slips on a copy
 ~~~~~~~~~~~~~~~
 
-Six slips are kept as patches in ``tests/cases/pll_ctrl_*.patch``, each headed as a deliberate
+Ten slips are kept as patches in ``tests/cases/pll_ctrl_*.patch``, each headed as a deliberate
 test bug. ``tests/test_logic.py`` applies each one to a copy of ``logic/`` and runs the bench on
-it with ``--no-loop``, which leaves out the loop testbench (the slips pass it). Each patch must
-fail exactly the figure in the table, and the unpatched copy must pass. The seven runs take about
-11 s. The figures below come from the full bench (``python3 benches/logic.py --logic`` on each
-patched copy).
+it with ``--no-loop``, which leaves out the loop testbench. Each patch must fail exactly the
+figures in the table, and the unpatched copy must pass. The eleven runs take about a minute.
+The figures below come from the full
+bench (``python3 benches/logic.py --logic`` on each patched copy). Only one slip fails a check of
+the loop testbench, and the boundary testbench fails every one.
 
-==============================  =============================================  ===================
-Patch                           Slip                                           With the slip
-==============================  =============================================  ===================
-pll_ctrl_debounce_longer        ``DEBOUNCE_CYCLES`` 17                         ``failures`` 4
-pll_ctrl_release_later          ``RELEASE_TIMEOUT`` 251                        ``failures`` 1
-pll_ctrl_end_limit_equal        10% end limit taken with equality              ``failures`` 2
-pll_ctrl_too_fast_equal         too-fast compare taken with equality           ``failures`` 2
-pll_ctrl_tie_to_next            a tie keeps band c + 1                         ``failures`` 2
-pll_ctrl_fd_sync_one_stage      ``fd_sync`` replaced by one flip-flop          ``sync_stages_min``
-                                                                               1
-==============================  =============================================  ===================
+=================================  ==========================================  ======================
+Patch                              Slip                                        With the slip
+=================================  ==========================================  ======================
+pll_ctrl_debounce_longer           ``DEBOUNCE_CYCLES`` 17                      ``failures`` 4
+pll_ctrl_release_later             ``RELEASE_TIMEOUT`` 251                     ``failures`` 1
+pll_ctrl_end_limit_equal           10% end limit taken with equality           ``failures`` 2
+pll_ctrl_too_fast_equal            too-fast compare taken with equality        ``failures`` 2
+pll_ctrl_tie_to_next               a tie keeps band c + 1                      ``failures`` 3
+pll_ctrl_fd_sync_one_stage         ``fd_sync`` replaced by one flip-flop       ``sync_stages_min`` 1,
+                                                                               ``failures`` 4
+pll_ctrl_enables_on_rise           EN_PD and EN_FD registered on REF's rising  ``failures`` 6
+                                   edge
+pll_ctrl_window_not_restarted      a pulse no longer ends the lock window      ``failures`` 5
+pll_ctrl_pulses_cut_after_timeout  pulses still end windows after the timeout  ``failures`` 6 (5 of
+                                                                               them in the loop
+                                                                               testbench)
+pll_ctrl_retry_kept_at_restart     a register restart keeps the used retry     ``failures`` 1
+=================================  ==========================================  ======================
 
 Reset test
 ~~~~~~~~~~
@@ -424,16 +501,25 @@ and 0.429 mW:
 ======================  ============  =========================================================
 Figure                  Value         Where
 ======================  ============  =========================================================
-``setup_slack_ns``      0.0197 ns     slow corner, CNTCLK's window counter
-``hold_slack_ns``       0.0235 ns     fast corner
+``setup_slack_ns``      0.0202 ns     slow corner, CNTCLK's window counter
+``hold_slack_ns``       0.0223 ns     fast corner
 ``route_violations``    0             clean after the detailed router's iterations
-``power_mw``            0.439 mW      typical corner
+``power_mw``            0.658 mW      typical corner
 ======================  ============  =========================================================
 
 The rows are ``flow_setup`` and ``flow_hold`` (at least 0 ns), ``flow_routed`` (at most 0) and
-``power_logic`` (at most 1 mW). The block holds 229 flip-flops and 1935 cells on a die of
-23.3 um by 23.3 um (229 um2 of cells, 51% of the core). The run took about 5 minutes of wall time and
-396 s of CPU on two cores.
+``power_logic`` (at most 1 mW). The block holds 231 flip-flops and 2018 cells besides the fill on
+a die of 23.8 um by 23.8 um (237 um2 of cells, 50% of the core). The run took about 10 minutes of
+wall time and 972 s of CPU on two cores, on a machine shared with other jobs. The detector
+enables leave REF's falling edge with 890 ps to spare against the 800 ps output budget.
+
+The power figure is a vectorless estimate, and it moves with the netlist's structure more than
+with the logic's real activity. The retry and the window restart added two flip-flops, yet the
+figure rose from 0.439 mW to 0.658 mW, almost all of it in combinational cells. OpenSTA's
+propagation now gives the band choice's count registers (``count_c``) about 0.86 toggles a REF
+cycle against 0.06 before, and the adders and compares of the distance to 4N and of the end limit
+behind them carry most of the rise. Those registers change a few times in each band search, so
+the estimate is pessimistic.
 
 .. image:: plots/logic_layout.png
 
@@ -450,6 +536,9 @@ the 500 ps of the time).
 Timing budget
 -------------
 
-From reset, the logic spends about 250 ns in bias and precharge, about 570 ns in the search, and at
-least one lock window (about 280 ns with its handshake) after the loop has settled. This leaves
-about 900 ns of the 2 us lock time for acquisition.
+From reset, the logic spends about 250 ns in bias and precharge, about 570 ns in the search, and
+one clean lock window with its handshakes after the loop has settled. That is 294 ns after
+release for a loop already in lock, and 328 ns after the last frequency-detector pulse. This
+leaves about 880 ns of the 2 us lock time for acquisition. A retry costs the 1 us of the timeout
+and another 770 ns of precharge and search, so a cold start that needs one cannot lock within
+2 us. The retry is there so that such a start still locks instead of ending in CAL_FAIL.
