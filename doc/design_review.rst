@@ -574,9 +574,9 @@ noise bench's arithmetic held. Rows E1 to E12 are the faults behind the figures.
        0.635 V and the loop slips about 22 cycles, because the frequency detector's pump drives C1
        alone.
      - slow, cycle-slipping acquisition
-     - Open. A proportional share of the pump into VCTRL, or a pump sized so that one pulse moves
-       the frequency by a small part of the error, chosen in the model first.
-     - listed as ``fd_damping``
+     - The pump drives about 0.3 mA into VCTRL, so R1 damps the frequency path. Pull-ins from 1%
+       and 3% are not built yet.
+     - the model's cold starts (row ``cold_locked``); pull-ins listed as ``fd_pullins``
    * - E11
      - The swing is 0.55 VREG, so the ring follows 1/VREG (-4.9 GHz/V), and a 150 pF regulator
        cannot reach 5 ohm at the crossover. The regulator's share of the jitter is 2.2 to 3.0 ps.
@@ -592,6 +592,12 @@ noise bench's arithmetic held. Rows E1 to E12 are the faults behind the figures.
        0.39 to 0.94 of the current, and its white noise relative to the current is up to 51%
        higher. No margin smaller than that rests on a long device's current or noise.
      - ``make lengths`` (recorded in Blocks and their interfaces)
+   * - E13
+     - Cold starts released only with DIV late hid misses: DIV early at tt locked after 2 us or
+       never.
+     - breaks lock_time
+     - Pump into VCTRL, detectors armed on REF, window restarted at a pulse, one retry.
+     - model bench, every N, both signs
 
 Planted faults
 --------------
@@ -620,31 +626,36 @@ beside the same command on the unpatched project.
    * - ``fd_cp_lvt_switches``
      - The pump's output switches drawn as lvt devices in place of rvt.
      - ``pump_idle``
-     - 8388 at ss (1.33e6 at tt, 4.09e6 at ff)
-     - 1774 at ss (1.89e5 at tt, 2.11e6 at ff)
+     - 7716 at ss (1.17e6 at tt, 2.13e6 at ff)
+     - 1618 at ss (1.69e5 at tt, 1.05e6 at ff)
      - fd_lpf bench at tt, ss and ff, schematic
    * - ``pll_ctrl_farther_band``
      - The compare that keeps the nearer of the last two bands counted written the wrong way
        round, so the search keeps the farther one.
      - ``logic_pass``
      - 0
-     - 18 failed checks (13 of the loop testbench, 5 of the boundary testbench)
+     - 19 failed checks (14 of the loop testbench, 5 of the boundary testbench)
      - logic bench in Icarus, RTL
 
 The loop gain of the clean fit at tt with R1 alone set to 360 ohm gave the same 6.28 MHz and 49.8
 degrees before the bench was run, and the cold start still locks within 1.71 us. The lvt switches
-leak 718 nA at ss against 138 nA, so only ss fails. In the loop testbench the farther-band fault
+leak 130 nA at ss against 25.8 nA, so only ss fails. In the loop testbench the farther-band fault
 fails the cases 2% and 8% beyond band 0, the case 0.9 of a step below band c, one NDIV write
 during the search and the lock before the band-0 tracking case. In the boundary testbench it
-fails both too-fast cases and both band-0 end cases. The 18 checks are from ``signoff sim
+fails both too-fast cases and both band-0 end cases. The 19 checks are from ``signoff sim
 signoff/pll.toml logic`` on a patched copy of the project.
 
 Six smaller slips in pll_ctrl used to pass the logic bench: the debounce one cycle longer, the
 release timeout one cycle later, the 10% end limit or the too-fast compare taken with equality,
 a tie between the two bands resolved the other way, and a synchroniser cut to one stage. The
 first five move a boundary by one cycle or count, or break a tie, and the boundary testbench now
-drives each boundary from one count or cycle on either side. The last would show only as
-metastability on silicon, which no RTL simulation models, so the bench counts the stages of each
-crossing in the Yosys netlist (row ``logic_sync``). Each slip is kept as a patch under
-``tests/cases/``, and the logic bench's unit tests apply it to a copy and check that it fails.
-Control logic, Slips on a copy, gives the figure each one fails.
+drives each boundary from one count or cycle on either side. A one-stage synchroniser on the
+frequency detector's pulses also moves the pulse-to-LOCK timing by a cycle, which the boundary
+testbench now sees, and every crossing's stages are counted in the Yosys netlist as well (row
+``logic_sync``), since metastability itself shows in no RTL simulation. Four more slips came
+with the enables on REF's falling edge, the lock window restarted at a pulse and the retry after a
+release timeout: the enables back on the rising edge, a window that a pulse does not restart,
+pulses that still cut a window after the timeout, and a retry that a register restart does not
+give back. Each slip is kept as a patch under ``tests/cases/``, and the logic bench's unit tests
+apply it to a copy and check that it fails. Control logic, Slips on a copy, gives the figure each
+one fails.

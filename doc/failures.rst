@@ -209,6 +209,21 @@ Time steps in the detector runs
    resistor-fed gate node did the same. The benches use 5 ps with 2 and 1 ps retries and put no
    ``.ic`` on such nodes.
 
+Undamped acquisition
+   The pump drove about 2.3 mA into C1 alone, so the frequency path had no zero and acquisition
+   was an undamped double integrator. A release beyond the threshold threw VCTRL across its whole
+   range and the loop slipped for a time that depended on the release phase. The model's cold
+   start released with DIV early (not run before) gave LOCK at 2.57 us at N = 17 and no lock
+   within 3 us at N = 20 and 23 (tt, DIV 1.75 to 1.9 ns early). The pump now drives about 0.3 mA
+   into VCTRL, so R1 damps the frequency path and each pulse moves VCTRL by about 0.19 V.
+
+UP current fading inside the window
+   The 0.3 mA pump first scaled from the 2.4 mA one (2-fin mirror diodes, 26-fin switches) lost
+   30% of its UP current between 0.35 and 0.50 V at ss, because the switch dropped 0.2 V and left
+   the PMOS source too little headroom. The mirror diodes went to 8 fins, which lowers the
+   sources' saturation voltage, and the switches to 40 and 48 fins. UP now loses 20% at ss and 9%
+   at tt, and the idle ratio is 7716 at ss.
+
 Divider
 -------
 
@@ -619,6 +634,43 @@ CNTCLK constrained below the ring's rate
    is now declared at 450 ps. The flow bench then read 19.7 ps of setup slack at the slow corner
    (``signoff sim`` of the flow bench, routed netlist), against 22.4 ps at 500 ps.
 
+Frequency detector armed behind REF
+   EN_PD and EN_FD were raised on REF's rising edge and arrived just after it, so the three-state
+   frequency detector paired DIV with the next REF edge and pumped the wrong way until the phase
+   slipped. The enables are now registered on REF's falling edge, at release, relock, a band
+   step's re-enable and fd_force.
+
+LOCK only at whole windows
+   Lock windows ran back to back and one that saw a frequency-detector pulse was discarded whole,
+   so LOCK came at release plus whole windows. A pulse now ends the window, a new one starts after
+   the handshake, and LOCK follows the last pulse by 82 cycles.
+
+Permanent CAL_FAIL after a slow acquisition
+   A timeout in acquisition went straight to the fail state, which only a reset or a register
+   restart leaves. The first timeout now restarts the sequence with a fresh search, and only a
+   second one sets CAL_FAIL.
+
+Retry while still pulling in
+   A first version counted a window cut by a pulse after the timeout as off target. A loop still
+   ringing at 1 us was then retried and locked at 3.4 us (logic bench). Windows now run in full
+   once the timeout has passed and are judged by their count.
+
+LOCK invariant at a restart
+   With the enables on the falling edge, EN_PD drops half a cycle before LOCK at a restart, and
+   the loop testbench's invariant failed. It is now sampled on REF's falling edge, where the
+   enables and the status agree.
+
+Retry hidden in the band-override check
+   The loop testbench read CAL_DONE 400 cycles after setting band_override and found it low,
+   because the acquisition on band 13 had timed out and the retry's precharge cleared it. The case
+   now checks CAL_DONE after 60 cycles and follows the retry to CAL_FAIL.
+
+Retry cases raced the status
+   CAL_DONE stays high for one cycle after PRE rises, so waits on it returned at once and a
+   register restart landed in the retry's precharge. A LOCK time stamp written by an observer in
+   the same time step also read stale. The cases now wait for PRE low with CAL_DONE high, and take
+   the time themselves.
+
 Model
 -----
 
@@ -641,3 +693,23 @@ Slips read as half a period
    The track run's phase error was first taken against the nearest REF edge, which wraps at half a
    period, so a run with slips read 1970 ps and passed. DIV and REF edges are now paired in turn
    from LOCK.
+
+Cold start released one way only
+   The model bench ran N = 16, 20 and 24 only, each released with DIV late by 1.99 ns, which was
+   taken as the worst case for both detectors. It was not: at tt a release with DIV early missed
+   2 us or never locked. The bench now runs every N from 16 to 24 with DIV 0.5, 1.0, 1.5, 1.75 and
+   1.9 ns early and late, and row ``cold_locked`` holds at every corner.
+
+Run length read as a lock time
+   A cold start whose LOCK never rose reported the run's 3 us as its lock time. Such a case now
+   has no lock time, ``lock_time_us`` is left out, and the bench says "no lock within 3 us".
+
+Pump measured at one point
+   The pump was one symmetric current measured at 0.35 V, while the cold start drives VCTRL from
+   near ground to near VDD, where each polarity fades. The model now carries each polarity as a
+   quintic over 0.05 to 0.65 V. A cubic missed the DN side's knee near ground by 5% at tt.
+
+Cold start at 5 ps steps throughout
+   Ninety cold starts a corner at 5 ps steps would have taken about 25 s of a core each. DIV's
+   rising edges now get 2 ps steps and the rest 20 ps, and CNTCLK is drawn with softer edges,
+   which brought a case to about 8 s with the same LOCK time.

@@ -38,6 +38,7 @@ COUNT_EDGE = 4
 PROBE_TMAX = 20e-12
 PROBE_MARGIN = 2 * T_REF
 HOLD_CYCLES = 32
+HOLD_CAP = 1e-12
 STEP_N = 20
 STEP = 50e-12
 STEP_CYCLES = 60
@@ -155,6 +156,28 @@ def pump_words(params):
     return words + [f"v_low={low:g}", f"v_high={high:g}"]
 
 
+def settle_stop_lines(vdd, window=LOCK_WINDOW_PS * 1e-12, hold=HOLD_CYCLES * T_REF):
+    """astop rises once LOCK has been high, and every DIV edge within window of its REF edge,
+    for hold in a row.
+
+    Each edge is sampled window after the other's rise, so both are high only while the two
+    rises lie within window of each other. A capacitor charges while that holds and LOCK is high,
+    and empties at once when either fails. The lock time itself is read from the record.
+    """
+    charge = 0.5 * vdd * HOLD_CAP / hold
+    return ["* end of the run, once the phase has held inside its window with LOCK high",
+            "Arefdly dref_clk dref_late window_delay",
+            "Adivdly ddiv ddiv_late window_delay",
+            f".model window_delay d_buffer(rise_delay={window:.6e} fall_delay={window:.6e})",
+            "Adivseen ddiv dref_late low low ddiv_seen ddiv_seenbar dff_fd",
+            "Arefseen dref_clk ddiv_late low low dref_seen dref_seenbar dff_fd",
+            "Asettled [ddiv_seen dref_seen dlock] dsettled and_logic",
+            "Asettleddac [dsettled] [asettled] dac_logic",
+            f"Bhold 0 astop I={charge:.6e}*v(asettled)/{vdd:g}"
+            f" - 1e-2*v(astop)*(1 - v(asettled)/{vdd:g})",
+            f"Chold astop 0 {HOLD_CAP:g}"]
+
+
 def comparator_lines():
     """VCTRL comparators at 0.45 and 0.25 V, standing in for the ones the analog side provides."""
     return ["* VCTRL comparators",
@@ -170,10 +193,11 @@ def comparator_lines():
 def cold_deck(params, n, image, theta0, tstop, tmax=TMAX, stop=None, track=None):
     """Cold start: reset, an NDIV write of n, then the logic's own sequence to lock.
 
-    With stop set to "release" the run ends PROBE_MARGIN after EN_PD rises, and with "lock"
-    HOLD_CYCLES reference cycles after LOCK rises; tstop bounds it either way. Without track the
-    VCTRL comparators are held low, so the cold start ends before any band step. track holds the
-    oscillator's drift, its start and its ramp time, and the comparators then watch VCTRL.
+    With stop set to "release" the run ends PROBE_MARGIN after EN_PD rises, and with "lock" once
+    LOCK and the phase have held for HOLD_CYCLES reference cycles; tstop bounds it either way.
+    Without track the VCTRL comparators are held low, so the cold start ends before any band step.
+    track holds the oscillator's drift, its start and its ramp time, and the comparators then
+    watch VCTRL.
     """
     vdd = params["vdd"]
     release_reset = T_REF0 + 1.5 * T_REF
@@ -200,13 +224,14 @@ def cold_deck(params, n, image, theta0, tstop, tmax=TMAX, stop=None, track=None)
         saved += ["v(apre)", "v(astop)"]
         record = ["wrdata track.txt v(ref) v(div) v(vctrl) v(alock) v(apre) "
                   + " ".join(f"v(aband{k})" for k in range(4, -1, -1))]
-    if stop is not None:
-        source, delay = {"release": ("den_pd", PROBE_MARGIN),
-                         "lock": ("dlock", HOLD_CYCLES * T_REF)}[stop]
-        ending = ["* end of the run, a fixed count of cycles after the event",
-                  f"Astop {source} dstop stop_delay",
-                  f".model stop_delay d_buffer(rise_delay={delay:.6e} fall_delay=1p)",
+    if stop == "release":
+        ending = ["* end of the run, a fixed count of cycles after the release",
+                  "Astop den_pd dstop stop_delay",
+                  f".model stop_delay d_buffer(rise_delay={PROBE_MARGIN:.6e} fall_delay=1p)",
                   "Astopdac [dstop] [astop] dac_logic"]
+        saved.append("v(astop)")
+    elif stop == "lock":
+        ending = settle_stop_lines(vdd)
         saved.append("v(astop)")
     final = []
     for k in range(5):
@@ -433,8 +458,8 @@ def cold_start(workdir, params, n, image, found_probe, target):
     """A cold start released with DIV off by target (s, late positive).
 
     The oscillator's start phase is moved from the probe's so that DIV is target off at the
-    release. The run ends HOLD_CYCLES after LOCK, and runs again to COLD_STOP where the phase
-    has not entered its window for good by then or LOCK has fallen.
+    release. The run ends once LOCK and the phase have held for HOLD_CYCLES, and runs again to
+    COLD_STOP where its record does not show a lock.
     """
     vdd = params["vdd"]
     name = f"n{n}_{release_name(target)}"
@@ -444,7 +469,7 @@ def cold_start(workdir, params, n, image, found_probe, target):
     found = lock_time(run["time"], run["ref"], run["div"], run["lock"], release, vdd)
     # A run that LOCK did not stop went on to COLD_STOP already, as the long run would.
     stopped = run["time"][-1] < COLD_STOP * (1 - 1e-9)
-    if stopped and not (found["locked"] and found["phase_s"] <= found["lock_s"]):
+    if stopped and not found["locked"]:
         run = cold_run(Path(workdir) / f"{name}_long", params, n, image, theta0, COLD_STOP)
         release, error = release_error(run, vdd)
         found = lock_time(run["time"], run["ref"], run["div"], run["lock"], release, vdd)

@@ -456,3 +456,13 @@ print iout
 def test_pump_model_known_answers(tmp_path, up, dn, vout, expected):
     # current into the held output is negative where UP pushes charge into it
     assert pump_current(tmp_path, up, dn, vout) == pytest.approx(expected, rel=2e-3, abs=1e-9)
+
+
+def test_lock_run_stops_once_lock_and_phase_have_held():
+    deck = bench.cold_deck(deck_params(), 20, Path("pll_ctrl.vvp"), 0.25, 3e-6, stop="lock")
+    assert ".model window_delay d_buffer(rise_delay=2.000000e-11 fall_delay=2.000000e-11)" in deck
+    assert "Asettled [ddiv_seen dref_seen dlock] dsettled and_logic" in deck
+    charge = float(re.search(r"Bhold 0 astop I=([0-9.e+-]+)\*", deck).group(1))
+    # the capacitor reaches the stop level after exactly HOLD_CYCLES of a held phase
+    assert charge * bench.HOLD_CYCLES * T_REF / bench.HOLD_CAP == pytest.approx(VDD / 2)
+    assert f"stop when v(astop) > {VDD / 2:g}" in deck

@@ -4,7 +4,8 @@ Oranis-Ring is an integer-N clock-generator PLL for a system-on-chip, at transis
 ASAP7 predictive FinFET kit at 0.7 V. From a 250 MHz reference it synthesises 4.0 to 6.0 GHz in
 250 MHz steps (N = 16 to 24). Phase is compared by a dead-zone-free differential sampling detector,
 whose held voltage a differential transconductor turns into filter current once a cycle. A
-complementary three-state frequency detector with its own pump helps during acquisition. The
+complementary three-state frequency detector with its own pump into VCTRL, where R1 damps it,
+helps during acquisition. The
 oscillator is a three-stage differential ring with symmetric loads on its own regulated 0.55 V
 supply, tuned by its tail current and set in one of 32 bands by a switched-capacitor bank. Most
 of the tail is a floor current referenced to a capacitor switched by REF, so the ring's frequency
@@ -15,7 +16,7 @@ edge of its window, so that the loop follows the ring's drift with temperature.
 
 ```
  REFIN ─refbuf─┬───────────► pd ──VDP/VDN──► pd_vi ──► VCTRL ─ R1 ─ VC1 (C1), C2 on VCTRL
-               │        ┌──► fd ──UP/DN────► fd_cp ───────────────► VC1
+               │        ┌──► fd ──UP/DN────► fd_cp ──► VCTRL
                │       DIV ◄─ swallow ◄─ prescaler ◄─ cml2cmos ◄─ ring ◄─ vco_gm ◄─ VCTRL, REF
                │                S<3:0>  MC     └─► CNTCLK (CK/4)   ▲ BAND<4:0>
                │                                                   └─ cml2cmos ─► CLKOUT
@@ -215,8 +216,13 @@ pipelined. Four planted faults, each a patch in `tests/faults/` applied by signo
 must each fail a row: CNTCLK's period written in ns (flow_setup), R1 with its digits swapped
 (bw_min, model), the frequency detector's pump switches drawn as lvt (pump_idle at ss) and the band
 search keeping the farther band (logic_pass); Design review, Planted faults, gives their figures.
-The logic bench drives the search's, the release timeout's and the debounce's limits one count
-or cycle each side and counts the synchronisers' stages in the netlist (logic_sync). pll_core
+The detectors' enables change on REF's falling edge, so the first edge that they see after a
+release or a band step is REF's. During acquisition a frequency-detector pulse restarts the lock
+window, so LOCK follows the last pulse by 82 reference cycles, and a release that has not locked
+after 250 cycles restarts the sequence once before CAL_FAIL is set. The logic bench drives the
+search's, the release timeout's and the debounce's limits one count or cycle each side, the
+pulse-to-LOCK timing and the retry, and counts the synchronisers' stages in the netlist
+(logic_sync). pll_core
 brings out the frequency detector's UP and DN for pll_ctrl's fd_up and fd_dn.
 
 ## Running it
