@@ -423,7 +423,7 @@ Oranis-Ring is an integer-N clock generator for a system-on-chip, at transistor 
 ASAP7 predictive FinFET kit at 0.7 V. It multiplies a 250 MHz reference by N = 16 to 24 and so
 gives 4.0 to 6.0 GHz in 250 MHz steps. A differential sampling phase detector with no dead zone
 feeds the loop filter through a transconductor once a cycle, and a three-state frequency detector
-with its own pump helps during acquisition. The oscillator is a three-stage differential ring on
+with its own pump into VCTRL, where R1 damps it, helps during acquisition. The oscillator is a three-stage differential ring on
 its own regulated 0.55 V supply, tuned by its tail current and set in one of 32 bands by a
 switched-capacitor bank. The control logic ``pll_ctrl`` brings the blocks up, searches the band
 by counting the ring against the reference, detects lock and loss of lock, and steps the band
@@ -473,9 +473,8 @@ def render(run_text, label, command, configuration, run, root=ROOT, plots=None):
             *paragraph("The IP is ``pll_core`` (``analog/pll_core.sp``) with ``pll_ctrl`` beside "
                        "it. The control pins of ``pll_core`` are driven by the logic's outputs "
                        "named in parentheses, and CNTCLK, REF and DIV go to its inputs. Logic "
-                       "levels are CMOS at VDD. The frequency detector's UP and DN stay inside "
-                       "``pll_core``, so the logic's ``fd_up`` and ``fd_dn`` inputs have no pin "
-                       "there yet."),
+                       "levels are CMOS at VDD. The frequency detector's UP and DN come out of "
+                       "``pll_core`` for the logic's ``fd_up`` and ``fd_dn``."),
             *pin_table(pll_core_pins(root)), "",
             "Registers", "=========", "",
             *paragraph("``pll_ctrl`` holds four registers, written on REF's rising edge while "

@@ -711,5 +711,13 @@ Pump measured at one point
 
 Cold start at 5 ps steps throughout
    Ninety cold starts a corner at 5 ps steps would have taken about 25 s of a core each. DIV's
-   rising edges now get 2 ps steps and the rest 20 ps, and CNTCLK is drawn with softer edges,
-   which brought a case to about 8 s with the same LOCK time.
+   rising edges now get 2 ps steps and the rest 40 ps, and CNTCLK is drawn with softer edges,
+   which brought a case to about 7 s with the same LOCK time.
+
+Sign-off starved by the model bench's threads
+   The model bench first ran four cold starts at a time. Under the sign-off, which already runs a
+   bench on every core, its runs at four configurations put about twenty simulations on eight
+   cores, and the loop bench at tt and the model bench at ff passed their time-outs in the
+   clean-clone CI run of f45466a (71 minutes, 410 core-minutes). The cases now run one at a
+   time unless MODEL_JOBS says otherwise, and the cold start's step is 40 ps away from DIV's
+   edges.

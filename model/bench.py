@@ -29,10 +29,10 @@ LOCK_WINDOW_PS = 20.0
 COLD_RATIOS = tuple(range(16, 25))
 COLD_STOP = 3.0e-6
 PROBE_STOP = 1.2e-6
-# The cold start runs at 20 ps steps, with 2 ps steps near DIV's rising edges so that the
+# The cold start runs at 40 ps steps, with 2 ps steps near DIV's rising edges so that the
 # XSPICE bridges pass those edges to the detectors and the logic within 2 ps. CNTCLK is drawn
 # with edges of about 70 ps, which its count never notices and which spare the step control.
-TMAX = 20e-12
+TMAX = 40e-12
 EDGE_STEP = 2e-12
 COUNT_EDGE = 4
 PROBE_TMAX = 20e-12
@@ -712,13 +712,17 @@ def model_figures(header, netlist, workdir, corner, params=None, jobs=1):
 
 
 def default_jobs():
-    """Cold starts run at a time: MODEL_JOBS, or half the machine's cores up to four."""
+    """Cold starts run at a time: MODEL_JOBS, or one.
+
+    The sign-off already runs a bench on every core, and more threads than cores there starved
+    the loop bench past its time-out, so the bench runs its cases one at a time unless told.
+    """
     text = os.environ.get("MODEL_JOBS")
-    if text is not None:
-        if not text.isdigit() or int(text) < 1:
-            raise ModelBenchError(f"MODEL_JOBS={text!r} is not a positive count")
-        return int(text)
-    return max(1, min(4, (os.cpu_count() or 2) // 2))
+    if text is None:
+        return 1
+    if not text.isdigit() or int(text) < 1:
+        raise ModelBenchError(f"MODEL_JOBS={text!r} is not a positive count")
+    return int(text)
 
 
 def main(argv=None):

@@ -392,6 +392,8 @@ def test_a_garbled_job_count_fails(monkeypatch, text):
 def test_job_count_from_the_environment(monkeypatch):
     monkeypatch.setenv("MODEL_JOBS", "3")
     assert bench.default_jobs() == 3
+    monkeypatch.delenv("MODEL_JOBS")
+    assert bench.default_jobs() == 1
 
 
 def deck_params():

@@ -56,13 +56,15 @@ oscillator at a phase moved so that the loop is released with the DIV error it a
 real error at the release is printed beside its lock time. A run ends 32 reference cycles after
 LOCK rises. Where the phase has not entered its window for good by then, or LOCK has fallen, the
 case runs again to 3 us, and a case that still has not locked is printed as "no lock within
-3 us". The cases run four at a time (`MODEL_JOBS` sets the count), each in its own folder.
+3 us". The cases run one at a time, each in its own folder, because the sign-off already runs a
+bench on every core. `MODEL_JOBS` runs more at a time on a machine that has the cores free.
 
-The cold start runs at 20 ps steps, with 2 ps steps within 30 ps of DIV's rising edges (the
+The cold start runs at 40 ps steps, with 2 ps steps within 30 ps of DIV's rising edges (the
 oscillator's `t_edge_step`), because the XSPICE bridges pass an edge to the logic and the detectors
 at the first time point after it. CNTCLK is drawn with edges of about 70 ps (`k_count`), which its
 count never notices. Against 5 ps steps throughout, four releases at N = 20 at tt gave the same
-LOCK time and entered the phase window within two reference cycles of it, at a third of the CPU.
+LOCK time and entered the phase window within two reference cycles of it, at a third of the CPU,
+and 40 ps against 20 ps gave the same LOCK time and an entry one cycle apart.
 
 The open-loop gain is a continuous-time expression with the sampling terms written in
 exp(sT). The step check runs both the ngspice model and a per-cycle Python loop, so a sign or a
