@@ -721,3 +721,9 @@ Sign-off starved by the model bench's threads
    clean-clone CI run of f45466a (71 minutes, 410 core-minutes). The cases now run one at a
    time unless MODEL_JOBS says otherwise, and the cold start's step is 40 ps away from DIV's
    edges.
+
+Release error set by the start phase
+   The first grid moved the oscillator's start phase to set DIV's error at the release. At ss and
+   N = 17 that moved a count of the band search across an edge, the release came cycles later, and
+   a release asked for 1.9 ns late came out 1.86 ns early. DIV's phase is now stepped 1.5 cycles
+   ahead of the release, after the last count, by DIV's own period as the probe run measured it.

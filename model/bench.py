@@ -35,7 +35,7 @@ PROBE_STOP = 1.2e-6
 TMAX = 40e-12
 EDGE_STEP = 2e-12
 COUNT_EDGE = 4
-PROBE_TMAX = 20e-12
+PROBE_TMAX = TMAX
 PROBE_MARGIN = 2 * T_REF
 HOLD_CYCLES = 32
 HOLD_CAP = 1e-12
@@ -70,6 +70,8 @@ RELEASE_ERRORS = tuple(sign * error for error in (0.5e-9, 1.0e-9, 1.5e-9, 1.75e-
 # At doubled ring loads the cold starts run at N = 16, 20 and 24 only, the ratios that
 # lock_time_2x is taken over, which keeps CI's CPU in its budget.
 COLD_RATIOS_2X = (16, 20, 24)
+RELEASE_TOLERANCE = 50e-12
+RELEASE_LEAD = 1.5 * T_REF
 
 LOGIC = ROOT / "logic" / "pll_ctrl.sv"
 NDIV_ADDRESS = 1
@@ -190,7 +192,7 @@ def comparator_lines():
             "Acmpinv dvctrl_above_lo dvctrl_lo inv_fd"]
 
 
-def cold_deck(params, n, image, theta0, tstop, tmax=TMAX, stop=None, track=None):
+def cold_deck(params, n, image, theta0, tstop, tmax=TMAX, stop=None, track=None, shift=None):
     """Cold start: reset, an NDIV write of n, then the logic's own sequence to lock.
 
     With stop set to "release" the run ends PROBE_MARGIN after EN_PD rises, and with "lock" once
@@ -216,10 +218,12 @@ def cold_deck(params, n, image, theta0, tstop, tmax=TMAX, stop=None, track=None)
     saved += [f"v(aband{k})" for k in range(5)]
     heat, record = [], []
     bound = [f"+ t_edge_step={EDGE_STEP:g} k_count={COUNT_EDGE:g}"]
+    if shift is not None:
+        heat = [f"+ theta_shift={shift['cycles']:.8f} t_shift={shift['start_s']:.6e}"]
     if track is not None:
         bound = []
-        heat = [f"+ drift={track['drift']:.6g} t_drift={track['start']:.6e} "
-                f"t_ramp={track['ramp']:.6e}"]
+        heat += [f"+ drift={track['drift']:.6g} t_drift={track['start']:.6e} "
+                 f"t_ramp={track['ramp']:.6e}"]
         ending = track_stop_lines(TRACK_END)
         saved += ["v(apre)", "v(astop)"]
         record = ["wrdata track.txt v(ref) v(div) v(vctrl) v(alock) v(apre) "
@@ -358,7 +362,7 @@ def oscillator_limits(params):
     return max(0.5 * slow, 0.2e9), 1.2 * fast
 
 
-def cold_run(workdir, params, n, image, theta0, tstop, tmax=TMAX, stop=None):
+def cold_run(workdir, params, n, image, theta0, tstop, tmax=TMAX, stop=None, shift=None):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     link = workdir / image.name
@@ -367,7 +371,8 @@ def cold_run(workdir, params, n, image, theta0, tstop, tmax=TMAX, stop=None):
         link.symlink_to(image.resolve())
     # The stop is the deck's own breakpoint, which ngspice reports as "doAnalyses: pause
     # requested"; the record up to it is complete.
-    log = spicerun.run(cold_deck(params, n, image, theta0, tstop, tmax, stop), workdir,
+    log = spicerun.run(cold_deck(params, n, image, theta0, tstop, tmax, stop, shift=shift),
+                       workdir,
                        name="cold", osdi=loop_model.compile_models(),
                        allowed=("pause requested",) if stop else ())
     time, ref, div, vctrl, lock, enable, search = spicerun.read_table(workdir / "cold.txt", 6)
@@ -450,31 +455,52 @@ def probe(workdir, params, n, image):
     if release is None:
         raise ModelBenchError(f"N = {n}: the logic did not release the loop within "
                               f"{PROBE_STOP * 1e6:g} us")
+    div_edges = measure.edge_times(run["time"], run["div"], vdd / 2)
+    before = div_edges[div_edges < release][-5:]
+    if before.size < 5:
+        raise ModelBenchError(f"N = {n}: under five DIV edges before the release")
     return {"release_s": release, "error_s": error, "band": run["band"],
+            "div_period_s": float(numpy.median(numpy.diff(before))),
             "precharge_error_v": precharge_error(run, params["vpre"], vdd)}
+
+
+def release_shift(found_probe, target):
+    """DIV's phase step (cycles) and the time it starts, so that a run that matches the probe up
+    to then is released with DIV off by target instead of the probe's error.
+
+    The step is made RELEASE_LEAD before the release, after the band search's last count, so
+    the search and the release time stay the probe's. A later DIV is less phase, and a cycle of
+    its phase is DIV's own period at VPRE, which the probe measured.
+    """
+    cycles = (found_probe["error_s"] - target) / found_probe["div_period_s"]
+    return {"cycles": float(cycles - numpy.round(cycles)),
+            "start_s": found_probe["release_s"] - RELEASE_LEAD}
 
 
 def cold_start(workdir, params, n, image, found_probe, target):
     """A cold start released with DIV off by target (s, late positive).
 
-    The oscillator's start phase is moved from the probe's so that DIV is target off at the
-    release. The run ends once LOCK and the phase have held for HOLD_CYCLES, and runs again to
+    DIV's phase is stepped just ahead of the release (release_shift) so that DIV is target off
+    at the release. The run ends once LOCK and the phase have held for HOLD_CYCLES, and runs again to
     COLD_STOP where its record does not show a lock.
     """
     vdd = params["vdd"]
     name = f"n{n}_{release_name(target)}"
-    theta0 = float(numpy.mod(-(target - found_probe["error_s"]) * F_REF, 1.0))
-    run = cold_run(Path(workdir) / name, params, n, image, theta0, COLD_STOP, TMAX, "lock")
+    shift = release_shift(found_probe, target)
+    run = cold_run(Path(workdir) / name, params, n, image, 0.0, COLD_STOP, TMAX, "lock", shift)
     release, error = release_error(run, vdd)
+    if release is None or abs(error - target) > RELEASE_TOLERANCE:
+        raise ModelBenchError(f"N = {n}: released with DIV {error} s off against {target} s")
     found = lock_time(run["time"], run["ref"], run["div"], run["lock"], release, vdd)
     # A run that LOCK did not stop went on to COLD_STOP already, as the long run would.
     stopped = run["time"][-1] < COLD_STOP * (1 - 1e-9)
     if stopped and not found["locked"]:
-        run = cold_run(Path(workdir) / f"{name}_long", params, n, image, theta0, COLD_STOP)
+        run = cold_run(Path(workdir) / f"{name}_long", params, n, image, 0.0, COLD_STOP,
+                       shift=shift)
         release, error = release_error(run, vdd)
         found = lock_time(run["time"], run["ref"], run["div"], run["lock"], release, vdd)
     after = run["time"] >= (release if release is not None else run["time"][-1])
-    found.update({"n": n, "target_s": target, "theta0": theta0, "release_s": release,
+    found.update({"n": n, "target_s": target, "shift": shift, "release_s": release,
                   "release_error_s": error, "band": run["band"], "stop_s": float(run["time"][-1]),
                   "vctrl_min": float(run["vctrl"][after].min()),
                   "vctrl_max": float(run["vctrl"][after].max())})
@@ -615,8 +641,9 @@ def track_ramp(params, n, drift):
     return max(TRACK_RAMP_MIN, swing / (TRACK_SLEW_SHARE * slew))
 
 
-def track_run(workdir, params, image, corner, theta0, lock_s, n=TRACK_N):
-    """The cold start at n from theta0, then from TRACK_DELAY after its LOCK (at lock_s) the ring
+def track_run(workdir, params, image, corner, shift, lock_s, n=TRACK_N):
+    """The cold start at n released with shift (release_shift), then from TRACK_DELAY after its
+    LOCK (at lock_s) the ring
     drifts by the corner's TRACK_DRIFT over track_ramp while the logic tracks. The run ends
     TRACK_END after the first band step in lock, or that long after the ramp."""
     workdir = Path(workdir)
@@ -629,7 +656,7 @@ def track_run(workdir, params, image, corner, theta0, lock_s, n=TRACK_N):
     ramp = track_ramp(params, n, drift)
     track = {"drift": drift, "start": lock_s + TRACK_DELAY, "ramp": ramp}
     stop = track["start"] + ramp + TRACK_END
-    deck = cold_deck(params, n, image, theta0, stop, TRACK_TMAX, track=track)
+    deck = cold_deck(params, n, image, 0.0, stop, TRACK_TMAX, track=track, shift=shift)
     spicerun.run(deck, workdir, name="track", osdi=loop_model.compile_models(),
                  allowed=("pause requested",))
     time, *columns = spicerun.read_table(workdir / "track.txt", 10)
@@ -704,7 +731,7 @@ def model_figures(header, netlist, workdir, corner, params=None, jobs=1):
     if not start["locked"]:
         raise ModelBenchError(f"no band tracking run: the cold start at N = {TRACK_N} "
                               "did not lock")
-    figures.update(track_run(workdir / "track", params, image, corner, start["theta0"],
+    figures.update(track_run(workdir / "track", params, image, corner, start["shift"],
                              start["lock_s"]))
     figures.update(corner_fit.summary(params))
     corner_fit.stage(f"{corner}: done")

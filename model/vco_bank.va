@@ -76,6 +76,11 @@ module vco_bank(VCTRL, VREG, B4, B3, B2, B1, B0, S3, S2, S1, S0, DIV, CNTCLK, VD
   parameter real t_ref0 = 0;
   parameter real n0 = 20 from [1:inf);
 
+  // a step of DIV's phase, in cycles, ramped in over t_shift_ramp from t_shift
+  parameter real theta_shift = 0;
+  parameter real t_shift = 0 from [0:inf);
+  parameter real t_shift_ramp = 100e-12 from (0:inf);
+
   parameter real v_gate = 0.02 from (0:inf);
   parameter real k_edge = 56 from (0:inf);
   parameter real k_count = 56 from (0:inf);
@@ -148,7 +153,8 @@ module vco_bank(VCTRL, VREG, B4, B3, B2, B1, B0, S3, S2, S1, S0, DIV, CNTCLK, VD
 
     // DIV and CNTCLK phases, each integrated as its excess over a fixed rate so that the
     // states stay small
-    theta = theta0 + idt(f / n - f_ref, 0);
+    theta = theta0 + idt(f / n - f_ref, 0)
+            + theta_shift * min(max(($abstime - t_shift) / t_shift_ramp, 0.0), 1.0);
     psi = idt(f / 4 - 0.25 * n0 * f_ref, 0);
     phase = f_ref * ($abstime - t_ref0) + theta;
     I(DIV, VSS) <+ (V(DIV, VSS) - 0.5 * vdd * (1 + tanh(k_edge * sin(`M_TWO_PI * phase))))

@@ -288,7 +288,8 @@ def test_the_long_cold_start_runs_only_where_lock_stopped_the_run(monkeypatch, t
                                                                    settles, runs):
     made = []
 
-    def cold_run(workdir, params, n, image, theta0, tstop, tmax=bench.TMAX, stop=None):
+    def cold_run(workdir, params, n, image, theta0, tstop, tmax=bench.TMAX, stop=None,
+                 shift=None):
         made.append(Path(workdir).name)
         stopped = end if stop == "lock" else tstop
         time = numpy.linspace(0, stopped, 50)
@@ -305,30 +306,46 @@ def test_the_long_cold_start_runs_only_where_lock_stopped_the_run(monkeypatch, t
     monkeypatch.setattr(bench, "release_error", lambda *args: (0.8e-6, 1.9e-9))
     monkeypatch.setattr(bench, "lock_time", lock_time)
     found = bench.cold_start(tmp_path, {"vdd": VDD, "vpre": 0.35}, 16, tmp_path / "image",
-                             {"error_s": 0.4e-9}, 1.9e-9)
+                             {"error_s": 0.4e-9, "release_s": 0.8e-6,
+                              "div_period_s": T_REF}, 1.9e-9)
     assert made == runs
     assert found["locked"] == int(settles)
     assert found["stop_s"] == pytest.approx(end if len(runs) == 1 else bench.COLD_STOP)
 
 
-def test_start_phase_moves_div_by_the_release_asked_for(monkeypatch, tmp_path):
-    phases = []
+@pytest.mark.parametrize("probe_error, target, cycles", [
+    (0.5e-9, 1.5e-9, -0.25),
+    (0.5e-9, -0.5e-9, 0.25),
+    (1.9e-9, -1.9e-9, -0.05),
+    (-1.9e-9, 1.9e-9, 0.05),
+])
+def test_release_shift_moves_div_by_the_release_asked_for(probe_error, target, cycles):
+    # a later DIV is less phase, and a step over half a cycle goes the short way round
+    shift = bench.release_shift({"error_s": probe_error, "release_s": 0.8e-6,
+                                 "div_period_s": T_REF}, target)
+    assert shift["cycles"] == pytest.approx(cycles)
+    assert shift["start_s"] == pytest.approx(0.8e-6 - bench.RELEASE_LEAD)
 
-    def cold_run(workdir, params, n, image, theta0, tstop, tmax=bench.TMAX, stop=None):
-        phases.append(theta0)
+
+def test_release_shift_counts_cycles_of_div_not_of_ref():
+    shift = bench.release_shift({"error_s": 1e-9, "release_s": 0.8e-6, "div_period_s": 4.4e-9},
+                                0.0)
+    assert shift["cycles"] == pytest.approx(1e-9 / 4.4e-9)
+
+
+@pytest.mark.parametrize("miss", [-30e-12, 30e-12])
+def test_a_release_off_its_target_fails(monkeypatch, tmp_path, miss):
+    def cold_run(workdir, params, n, image, theta0, tstop, tmax=bench.TMAX, stop=None,
+                 shift=None):
         time = numpy.linspace(0, 1e-6, 50)
         flat = numpy.zeros(time.size)
         return {"time": time, "ref": flat, "div": flat, "lock": flat, "vctrl": flat, "band": 9}
 
     monkeypatch.setattr(bench, "cold_run", cold_run)
-    monkeypatch.setattr(bench, "release_error", lambda *args: (0.8e-6, 0.0))
-    monkeypatch.setattr(bench, "lock_time", lambda *args: {"lock_s": 1e-6, "phase_s": 0.9e-6,
-                                                           "time_s": 1e-6, "locked": 1})
-    probe = {"error_s": 0.5e-9}
-    for target in (1.5e-9, -0.5e-9):
-        bench.cold_start(tmp_path, {"vdd": VDD}, 20, tmp_path / "image", probe, target)
-    # DIV later by 1 ns is a quarter cycle less phase; earlier by 1 ns a quarter more
-    assert phases == pytest.approx([0.75, 0.25])
+    monkeypatch.setattr(bench, "release_error", lambda *args: (0.8e-6, 1.5e-9 + miss))
+    with pytest.raises(bench.ModelBenchError):
+        bench.cold_start(tmp_path, {"vdd": VDD}, 20, tmp_path / "image",
+                         {"error_s": 0.0, "release_s": 0.8e-6, "div_period_s": T_REF}, 1.5e-9)
 
 
 def case(n, target, time_s, band=9, vctrl=(0.3, 0.4)):
@@ -408,7 +425,9 @@ def deck_params():
 
 
 def test_cold_deck_pumps_vctrl_on_each_side_curve():
-    deck = bench.cold_deck(deck_params(), 20, Path("pll_ctrl.vvp"), 0.25, 3e-6, stop="lock")
+    deck = bench.cold_deck(deck_params(), 20, Path("pll_ctrl.vvp"), 0.25, 3e-6, stop="lock",
+                           shift={"cycles": -0.125, "start_s": 0.8e-6})
+    assert "+ theta_shift=-0.12500000 t_shift=8.000000e-07" in deck
     assert "Npump upa dna vctrl vdd 0 pump_fit" in deck
     pump = [line for line in deck.splitlines() if line.startswith(".model pump_fit")][0]
     assert "up0=4.000000e-04" in pump and "up1=-2.000000e-04" in pump

@@ -51,9 +51,11 @@ whose impedance rises toward the crossover is taken at its 10 MHz value.
 | track_phase_max_ps | largest phase error from LOCK's rise to the end of that run, with DIV and REF edges paired in turn so that a slip counts a whole period |
 | track_drift_pct, track_ramp_us, track_vctrl_min_v, track_vctrl_max_v | the drift applied, the time it is spread over, and VCTRL's extremes in that run |
 
-For each N a probe run finds DIV's phase when the logic raises EN_PD. Each case then starts the
-oscillator at a phase moved so that the loop is released with the DIV error it asks for, and its
-real error at the release is printed beside its lock time. A run ends 32 reference cycles after
+For each N a probe run finds DIV's phase and period when the logic raises EN_PD. Each case then
+runs the same cold start with a step of DIV's phase 1.5 reference cycles ahead of the release,
+after the band search's last count, so that the loop is released with the DIV error it asks for.
+Moving the start phase instead moved the search's counts across an edge at ss, and with them the
+release by whole cycles. A case released more than 50 ps off its error stops the bench. A run ends 32 reference cycles after
 LOCK rises. Where the phase has not entered its window for good by then, or LOCK has fallen, the
 case runs again to 3 us, and a case that still has not locked is printed as "no lock within
 3 us". The cases run one at a time, each in its own folder, because the sign-off already runs a
