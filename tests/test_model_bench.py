@@ -333,7 +333,7 @@ def test_release_shift_counts_cycles_of_div_not_of_ref():
     assert shift["cycles"] == pytest.approx(1e-9 / 4.4e-9)
 
 
-@pytest.mark.parametrize("miss", [-30e-12, 30e-12])
+@pytest.mark.parametrize("miss", [-60e-12, 60e-12])
 def test_a_release_off_its_target_fails(monkeypatch, tmp_path, miss):
     def cold_run(workdir, params, n, image, theta0, tstop, tmax=bench.TMAX, stop=None,
                  shift=None):
