@@ -60,9 +60,10 @@ FIGURE_SOURCES = {
     "supply.psrr_db": ("supply bench, VREG loaded by the ring's equivalent", "schematic"),
     "supply.pm_deg": ("supply bench, VREG loaded by the ring's equivalent", "schematic"),
     "model.lock_time_us": ("model bench, cold starts with the logic at N = 16 to 24 (16, 20 and 24 "
-                           "at doubled loads), DIV 0.5 to 1.9 ns early and late", "model"),
+                           "at doubled loads), DIV 0.5 to 1.9 ns early and late, or as late as "
+                           "DIV's period allows", "model"),
     "model.cold_locked": ("model bench, cold starts with the logic at N = 16 to 24, DIV 0.5 to "
-                          "1.9 ns early and late", "model"),
+                          "1.9 ns early and late, or as late as DIV's period allows", "model"),
     "model.bw_min_mhz": ("model bench, N = 16 to 24", "model"),
     "model.bw_max_mhz": ("model bench, N = 16 to 24", "model"),
     "model.pm_min_deg": ("model bench, N = 16 to 24", "model"),

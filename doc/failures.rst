@@ -727,3 +727,18 @@ Release error set by the start phase
    N = 17 that moved a count of the band search across an edge, the release came cycles later, and
    a release asked for 1.9 ns late came out 1.86 ns early. DIV's phase is now stepped 1.5 cycles
    ahead of the release, after the last count, by DIV's own period as the probe run measured it.
+
+Release error read after the detectors had acted
+   With the phase step in place, the clean-clone CI run of 6774297 stopped the model bench at tt:
+   N = 16 asked for 1.9 ns late came out 1.84 ns late, and the nine cases before it up to 50 ps off.
+   The error was read at DIV's first edge after the release, and where REF comes first the
+   detectors pump for up to 1.9 ns before that edge, so the edge itself had moved by 36 ps in
+   the probe run and by 95 ps in the 1.9 ns case. The error is now that edge predicted from DIV's
+   free period before the release, against REF's next edge. The pool also ran the other 80 cases
+   after the failure; the cases not yet started are now cancelled.
+
+Model bench over its time-out
+   With 90 cold starts one at a time, signoff sim of the model bench at this revision used 1419 s
+   of CPU at tt, and at ss and ff it passed its 20-minute time-out in the band-tracking run after
+   its 90 cases had locked (worst 1.93 us at ss, 1.38 us at ff). The bench's time-out is now
+   40 minutes, and it is listed first so that the sign-off starts it first.

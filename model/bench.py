@@ -71,6 +71,11 @@ RELEASE_ERRORS = tuple(sign * error for error in (0.5e-9, 1.0e-9, 1.5e-9, 1.75e-
 # lock_time_2x is taken over, which keeps CI's CPU in its budget.
 COLD_RATIOS_2X = (16, 20, 24)
 RELEASE_TOLERANCE = 50e-12
+# DIV's first edge after the release falls within one DIV period of it, so where DIV runs faster
+# than REF a late error near half a period cannot be had: the edge before it would come after the
+# release, and the detectors would see that one first, early. Such a target is cut to the latest
+# that DIV's period allows, with the edges this far clear of the release.
+RELEASE_MARGIN = 60e-12
 RELEASE_LEAD = 1.5 * T_REF
 
 LOGIC = ROOT / "logic" / "pll_ctrl.sv"
@@ -399,17 +404,28 @@ def first_rise(time, values, level):
 
 
 def release_error(run, vdd):
-    """DIV's time error at the first DIV edge after EN_PD rises (s, DIV late positive)."""
+    """DIV's time error at the release (s, DIV late positive), or (None, None) without one.
+
+    The release is EN_PD's rise. DIV's first edge after it is predicted from DIV's last edge
+    before it and its free period there (the median of the last five, which leaves out the one
+    that a release_shift step lengthens), and taken against REF's first edge after it. The
+    prediction leaves out what the detectors do between the release and that edge, which moves
+    the edge itself by tens of picoseconds.
+    """
     release = first_rise(run["time"], run["enable"], vdd / 2)
     if release is None:
         return None, None
     ref_edges = measure.edge_times(run["time"], run["ref"], vdd / 2)
     div_edges = measure.edge_times(run["time"], run["div"], vdd / 2)
-    after = div_edges[div_edges > release]
+    before = div_edges[div_edges < release][-6:]
+    if before.size < 6:
+        raise ModelBenchError("under six DIV edges before the release")
+    after = ref_edges[ref_edges > release]
     if after.size == 0:
-        raise ModelBenchError("no DIV edge after the release")
-    times, errors = measure.phase_error(ref_edges, after[:1], times=True)
-    return release, float(errors[0])
+        raise ModelBenchError("no REF edge after the release")
+    period = float(numpy.median(numpy.diff(before)))
+    predicted = before[-1] + period * numpy.ceil((release - before[-1]) / period)
+    return release, float(predicted - after[0])
 
 
 def lock_time(time, ref, div, lock, release, vdd, window_ps=LOCK_WINDOW_PS):
@@ -459,8 +475,10 @@ def probe(workdir, params, n, image):
     before = div_edges[div_edges < release][-5:]
     if before.size < 5:
         raise ModelBenchError(f"N = {n}: under five DIV edges before the release")
+    ref_edges = measure.edge_times(run["time"], run["ref"], vdd / 2)
     return {"release_s": release, "error_s": error, "band": run["band"],
             "div_period_s": float(numpy.median(numpy.diff(before))),
+            "ref_lead_s": float(ref_edges[ref_edges > release][0] - release),
             "precharge_error_v": precharge_error(run, params["vpre"], vdd)}
 
 
@@ -477,14 +495,25 @@ def release_shift(found_probe, target):
             "start_s": found_probe["release_s"] - RELEASE_LEAD}
 
 
-def cold_start(workdir, params, n, image, found_probe, target):
-    """A cold start released with DIV off by target (s, late positive).
+def release_target(found_probe, target):
+    """target (s, DIV late positive) cut to the errors that DIV's first edge after the release can
+    have: later than the release and earlier than one DIV period after it, by RELEASE_MARGIN."""
+    lead = found_probe["ref_lead_s"]
+    early = -lead + RELEASE_MARGIN
+    late = found_probe["div_period_s"] - lead - RELEASE_MARGIN
+    return min(max(target, early), late)
 
-    DIV's phase is stepped just ahead of the release (release_shift) so that DIV is target off
+
+def cold_start(workdir, params, n, image, found_probe, asked):
+    """A cold start released with DIV off by asked (s, late positive), or by the nearest error that
+    DIV's period allows (release_target).
+
+    DIV's phase is stepped just ahead of the release (release_shift) so that DIV is that far off
     at the release. The run ends once LOCK and the phase have held for HOLD_CYCLES, and runs again to
     COLD_STOP where its record does not show a lock.
     """
     vdd = params["vdd"]
+    target = release_target(found_probe, asked)
     name = f"n{n}_{release_name(target)}"
     shift = release_shift(found_probe, target)
     run = cold_run(Path(workdir) / name, params, n, image, 0.0, COLD_STOP, TMAX, "lock", shift)
@@ -500,7 +529,7 @@ def cold_start(workdir, params, n, image, found_probe, target):
         release, error = release_error(run, vdd)
         found = lock_time(run["time"], run["ref"], run["div"], run["lock"], release, vdd)
     after = run["time"] >= (release if release is not None else run["time"][-1])
-    found.update({"n": n, "target_s": target, "shift": shift, "release_s": release,
+    found.update({"n": n, "asked_s": asked, "target_s": target, "shift": shift, "release_s": release,
                   "release_error_s": error, "band": run["band"], "stop_s": float(run["time"][-1]),
                   "vctrl_min": float(run["vctrl"][after].min()),
                   "vctrl_max": float(run["vctrl"][after].max())})
@@ -527,10 +556,15 @@ def cold_starts(workdir, params, image, corner, ratios, errors=RELEASE_ERRORS, j
         futures = [pool.submit(cold_start, workdir, params, n, image, probes[n], target)
                    for n, target in plan]
         cases = []
-        for count, future in enumerate(futures, 1):
-            cases.append(future.result())
-            corner_fit.stage(f"{corner}: cold start {count} of {len(plan)}, "
-                             + case_text(cases[-1]))
+        try:
+            for count, future in enumerate(futures, 1):
+                cases.append(future.result())
+                corner_fit.stage(f"{corner}: cold start {count} of {len(plan)}, "
+                                 + case_text(cases[-1]))
+        except BaseException:
+            # the bench has failed: the cases not yet started are not run
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
     return probes, cases
 
 
@@ -720,14 +754,17 @@ def model_figures(header, netlist, workdir, corner, params=None, jobs=1):
 
     image = compile_logic(workdir / "logic")
     ratios = COLD_RATIOS if wring == 1 else COLD_RATIOS_2X
-    corner_fit.stage(f"{corner}: {len(ratios) * len(RELEASE_ERRORS)} cold starts at N = "
-                     f"{ratios[0]} to {ratios[-1]}, {jobs} at a time")
+    contiguous = list(ratios) == list(range(ratios[0], ratios[-1] + 1))
+    listed = (f"{ratios[0]} to {ratios[-1]}" if contiguous
+              else ", ".join(str(n) for n in ratios[:-1]) + f" and {ratios[-1]}")
+    corner_fit.stage(f"{corner}: {len(ratios) * len(RELEASE_ERRORS)} cold starts at N = {listed}, "
+                     f"{jobs} at a time")
     probes, cases = cold_starts(workdir / "cold", params, image, corner, ratios, jobs=jobs)
     figures.update(cold_figures(probes, cases))
 
     corner_fit.stage(f"{corner}: band tracking over a temperature ramp")
     start = [case for case in cases
-             if case["n"] == TRACK_N and case["target_s"] == max(RELEASE_ERRORS)][0]
+             if case["n"] == TRACK_N and case["asked_s"] == max(RELEASE_ERRORS)][0]
     if not start["locked"]:
         raise ModelBenchError(f"no band tracking run: the cold start at N = {TRACK_N} "
                               "did not lock")

@@ -1,5 +1,6 @@
 import re
 import sys
+from time import sleep
 from pathlib import Path
 
 import numpy
@@ -92,15 +93,45 @@ def test_lock_time_ignores_edges_before_the_release():
     assert early["phase_s"] == pytest.approx(2e-9 + 26 * T_REF, abs=2e-12)
 
 
-def test_release_error_reads_the_first_div_edge_after_enable():
-    errors = numpy.full(60, 1.9e-9)
-    errors[10:] = -0.7e-9
+def release_records(pull):
+    """DIV 100 ps slower than REF a cycle up to the release in cycle 9, whose first edge after
+    the release is pulled by pull (s) against its free run."""
+    errors = -1.5e-9 + 0.1e-9 * numpy.arange(60)
+    errors[10:] = errors[10] + pull
     time, ref, div, _ = records(errors, None)
     enable = numpy.where(time >= 2e-9 + 9.5 * T_REF, VDD, 0.0)
-    release, error = bench.release_error({"time": time, "ref": ref, "div": div,
-                                          "enable": enable}, VDD)
+    return {"time": time, "ref": ref, "div": div, "enable": enable}
+
+
+@pytest.mark.parametrize("pull", [0.0, -0.2e-9, 0.2e-9])
+def test_release_error_is_div_free_run_against_the_next_ref_edge(pull):
+    # predicted from DIV's free period (4.1 ns), so the detectors' pull after the release
+    # does not count, and taken against REF's next edge, not the nearest
+    release, error = bench.release_error(release_records(pull), VDD)
     assert release == pytest.approx(2e-9 + 9.5 * T_REF, abs=1e-12)
-    assert error == pytest.approx(-0.7e-9, abs=2e-12)
+    assert error == pytest.approx(-0.5e-9, abs=2e-12)
+
+
+def test_release_error_late_div_is_positive():
+    errors = numpy.full(60, 1.8e-9)
+    time, ref, div, _ = records(errors, None)
+    enable = numpy.where(time >= 2e-9 + 9.5 * T_REF, VDD, 0.0)
+    _, error = bench.release_error({"time": time, "ref": ref, "div": div, "enable": enable},
+                                   VDD)
+    assert error == pytest.approx(1.8e-9, abs=2e-12)
+
+
+def test_release_error_needs_div_edges_before_the_release():
+    found = release_records(0.0)
+    found["enable"] = numpy.where(found["time"] >= 2e-9 + 4.5 * T_REF, VDD, 0.0)
+    with pytest.raises(bench.ModelBenchError):
+        bench.release_error(found, VDD)
+
+
+def test_release_error_without_enable_is_none():
+    found = release_records(0.0)
+    found["enable"] = numpy.zeros_like(found["time"])
+    assert bench.release_error(found, VDD) == (None, None)
 
 
 def test_garbled_record_fails():
@@ -306,8 +337,8 @@ def test_the_long_cold_start_runs_only_where_lock_stopped_the_run(monkeypatch, t
     monkeypatch.setattr(bench, "release_error", lambda *args: (0.8e-6, 1.9e-9))
     monkeypatch.setattr(bench, "lock_time", lock_time)
     found = bench.cold_start(tmp_path, {"vdd": VDD, "vpre": 0.35}, 16, tmp_path / "image",
-                             {"error_s": 0.4e-9, "release_s": 0.8e-6,
-                              "div_period_s": T_REF}, 1.9e-9)
+                             {"error_s": 0.4e-9, "release_s": 0.8e-6, "div_period_s": T_REF,
+                              "ref_lead_s": 1.98e-9}, 1.9e-9)
     assert made == runs
     assert found["locked"] == int(settles)
     assert found["stop_s"] == pytest.approx(end if len(runs) == 1 else bench.COLD_STOP)
@@ -333,6 +364,44 @@ def test_release_shift_counts_cycles_of_div_not_of_ref():
     assert shift["cycles"] == pytest.approx(1e-9 / 4.4e-9)
 
 
+@pytest.mark.parametrize("period, target, expected", [
+    (T_REF, 1.9e-9, 1.9e-9),
+    (T_REF, -1.9e-9, -1.9e-9),
+    # DIV 140 ps faster than REF: its latest first edge is 3.86 - 1.98 ns after REF's
+    (3.86e-9, 1.9e-9, 3.86e-9 - 1.98e-9 - bench.RELEASE_MARGIN),
+    (3.86e-9, 1.75e-9, 1.75e-9),
+    (3.86e-9, -1.9e-9, -1.9e-9),
+    # REF's edge only 1.9 ns after the release: the earliest is 1.9 ns less the margin
+    (4.2e-9, -1.9e-9, -1.9e-9 + bench.RELEASE_MARGIN),
+])
+def test_release_target_stays_within_one_div_period_of_the_release(period, target, expected):
+    lead = 1.9e-9 if period > T_REF else 1.98e-9
+    found = bench.release_target({"div_period_s": period, "ref_lead_s": lead}, target)
+    assert found == pytest.approx(expected, abs=1e-15)
+
+
+def test_a_late_release_cut_by_the_period_is_run_and_named_as_cut(monkeypatch, tmp_path):
+    made = []
+
+    def cold_run(workdir, params, n, image, theta0, tstop, tmax=bench.TMAX, stop=None,
+                 shift=None):
+        made.append(Path(workdir).name)
+        time = numpy.linspace(0, 1e-6, 50)
+        flat = numpy.zeros(time.size)
+        return {"time": time, "ref": flat, "div": flat, "lock": flat,
+                "vctrl": numpy.full(time.size, 0.35), "band": 9}
+
+    monkeypatch.setattr(bench, "cold_run", cold_run)
+    monkeypatch.setattr(bench, "release_error", lambda *args: (0.8e-6, 1.82e-9))
+    monkeypatch.setattr(bench, "lock_time", lambda *args: {"lock_s": 0.9e-6, "phase_s": 0.9e-6,
+                                                           "time_s": 0.9e-6, "locked": 1})
+    found = bench.cold_start(tmp_path, {"vdd": VDD}, 16, tmp_path / "image",
+                             {"error_s": 0.0, "release_s": 0.8e-6, "div_period_s": 3.86e-9,
+                              "ref_lead_s": 1.98e-9}, 1.9e-9)
+    assert made == ["n16_late1820"]
+    assert (found["asked_s"], found["target_s"]) == (1.9e-9, pytest.approx(1.82e-9))
+
+
 @pytest.mark.parametrize("miss", [-60e-12, 60e-12])
 def test_a_release_off_its_target_fails(monkeypatch, tmp_path, miss):
     def cold_run(workdir, params, n, image, theta0, tstop, tmax=bench.TMAX, stop=None,
@@ -345,7 +414,8 @@ def test_a_release_off_its_target_fails(monkeypatch, tmp_path, miss):
     monkeypatch.setattr(bench, "release_error", lambda *args: (0.8e-6, 1.5e-9 + miss))
     with pytest.raises(bench.ModelBenchError):
         bench.cold_start(tmp_path, {"vdd": VDD}, 20, tmp_path / "image",
-                         {"error_s": 0.0, "release_s": 0.8e-6, "div_period_s": T_REF}, 1.5e-9)
+                         {"error_s": 0.0, "release_s": 0.8e-6, "div_period_s": T_REF,
+                          "ref_lead_s": 1.98e-9}, 1.5e-9)
 
 
 def case(n, target, time_s, band=9, vctrl=(0.3, 0.4)):
@@ -487,3 +557,20 @@ def test_lock_run_stops_once_lock_and_phase_have_held():
     # the capacitor reaches the stop level after exactly HOLD_CYCLES of a held phase
     assert charge * bench.HOLD_CYCLES * T_REF / bench.HOLD_CAP == pytest.approx(VDD / 2)
     assert f"stop when v(astop) > {VDD / 2:g}" in deck
+
+
+def test_a_failed_cold_start_stops_the_cases_not_yet_started(monkeypatch, tmp_path):
+    started = []
+
+    def cold_start(workdir, params, n, image, found_probe, target):
+        started.append((n, target))
+        if len(started) > 1:
+            sleep(0.05)
+        raise bench.ModelBenchError("released off its error")
+
+    monkeypatch.setattr(bench, "probe", lambda *args: {"error_s": 0.0})
+    monkeypatch.setattr(bench, "cold_start", cold_start)
+    with pytest.raises(bench.ModelBenchError):
+        bench.cold_starts(tmp_path, {}, tmp_path / "image", "tt", (16, 20), jobs=1)
+    # the one worker may have taken the second case before the first one's failure was read
+    assert len(started) <= 2

@@ -38,7 +38,7 @@ whose impedance rises toward the crossover is taken at its 10 MHz value.
 
 | Figure | How it is found |
 |---|---|
-| lock_time_us | worst cold start over N = 16 to 24 (16, 20 and 24 at doubled ring loads), each released with DIV 0.5, 1.0, 1.5, 1.75 and 1.9 ns early and late, taken as the later of LOCK's last rise and the last entry of the phase error into 20 ps; left out where any case never locks |
+| lock_time_us | worst cold start over N = 16 to 24 (16, 20 and 24 at doubled ring loads), each released with DIV 0.5, 1.0, 1.5, 1.75 and 1.9 ns early and late (or as near as DIV's period allows, below), taken as the later of LOCK's last rise and the last entry of the phase error into 20 ps; left out where any case never locks |
 | cold_locked, cold_locked_n*, cold_misses | 1 where every case (of that N) asserts LOCK, keeps it and holds the phase inside 20 ps to the end of its run; the count of cases that do not |
 | lock_time_n*_us, lock_worst_release_n*_ps | each N's worst case and the DIV error it was released with |
 | bw_min_mhz, bw_max_mhz | unity-gain frequency of the open-loop gain at N = 16 to 24, each at the band the search keeps and the VCTRL that locks it |
@@ -55,7 +55,15 @@ For each N a probe run finds DIV's phase and period when the logic raises EN_PD.
 runs the same cold start with a step of DIV's phase 1.5 reference cycles ahead of the release,
 after the band search's last count, so that the loop is released with the DIV error it asks for.
 Moving the start phase instead moved the search's counts across an edge at ss, and with them the
-release by whole cycles. A case released more than 50 ps off its error stops the bench. A run ends 32 reference cycles after
+release by whole cycles. The error is DIV's first edge after EN_PD rises, predicted from its free
+period before the release, against REF's first edge after it; the edge itself comes tens of
+picoseconds off that where REF comes first, because the detectors already act on it. A case
+released more than 50 ps off its error stops the bench, and the cases not yet started are not
+run. That first edge falls within one DIV period of the release, so where DIV runs faster than
+REF at VPRE (at tt at doubled loads, for one) a release 1.9 ns late cannot be had: the edge
+before it would come after the release, and the detectors would see that one first, early. Such a
+case is run at the latest error that DIV's period allows with its edges 60 ps clear of the
+release, and its folder and line name the error it ran at. A run ends 32 reference cycles after
 LOCK rises. Where the phase has not entered its window for good by then, or LOCK has fallen, the
 case runs again to 3 us, and a case that still has not locked is printed as "no lock within
 3 us". The cases run one at a time, each in its own folder, because the sign-off already runs a
