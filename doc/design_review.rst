@@ -378,7 +378,8 @@ Found while the first loop's faults were repaired.
        longer step, and the load is read from two short runs started from its state.
      - ``benches/cpu_report.py`` at the end of ``make test``. In the clean-clone CI run of
        5c87f1e the whole CI took 24.8 minutes and the sign-off 174 core-minutes, with loop
-       bench runs of 473 to 557 s
+       bench runs of 473 to 557 s. With 90 cold starts a corner, the run of 78ee368 took 86
+       minutes and 455 core-minutes, outside the budget again
 
 Review of the loop at every corner
 ----------------------------------
@@ -442,9 +443,11 @@ from the run's logs and data. None breaks a row as it stands.
        and 0.612 V, where the pump was never measured and is already 34% weaker at the window's
        edge. The pump is 7.0 times I_eq at ss against 3.3 at tt.
      - weakens lock_time_corners at ss
-     - Open. Fit up and down as tables over VC1 and hold the pump's ratio to I_eq over corners.
-     - fd_lpf bench ``cp_up_ua``, ``cp_dn_ua``, ``cp_min_ua``; model bench at ss ``vctrl_min_v``,
-       ``vctrl_max_v``; listed as ``fd_pump_model``
+     - Fixed. The pump drives about 0.3 mA into VCTRL (E10), and the model fits up and down each
+       as a quintic over VCTRL from 0.05 to 0.65 V, off no measured point by over 3% of that
+       side's largest current.
+     - model bench ``fit_pump_up_miss_ua``, ``fit_pump_dn_miss_ua``, ``vctrl_min_v``,
+       ``vctrl_max_v``; fd_lpf bench ``cp_up_ua``, ``cp_dn_ua``
 
 Review of the corners, the logic, the model and the noise budget
 ----------------------------------------------------------------
@@ -638,7 +641,9 @@ beside the same command on the unpatched project.
      - logic bench in Icarus, RTL
 
 The loop gain of the clean fit at tt with R1 alone set to 360 ohm gave the same 6.28 MHz and 49.8
-degrees before the bench was run, and the cold start still locks within 1.71 us. The lvt switches
+degrees before the bench was run. In the fault stage of the clean-clone CI run of 78ee368 the
+patched model bench read the same 6.28 MHz and 49.8 degrees, and its 90 cold starts at tt all
+locked, the worst at 1.51 us against 1.45 us clean, so lock_time cannot catch it. The lvt switches
 leak 130 nA at ss against 25.8 nA, so only ss fails. In the loop testbench the farther-band fault
 fails the cases 2% and 8% beyond band 0, the case 0.9 of a step below band c, one NDIV write
 during the search and the lock before the band-0 tracking case. In the boundary testbench it

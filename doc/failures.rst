@@ -741,4 +741,10 @@ Model bench over its time-out
    With 90 cold starts one at a time, signoff sim of the model bench at this revision used 1419 s
    of CPU at tt, and at ss and ff it passed its 20-minute time-out in the band-tracking run after
    its 90 cases had locked (worst 1.93 us at ss, 1.38 us at ff). The bench's time-out is now
-   40 minutes, and it is listed first so that the sign-off starts it first.
+   40 minutes.
+
+Noise run over its time-out
+   In the clean-clone CI run of 78ee368 the noise run at ff passed its 20-minute time-out, while
+   the other noise runs took 978 to 1109 s, about twice their times in the run of 5c87f1e; the
+   loop bench's runs slowed as much, and the cause was not traced. The stretch row jitter_corners
+   had no figure at ff. The noise bench's time-out is now 30 minutes.
