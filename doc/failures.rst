@@ -748,3 +748,9 @@ Noise run over its time-out
    the other noise runs took 978 to 1109 s, about twice their times in the run of 5c87f1e; the
    loop bench's runs slowed as much, and the cause was not traced. The stretch row jitter_corners
    had no figure at ff. The noise bench's time-out is now 30 minutes.
+
+Loop runs over their time-out
+   In the clean-clone CI run of 43bb5cf the loop bench's runs at tt and at tt with doubled loads
+   passed their 20-minute time-out in run 2, with the machine loaded by eight runs at once, after
+   taking 1042 and 993 s of CPU in the run of 78ee368. Every row of those runs had no figure, and
+   the sign-off ended in an error. The loop bench's time-out is now 30 minutes.

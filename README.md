@@ -199,8 +199,9 @@ it aims at, and the sign-off 455 core-minutes over 49 bench runs. The model benc
 doubled loads; a loop bench run at tt, ss and ff took 1042 to 1187 s and a noise run 978 to
 1109 s, about twice their times in the run of 5c87f1e (473 to 557 s and 451 to 584 s, 174
 core-minutes in all). The cause of that slowing was not traced. The noise run at ff passed its
-20-minute time-out there, so the stretch row jitter_corners has no figure at ff from that run; the
-noise bench's time-out is now 30 minutes. `benches/cpu_report.py` prints the CPU time of every
+20-minute time-out there, so the stretch row jitter_corners has no figure at ff from that run, and
+in the run of 43bb5cf the loop runs at tt passed theirs, so the sign-off ended in an error; the
+noise and loop benches' time-outs are now 30 minutes. `benches/cpu_report.py` prints the CPU time of every
 bench run after sign-off and lists a run that failed as failed, with its time where it has one.
 
 `make loop-full` now starts vco_gm's floor filter node at its settled value and prints the static
