@@ -565,12 +565,13 @@ def test_a_failed_cold_start_stops_the_cases_not_yet_started(monkeypatch, tmp_pa
     def cold_start(workdir, params, n, image, found_probe, target):
         started.append((n, target))
         if len(started) > 1:
-            sleep(0.05)
+            sleep(0.5)
         raise bench.ModelBenchError("released off its error")
 
     monkeypatch.setattr(bench, "probe", lambda *args: {"error_s": 0.0})
     monkeypatch.setattr(bench, "cold_start", cold_start)
     with pytest.raises(bench.ModelBenchError):
         bench.cold_starts(tmp_path, {}, tmp_path / "image", "tt", (16, 20), jobs=1)
-    # the one worker may have taken the second case before the first one's failure was read
+    # the one worker may have taken the second case before the first one's failure was read;
+    # that case lasts half a second, which gives the cancel that long to come before a third
     assert len(started) <= 2
